@@ -1,46 +1,206 @@
-Design review, second round: the phase-margin benches
-=====================================================
+Design review
+=============
 
-Two cases were raised by reading the plan and the specification (nothing was simulated by the
-reviewer). Each was run here in the shortest simulation that shows it, on the schematic of ota_fd
-in its place as lp1m's first integrator (bench ``benches/ota_char.sp``; figures and method in
-``doc/ota_fd.md``, section 5). The first round's findings are in ``doc/design-review.md``.
+Every finding of the design reviews of lp1m and its tool stands here, one row each: the first round
+(R1 to R12), the second round (the two cases on the phase-margin benches) and the third round (R13 to
+R16). A row is covered only when the test or run that it names exists in the project and passes. A
+part that is not built yet is named with its row in ``signoff/pending``, which CI prints.
 
-Case 1: the common-mode probe must break the CMFB loop
-------------------------------------------------------
+Severity is *high* where the fault would let a broken block pass a binding row or a planted fault go
+unseen, *medium* where it breaks a stretch row, a command or the CI budget, and *low* where it only
+misstates an estimate.
 
-*Held for the plan.* ota_fd holds its whole CMFB. A common-mode probe between the output pins and
-the filter breaks only the path through the filter and the input pair's small common-mode gain;
-the CMFB loop stays closed inside the cell.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 6 25 26 10
 
-*Run.* ``signoff sim signoff/lp1m.toml ota_char --schematic --at review_cm_outputs=1``
-(2026-12-25, five corners): the probe at the output pins reads a loop gain of −50 to −57 dB at DC
-and at most −38 to −41 dB. It never reaches unity, so it gives no margin at all. The CMFB loop
-itself, probed at the sense pins, crosses at 12 to 14 MHz with 66 to 71° of margin. The reading at
-the output pins would pass a CMFB loop that oscillates.
-
-*Fix.* ota_fd has separate sense pins SNSP and SNSN (its ports: VDD VSS INP INN OUTP OUTN SNSP SNSN
-VCM IBIAS). The level above joins them to OUTP and OUTN. The common-mode probe sits in those sense
-connections, and the filter and load stay on the outputs. ota_char measures pm_cm_deg that way.
-The loop bench of lp1m is not built yet. Its pending rows (``lp1m:spec:phase_margin_cm1`` and
-``_cm2``, ``boxbiq:bench:loop``) state this rule.
-
-*State.* Fixed in ota_fd's interface and in ota_char. Not built yet in the loop bench, and listed.
-
-Case 2: the top-level wiring load on the outputs
-------------------------------------------------
-
-*Held for the plan.* The loop bench of the plan puts ideal wires between the extracted OTAs, and no
-row bounds ``lp1m.wiring_fF``. A load that the bench never sees lowers the real margin.
-
-*Run.* ``signoff sim signoff/lp1m.toml ota_char --schematic --at cwire=0.3e-12`` (2026-12-25, five
-corners) adds 0.3 pF from each output to VSS. pm_dm_deg falls by 3.0 to 3.2° at every corner. At
-the worst corner (ss_hot) it goes from 60.9° to 57.7°, which is 2.7° above the 55° limit. The case's
-own example (a margin of 56° reported) would thus fall below the limit.
-
-*Fix.* The loop bench must add lp1m's extracted top-level capacitances, to ground and between nets,
-to the matching nodes at every corner. That part is not built yet. The rule is in the reasons of
-the pending rows ``lp1m:spec:phase_margin_dm1`` and ``_dm2`` and of ``boxbiq:bench:loop``.
-
-*State.* Not built yet, and listed. ota_fd's present sizing keeps 2.7° over the limit at 0.3 pF,
-measured on the schematic only.
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - state
+   * - R1
+     - The f0 row could not see the compensation. With f0_pred taken from replicas of the drawn,
+       compensated R12 and R21, tt at GB 60 MHz reads −4.6% uncompensated, −4.8% compensated and
+       −4.4% with the sign flipped, so the clean and the faulty design both fail f0_error.
+     - high
+     - f0_pred = 1 MHz × R0·C0/(R·C), from unit replicas at the corner and R0·C0 at tt, 27 °C,
+       kept in the design JSON.
+     - The ac bench on a controlled-source build (f0_err_pct near 0 compensated, near −5% with the
+       sign flipped) and the fault gb_sign_flip.
+     - not built: ``boxbiq:bench:ac``, ``boxbiq:fault:gb_sign_flip``
+   * - R2
+     - The compensation places the pole pair, while the bench read the −90° point, which lies 2.2%
+       below the pair at GBn 60 (ss_hot reads −3.9% to −4.5%, Q 0.736 to 0.741).
+     - high
+     - The bench fits K·e^(−sτ)/(s²/ω0² + s/(ω0·Q) + 1) over 0.2 to 2·f0 and prints the pair. The
+       −90° point is printed for comparison only.
+     - ``tests/test_fit_pair.py``: ``benches/post/fit_pair.py`` on a known fourth-order response
+       (pair within 0.1%) and on garbled, empty, missing and NaN responses, which fail.
+     - partly: the fit is built and tested; the ac bench that uses it is not built
+       (``boxbiq:bench:ac``)
+   * - R3
+     - "The complex pair of the cubic" is wrong for two OTAs. The Tow-Thomas with two one-pole OTAs
+       is quartic, its fast pair (−61.6 ± 0.77j) is complex too, and one root selection steered the
+       fast pair (+6058%).
+     - high
+     - The dominant pair is the complex pair of smallest \|s\|. Every other pole must lie at least
+       5× farther out and in the left half-plane, or the step fails. Continuation runs in scaled
+       coefficients.
+     - ``tests/test_compensate.py``: ``test_tow_thomas_diff_gbn60_both_pairs_and_compensated``,
+       ``test_dominant_pair_picks_smallest_abs_s``, ``test_dominant_pair_separation_lost``
+     - covered
+   * - R4
+     - rppd_drop was undone by the compensation. A unit of R12 dropped in the design step is solved
+       back to f0 and Q by ``boxbiq ota``, so spec:q passes and the fault entry fails CI.
+     - high
+     - The drop is planted after compensation, in build's netlist and layout alike.
+     - The fault rppd_drop, which must fail spec:q.
+     - not built: ``boxbiq:fault:rppd_drop``
+   * - R5
+     - The guard-ring rule passed with the OTA's ring deleted. With ota_fd's ptap ring removed, every
+       NMOS of lp1m still lies inside the block's outer ptap ring, so ``make rules`` passes and LU.b
+       is silent.
+     - high
+     - The ring must be of the device's own kind, in its own cell, within 10 µm, enclosing no device
+       of another cell.
+     - ``tests/test_layout.py::test_every_transistor_in_a_closed_ring_within_10um`` checks that
+       ota_fd draws a closed ring of its own kind round each row, on two sizings. The rule and its
+       tests on clean lp1m and on lp1m with one OTA ring deleted are to come.
+     - partly: ``boxbiq:rule:guard_ring``, ``boxbiq:fault:guard_ring_delete``
+   * - R6
+     - The complement of an MFB bandpass is no notch. With H(jω0) = −2 it gives Hc = 1 + 2·bp, a gain
+       of 3 at ω0.
+     - medium
+     - A notch needs H(jω0) = +1 and an allpass +2. ``--diff`` swaps INP and INN first, and a
+       single-ended inverting bandpass is refused.
+     - ``tests/test_complement.py`` (Sallen-Key bandpass to a notch, doubled bandpass to an allpass,
+       single-ended MFB and Tow-Thomas refused, MFB and Tow-Thomas ``--diff`` to a notch, each with
+       its ngspice run) and ``tests/test_cli.py::test_complement_refused_and_nothing_written``
+     - covered
+   * - R7
+     - The Design B rows cannot all be parsed from the thesis text. It has 41 Q entries and 35 GB/f0
+       entries, the GBn 5 block has no heading, and a column parser shifts every later row.
+     - medium
+     - ``scripts/extract_design_b.py`` infers that block's GBn from the table's order, says so in the
+       fixture's header and checks the row count.
+     - ``tests/test_design_b.py::test_fixture_header_and_rows`` (51 rows, the GBn 5 block inferred).
+       Two rows do not reproduce to 1e-4 and are listed misses.
+     - covered, with the two rows listed in ``boxbiq:fixture:design_b``
+   * - R8
+     - Rin was left out of the compensation. R12 × 0.974 with Rin fixed gives \|H(0)\| −0.23 dB at
+       every corner, which fails the ±0.2 dB stretch row.
+     - medium
+     - Rin scales with R12.
+     - ``tests/test_cli.py::test_lp1m_units_and_values`` (R12/Rin = 1 after compensation) and
+       ``tests/test_confirm_compensated.py::test_dc_gain_is_r12_over_rin`` (ngspice reads R12/Rin).
+       The ac bench's gain_db within ±0.05 dB is to come.
+     - partly: ``boxbiq:bench:ac``
+   * - R9
+     - The OTA noise is about twice the plan's figure. A PMOS of 80 µm at 25 µA gives 24.5 nV/√Hz at
+       10 kHz (29.7 at ss, 125 °C), OTA1's noise gain is 3.3, and the total reaches 110 to
+       125 µVrms at ss_hot, not 90.
+     - high
+     - The PMOS input pair is at least 36 µm² each, at minimum load length, as constraints of
+       ``boxbiq/ota/size.py``.
+     - ``tests/test_size.py::test_input_pair_area`` and
+       ``tests/test_cli.py::test_committed_design_was_sized_by_boxbiq_ota`` (40.9 µm² in
+       ``designs/lp1m.json``). The noise bench at every corner is to come.
+     - partly: ``boxbiq:bench:noise``
+   * - R10
+     - The CI fault stage costs three times its budget: three rebuild faults and the guard ring come
+       to about 25 min, and a patched ``compensate.py`` that re-runs the gm/ID sweep in every copy
+       would exceed it.
+     - medium
+     - The gm/ID tables are their own make target, depending only on their generator and the kit's
+       models. Every stage prints its wall time, and extraction is "c" unless a bench shows that
+       wiring resistance matters.
+     - ``scripts/stage`` and ``build/stage-times.txt``, printed by ``.ci/run``. ``make gmid`` depends
+       only on ``boxbiq/ota/gmid.py`` and the kit's model files.
+     - partly: the faults are not built, so the budget is not measured (``boxbiq:ci:budget``)
+   * - R11
+     - Frequencies parse wrongly. quantiphy reads "1meg" as 0.001 with unit "eg", and "1mhz",
+       "−1MHz", "nan" and "inf" are accepted.
+     - medium
+     - ``boxbiq/units.py`` accepts Hz or no unit, "meg" explicitly, and finite positive values only.
+     - ``tests/test_units.py`` (each input of the finding, and 1meg) and
+       ``tests/test_cli.py::test_refused_with_exit_1_and_nothing_written``
+     - covered
+   * - R12
+     - The area estimate left no room for routing. The 8 × 8 cap_cmim array is 0.06 mm², and with
+       channels on TopMetal1 the block comes to 0.15 to 0.19 mm².
+     - low
+     - Route over the array on Metal1 to Metal4. The row is a stretch row, so it is measured and
+       printed.
+     - lp1m.area_um2 from ``signoff run``.
+     - not built: ``boxbiq:cell:lp1m``, ``boxbiq:stretch:area``
+   * - case 1
+     - The common-mode probe must break the CMFB loop. A probe between the output pins and the
+       filter breaks only the path through the filter, because ota_fd holds its whole CMFB.
+       ``signoff sim signoff/lp1m.toml ota_char --schematic --at review_cm_outputs=1`` (2026-12-25,
+       five corners) reads a CM loop gain of −50 to −57 dB at DC and at most −38 to −41 dB there.
+       It never crosses unity, so it would pass a CMFB loop that oscillates, while the CMFB loop
+       probed at the sense pins crosses at 12 to 14 MHz with 66 to 71°.
+     - high
+     - ota_fd has separate sense pins SNSP and SNSN, which the level above joins to OUTP and OUTN.
+       The CM probe sits in those sense connections.
+     - ``benches/ota_char.sp`` measures pm_cm_deg in the sense connections, and the project's row
+       ota_fd_pm_cm (≥ 55°) holds it at every corner on the extracted netlist (58.2° at sf_hot,
+       ``doc/ota_fd.md`` section 7). The loop bench of lp1m is to come.
+     - fixed in ota_fd and ota_char; ``boxbiq:bench:loop``, ``lp1m:spec:phase_margin_cm1``,
+       ``lp1m:spec:phase_margin_cm2``
+   * - case 2
+     - The top-level wiring load on the outputs was left out: the plan's loop bench put ideal wires
+       between the extracted OTAs. ``signoff sim signoff/lp1m.toml ota_char --schematic --at
+       cwire=0.3e-12`` (2026-12-25, five corners) shows that 0.3 pF more on each output costs 3.0 to
+       3.2° of pm_dm (ss_hot 60.9° to 57.7°).
+     - medium
+     - The loop bench must add lp1m's extracted top-level capacitances, to ground and between nets,
+       to the matching nodes at every corner.
+     - The project's row ota_fd_pm_dm_wired (pm_dm ≥ 55° with 0.3 pF on each output) holds 59.8° at
+       ss_hot on the extracted netlist (``doc/ota_fd.md`` section 7). The loop bench is to come.
+     - not built: ``boxbiq:bench:loop``, ``lp1m:spec:phase_margin_dm1``,
+       ``lp1m:spec:phase_margin_dm2``
+   * - R13
+     - rppd_drop as one R12 segment cannot break Q. Dropped on one half, it lowers the differential
+       R12 by 6.7%, not 12.5%. A closed-loop run with extracted OTAs gave Q 0.7351 at tt, 0.7395 at
+       ss_hot and 0.7327 at ff_cold, all inside 0.67165 to 0.74235, and f0 +3.16%, +2.78% and
+       +3.37%.
+     - high
+     - The fault rppd_drop drops one segment of Rq on one half (Q about 0.645 at tt). The R12 reading
+       stays as a second fault, rppd_drop_r12, which must fail f0_error. This table will give its
+       measured Q.
+     - The faults rppd_drop (spec:q) and rppd_drop_r12 (spec:f0_error).
+     - not built: ``boxbiq:fault:rppd_drop``, ``boxbiq:fault:rppd_drop_r12``
+   * - R14
+     - A replica "of the drawn size" carries the compensation. Taken from a drawn R12 segment
+       (0.974 Ru), the clean design reads −2.7% at tt and −3.7% at ss_hot, which fails, while
+       gb_sign_flip reads −2.5% at tt, which passes.
+     - high
+     - The replicas are at the ideal unit size. Their w and l are written to the design JSON before
+       compensation and read by the ac bench.
+     - A test that the replica's length differs from each drawn segment's by that resistor's
+       compensation ratio, and the ac bench that reads it.
+     - not built: ``boxbiq:bench:ac``
+   * - R15
+     - miller_half is absorbed by the sizing it patches. With Cc halved before sizing, GB is 120 MHz,
+       the sizer doubles gm6, the compensation solves again at GBn 120 and the margin is back at 60
+       to 65° (1.2 mA), so no row fails.
+     - high
+     - Cc is patched in what build writes (netlist and layout), after sizing and compensation. A
+       two-pole estimate gives 65° to 50°.
+     - A test on the patched copy (Cc halved, gm6, currents and compensated R unchanged) and the fault
+       miller_half, which must fail spec:phase_margin_dm1.
+     - not built: ``boxbiq:fault:miller_half``, ``boxbiq:bench:loop``
+   * - R16
+     - The startup bench passes railed or ringing outputs. OUTP at VDD and OUTN at 0 V read
+       VOCM = VDD/2 exactly, and a ±100 mV CM limit cycle sampled at one instant passes for about 6%
+       of phases.
+     - high
+     - Over the last 10 µs the bench reports the largest \|VOCM − VDD/2\|, the largest
+       \|OUTP − OUTN\| and the peak-to-peak of each output. A small differential step must then
+       settle to the DC gain.
+     - The startup bench at five corners and at the slow-and-cold crossing, and two test decks, one
+       with a railed pair and one with a ringing CM, which must fail.
+     - not built: ``boxbiq:bench:startup``, ``lp1m:spec:startup``

@@ -122,6 +122,6 @@ and the largest error; a finer VSB grid costs run time in proportion.
 | run | wall time |
 |---|---|
 | `make gmid` (8 cores, `--jobs 8`) | 15.2 s |
-| `taskset -c 0,1 python -m boxbiq.ota.gmid /tmp/gm_t/full2 --jobs 2` | 44.4 s |
+| `taskset -c 0,1 .venv/bin/python -m boxbiq.ota.gmid build/gmid_2cores --jobs 2` | 44.4 s |
 
-Both 2026-12-25, on this machine; the two gave tables with the same digests. 132 MB on disk.
+Both ran on 2026-12-25 on an 8-core machine, and the two gave tables with the same digests. 132 MB on disk.

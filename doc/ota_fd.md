@@ -1,13 +1,14 @@
 # ota_fd: first sizing and characterisation
 
 ota_fd is the fully differential two-stage Miller OTA of lp1m (template
-`boxbiq/netlist/templates/ota_fd.spice.j2`). Sections 1 to 6 are of its first sizing, from the closed-form
-calculation; that sizing is kept as the test input `tests/cases/sizing/hand_sizing.toml`. Since
-`boxbiq ota`, the OTA is sized from the project's own gm/ID tables, and the netlist and layout read those
-sizes from the design JSON (`build/lp1m.json`, committed as `designs/lp1m.json`): section 7. This note gives the hand
-calculation behind the sizes, the loop-gain probe, and the figures of the bench `benches/ota_char.sp`
-at the five corners of `signoff/lp1m.limits.toml`, on the schematic (section 4) and on the
-extracted netlist (section 4b).
+`boxbiq/netlist/templates/ota_fd.spice.j2`). You size it with `boxbiq ota`, which reads the project's own
+gm/ID tables and writes the sizes that the netlist and the layout read into the design JSON
+(`build/lp1m.json`, committed as `designs/lp1m.json`). Section 7 gives that sizing and its figures.
+
+Sections 1 to 6 keep the first sizing, from the closed-form calculation, because `boxbiq ota` follows the
+same method. That sizing is the test input `tests/cases/sizing/hand_sizing.toml`. The bench
+`benches/ota_char.sp` measures it at the five corners of `signoff/lp1m.limits.toml`, on the schematic
+(section 4) and on the extracted netlist (section 4b).
 
 ## 1. Sizes
 
@@ -35,8 +36,8 @@ Values of rppd and cap_cmim were read from the kit's models at tt (an .op and a 
 single elements): rppd is 258 Ohm/sq plus 37 Ohm of heads at w = 2 um; cap_cmim 26 x 26 um is
 1.018 pF, 0.917 pF at bcs and 1.119 pF at wcs (-10 %, +10 %).
 
-All layout rules of the brief hold: names and ports unchanged, ng even, w/ng from 2 to 10 um,
-l from 0.5 to 2 um, rppd w 1 or 2 um with l <= 120 um, cap_cmim sides 7 to 25.5 um.
+The sizes stay inside the ranges that the first layout plan of ota_fd was drawn for: ng even, w/ng from
+2 to 10 um, l from 0.5 to 2 um, rppd w 1 or 2 um with l <= 120 um, cap_cmim sides 7 to 25.5 um.
 
 ## 2. Hand calculation
 
@@ -156,7 +157,7 @@ PM = 74.32 deg. Twice or half the loop gain would read 43.9 / 70.7 deg (DM) and 
 | no_crossing | lg_dm_dc_db, lg_cm_dc_db | -2.50 | -2.50 | 0.1 dB |
 | no_crossing | ugf, pm (both modes) | none | measures failed, nothing printed | - |
 
-Run: `/work/main/.venv/bin/python -m pytest tests/test_loop_probe.py -v`, 2026-12-25: 2 passed.
+Run: `.venv/bin/python -m pytest tests/test_loop_probe.py -v`, 2026-12-25: 2 passed.
 
 ## 4. ota_char at the five corners
 
@@ -185,9 +186,10 @@ Run: `signoff sim signoff/lp1m.toml ota_char --schematic`, 2026-12-25 04:03 UTC,
 | pm_cm_deg (deg) | 68.70 | 66.86 | 70.09 | **66.08** | 70.68 |
 | ugf_cm_mhz (MHz) | 13.35 | 11.99 | 14.16 | 12.30 | 13.84 |
 
-Every corner meets the targets of the brief: pm_dm 60 to 65 deg at the worst corner (ss_hot,
-60.9 deg), pm_cm >= 55 deg with 11 deg to spare (sf_hot), and two OTAs' current at ff_cold
-(0.74 mA) within the block's 1.5 mA with 30 % margin. No corner misses. The thinnest point is
+Every corner meets the design targets of the sizing (`doc/ota_size.md`, section 2) and the margins of
+the specification's phase_margin rows: pm_dm 60 to 65 deg at the worst corner (ss_hot, 60.9 deg), pm_cm
+at least 55 deg with 11 deg to spare (sf_hot), and two OTAs' current at ff_cold (0.74 mA) within the
+supply_current row's 1.5 mA with 30 % margin. No corner misses. The thinnest point is
 ss_hot's pm_dm, 0.9 deg above the 60 deg aimed at.
 
 **Hand against simulation (tt unless named).**

@@ -82,16 +82,8 @@ the sizing of build/lp1m.json (`boxbiq ota`):
             pass ota_fd: no violation
     figures: ota_fd.area_um2=13386 ota_fd.wiring_fF=590.42
 
-The cell is 92.08 um x 145.37 um (GDS bounding box). Earlier runs, on 2026-12-25, passed the same three
-checks:
-- the first hand sizing: 65.98 um x 108.37 um, 481.1 fF;
-- the hand sizing of doc/ota_fd.md, sections 1 to 6: 88.82 um x 121.22 um, 466.9 fF;
-- fourteen other sizings inside the plan's rules: ten random ones, the second sizing of
-  tests/test_layout.py, and three with the smallest, the largest and mixed devices and passives. They
-  measured from 36.2 um x 67.2 um (every ng 2, 1 um fingers, l 0.45 um) to 294.6 um x 312.3 um (every ng
-  32, 10 um fingers, l 4 um, rppd 2 x 120 um, cmim 30 x 30 um).
-
-A script that is not committed ran the fourteen; the tests run two sizings.
+The cell is 92.08 um x 145.37 um (GDS bounding box). `tests/test_layout.py` draws two sizings in every
+run.
 
 ## Not done yet
 

@@ -3,8 +3,8 @@
 `size(tables, loads, corners=("tt", "ss", "ff"), budget=None) -> Sizing` does the hand sizing of
 "ota_fd: first sizing and characterisation" (section 2) itself, with the device figures read from gm/ID
 tables (`tables.lookup(kind, corner, temp, quantity, l, vds, vsb, vgs=, gm_id=)`, the interface of
-`boxbiq.ota.gmid.Tables`). The real tables are not joined yet: every figure below is on a synthetic EKV table
-written for the tests, not on the kit's devices.
+`boxbiq.ota.gmid.Tables`). Every figure below is on a synthetic EKV table written for the tests, not on the
+kit's devices. The sizing from the kit's own tables, as `boxbiq ota` runs it, is in doc/ota_fd.md, section 7.
 
 ## 1. Interface
 
@@ -153,7 +153,7 @@ tt (note section 4): 57.76 MHz, 53.39 MHz, 63.61 deg.
 
 ## 4. Tests
 
-`PYTHONPATH=. /work/main/.venv/bin/python -m pytest tests/test_size.py -v`: the table reads back its closed form
+`PYTHONPATH=. .venv/bin/python -m pytest tests/test_size.py -v`: the table reads back its closed form
 (2 %), the sizes are in the structure of the sizing file and the netlister reads them, every layout rule, the
 input pair >= 36 um2, GB at tt within 1 % of the asked, the same sizes from a table that holds Vgs 0.5 to 1.2 V only, gm1 against the EKV closed form (3 %), the margins
 within their rules, the worst corners (and `worst_corner` with unequal values in both orders), the current as
@@ -163,14 +163,14 @@ Miller range, rppd and cap_cmim against the kit figures of the note, each missin
 three refusals by the tables (a corner, one quantity of one device, one L), a budget too small for the GB, an
 unknown corner, a lossless integrator, corners asked in another order.
 
-Run: `PYTHONPATH=. /work/main/.venv/bin/python -m pytest tests/test_size.py -v`, 2026-12-25 05:49 UTC: 50 passed.
-The whole suite (`PYTHONPATH=. /work/main/.venv/bin/python -m pytest -q`, 2026-12-25 05:51 UTC): 525 passed,
+Run: `PYTHONPATH=. .venv/bin/python -m pytest tests/test_size.py -v`, 2026-12-25 05:49 UTC: 50 passed.
+The whole suite (`PYTHONPATH=. .venv/bin/python -m pytest -q`, 2026-12-25 05:51 UTC): 525 passed,
 2 xfailed (the listed misses of test_design_b).
 
 ## 5. Open points
 
-- Not run: the real tables (not joined), any ngspice bench on a sizing from `size()`; the 15 % comparison of
-  gb_hz and pm_deg with ota_char waits for the join.
+- The kit's tables are joined now. `make check-ota` compares the sizing's prediction with the ota_char bench
+  at tt within 15 % (doc/ota_fd.md, section 7). The synthetic figures of this note were not simulated.
 - The tables carry no drain capacitance (0.8 fF/um assumed) and no Vdsat (2/(gm/ID) used).
 - Noise: first stage only (the pair and its loads); the second stage, the CMFB and the resistors are left out.
 - The CM loop leaves out the input pair's CM path through the filter (small, note section 5a).
