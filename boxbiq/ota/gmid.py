@@ -329,8 +329,10 @@ def read_raw(path: Path) -> tuple[list[str], np.ndarray]:
     return names, data.reshape(n_points, n_vars)
 
 
-def run_ngspice(folder: Path, deck_text: str, kit: Path) -> str:
-    """One ngspice run in folder with the kit's .spiceinit beside the deck; its log. Any error raises."""
+def run_ngspice(folder: Path, deck_text: str, kit: Path, timeout_s: float | None = None) -> str:
+    """One ngspice run in folder with the kit's .spiceinit beside the deck; its log. Any error raises, and so
+    does a run past timeout_s (default TIMEOUT_S)."""
+    timeout_s = TIMEOUT_S if timeout_s is None else timeout_s
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SweepError("ngspice is not on PATH")
@@ -340,9 +342,9 @@ def run_ngspice(folder: Path, deck_text: str, kit: Path) -> str:
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parents[2]), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run([ngspice, "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S, env=env)
+                              timeout=timeout_s, env=env)
     except subprocess.TimeoutExpired:
-        raise SweepError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
+        raise SweepError(f"ngspice ran past {timeout_s:g} s in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "sweep.log").write_text(log)
     errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]

@@ -40,9 +40,33 @@ l from 0.5 to 2 um, rppd w 1 or 2 um with l <= 120 um, cap_cmim sides 7 to 25.5 
 
 ## 2. Hand calculation
 
-Figures of single devices (gm/Id, ro, Cgg, Vdsat) come from DC sweeps of one transistor at the
-target current and Vds at tt, 27 C (an exploration script, not committed); the circuit figures
-below are computed from them in closed form.
+Figures of single devices (gm, gm/Id, ro, Cgg, Cdd, Vgs or Vsg, Vdsat) and of single rppd and cap_cmim
+elements come from `scripts/device_figures.py`. It simulates each transistor alone with the kit's models, at its
+target current and at the terminal voltages it has in the circuit. VCM = VDD/2 is placed on the inputs, the sense
+node and the outputs, xp is at Vgs5, cmfb at Vgs11 and pb at VDD - Vsg3, and the bulk of the input and CMFB pairs
+is at VDD. Cgg and Cdd are the whole 1 MHz capacitance of the gate or the drain. The devices named `_first` are
+those of the first guess (the skeleton commit 9ba1080), m910_10u is the 16 um CMFB pair of an earlier variant at
+10 uA, and rs_w2 is rs at 2 um width. Each of them sits at the nodes of this sizing. You can run both from the
+project's root (2026-12-25 07:26 UTC):
+
+    V="--variant m12_first=m12:w=40e-6,l=1e-6,ng=4 --variant mct_first=mct:w=16e-6,l=2e-6,ng=4,id=20e-6
+       --variant m910_first=m910:w=8e-6,ng=2,id=10e-6 --variant m910_10u=m910:id=10e-6
+       --variant m1112_first=m1112:w=4e-6,id=10e-6 --variant rs_w2=rs:w=2e-6"
+    .venv/bin/python scripts/device_figures.py $V                            # tt, 27 C, VDD 3.3 V
+    .venv/bin/python scripts/device_figures.py --signoff-corner ss_hot $V    # ss, 125 C, VDD 3.0 V, res and cap bcs
+
+The circuit figures below are computed from these in closed form. Against the first version of this section,
+whose device figures came from an exploration script that was not committed, these figures moved:
+- Cgg of m1 from 0.13 to 0.17 pF, of m9 from 48 to 53 fF, of m3/m4 from 58 to 65 fF and of m11 from 34 to
+  39 fF (the old ones were PSP's intrinsic cgg without the overlaps, the column Cgg,i)
+- gm/Id of the pair from 16.3 to 16.8 and gm1 from 0.41 to 0.42 mS
+- gm6 from 1.17 to 1.14 mS, and from 0.92 to 0.90 mS at ss_hot (1.17 mS is the simulated circuit's, section 4)
+- gm9 from 0.113 to 0.111 mS and gm11 from 0.092 to 0.090 mS
+- gm9 of the earlier CMFB variant from 0.072 to 0.088 mS
+- the drains on the output node from ~0.1 pF to 42 fF, and those on cmfb from 20 to 8 fF
+- a 2 x 120 um rppd from 13 to 15.5 kOhm.
+
+The closed-form figures below moved with them, and the other device figures of this section held.
 
 **Current.** IBIAS 10 uA in mb1; mb2 copies it into mb3 (10 uA), the PMOS unit. With every PMOS
 source at l = 1 um the ratios are the widths: mt 5 (50 uA), m7/m8 12.5 (125 uA each), mct 3 (30 uA).
@@ -52,26 +76,27 @@ gm11 grows with the current while the Cgg of m3/m4 on that node stays (section 2
 ff_cold (0.371 mA simulated, below) are 0.74 mA; with 30 % margin 0.97 mA, plus IBIAS and the VCM
 divider, against 1.5 mA.
 
-**Input pair and GB.** The hv PMOS is slow: at 25 uA, 40/1 um gives gm/Id = 8.7 only. For
-gm1 = 0.38 mS (gm/Id = 15) the pair must sit near weak inversion: 120/0.5 um gives gm/Id = 16.3,
-gm1 = 0.41 mS (0.43 mS in the circuit, at Vsd = 1.77 V), with W*L = 60 um2 >= 36 um2 and
-l = 0.5 >= 0.45 um. GB = gm1/(2 pi Cc) = 0.41 mS / (2 pi 0.98 pF) = 66 MHz. The second stage
-drives a resistive load (20 kOhm across, 2 x 31 kOhm of sense resistors, ro5): A2 = gm6 RL =
-1.17 mS x 6.5 kOhm = 7.6, so the Miller integrator reaches A2/(1 + A2) = 0.88 of gm1/Cc, and the
-second pole takes sqrt(1 + (f/p2)^2) = 1.05 more: expected unity-gain frequency of the open loop
-66 x 0.88 / 1.05 = 55 MHz at tt; the DM loop, with beta ~ 1, crosses near it.
+**Input pair and GB.** The hv PMOS is slow: at 25 uA, 40/1 um gives gm/Id = 8.7 only (m12_first). For
+gm1 = 0.38 mS (gm/Id = 15) the pair must sit near weak inversion: 120/0.5 um gives gm/Id = 16.8,
+gm1 = 0.42 mS at the circuit's Vsd = 1.77 V and Vbs = 0.72 V (0.43 mS in the simulated circuit, section 4),
+with W*L = 60 um2 >= 36 um2 and l = 0.5 >= 0.45 um. GB = gm1/(2 pi Cc) = 0.419 mS / (2 pi 0.98 pF) = 68 MHz.
+The second stage drives a resistive load (20 kOhm across, 2 x 30.9 kOhm of sense resistors, ro5 = 46 kOhm,
+ro7 = 0.98 MOhm): A2 = gm6 RL = 1.14 mS x 6.45 kOhm = 7.4, so the Miller integrator reaches A2/(1 + A2) = 0.88
+of gm1/Cc, and the second pole takes sqrt(1 + (f/p2)^2) = 1.05 more: expected unity-gain frequency of the open
+loop 68 x 0.88 / 1.05 = 57 MHz at tt; the DM loop, with beta ~ 1, crosses near it.
 
 **Second stage, phase margin.** In the lossy integrator the feedback at high frequency is
-C1 = 10 pF into the input node, whose own capacitance (Cgg of m1, 0.13 pF) is small: beta ~ 0.99,
-so the DM loop crosses near GB. The output node carries 1 pF of load, ~0.1 pF of m5/m7 drains and
-the 75 fF of cs, and Cx ~ 0.1 pF at the first-stage node (Cgg of m5, drains of m1/m3, rz):
-p2 = (gm6 + GL)/(Cout + Cx) = (1.17 + 0.15) mS / 1.25 pF = 2 pi 168 MHz at tt. rz = 0.55 kOhm is
-0.64/gm6: it moves the right-half-plane zero from gm6/Cc = 190 MHz to
-1/(Cc (1/gm6 - rz)) = 530 MHz. At fu = 55 MHz:
-PM = 90 - atan(55/168) - atan(55/530) = 90 - 18.1 - 5.9 = 66 deg (tt).
-The worst corner is ss_hot (gm6 drops to 0.92 mS at 125 C, rz to 0.51 kOhm): p2 ~ 130 MHz, the
-zero at 1/(0.88 pF x (1.09 - 0.51) kOhm) = 310 MHz, fu ~ 45 MHz, PM ~ 90 - 19 - 8 = 63 deg by this
-estimate; the simulation gives 61 deg (section 4):
+C1 = 10 pF into the input node, whose own capacitance (Cgg of m1, 0.17 pF) is small: beta ~ 0.98,
+so the DM loop crosses near GB. The output node carries 1 pF of load, 42 fF of m5/m7 drains (Cdd 10 and 31 fF)
+and the 75 fF of cs. Cx ~ 0.08 pF sits at the first-stage node: Cgg of m5 43 fF, Cdd of m1 34 fF and of m3 5 fF,
+with rz's own capacitance left out. So
+p2 = (gm6 + GL)/(Cout + Cx) = (1.14 + 0.16) mS / 1.20 pF = 2 pi 172 MHz at tt. rz = 0.55 kOhm is
+0.63/gm6: it moves the right-half-plane zero from gm6/Cc = 185 MHz to
+1/(Cc (1/gm6 - rz)) = 500 MHz. At fu = 57 MHz:
+PM = 90 - atan(57/172) - atan(57/500) = 90 - 18.3 - 6.5 = 65 deg (tt).
+The worst corner is ss_hot. At 125 C gm1 drops to 0.34 mS and gm6 to 0.90 mS, rz to 0.51 kOhm, and Cc is
+0.88 pF at bcs. That gives GB 61 MHz, p2 ~ 141 MHz, the zero at 1/(0.88 pF x (1.11 - 0.51) kOhm) = 300 MHz,
+fu ~ 49 MHz, and PM ~ 90 - 19 - 9 = 62 deg by this estimate. The simulation gives 61 deg (section 4):
 the estimate leaves out the pole at the input node (Rin || Rq || C1 series path) and the
 cmim's own parasitics.
 m56 was chosen at 24 um (not 40) to keep PM in 60 to 65 deg at the worst corner: in an earlier
@@ -81,20 +106,25 @@ Miller-cap fault must reach. Halving Cc doubles fu while p2 hardly moves (Cc >> 
 
 **CMFB.** A CM step v at the sense node moves m9's current by gm9 v/2, the cmfb node by
 gm9 v/(2 gm11), and each first-stage load by gm3 gm9 v/(2 gm11). So Gcm = gm9 gm3/(2 gm11) =
-0.113 mS x (5/3)/2 = 0.094 mS at tt, and fu,cm = Gcm/(2 pi Cc) = 15 MHz, a quarter of the DM loop.
-Poles that the DM loop does not see: the cmfb node, gm11/Ccmfb = 0.092 mS/(2 x 58 + 34 + 20 fF)
-= 2 pi 86 MHz, and the sense node (rs || cs into Cgg of m9, 48 fF), a lead-lag with
-cs/(cs + Cgg9/2) = 0.76 above 1/(2 pi rs cs) = 69 MHz. PM = 90 - atan(15/86) - atan(15/168) - a
-few degrees of the sense network ~ 70 deg; simulated 66 to 71 deg. With mct at 20 uA (m11 at
-10 uA, mirror 5/2) and m910 at 16 um, Gcm was about the same (0.072 mS x 5/2 / 2 = 0.09 mS) but
-the cmfb pole sat at 0.061 mS / 159 fF = 61 MHz, and the simulation gave 59 deg at sf_hot, too
-close to 55.
+0.111 mS x 1.67/2 = 0.093 mS at tt (gm3/gm11 = 0.150/0.090 mS, the mirror's 5/3), and
+fu,cm = Gcm/(2 pi Cc) = 15 MHz, a quarter of the DM loop.
+The DM loop does not see two poles:
+- The cmfb node: gm11/Ccmfb = 0.090 mS/(2 x 65 + 39 + 8 fF) = 2 pi 80 MHz. The capacitance is the Cgg of
+  m3/m4 and of m11, and the Cdd of m9 and m11.
+- The sense node: rs || cs into the Cgg of m9, 53 fF. It is a lead-lag with cs/(cs + Cgg9/2) = 0.74 above
+  1/(2 pi rs cs) = 69 MHz.
+
+PM = 90 - atan(15/80) - atan(15/172) - a few degrees of the sense network ~ 70 deg; simulated 66 to 71 deg.
+In an earlier variant with mct at 20 uA (m11 4/2 um at 10 uA, mirror 5/2) and m910 at 16 um (m910_10u,
+m1112_first), Gcm was higher (0.088 mS x 5/2 / 2 = 0.11 mS) and the cmfb pole lower,
+0.060 mS / (2 x 65 + 27 + 7 fF) = 58 MHz. The simulation gave 59 deg at sf_hot, too close to 55.
 
 **Headroom at 3.0 V (ss_hot, sf_hot).** VCM = 1.5 V. Input side: Vsg1 0.87 V, so the tail has
 3.0 - 1.5 - 0.87 = 0.63 V for a Vdsat of 0.27 V. CMFB side: Vsg9 is 1.07 V (bulk at VDD, body
 effect), leaving 0.43 V to mct for 0.27 V of Vdsat: 0.17 V of margin, the smallest in the cell.
-That is why m910 is 16 um wide and why the PMOS sources are at l = 1 um (Vdsat 0.27 V at ss_hot
-instead of 0.35 V at l = 2 um, where mct had 0.05 V left with the first guess's 8 um pair). m3/m4 sit at Vds = Vgs5 = 0.85 V with
+That is why m910 is 16 um wide. It is also why the PMOS sources are at l = 1 um: Vdsat is 0.27 V at ss_hot,
+against 0.35 V for the first guess's mct at l = 2 um (mct_first, 16/2 um at 20 uA). With the first guess's
+8/1 um pair at 10 uA (m910_first, Vsg9 1.10 V), that mct had 0.05 V left. m3/m4 sit at Vds = Vgs5 = 0.85 V with
 Vdsat 0.33 V.
 
 **Swing.** 1 Vppd at the filter output is +-0.25 V per side around VDD/2. m5 has Vds = 1.50 V and
@@ -105,8 +135,8 @@ THD is not simulated here (the THD row's bench is later work).
 
 **Sense resistors.** rs loads the outputs with 2 rs across in DM (cms is a DM virtual ground):
 61.8 kOhm against the 20 kOhm of the load. At w = 1 um one body of 120 um gives 30.9 kOhm, the most
-the layout rules allow in one segment; 2 um wide would give 13 kOhm and a third less second-stage
-gain. Area: two bodies of 1 x 120 um.
+the layout rules allow in one segment. At 2 um wide it would give 15.5 kOhm (rs_w2) and a sixth less
+second-stage gain (RL 5.35 kOhm against 6.45 kOhm). Area: two bodies of 1 x 120 um.
 
 **Output CM.** The systematic error comes from m3 (Vds = Vgs5) against m11 (Vds = Vgs11):
 simulated -0.7 mV at tt, +0.1 mV at ss_hot, -2.3 mV at ff_cold from VDD/2.
