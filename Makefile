@@ -3,6 +3,8 @@
 SHELL := /bin/bash
 VENV := .venv
 PY := $(VENV)/bin/python
+# The venv's Python must be 3.11, whatever python3 is on the PATH.
+PYTHON311 ?= $(shell command -v python3.11 || echo python3)
 STAGE := scripts/stage
 KLAYOUT := klayout
 export PDK_ROOT ?= /opt/pdk
@@ -19,7 +21,7 @@ all: design signoff
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml constraints.txt
-	python3 -m venv $(VENV)
+	$(PYTHON311) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -c constraints.txt -e '.[test]'
 	touch $@
 
