@@ -23,14 +23,18 @@ $(VENV)/.installed: pyproject.toml constraints.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -c constraints.txt -e '.[test]'
 	touch $@
 
-# The design JSON of lp1m: synth, then ota (sizing from the gm/ID tables, compensation for its GB at tt).
+# The design JSON of lp1m: synth, then ota (sizing from the gm/ID tables, compensation for its GB at tt,
+# then the filter's own elements in its block section).
 # designs/lp1m.json is its committed copy: `make designs/lp1m.json` renews it; `make check-design` compares.
 SYNTH_LP1M := --topo tow-thomas --shape lp --f0 1MHz --q 0.707 --diff --load-c 1p --load-r 20k
 SYNTH_SRC := $(wildcard boxbiq/*.py boxbiq/theory/*.py)
 design: build/lp1m.json
 build/lp1m.synth.json: $(SYNTH_SRC) | venv
 	@$(STAGE) synth $(VENV)/bin/boxbiq synth $(SYNTH_LP1M) -o $@
-build/lp1m.json: build/lp1m.synth.json build/gmid/manifest.json boxbiq/ota/size.py | venv
+# The filter's own rppd and cap_cmim are sized in ngspice from the kit's passive models (boxbiq/passives.py).
+KIT_PASSIVES := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/,models/cornerRES.lib models/resistors_mod.lib \
+	models/cornerCAP.lib models/capacitors_mod.lib osdi/r3_cmc.osdi)
+build/lp1m.json: build/lp1m.synth.json build/gmid/manifest.json boxbiq/ota/size.py $(KIT_PASSIVES) | venv
 	@$(STAGE) ota $(VENV)/bin/boxbiq ota $< --corners tt,ss,ff --tables build/gmid -o $@
 designs/lp1m.json: build/lp1m.json
 	cp $< $@

@@ -223,6 +223,8 @@ def ota(
         fail(f"{design_json}: the design has no loads; give boxbiq synth --load-c and --load-r")
     if design.scaled is None or design.f0_hz is None:
         fail(f"{design_json}: the design has no scaled values (no --f0)")
+    if design.units is None:
+        fail(f"{design_json}: the design has no unit elements (units) to draw the filter from")
     try:
         found = Tables.load(tables)
         # the tables' content, less when, how fast and by which command line they were swept
@@ -262,16 +264,29 @@ def ota(
         corners={c: OtaCorner(**{k: plain(getattr(f, k)) for k in fields}) for c, f in sized.corners.items()},
         worst=dict(sized.worst), design={k: plain(v) for k, v in sized.design.items()},
         filter_loads={k: (None if v is None else float(v)) for k, v in loads.items()})
+    # the filter's own elements, at the compensated values, from the kit's models
+    from boxbiq import block as block_of
+    from boxbiq.passives import CalibrationError
+    compensated_si = scale.scaled(result.compensated, design.f0_hz, r_base)
+    words = shlex.join(_request_words(sys.argv[2:]))
+    try:
+        version = gmid_version()
+        made_block, fits = block_of.make(design.units, compensated_si,
+                                         f"boxbiq {__version__} ota {words}: rppd and cap_cmim in {version} at tt, 27 C")
+    except (CalibrationError, GmidError, ValueError) as error:
+        fail(f"block: {error}")
     made = design.model_copy(update={
+        "block": made_block,
         "gbn": gbn,
         "normalized": ElementSet(ideal=design.normalized.ideal, compensated=result.compensated),
         "scaled": ElementSet(ideal=design.scaled.ideal,
-                             compensated=scale.scaled(result.compensated, design.f0_hz, r_base)),
+                             compensated=compensated_si),
         "pairs": Pairs(ideal_at_gbn=Pair(w0=ideal_pair.w0, q=ideal_pair.q),
                        compensated=Pair(w0=comp_pair.w0, q=comp_pair.q)),
         "ota": made_ota})
     show_ota(made_ota, asked)
     show(made, normalized=False)
+    show_block(made_block, fits)
     target = output if output is not None else design_json
     try:
         save(made, target)
@@ -306,6 +321,42 @@ def show_ota(made_ota, asked) -> None:
             sizes.add_row(name, "rppd" if table_name == "res" else "cap_cmim", f"{dev['w'] * 1e6:.4g}",
                           f"{dev['l'] * 1e6:.4g}", "-")
     out.print(sizes)
+
+
+def gmid_version() -> str:
+    """ngspice's release name, such as ngspice-45."""
+    import re
+
+    from boxbiq.ota.gmid import ngspice_version
+    line = ngspice_version()
+    found = re.search(r"ngspice-\S+", line)
+    return found.group(0) if found else line
+
+
+def show_block(block, fits) -> None:
+    out = Console(highlight=False)
+    for w, line in sorted(fits.rppd.items()):
+        out.print(f"rppd w {w * 1e6:g} um: {line.ohm_per_m * 1e-6:.6g} ohm/um, sheet {line.sheet_ohm:.5g} ohm/sq of "
+                  f"the drawn w, head {line.head_ohm:.5g} ohm (both ends), tt, 27 C")
+    out.print(f"cap_cmim: {fits.cmim.farad_per_m2 * 1e3:.6g} fF/um2 and {fits.cmim.farad_per_m * 1e9:.6g} fF/um "
+              f"of perimeter, tt, 27 C")
+    table = Table(title="lp1m's own elements (l on the 10 nm grid, values from the kit's models)")
+    for column in ("element", "device", "count", "w (um)", "l (um)", "each"):
+        table.add_column(column, justify="left" if column in ("element", "device") else "right")
+    for name, string in block.res:
+        table.add_row(name, "rppd", str(string.segments), f"{string.w * 1e6:g}", f"{string.l * 1e6:g}",
+                      f"{string.ohm:.6g} ohm")
+    table.add_row("replica", "rppd", "1", f"{block.replica.w * 1e6:g}", f"{block.replica.l * 1e6:g}",
+                  f"{block.replica.ohm:.6g} ohm")
+    table.add_row("vcm (RVH, RVL)", "rppd", str(block.vcm.segments), f"{block.vcm.w * 1e6:g}",
+                  f"{block.vcm.l * 1e6:g}", f"{block.vcm.ohm:.6g} ohm")
+    for name, bank in block.cap:
+        table.add_row(name, "cap_cmim", str(bank.units), f"{block.cap_unit.w * 1e6:g}", f"{block.cap_unit.l * 1e6:g}",
+                      f"{block.cap_unit.farad * 1e12:.6g} pF")
+    for name, dev in block.bias:
+        table.add_row(name, f"sg13_hv_{dev.kind}", f"ng {dev.ng}", f"{dev.w * 1e6:g}", f"{dev.l * 1e6:g}", "-")
+    out.print(table)
+    out.print(f"r0c0 = {block.r0c0_s * 1e9:.6g} ns (replica times cap unit)")
 
 
 def _request_words(words: list[str]) -> list[str]:

@@ -1,7 +1,7 @@
 """The design JSON: the interface between boxbiq's commands.
 
-Every key is required (a value may be null where it says so), an unknown key is an error, and every
-element value is finite and positive. Errors name the key. A save goes to a temporary file in the same
+Every key is required (a value may be null where it says so; block may also be absent), an unknown key
+is an error, and every element value is finite and positive. Errors name the key. A save goes to a temporary file in the same
 folder and is renamed into place, so a crash leaves the old file.
 """
 
@@ -103,6 +103,103 @@ class Ota(Strict):
         return self
 
 
+def _on_grid(value: float) -> float:
+    if abs(value * 1e8 - round(value * 1e8)) > 1e-6:
+        raise ValueError(f"{value!r} m is off the layout's 10 nm grid")
+    return value
+
+
+def _length(low: float, high: float):
+    return Annotated[float, Field(ge=low, le=high, allow_inf_nan=False), AfterValidator(_on_grid)]
+
+
+RppdW = _length(0.5e-6, 50e-6)
+RppdL = _length(0.5e-6, 1e-3)
+CmimSide = _length(1.14e-6, 100e-6)
+Count = Annotated[int, Field(ge=1, le=64, strict=True)]
+VCM_SEGMENT_L_MAX = 120e-6
+
+
+class RppdString(Strict):
+    """A resistor of the block: segments equal rppd in series (b = 0), ohm of one segment at tt, 27 C."""
+    segments: Count
+    w: RppdW
+    l: RppdL
+    ohm: Positive
+
+
+class RppdSegment(Strict):
+    w: RppdW
+    l: RppdL
+    ohm: Positive
+
+
+class CapUnit(Strict):
+    """One square cap_cmim; farad at tt, 27 C."""
+    w: CmimSide
+    l: CmimSide
+    farad: Positive
+
+    @model_validator(mode="after")
+    def _square(self):
+        if self.w != self.l:
+            raise ValueError(f"w {self.w!r} and l {self.l!r} differ: the unit is square")
+        return self
+
+
+class CapBank(Strict):
+    units: Count
+
+
+class BlockMos(Strict):
+    kind: Literal["nmos", "pmos"]
+    w: Annotated[float, Field(ge=0.3e-6, le=1e-3, allow_inf_nan=False)]
+    l: Annotated[float, Field(ge=0.45e-6, le=20e-6, allow_inf_nan=False)]
+    ng: Count
+
+    @model_validator(mode="after")
+    def _fingers(self):
+        if self.w / self.ng < 0.3e-6 * (1 - 1e-9):
+            raise ValueError(f"w {self.w:g} in ng {self.ng} is a finger under 0.3 um")
+        return self
+
+
+class BlockRes(Strict):
+    rin: RppdString
+    r12: RppdString
+    r21: RppdString
+    rq: RppdString
+
+
+class BlockCap(Strict):
+    c1: CapBank
+    c2: CapBank
+
+
+class BlockBias(Strict):
+    mn: BlockMos
+    mp: BlockMos
+
+
+class Block(Strict):
+    """The filter's own elements as drawn: what `boxbiq ota` sized after the compensation, for the netlist and
+    the layout. Lengths are on the 10 nm grid, values from the kit's models at tt, 27 C (boxbiq.passives)."""
+    generated_by: str
+    res: BlockRes
+    replica: RppdSegment            # one segment at units.r_unit_ohm, before compensation
+    cap_unit: CapUnit
+    cap: BlockCap
+    r0c0_s: Positive                # replica.ohm * cap_unit.farad
+    vcm: RppdString                 # the VDD/2 divider: RVH and RVL of this string each
+    bias: BlockBias
+
+    @model_validator(mode="after")
+    def _vcm_segments(self):
+        if self.vcm.l > VCM_SEGMENT_L_MAX * (1 + 1e-9):
+            raise ValueError(f"vcm.l: {self.vcm.l:g} m, longer than a segment may be ({VCM_SEGMENT_L_MAX:g} m)")
+        return self
+
+
 class Complement(Strict):
     """How a notch or allpass was made from a bandpass: its input and ground swapped (Hc = 1 - H)."""
     of_shape: Literal["bp"]
@@ -129,6 +226,24 @@ class Design(Strict):
     loads: Optional[Loads]
     ota: Optional[Ota]
     complement: Optional[Complement]
+    block: Optional[Block] = None    # may be absent: synth and complement give none
+
+    @model_validator(mode="after")
+    def _block_has_the_counts(self):
+        if self.block is None:
+            return self
+        if self.units is None:
+            raise ValueError("block: the design has no units for its segments and cap units")
+        counts = self.units.counts
+        got = {"res.rin.segments": (self.block.res.rin.segments, "Rin"),
+               "res.r12.segments": (self.block.res.r12.segments, "R12"),
+               "res.r21.segments": (self.block.res.r21.segments, "R21"),
+               "res.rq.segments": (self.block.res.rq.segments, "Rq"),
+               "cap.c1.units": (self.block.cap.c1.units, "C1"), "cap.c2.units": (self.block.cap.c2.units, "C2")}
+        for key, (value, name) in got.items():
+            if counts.get(name) != value:
+                raise ValueError(f"block.{key}: {value} against units.counts.{name} {counts.get(name)}")
+        return self
 
 
 class DesignError(ValueError):

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -60,3 +61,66 @@ def test_save_is_atomic_and_round_trips(tmp_path, monkeypatch):
     monkeypatch.undo()
     dj.save(d, path)
     assert dj.load(path) == d
+
+
+LP1M = Path(__file__).parents[1] / "designs" / "lp1m.json"
+
+
+def lp1m() -> dict:
+    return json.loads(LP1M.read_text())
+
+
+def test_block_is_read_and_may_be_absent():
+    assert dj.load(LP1M).block.res.rq.segments == 6
+    data = good()
+    data.pop("block", None)
+    assert dj.parse(json.dumps(data)).block is None
+    assert dj.parse(json.dumps(data | {"block": None})).block is None
+
+
+@pytest.mark.parametrize("change, key", [
+    (lambda b: b["res"].pop("rq"), "block.res.rq: Field required"),
+    (lambda b: b["res"].update(rx=b["res"]["rq"]), "block.res.rx: Extra inputs"),
+    (lambda b: b["vcm"].pop("ohm"), "block.vcm.ohm: Field required"),
+    (lambda b: b.update(colour="blue"), "block.colour: Extra inputs"),
+    (lambda b: b["res"]["rin"].update(w=0.49e-6), "block.res.rin.w: Input should be greater"),
+    (lambda b: b["res"]["rq"].update(l=13.405e-6), "block.res.rq.l: Value error, 1.3405e-05 m is off"),
+    (lambda b: b["res"]["rq"].update(l="13.4u"), "block.res.rq.l"),
+    (lambda b: b["res"]["r12"].update(ohm=float("nan")), "block.res.r12.ohm"),
+    (lambda b: b["res"]["rq"].update(segments=5), "block.res.rq.segments: 5 against units.counts.Rq 6"),
+    (lambda b: b["res"]["rq"].update(segments=65), "block.res.rq.segments: Input should be less"),
+    (lambda b: b["res"]["rq"].update(segments=6.0), "block.res.rq.segments: Input should be a valid integer"),
+    (lambda b: b["cap"]["c2"].update(units=8), "block.cap.c2.units: 8 against units.counts.C2 9"),
+    (lambda b: b["cap_unit"].update(l=28.8e-6), "block.cap_unit: Value error, w 2.881e-05 and l 2.88e-05 differ"),
+    (lambda b: b["cap_unit"].update(w=100.01e-6, l=100.01e-6), "block.cap_unit.w: Input should be less"),
+    (lambda b: b["vcm"].update(l=120.01e-6), "block: Value error, vcm.l: 0.00012001 m, longer"),
+    (lambda b: b["bias"]["mn"].update(kind="nokit"), "block.bias.mn.kind"),
+    (lambda b: b["bias"]["mp"].update(ng=54), "block.bias.mp: Value error, w 1.6e-05 in ng 54 is a finger under"),
+    (lambda b: b["bias"]["mp"].update(l=0.44e-6), "block.bias.mp.l: Input should be greater"),
+    (lambda b: b.pop("r0c0_s"), "block.r0c0_s: Field required"),
+])
+def test_bad_block_names_the_key(change, key, tmp_path):
+    data = lp1m()
+    change(data["block"])
+    path = tmp_path / "d.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(dj.DesignError, match=re.escape(key)):
+        dj.load(path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda b: b["vcm"].update(l=120e-6),
+    lambda b: b["res"]["rin"].update(w=0.5e-6),
+    lambda b: b["bias"]["mp"].update(ng=53),
+    lambda b: b["res"]["rq"].update(l=13.41e-6),
+])
+def test_block_at_its_limits_is_read(change):
+    data = lp1m()
+    change(data["block"])
+    dj.parse(json.dumps(data))
+
+
+def test_block_without_units_is_refused():
+    data = lp1m() | {"units": None}
+    with pytest.raises(dj.DesignError, match="block: the design has no units"):
+        dj.parse(json.dumps(data))
