@@ -45,10 +45,10 @@ check-ota: build/lp1m.json build/netlist/ota_fd.spice | venv
 	@mkdir -p build/check
 	@$(STAGE) check-ota bash -c 'signoff sim signoff/lp1m.toml ota_char --schematic --corner tt > build/check/ota_char_tt.txt && $(PY) scripts/compare_ota.py build/lp1m.json build/check/ota_char_tt.txt'
 
-NETLISTS := build/netlist/ota_fd.spice
+NETLISTS := build/netlist/ota_fd.spice build/netlist/lp1m.spice
 netlists: $(NETLISTS)
-build/netlist/ota_fd.spice: build/lp1m.json boxbiq/netlist/__init__.py boxbiq/netlist/templates/ota_fd.spice.j2 | venv
-	@$(STAGE) netlists $(PY) -m boxbiq.netlist $< $@
+build/netlist/%.spice: build/lp1m.json boxbiq/netlist/__init__.py boxbiq/netlist/templates/%.spice.j2 | venv
+	@$(STAGE) netlists $(PY) -m boxbiq.netlist $< $@ --cell $*
 
 # Layout in two steps: the KLayout binary draws the templates from the kit's PCells (only it loads them),
 # then laygo2 in the venv places and routes them and writes the cell through klayout.db.

@@ -1,5 +1,6 @@
 """The ota_fd schematic renders the sizes it is given, and refuses a sizing it can't trust."""
 
+import json
 import re
 import subprocess
 import sys
@@ -122,3 +123,119 @@ def test_design_json_sizing_is_checked_like_a_file(tmp_path):
     bad.write_text(json.dumps(design))
     with pytest.raises(SizingError, match=r"ota\.sizing: mos\.m12\.l"):
         load_sizing(bad)
+
+
+# lp1m: each instance prefix of the template and the block entry it is drawn from
+STRINGS = {"RINP": "rin", "RINN": "rin", "RQP": "rq", "RQN": "rq", "R12P": "r12", "R12N": "r12",
+           "R21P": "r21", "R21N": "r21", "RVH": "vcm", "RVL": "vcm"}
+BANKS = {"C1P": "c1", "C1N": "c1", "C2P": "c2", "C2N": "c2"}
+ENDS = {"RINP": ("INP", "a1n"), "RINN": ("INN", "a1p"), "RQP": ("o1p", "a1n"), "RQN": ("o1n", "a1p"),
+        "R12P": ("OUTN", "a1n"), "R12N": ("OUTP", "a1p"), "R21P": ("o1p", "a2n"), "R21N": ("o1n", "a2p"),
+        "RVH": ("VDD", "vcm"), "RVL": ("vcm", "VSS")}
+KIT_DEVICES = {"rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def lp1m_lines(text):
+    """(name, nodes, model, params) of every instance line of the lp1m subcircuit."""
+    body = re.search(r"(?ms)^\.subckt lp1m .*?$(.*?)^\.ends lp1m$", text).group(1)
+    found = []
+    for line in body.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            plain = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=") for word in words if "=" in word)
+            found.append((words[0][1:], plain[:-1], plain[-1], params))
+    return found
+
+
+def lp1m_text(path=DESIGN):
+    from boxbiq.netlist import netlist
+    return netlist("lp1m", path)
+
+
+def test_lp1m_has_the_designs_units():
+    block = json.loads(DESIGN.read_text())["block"]
+    lines = lp1m_lines(lp1m_text())
+    names = [name for name, *_ in lines]
+    assert len(names) == len(set(names))
+    for prefix, key in STRINGS.items():
+        size = block["vcm"] if key == "vcm" else block["res"][key]
+        segments = [line for line in lines if re.fullmatch(rf"{prefix}\d+", line[0])]
+        assert len(segments) == size["segments"], prefix
+    for prefix, key in BANKS.items():
+        units = [line for line in lines if re.fullmatch(rf"{prefix}\d+", line[0])]
+        assert len(units) == block["cap"][key]["units"], prefix
+    counted = sum(block["res"][STRINGS[p]]["segments"] for p in STRINGS if STRINGS[p] != "vcm") \
+        + 2 * block["vcm"]["segments"] + sum(block["cap"][BANKS[p]]["units"] for p in BANKS)
+    print(f"lp1m: {len(lines)} instances, {counted} of them rppd segments and cap_cmim units")
+    assert len(lines) == counted + 2 + 5       # two OTAs and five bias devices
+
+
+def test_lp1m_segments_chain_at_their_resistors_size():
+    block = json.loads(DESIGN.read_text())["block"]
+    lines = lp1m_lines(lp1m_text())
+    for prefix, key in STRINGS.items():
+        size = block["vcm"] if key == "vcm" else block["res"][key]
+        segments = sorted((line for line in lines if re.fullmatch(rf"{prefix}\d+", line[0])),
+                          key=lambda line: int(line[0][len(prefix):]))
+        for _, nodes, model, params in segments:
+            assert model == "rppd" and nodes[2] == "VSS" and params["b"] == "0"
+            assert float(params["l"]) == pytest.approx(size["l"], rel=1e-6), prefix
+            assert float(params["w"]) == pytest.approx(size["w"], rel=1e-6), prefix
+        # one series path from one end to the other
+        path = [segments[0][1][0]] + [nodes[1] for _, nodes, _, _ in segments]
+        assert all(a[1][1] == b[1][0] for a, b in zip(segments, segments[1:]))
+        assert (path[0], path[-1]) == ENDS[prefix]
+    unit = block["cap_unit"]
+    for name, nodes, model, params in lines:
+        if model == "cap_cmim":
+            assert (float(params["w"]), float(params["l"])) == pytest.approx((unit["w"], unit["l"]), rel=1e-6)
+
+
+def test_lp1m_ports_devices_and_no_multiplier():
+    text = lp1m_text()
+    assert re.search(r"(?m)^\.subckt lp1m VDD VSS INP INN OUTP OUTN IBIAS$", text)
+    lines = lp1m_lines(text)
+    models = {model for _, _, model, _ in lines}
+    assert models <= KIT_DEVICES | {"ota_fd"}, models - KIT_DEVICES
+    assert not [name for name, _, _, params in lines if "m" in params]
+    assert not re.search(r"(?im)^[RCLEFGHVIB]", re.search(r"(?ms)^\.subckt lp1m.*?^\.ends", text).group(0))
+    otas = [nodes for name, nodes, model, _ in lines if model == "ota_fd"]
+    assert otas == [["VDD", "VSS", "a1p", "a1n", "o1p", "o1n", "o1p", "o1n", "vcm", "ib1"],
+                    ["VDD", "VSS", "a2p", "a2n", "OUTP", "OUTN", "OUTP", "OUTN", "vcm", "ib2"]]
+
+
+def test_lp1m_counts_follow_the_design(tmp_path):
+    design = json.loads(DESIGN.read_text())
+    design["units"]["counts"]["Rq"] = 7
+    design["block"]["res"]["rq"]["segments"] = 7
+    changed = tmp_path / "seven.json"
+    changed.write_text(json.dumps(design))
+    lines = lp1m_lines(lp1m_text(changed))
+    assert len([line for line in lines if re.fullmatch(r"RQP\d+", line[0])]) == 7
+
+
+@pytest.mark.parametrize("case, says", [
+    (ROOT / "tests" / "cases" / "design" / "tow_thomas_lp.json", "no block section"),
+    (ROOT / "tests" / "cases" / "design" / "garbled.json", "not JSON"),
+    (ROOT / "tests" / "cases" / "design" / "no_such.json", "no such design file"),
+])
+def test_lp1m_without_a_block_is_refused(case, says, tmp_path):
+    from boxbiq.netlist import SizingError
+    with pytest.raises(SizingError, match=says):
+        lp1m_text(case)
+    out = tmp_path / "lp1m.spice"
+    done = subprocess.run([sys.executable, "-m", "boxbiq.netlist", str(case), str(out), "--cell", "lp1m"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1 and done.stderr.startswith("error: ") and says in done.stderr, done.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_lp1m_garbled_block_names_the_key(tmp_path):
+    from boxbiq.netlist import SizingError
+    design = json.loads(DESIGN.read_text())
+    del design["block"]["vcm"]["segments"]
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps(design))
+    with pytest.raises(SizingError, match=r"block\.vcm\.segments: Field required"):
+        lp1m_text(bad)

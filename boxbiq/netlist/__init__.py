@@ -101,6 +101,19 @@ def check_sizing(data: dict, path) -> dict:
     return data
 
 
+def load_block(path: str | os.PathLike) -> dict:
+    """The block section of a design JSON, checked by boxbiq.design; every error names the key."""
+    from boxbiq.design import DesignError, load
+
+    try:
+        design = load(path)
+    except DesignError as error:
+        raise SizingError(str(error)) from None
+    if design.block is None:
+        raise SizingError(f"{path}: no block section in this design (block): run boxbiq ota on it first")
+    return design.block.model_dump(mode="json")
+
+
 def si(value: float) -> str:
     """A SPICE number: six significant digits, no unit."""
     return f"{value:.6g}"
@@ -117,6 +130,31 @@ def render(template: str, sizing: dict, source: str) -> str:
     return text.lstrip("\n")
 
 
+def render_block(block: dict, source: str, cell: str = "lp1m") -> str:
+    import jinja2
+
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    env.filters["si"] = si
+    text = env.get_template(f"{cell}.spice.j2").render(
+        cell=cell, res=block["res"], cap=block["cap"], cap_unit=block["cap_unit"], vcm=block["vcm"],
+        bias=block["bias"], source=source)
+    return text.lstrip("\n")
+
+
+# each cell: how its netlist is made from a design JSON or sizing file
+CELLS = {
+    "ota_fd": lambda path: render("ota_fd.spice.j2", load_sizing(path), str(path)),
+    "lp1m": lambda path: render_block(load_block(path), str(path)),
+}
+
+
+def netlist(cell: str, path: str | os.PathLike) -> str:
+    if cell not in CELLS:
+        raise SizingError(f"cell {cell!r}: boxbiq.netlist makes {', '.join(CELLS)}")
+    return CELLS[cell](path)
+
+
 def write_atomic(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
@@ -126,14 +164,18 @@ def write_atomic(path: Path, text: str) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """python -m boxbiq.netlist SIZING OUT.spice"""
-    argv = sys.argv[1:] if argv is None else argv
+    """python -m boxbiq.netlist SIZING OUT.spice [--cell ota_fd|lp1m]"""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    cell = "ota_fd"
+    if "--cell" in argv:
+        at = argv.index("--cell")
+        cell = argv[at + 1] if at + 1 < len(argv) else ""
+        del argv[at:at + 2]
     if len(argv) != 2:
-        print("usage: python -m boxbiq.netlist SIZING.toml OUT.spice", file=sys.stderr)
+        print("usage: python -m boxbiq.netlist SIZING OUT.spice [--cell ota_fd|lp1m]", file=sys.stderr)
         return 1
     try:
-        sizing = load_sizing(argv[0])
-        text = render("ota_fd.spice.j2", sizing, argv[0])
+        text = netlist(cell, argv[0])
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
