@@ -45,21 +45,29 @@ check-ota: build/lp1m.json build/netlist/ota_fd.spice | venv
 	@mkdir -p build/check
 	@$(STAGE) check-ota bash -c 'signoff sim signoff/lp1m.toml ota_char --schematic --corner tt > build/check/ota_char_tt.txt && $(PY) scripts/compare_ota.py build/lp1m.json build/check/ota_char_tt.txt'
 
-NETLISTS := build/netlist/ota_fd.spice build/netlist/lp1m.spice
+# Netlists and layouts of both cells by boxbiq build, one cell and stage a rule (boxbiq/build.py names
+# each cell's layout steps).
+BOXBIQ := $(VENV)/bin/boxbiq
+CELLS := ota_fd lp1m
+ENGINE ?= laygo2
+NETLIST_SRC := boxbiq/build.py boxbiq/design.py boxbiq/netlist/__init__.py
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 netlists: $(NETLISTS)
-build/netlist/%.spice: build/lp1m.json boxbiq/netlist/__init__.py boxbiq/netlist/templates/%.spice.j2 | venv
-	@$(STAGE) netlists $(PY) -m boxbiq.netlist $< $@ --cell $*
+build/netlist/%.spice: build/lp1m.json $(NETLIST_SRC) boxbiq/netlist/templates/%.spice.j2 | venv
+	@$(STAGE) netlists $(BOXBIQ) build $< --cell $* --stage netlist
 
 # Layout in two steps: the KLayout binary draws the templates from the kit's PCells (only it loads them),
 # then laygo2 in the venv places and routes them and writes the cell through klayout.db.
-LAYOUT_SRC := $(wildcard boxbiq/layout/*.py) boxbiq/netlist/__init__.py boxbiq/netlist/templates/ota_fd.spice.j2
-GDS := build/gds/ota_fd.gds
+LAYOUT_SRC := $(wildcard boxbiq/layout/*.py) $(NETLIST_SRC) $(wildcard boxbiq/netlist/templates/*.spice.j2)
+GDS := $(CELLS:%=build/gds/%.gds)
+TEMPLATES := $(CELLS:%=build/gds/%_templates.gds)
+.SECONDARY: $(TEMPLATES)
 gds: $(GDS)
-build/gds/ota_fd_templates.gds: build/lp1m.json $(LAYOUT_SRC)
-	@mkdir -p $(@D)
-	@$(STAGE) templates $(KLAYOUT) -zz -r boxbiq/layout/klayout_templates.py -rd sizing=$< -rd out=$@
-build/gds/ota_fd.gds: build/lp1m.json build/gds/ota_fd_templates.gds $(LAYOUT_SRC) | venv
-	@$(STAGE) layout $(PY) -m boxbiq.layout $< $@
+build/gds/%_templates.gds: build/lp1m.json $(LAYOUT_SRC) | venv
+	@$(STAGE) templates env KLAYOUT=$(KLAYOUT) $(BOXBIQ) build $< --cell $* --stage templates
+build/gds/%.gds: build/lp1m.json build/gds/%_templates.gds $(LAYOUT_SRC) | venv
+	@$(STAGE) layout $(BOXBIQ) build $< --cell $* --stage layout --engine $(ENGINE)
+build/gds/lp1m.gds: build/gds/ota_fd.gds
 
 # gm/ID tables of the hv MOSFETs for the OTA sizing: swept once, again only when gmid.py or the kit's models change.
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice

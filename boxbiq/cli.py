@@ -29,7 +29,7 @@ def fail(message: str) -> None:
 
 @app.callback()
 def main() -> None:
-    """boxbiq turns a biquad request into a block: synth, complement, sens and ota now; build, verify and
+    """boxbiq turns a biquad request into a block: synth, complement, sens, ota and build now; verify and
     datasheet to come."""
 
 
@@ -293,6 +293,28 @@ def ota(
     except OSError as error:
         fail(f"{target}: {error}")
     print(f"wrote {target}")
+
+
+@app.command()
+def build(
+    design_json: Path = typer.Argument(..., help="lp1m's design JSON from boxbiq ota (with its block section)"),
+    engine: str = typer.Option("laygo2", "--engine", help="placement and wires: laygo2 or klayout"),
+    out: Path = typer.Option(Path("build"), "--out", help="folder of netlist/ and gds/"),
+    cell: Optional[list[str]] = typer.Option(None, "--cell", help="only this cell (ota_fd, lp1m); repeatable"),
+    stage: Optional[list[str]] = typer.Option(None, "--stage", help="only this stage (netlist, templates, layout)"),
+) -> None:
+    """Write the netlists and layouts of ota_fd and lp1m: netlist/CELL.spice and gds/CELL.gds under --out."""
+    from boxbiq import build as builder
+
+    try:
+        plan = builder.prepare(design_json, out, cells=tuple(cell or builder.CELLS),
+                               stages=tuple(stage or builder.STAGES), engine=engine)
+    except builder.BuildError as error:
+        fail(str(error))
+    try:
+        builder.run(plan, echo=lambda line: print(line, flush=True))
+    except (builder.BuildError, OSError) as error:
+        fail(str(error))
 
 
 def show_ota(made_ota, asked) -> None:

@@ -1,0 +1,102 @@
+"""boxbiq build: every refusal before the first write, the layout steps taken from one table, the engine
+printed for each cell."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from boxbiq import build as builder
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "lp1m.json"
+CASES = ROOT / "tests" / "cases"
+STUBS = ("tests/cases/build/stub_templates.py", "tests.cases.build.stub_layout")
+
+
+def boxbiq_build(*words, cwd):
+    return subprocess.run([sys.executable, "-m", "boxbiq.cli", "build", *words], capture_output=True, text=True,
+                          cwd=cwd, timeout=600)
+
+
+def without(key, tmp_path):
+    design = json.loads(DESIGN.read_text())
+    design[key] = None
+    path = tmp_path / f"no_{key}.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
+@pytest.mark.parametrize("case, words, says", [
+    ("missing", [], "no such design file"),
+    ("garbled", [], "not JSON"),
+    ("synth", [], "no OTA sizing"),
+    ("no_block", [], "no block section"),
+    ("no_ota", [], "no OTA sizing"),
+    ("good", ["--engine", "nokit"], "--engine 'nokit'"),
+    ("good", ["--cell", "nokit"], "cell nokit"),
+    ("good", ["--stage", "drc"], "stage drc"),
+])
+def test_refused_and_nothing_written(case, words, says, tmp_path):
+    paths = {"missing": tmp_path / "none.json", "garbled": CASES / "design" / "garbled.json",
+             "synth": CASES / "design" / "tow_thomas_lp.json", "good": DESIGN}
+    design = paths.get(case) or without(case[3:], tmp_path)
+    before = sorted(tmp_path.iterdir())
+    done = boxbiq_build(str(design), "--out", str(tmp_path / "out"), *words, cwd=tmp_path)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert done.stderr.startswith("error: ") and says in " ".join(done.stderr.split()), done.stderr
+    assert "Traceback" not in done.stderr
+    assert sorted(tmp_path.iterdir()) == before
+
+
+def test_a_missing_layout_step_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setitem(builder.LAYOUT_STEPS, "lp1m", ("boxbiq/layout/no_such_templates.py", STUBS[1]))
+    with pytest.raises(builder.BuildError, match="no_such_templates.py is not in this tree"):
+        builder.prepare(DESIGN, tmp_path / "out")
+    monkeypatch.setitem(builder.LAYOUT_STEPS, "lp1m", (STUBS[0], "boxbiq.layout.no_such"))
+    with pytest.raises(builder.BuildError, match=r"layout module boxbiq\.layout\.no_such is not in this tree"):
+        builder.prepare(DESIGN, tmp_path / "out")
+    assert not list(tmp_path.iterdir())
+
+
+def test_a_garbled_block_writes_nothing(tmp_path):
+    design = json.loads(DESIGN.read_text())
+    design["block"]["res"]["rq"]["l"] = -1
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps(design))
+    done = boxbiq_build(str(bad), "--out", str(tmp_path / "out"), cwd=tmp_path)
+    assert done.returncode == 1 and "block.res.rq.l" in done.stderr, done.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["bad.json"]
+
+
+def test_steps_run_from_the_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.syspath_prepend(str(ROOT))
+    monkeypatch.setitem(builder.LAYOUT_STEPS, "lp1m", STUBS)
+    plan = builder.prepare(DESIGN, tmp_path / "out", cells=("lp1m",), engine="klayout")
+    builder.run(plan)
+    printed = capsys.readouterr().out
+    print(printed)
+    out = tmp_path / "out"
+    assert (out / "netlist" / "lp1m.spice").read_text().startswith("* lp1m: ")
+    assert (out / "gds" / "lp1m_templates.gds").read_text().startswith("templates of designs/lp1m.json")
+    assert (out / "gds" / "lp1m.gds").read_text().split()[1] == "klayout"
+    assert "lp1m: templates by the KLayout binary, placed and routed by the klayout engine" in printed
+
+
+def test_a_failing_step_fails(tmp_path, monkeypatch):
+    monkeypatch.syspath_prepend(str(ROOT))
+    monkeypatch.setitem(builder.LAYOUT_STEPS, "lp1m", (STUBS[0], "tests.cases.build.failing_layout"))
+    plan = builder.prepare(DESIGN, tmp_path / "out", cells=("lp1m",))
+    with pytest.raises(builder.BuildError, match=r"(?s)lp1m layout failed \(exit 3\).*failing on purpose"):
+        builder.run(plan)
+
+
+def test_ota_fd_is_built_and_its_engine_named(tmp_path):
+    done = boxbiq_build(str(DESIGN), "--cell", "ota_fd", "--out", str(tmp_path / "out"), cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    print(done.stdout.splitlines()[-1])
+    assert "ota_fd: templates by the KLayout binary, placed and routed by the laygo2 engine" in done.stdout
+    names = sorted(p.relative_to(tmp_path / "out").as_posix() for p in (tmp_path / "out").rglob("*") if p.is_file())
+    assert {"netlist/ota_fd.spice", "gds/ota_fd.gds", "gds/ota_fd_templates.gds"} <= set(names)
