@@ -239,3 +239,36 @@ def test_lp1m_garbled_block_names_the_key(tmp_path):
     bad.write_text(json.dumps(design))
     with pytest.raises(SizingError, match=r"block\.vcm\.segments: Field required"):
         lp1m_text(bad)
+
+
+def test_lp1m_operating_point(tmp_path):
+    """One .op at tt, 27 C: inputs at VDD/2, 10 uA into IBIAS from VDD, 1 pF on each output and 20k across.
+    The outputs sit at ota_fd's own output common mode, near VDD/2, and VDD draws about 0.7 mA."""
+    import os
+
+    from boxbiq.netlist import netlist, write_atomic
+    from boxbiq.ota import gmid
+
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    write_atomic(tmp_path / "ota_fd.spice", netlist("ota_fd", DESIGN))
+    write_atomic(tmp_path / "lp1m.spice", netlist("lp1m", DESIGN))
+    models = kit / "models"
+    deck = "\n".join([
+        "lp1m operating point at tt",
+        f".lib {models / 'cornerMOShv.lib'} mos_tt", f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        f".include {tmp_path / 'ota_fd.spice'}", f".include {tmp_path / 'lp1m.spice'}", ".temp 27",
+        "Vdd vdd 0 3.3", "Vinp inp 0 1.65", "Vinn inn 0 1.65", "Iib vdd ib 10u",
+        "Xdut vdd 0 inp inn outp outn ib lp1m", "Clp outp 0 1p", "Cln outn 0 1p", "Rl outp outn 20k",
+        ".control", "set num_threads=1", "set rndseed=1", "op",
+        "let idd_ma = -i(vdd)*1e3", "let vop_v = v(outp)", "let von_v = v(outn)", "let vcm_v = v(xdut.vcm)",
+        "let vo1p_v = v(xdut.o1p)", "let vo1n_v = v(xdut.o1n)",
+        "print idd_ma vop_v von_v vcm_v vo1p_v vo1n_v", ".endc", ".end", ""])
+    got = gmid.figures(gmid.run_ngspice(tmp_path / "run", deck, kit))
+    print(", ".join(f"{name} = {value:.5g}" for name, value in sorted(got.items())))
+    assert set(got) >= {"idd_ma", "vop_v", "von_v", "vcm_v", "vo1p_v", "vo1n_v"}
+    assert got["vcm_v"] == pytest.approx(1.65, abs=5e-3)
+    for name in ("vop_v", "von_v", "vo1p_v", "vo1n_v"):
+        assert got[name] == pytest.approx(1.65, abs=0.05), name
+    assert got["vop_v"] - got["von_v"] == pytest.approx(0, abs=1e-3)
+    assert 0.6 < got["idd_ma"] < 0.8
