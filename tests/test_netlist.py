@@ -263,12 +263,15 @@ def test_lp1m_operating_point(tmp_path):
         ".control", "set num_threads=1", "set rndseed=1", "op",
         "let idd_ma = -i(vdd)*1e3", "let vop_v = v(outp)", "let von_v = v(outn)", "let vcm_v = v(xdut.vcm)",
         "let vo1p_v = v(xdut.o1p)", "let vo1n_v = v(xdut.o1n)",
-        "print idd_ma vop_v von_v vcm_v vo1p_v vo1n_v", ".endc", ".end", ""])
+        "let ib1_ua = @n.xdut.xmbp1.nsg13_hv_pmos[ids]*1e6", "let ib2_ua = @n.xdut.xmbp2.nsg13_hv_pmos[ids]*1e6",
+        "print idd_ma vop_v von_v vcm_v vo1p_v vo1n_v ib1_ua ib2_ua", ".endc", ".end", ""])
     got = gmid.figures(gmid.run_ngspice(tmp_path / "run", deck, kit))
     print(", ".join(f"{name} = {value:.5g}" for name, value in sorted(got.items())))
-    assert set(got) >= {"idd_ma", "vop_v", "von_v", "vcm_v", "vo1p_v", "vo1n_v"}
+    assert set(got) >= {"idd_ma", "vop_v", "von_v", "vcm_v", "vo1p_v", "vo1n_v", "ib1_ua", "ib2_ua"}
     assert got["vcm_v"] == pytest.approx(1.65, abs=5e-3)
     for name in ("vop_v", "von_v", "vo1p_v", "vo1n_v"):
         assert got[name] == pytest.approx(1.65, abs=0.05), name
     assert got["vop_v"] - got["von_v"] == pytest.approx(0, abs=1e-3)
     assert 0.6 < got["idd_ma"] < 0.8
+    # each OTA's copy of IBIAS; MBN2 and MBP1 sit at a larger VDS than their diodes
+    assert got["ib1_ua"] == pytest.approx(got["ib2_ua"], rel=1e-6) and 9.5 < got["ib1_ua"] < 11.5

@@ -21,9 +21,10 @@ Built so far:
   sympy and checked against lcapy, the GB compensation, the thesis's Design B table reproduced
   (`doc/theory.md`), and an ngspice confirmation of each compensated design with controlled-source
   op-amps and the pole-pair fit `benches/post/fit_pair.py`, which the ac bench of lp1m will use;
-- `boxbiq complement` and `boxbiq sens` (below, and `doc/complement-sens.md`).
+- `boxbiq complement` and `boxbiq sens` (below, and `doc/complement-sens.md`);
+- lp1m's schematic, rendered from the design's block section (`doc/lp1m_block.md`), and `boxbiq build`.
 
-lp1m itself is not built yet. Each part of the plan that is not built, and every figure not yet met, is a
+lp1m's layout is not built yet. Each part of the plan that is not built, and every figure not yet met, is a
 row of `signoff/pending`, which CI prints. `signoff run signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is
 signed off yet.
 
@@ -64,8 +65,22 @@ are swapped first), and is refused single-ended. `sens` prints the slope of the 
 `ota` sizes ota_fd from the tables for the design's loads (`--load-c`, `--load-r`) and its first
 integrator's network, checks its rules at all five sign-off corners, prints the predicted GB, phase
 margins, current, input noise and headroom per corner, and compensates the filter for the OTA's GB at tt.
-The design JSON then holds the sizes that the netlist and the layout read. `make` runs this chain for lp1m
+The design JSON then holds the sizes that the netlist and the layout read. Last, it sizes the filter's
+own elements at the compensated values into the section `block`: each resistor a string of equal rppd
+segments, the cap_cmim unit, the VDD/2 divider and the bias mirror. Lengths are solved from the kit's
+models in ngspice and snapped to the 10 nm grid (`doc/lp1m_block.md`). `make` runs this chain for lp1m
 (`build/lp1m.json`; its committed copy is `designs/lp1m.json`, which `make check-design` compares).
+
+## boxbiq build
+
+    .venv/bin/boxbiq build build/lp1m.json                     # --engine klayout for the klayout.db engine
+
+`build` writes `build/netlist/ota_fd.spice` and `lp1m.spice`, then draws `build/gds/ota_fd.gds` and
+`lp1m.gds`, each in two steps: the KLayout binary draws the templates, then the placement module places and
+routes them with the engine asked for (laygo2 by default). It prints which engine drew each cell.
+A design without an OTA sizing or a block section, a garbled design, or a layout step that is not in the
+tree is refused before anything is written. `--cell` and `--stage` (netlist, templates, layout) narrow
+the build; `make netlists` and `make gds` call it once per cell and stage.
 
 ## The two commands
 
