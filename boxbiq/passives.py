@@ -1,10 +1,4 @@
-"""rppd and cap_cmim sized from the kit's own models in ngspice, at tt and 27 C.
-
-rppd is an R3_CMC subcircuit whose resistance is linear in l at a fixed w, so two lengths give its slope
-and its head (both contacts). cap_cmim is CJ times the area plus CJSW times the perimeter, so two squares
-give both. Each wanted value is solved from the fit, snapped to the layout's 10 nm grid, and the snapped
-devices are simulated once more: the design records that run's ohm and farad, not the fit's.
-"""
+"""rppd and cap_cmim sized from the kit's models in ngspice, at tt and 27 C."""
 
 from __future__ import annotations
 
@@ -141,7 +135,8 @@ class Sized:
 
 
 def fit(widths, folder: Path) -> Fits:
-    """rppd at two lengths for each width and cap_cmim at two sides, in one run in folder."""
+    """rppd at two lengths for each width and cap_cmim at two sides, in one run in folder. rppd (R3_CMC) is
+    linear in l at a fixed w and cap_cmim is an area and a perimeter term, so two points give each."""
     widths = sorted(set(widths))
     fit_r = {f"w{k}_l{j}": (w, l) for k, w in enumerate(widths) for j, l in enumerate(FIT_L_M)}
     fit_c = {f"s{j}": (s, s) for j, s in enumerate(FIT_SIDE_M)}
@@ -168,7 +163,7 @@ def fit(widths, folder: Path) -> Fits:
 def place(fits: Fits, resistors: dict[str, tuple[float, float]], caps: dict[str, float], folder: Path,
           l_max: dict[str, float] | None = None) -> Sized:
     """Lengths of rppd segments {name: (w, ohm)} and sides of square cap_cmim {name: farad} from the fits,
-    snapped to the grid and checked in one run in folder."""
+    snapped to the grid and checked in one run in folder. The design records the check run's values."""
     chosen_r = {}
     for name, (w, ohm) in resistors.items():
         if w not in fits.rppd:

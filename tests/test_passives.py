@@ -108,3 +108,33 @@ def test_a_figure_not_printed_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(passives, "deck", lambda *a: plain(*a).replace("print r_b", ""))
     with pytest.raises(passives.CalibrationError, match="r_b = None"):
         passives.simulate(tmp_path, {"a": (2e-6, 10e-6), "b": (2e-6, 20e-6)}, {})
+
+
+def test_committed_block_is_reproduced(tmp_path):
+    """designs/lp1m.json's block from its own units and compensated values, without the gm/ID tables."""
+    from boxbiq import block, design
+    committed = design.load(Path(__file__).parents[1] / "designs" / "lp1m.json")
+    made, _ = block.make(committed.units, committed.scaled.compensated, committed.block.generated_by, tmp_path)
+    want, got = committed.block.model_dump(), made.model_dump()
+
+    def flat(tree, where="block"):
+        if isinstance(tree, dict):
+            for key, value in tree.items():
+                yield from flat(value, f"{where}.{key}")
+        else:
+            yield where, tree
+    got_flat = dict(flat(got))
+    for key, value in flat(want):
+        if isinstance(value, float):
+            assert got_flat[key] == pytest.approx(value, rel=1e-9), key
+        else:
+            assert got_flat[key] == value, key
+    assert set(got_flat) == set(dict(flat(want)))
+
+
+def test_block_without_ngspice_fails(tmp_path, monkeypatch):
+    from boxbiq import block, design
+    committed = design.load(Path(__file__).parents[1] / "designs" / "lp1m.json")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(passives.CalibrationError, match="ngspice is not on PATH"):
+        block.make(committed.units, committed.scaled.compensated, "test", tmp_path / "runs")
