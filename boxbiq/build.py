@@ -14,7 +14,9 @@ from boxbiq import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# each cell's layout: the KLayout binary's template script, then the placement module (python -m)
+# each cell's layout steps, run from the project's root as
+#   klayout -zz -r SCRIPT -rd sizing=DESIGN.json -rd out=build/gds/CELL_templates.gds
+#   python -m MODULE DESIGN.json build/gds/CELL.gds --engine ENGINE
 LAYOUT_STEPS = {
     "ota_fd": ("boxbiq/layout/klayout_templates.py", "boxbiq.layout"),
     "lp1m": ("boxbiq/layout/lp1m_templates.py", "boxbiq.layout.lp1m"),
