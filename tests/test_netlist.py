@@ -275,3 +275,12 @@ def test_lp1m_operating_point(tmp_path):
     assert 0.6 < got["idd_ma"] < 0.8
     # each OTA's copy of IBIAS; MBN2 and MBP1 sit at a larger VDS than their diodes
     assert got["ib1_ua"] == pytest.approx(got["ib2_ua"], rel=1e-6) and 9.5 < got["ib1_ua"] < 11.5
+
+
+def test_block_read_with_json_alone_is_the_checked_one():
+    from boxbiq.netlist import SizingError, load_block, read_block
+    assert read_block(DESIGN) == load_block(DESIGN)
+    for case, says in (("tow_thomas_lp.json", "no block section"), ("garbled.json", "not a readable JSON"),
+                       ("no_such.json", "no such design file")):
+        with pytest.raises(SizingError, match=says):
+            read_block(ROOT / "tests" / "cases" / "design" / case)

@@ -101,6 +101,21 @@ def check_sizing(data: dict, path) -> dict:
     return data
 
 
+def read_block(path: str | os.PathLike) -> dict:
+    """The block section of a design JSON with json alone, for the KLayout binary (no pydantic there).
+    Its keys and ranges are checked by load_block, which boxbiq build runs before any layout step."""
+    try:
+        design = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such design file") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SizingError(f"{path}: not a readable JSON design: {error}") from None
+    block = design.get("block") if isinstance(design, dict) else None
+    if not isinstance(block, dict):
+        raise SizingError(f"{path}: no block section in this design (block): run boxbiq ota on it first")
+    return block
+
+
 def load_block(path: str | os.PathLike) -> dict:
     """The block section of a design JSON, checked by boxbiq.design; every error names the key."""
     from boxbiq.design import DesignError, load
