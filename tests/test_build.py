@@ -13,7 +13,7 @@ from boxbiq import build as builder
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "lp1m.json"
 CASES = ROOT / "tests" / "cases"
-STUBS = ("tests/cases/build/stub_templates.py", "tests.cases.build.stub_layout")
+STUBS = ("tests/cases/layout_steps/stub_templates.py", "tests.cases.layout_steps.stub_layout")
 
 
 def boxbiq_build(*words, cwd):
@@ -87,7 +87,7 @@ def test_steps_run_from_the_table(tmp_path, monkeypatch, capsys):
 
 def test_a_failing_step_fails(tmp_path, monkeypatch):
     monkeypatch.syspath_prepend(str(ROOT))
-    monkeypatch.setitem(builder.LAYOUT_STEPS, "lp1m", (STUBS[0], "tests.cases.build.failing_layout"))
+    monkeypatch.setitem(builder.LAYOUT_STEPS, "lp1m", (STUBS[0], "tests.cases.layout_steps.failing_layout"))
     plan = builder.prepare(DESIGN, tmp_path / "out", cells=("lp1m",))
     with pytest.raises(builder.BuildError, match=r"(?s)lp1m layout failed \(exit 3\).*failing on purpose"):
         builder.run(plan)
