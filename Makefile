@@ -12,7 +12,7 @@ LOCK_DIR ?= ../shared/lock
 # The MFB GB-compensation thesis as text; only `make design-b-fixture` reads it, never CI.
 THESIS_TXT ?= ../shared/references/gain-bandwidth-compensation-of-mfb-lowpass-thesis.txt
 
-.PHONY: all venv design check-design check-ota netlists gds signoff test pytest lock design-b-fixture gmid clean
+.PHONY: all venv design check-design check-ota check-op netlists gds signoff test pytest lock design-b-fixture gmid clean
 .DELETE_ON_ERROR:
 
 all: design signoff
@@ -40,6 +40,12 @@ check-design: build/lp1m.json | venv
 check-ota: build/lp1m.json build/netlist/ota_fd.spice | venv
 	@mkdir -p build/check
 	@$(STAGE) check-ota bash -c 'signoff sim signoff/lp1m.toml ota_char --schematic --corner tt > build/check/ota_char_tt.txt && $(PY) scripts/compare_ota.py build/lp1m.json build/check/ota_char_tt.txt'
+
+# The op bench's supply current against the sum of the branch currents at VDD that the same run reports, at tt
+# on the schematic, within 1%.
+check-op: build/netlist/lp1m.spice build/netlist/ota_fd.spice | venv
+	@mkdir -p build/check
+	@$(STAGE) check-op bash -c 'signoff sim signoff/lp1m.toml op --schematic --corner tt --samples 0 --at schematic_probes=1 > build/check/op_tt.txt && $(PY) scripts/compare_op.py build/check/op_tt.txt'
 
 NETLISTS := build/netlist/ota_fd.spice
 netlists: $(NETLISTS)
@@ -73,7 +79,7 @@ pytest: venv
 	@$(STAGE) pytest $(PY) -m pytest -q
 
 test: pytest
-	@$(MAKE) --no-print-directory all check-design check-ota
+	@$(MAKE) --no-print-directory all check-design check-ota check-op
 
 lock:
 	rsync -rl --exclude pending $(LOCK_DIR)/ .
