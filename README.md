@@ -21,7 +21,9 @@ Built so far:
   sympy and checked against lcapy, the GB compensation, the thesis's Design B table reproduced
   (`doc/theory.md`), and an ngspice confirmation of each compensated design with controlled-source
   op-amps and the pole-pair fit `benches/post/fit_pair.py`, which the ac bench of lp1m will use;
-- `boxbiq complement` and `boxbiq sens` (below, and `doc/complement-sens.md`).
+- `boxbiq complement` and `boxbiq sens` (below, and `doc/complement-sens.md`);
+- the op bench of lp1m (`benches/op.sp`, `doc/op.md`): supply current, output offset and common mode, with
+  the supply current checked against the sum of the branch currents at VDD (`make check-op`).
 
 lp1m itself is not built yet. Each part of the plan that is not built, and every figure not yet met, is a
 row of `signoff/pending`, which CI prints. `signoff run signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is
@@ -70,7 +72,7 @@ The design JSON then holds the sizes that the netlist and the layout read. `make
 ## The two commands
 
     make          # the main job: builds every netlist and layout from source, then `signoff run signoff/lp1m.toml`
-    make test     # the tests (pytest), the same chain and `signoff run`, then check-design and check-ota
+    make test     # the tests (pytest), the same chain and `signoff run`, then check-design, check-ota and check-op
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
@@ -100,4 +102,4 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
-| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota) and the generators of committed files |
+| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op) and the generators of committed files |
