@@ -52,7 +52,8 @@ of the inner net vcm.
 `make check-op` runs the tt line and `scripts/compare_op.py`, which fails when idd_ma and idd_branches_ma
 differ by more than 1 % (tests in `tests/test_compare_op.py`). Every branch but the bulk-only terms
 carries more than 1 % of the total, so leaving any of them out, or counting one twice, fails the check.
-Dropping the divider gave −1.37 % and the divider with the wrong sign −2.73 %.
+With the divider's line of the deck set to zero, the check gave −1.37 %, and with its sign reversed
+−2.73 % (trial edits of the deck, not committed).
 
 Result at tt (`make check-op`, 2026-12-25): idd_ma 0.73706 from the supply source, idd_branches_ma 0.73706
 from the branches, a difference below the printed resolution. The sum is exact KCL over the same
