@@ -225,8 +225,11 @@ def ota(
         fail(f"{design_json}: the design has no scaled values (no --f0)")
     try:
         found = Tables.load(tables)
-        # the tables' content, less when, how fast and by which command line they were swept
+        # the tables' content, less when, how fast and by which command line they were swept, and less the
+        # digests of the compressed files, which change with the zlib build
         kept = {k: v for k, v in found.manifest.items() if k not in ("command", "date", "wall_s", "jobs", "run_wall_s")}
+        kept["tables"] = {name: {k: v for k, v in entry.items() if k != "sha256"}
+                          for name, entry in kept.get("tables", {}).items()}
         manifest = hashlib.sha256(json.dumps(kept, sort_keys=True).encode()).hexdigest()[:16]
     except (GmidError, OSError) as error:
         fail(f"{tables}: {error} (make gmid builds the tables)")

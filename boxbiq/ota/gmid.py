@@ -426,10 +426,17 @@ def run_one(job: dict) -> dict:
     note = np.array(f"made by boxbiq/ota/gmid.py; {KINDS[kind]} {CORNERS[corner]} {temp_c:g} C; axes {AXES}")
     target = out_dir / f"{name}.npz"
     partial = out_dir / f"{name}.partial.npz"
-    np.savez_compressed(partial, note=note, **{q: table[q].astype(np.float32) for q in STORED})
+    stored = {q: table[q].astype(np.float32) for q in STORED}
+    np.savez_compressed(partial, note=note, **stored)
     partial.replace(target)
+    # The file's digest follows the zlib build that compressed it; the data's digest does not.
+    data = hashlib.sha256(str(note).encode())
+    for q in STORED:
+        data.update(q.encode())
+        data.update(np.ascontiguousarray(stored[q]).tobytes())
     return {"name": name, "kind": kind, "corner": corner, "temp_c": temp_c, "file": target.name,
-            "sha256": sha256(target), "flicker_ef": round(ef, 5), "wall_s": round(time.perf_counter() - t0, 2),
+            "sha256": sha256(target), "data_sha256": data.hexdigest(), "flicker_ef": round(ef, 5),
+            "wall_s": round(time.perf_counter() - t0, 2),
             "cgbo_f": [float(cgbo.min()), float(cgbo.max())]}
 
 
@@ -517,7 +524,8 @@ def sweep(out_dir: str | Path, grid: Grid = FULL_GRID, jobs: int | None = None, 
         "cgg": "PSP cgg + cgsol + cgdol + gate-bulk overlap (1 MHz AC gate current at |VGS| = |VDS| = 1 V "
                "minus the three, once per instance)",
         "kit": {"root": str(kit), "files": digests}, "ngspice": version,
-        "tables": {n: {k: results[n][k] for k in ("kind", "corner", "temp_c", "file", "sha256", "flicker_ef")}
+        "tables": {n: {k: results[n][k] for k in ("kind", "corner", "temp_c", "file", "sha256", "data_sha256",
+                                                 "flicker_ef")}
                    for n in names},
         "run_wall_s": {n: results[n]["wall_s"] for n in names},
     }
