@@ -38,6 +38,8 @@ def draw_klayout(layout: kdb.Layout, top: kdb.Cell, placement: dict, tinfo: dict
         top.insert(kdb.CellInstArray(cell.cell_index(), _trans(ox, oy, inst["mirror"])))
     for layer, box, _net in plan.route_boxes(placement):
         top.shapes(layer_index(layout, layer, "drawing")).insert(kdb.Box(*box))
+    for shape in placement.get("shapes", []):
+        top.shapes(layer_index(layout, shape["layer"], "drawing")).insert(kdb.Box(*shape["box"]))
     for r in placement["routes"]:
         via = layout.cell(placement["grids"][r["grid"]]["via"])
         for (x, y), on in zip(r["points"], r["vias"]):
@@ -58,7 +60,7 @@ def draw_laygo2(layout: kdb.Layout, top: kdb.Cell, placement: dict, tinfo: dict)
     from laygo2.object.grid import CircularMapping as CM
     from laygo2.object.grid import CircularMappingArray as CMA
     from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
-    from laygo2.object.physical import Pin, Text
+    from laygo2.object.physical import Pin, Rect, Text
     from laygo2.object.template import NativeInstanceTemplate
 
     lib = f"{placement['cell']}_templates"
@@ -101,6 +103,9 @@ def draw_laygo2(layout: kdb.Layout, top: kdb.Cell, placement: dict, tinfo: dict)
         g = placement["grids"][r["grid"]]
         mn = [[g["x"].index(x), g["y"].index(y)] for x, y in r["points"]]
         dsn.route(grid=grids[r["grid"]], mn=mn, via_tag=list(r["vias"]))
+    for k, shape in enumerate(placement.get("shapes", [])):
+        x0, y0, x1, y1 = shape["box"]
+        dsn.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[shape["layer"], "drawing"], name=f"shape_{k}"))
     for lab in placement["labels"]:
         x0, y0, x1, y1 = lab["box"]
         dsn.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[lab["layer"], "pin"], netname=lab["net"],
@@ -108,8 +113,9 @@ def draw_laygo2(layout: kdb.Layout, top: kdb.Cell, placement: dict, tinfo: dict)
         dsn.append(Text(xy=np.array([lab["x"], lab["y"] - plan.TRACK_W // 2]), layer=[lab["layer"], "text"],
                         text=lab["net"]))
     export_laygo2(dsn, layout, top)
+    names = ", ".join(f"{n} {g['hlayer']}/{g['vlayer']}" for n, g in placement["grids"].items())
     return ["instances: laygo2 (NativeInstanceTemplate on a PlacementGrid)",
-            "wires and vias: laygo2 (RoutingGrid m23 Metal2/Metal3, m34 Metal4/Metal3)",
+            f"wires and vias: laygo2 (RoutingGrid {names})",
             "pins and labels: laygo2 (Pin, Text)"]
 
 

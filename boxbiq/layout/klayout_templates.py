@@ -172,10 +172,11 @@ class Drawer:
         heads = sorted(self.shapes_of(dev, "Metal1"), key=lambda b: b.bottom)
         heads = [heads[0], heads[-1]]
         pins = []
+        upper = spec.get("upper", 4)
         for net, h in zip(("a", "b"), heads):
             xc, yc = h.center().x, h.center().y
-            self.via_stack(cell, xc, yc, 1, 4)
-            pins.append(dict(net=net, layer="Metal4", box=[xc - 240, yc - 240, xc + 240, yc + 240]))
+            self.via_stack(cell, xc, yc, 1, upper)
+            pins.append(dict(net=net, layer=f"Metal{upper}", box=[xc - 240, yc - 240, xc + 240, yc + 240]))
         self.info[spec["name"]] = dict(type="res", bbox=self.bbox(cell), pins=pins)
 
     # ------------------------------------------------------------ cmim with its plates brought down to Metal4

@@ -100,7 +100,7 @@ def unit_pattern(counts: dict[str, int], flip: bool = False) -> list[str]:
     return left + centre + left[::-1]
 
 
-def rows(sizing: dict, ckt: dict) -> list[dict]:
+def rows(sizing: dict, ckt: dict, partner: dict[str, str] | None = None) -> list[dict]:
     """Group the MOS into rows of equal kind, source net, finger width and length, then split long rows."""
     groups: dict[tuple, list[dict]] = {}
     for dev in ckt["mos"]:
@@ -138,7 +138,7 @@ def rows(sizing: dict, ckt: dict) -> list[dict]:
                    for (kind, source, wf, l), devs in groups.items())
     row_max = max(ROW_MAX_NM, int(estimate ** 0.5))
     out = []
-    partner = net_mirror(ckt)
+    partner = net_mirror(ckt) if partner is None else partner
     balance: dict[str, int] = {}
     order = sorted(split.items(), key=lambda kv: (kv[0][0] == "pmos", kv[0][1] != RAIL[kv[0][0]], kv[0][2], kv[0][3]))
     for (kind, source, wf, l), devs in ((key, part) for key, parts in order for part in parts):
