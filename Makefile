@@ -49,13 +49,23 @@ build/netlist/ota_fd.spice: build/lp1m.json boxbiq/netlist/__init__.py boxbiq/ne
 # Layout in two steps: the KLayout binary draws the templates from the kit's PCells (only it loads them),
 # then laygo2 in the venv places and routes them and writes the cell through klayout.db.
 LAYOUT_SRC := $(wildcard boxbiq/layout/*.py) boxbiq/netlist/__init__.py boxbiq/netlist/templates/ota_fd.spice.j2
-GDS := build/gds/ota_fd.gds
+GDS := build/gds/ota_fd.gds build/gds/lp1m.gds
 gds: $(GDS)
 build/gds/ota_fd_templates.gds: build/lp1m.json $(LAYOUT_SRC)
 	@mkdir -p $(@D)
 	@$(STAGE) templates $(KLAYOUT) -zz -r boxbiq/layout/klayout_templates.py -rd sizing=$< -rd out=$@
 build/gds/ota_fd.gds: build/lp1m.json build/gds/ota_fd_templates.gds $(LAYOUT_SRC) | venv
 	@$(STAGE) layout $(PY) -m boxbiq.layout $< $@
+# lp1m: its own templates (the block section's passives and bias rows), then the whole block round two ota_fd.
+LP1M_SRC := $(LAYOUT_SRC) boxbiq/netlist/templates/lp1m.spice.j2
+build/gds/lp1m_templates.gds: build/lp1m.json $(LP1M_SRC)
+	@mkdir -p $(@D)
+	@$(STAGE) templates-lp1m $(KLAYOUT) -zz -r boxbiq/layout/lp1m_templates.py -rd sizing=$< -rd out=$@
+build/gds/lp1m.gds: build/lp1m.json build/gds/lp1m_templates.gds build/gds/ota_fd.gds $(LP1M_SRC) | venv
+	@$(STAGE) layout-lp1m $(PY) -m boxbiq.layout.lp1m $< $@
+# The floorplan figure of doc/lp1m.md, drawn with the klayout module of the venv.
+doc/lp1m_layout.png: build/gds/lp1m.gds scripts/render_layout.py | venv
+	$(PY) scripts/render_layout.py $< $@
 
 # gm/ID tables of the hv MOSFETs for the OTA sizing: swept once, again only when gmid.py or the kit's models change.
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice

@@ -1,0 +1,236 @@
+"""lp1m layout: common centroid of the capacitor array, resistor segments, the two engines, refusals.
+
+The KLayout binary draws the templates once for the module; tests that need it fail if it is missing.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+NOMINAL = ROOT / "designs" / "lp1m.json"             # its ota.sizing, as boxbiq ota wrote it
+CASES = ROOT / "tests" / "cases" / "layout_lp1m"
+BLOCK = CASES / "block.json"                         # the block section the layout is drawn from here
+PDK_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+RES_MARKER = (128, 0)                                # the rppd PCell's body marker: w x l
+
+
+def klayout_binary() -> str:
+    exe = shutil.which("klayout")
+    assert exe, "the KLayout binary is not on PATH; these tests need it"
+    return exe
+
+
+def run_klayout(script: str, design: Path, out: Path) -> subprocess.CompletedProcess:
+    env = dict(os.environ, KLAYOUT_PATH=str(PDK_KLAYOUT))
+    return subprocess.run([klayout_binary(), "-zz", "-r", str(ROOT / "boxbiq/layout" / script),
+                           "-rd", f"sizing={design}", "-rd", f"out={out}"],
+                          capture_output=True, text=True, env=env, cwd=ROOT, timeout=300)
+
+
+def run_python(module: str, *args: str) -> subprocess.CompletedProcess:
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", module, *args], capture_output=True, text=True, env=env,
+                          cwd=ROOT, timeout=300)
+
+
+def design_with_block(folder: Path) -> Path:
+    design = json.loads(NOMINAL.read_text())
+    design["block"] = json.loads(BLOCK.read_text())
+    path = folder / "lp1m.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lp1m")
+    design = design_with_block(folder)
+    print("drawing the ota_fd and lp1m templates with the KLayout binary")
+    for script, name in (("klayout_templates.py", "ota_fd_templates.gds"), ("lp1m_templates.py", "lp1m_templates.gds")):
+        step = run_klayout(script, design, folder / name)
+        assert step.returncode == 0, step.stdout + step.stderr
+    step = run_python("boxbiq.layout", str(design), str(folder / "ota_fd.gds"))
+    assert step.returncode == 0, step.stdout + step.stderr
+    gds = {}
+    for engine in ("laygo2", "klayout"):
+        print(f"placing lp1m with the {engine} engine")
+        out = folder / f"lp1m_{engine}.gds"
+        step = run_python("boxbiq.layout.lp1m", str(design), str(out), "--engine", engine,
+                          "--templates", str(folder / "lp1m_templates.gds"), "--ota", str(folder / "ota_fd.gds"))
+        assert step.returncode == 0, step.stdout + step.stderr
+        assert f"lp1m: drawn by the {engine} engine" in step.stdout
+        assert f"wires and vias: {engine}" in step.stdout
+        gds[engine] = out
+    placement = json.loads(gds["laygo2"].with_suffix(".placement.json").read_text())
+    return dict(folder=folder, design=design, gds=gds, placement=placement)
+
+
+def _top(gds: Path):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    (top,) = ly.top_cells()
+    return ly, top
+
+
+def _instances(gds: Path, cell_name: str) -> list[kdb.Point]:
+    ly, top = _top(gds)
+    cell = ly.cell(cell_name)
+    assert cell is not None, f"no {cell_name} in {gds}"
+    return [inst.trans.disp for inst in top.each_inst() if inst.cell_index == cell.cell_index()]
+
+
+def test_cap_groups_share_a_centroid_and_every_dummy_is_drawn(built):
+    placement = built["placement"]
+    units = {(i["x"], i["y"]): i["group"] for i in placement["instances"] if i["template"] == "lp1m_cap_unit"}
+    tinfo = json.loads((built["folder"] / "lp1m_templates.json").read_text())["templates"]
+    bx0, by0 = tinfo["lp1m_cap_unit"]["bbox"][:2]
+    px, py = placement["cap"]["pitch"]
+    side = placement["cap"]["side"]
+    origins = _instances(built["gds"]["laygo2"], "lp1m_cap_unit")
+    assert len(origins) == side * side
+    sums: dict[str, list[float]] = {}
+    for p in origins:
+        group = units[(p.x + bx0, p.y + by0)]
+        s = sums.setdefault(group, [0.0, 0.0, 0])
+        s[0] += p.x / px
+        s[1] += p.y / py
+        s[2] += 1
+    block = json.loads(BLOCK.read_text())
+    want = {"C1P": block["cap"]["c1"]["units"], "C1N": block["cap"]["c1"]["units"],
+            "C2P": block["cap"]["c2"]["units"], "C2N": block["cap"]["c2"]["units"]}
+    assert {g: int(s[2]) for g, s in sums.items() if g != "D"} == want
+    assert sums["D"][2] == side * side - sum(want.values())
+    centre = {g: (s[0] / s[2], s[1] / s[2]) for g, s in sums.items() if g != "D"}
+    for a in centre:
+        for b in centre:
+            assert math.dist(centre[a], centre[b]) <= 0.1, (a, b, centre)
+
+
+def test_dummy_caps_have_both_plates_on_the_vss_track(built):
+    placement = built["placement"]
+    zone = placement["cap"]["zone"]
+    ly, top = _top(built["gds"]["klayout"])
+    via2 = kdb.Region(top.begin_shapes_rec(ly.find_layer(29, 0)))
+    tinfo = json.loads((built["folder"] / "lp1m_templates.json").read_text())["templates"]
+    t = tinfo["lp1m_cap_unit"]
+    bx0, by0 = t["bbox"][:2]
+    pads = [((p["box"][0] + p["box"][2]) // 2) for p in t["pins"]]
+    dummies = [i for i in placement["instances"] if i["template"] == "lp1m_cap_unit" and i["group"] == "D"]
+    assert dummies
+    for inst in dummies:
+        ox, oy = inst["x"] - bx0, inst["y"] - by0
+        for x in pads:
+            hits = via2.interacting(kdb.Region(kdb.Box(ox + x - 1, oy - 100_000, ox + x + 1, oy + 100_000)))
+            hits = [p.bbox().center().y - oy for p in hits.each() if oy <= p.bbox().center().y <= oy + 40_000]
+            assert hits == [zone["VSS"]], (inst["name"], hits)
+
+
+def test_resistor_segments_have_one_length_and_width(built):
+    block = json.loads(BLOCK.read_text())
+    ly, top = _top(built["gds"]["laygo2"])
+    marker = ly.find_layer(*RES_MARKER)
+    for key in ("rin", "r12", "r21", "rq", "vcm"):
+        want = block["vcm"] if key == "vcm" else block["res"][key]
+        cell = ly.cell(f"lp1m_res_{key}")
+        bodies = kdb.Region(cell.begin_shapes_rec(marker)).merged()
+        assert bodies.count() == 1, key
+        box = bodies.bbox()
+        assert (box.width(), box.height()) == (round(want["w"] * 1e9), round(want["l"] * 1e9)), key
+        placed = [i for i in top.each_inst() if i.cell_index == cell.cell_index()]
+        assert len(placed) == 2 * want["segments"] + 2, key     # both halves and a dummy at each end
+    widths = {round(block["res"][k]["w"] * 1e9) for k in ("rin", "r12", "r21", "rq")}
+    assert len(widths) == 1
+
+
+def _flat(gds: Path):
+    ly, top = _top(gds)
+    layers = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        layers[(info.layer, info.datatype)] = kdb.Region(top.begin_shapes_rec(li))
+    texts = sorted((s.text.string, s.text.trans.disp.x, s.text.trans.disp.y, ly.get_info(li).layer)
+                   for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text())
+    return layers, texts
+
+
+def test_laygo2_and_klayout_engines_draw_the_same_gds(built):
+    a_layers, a_texts = _flat(built["gds"]["laygo2"])
+    b_layers, b_texts = _flat(built["gds"]["klayout"])
+    assert set(a_layers) == set(b_layers)
+    for key in a_layers:
+        assert (a_layers[key] ^ b_layers[key]).is_empty(), f"layer {key} differs"
+    assert a_texts == b_texts
+
+
+def test_ports_are_labelled_on_metal_in_the_top_cell(built):
+    ly, top = _top(built["gds"]["laygo2"])
+    texts = [s.text for s in top.shapes(ly.find_layer(30, 25)).each() if s.is_text()]
+    metal = kdb.Region(top.begin_shapes_rec(ly.find_layer(30, 0)))
+    pins = kdb.Region(top.shapes(ly.find_layer(30, 2)))
+    names = []
+    for t in texts:
+        p = kdb.Box(t.trans.disp.x - 1, t.trans.disp.y - 1, t.trans.disp.x + 1, t.trans.disp.y + 1)
+        assert not metal.interacting(kdb.Region(p)).is_empty() and not pins.interacting(kdb.Region(p)).is_empty()
+        names.append(t.string)
+    assert sorted(names) == sorted(["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS"])
+
+
+def test_outer_ring_is_closed_round_everything(built):
+    ly, top = _top(built["gds"]["laygo2"])
+    activ = kdb.Region(top.shapes(ly.find_layer(1, 0))).merged()
+    rings = [p for p in activ.each() if p.holes() == 1]
+    assert len(rings) == 1
+    hole = kdb.Polygon(list(rings[0].each_point_hole(0))).bbox()
+    assert rings[0].bbox().enlarged(100, 100) == top.bbox()          # pSD over the ring's Activ
+    for inst in top.each_inst():
+        if inst.cell.name.startswith("lp1m_via"):
+            continue                                                 # the VSS trunk's vias down to the ring
+        assert hole.contains(inst.bbox().p1) and hole.contains(inst.bbox().p2), inst.cell.name
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no_ota", "no_block"])
+def test_bad_design_fails_and_writes_nothing(tmp_path, case):
+    design = tmp_path / "lp1m.json"
+    if case == "garbled":
+        shutil.copy(CASES / "garbled.json", design)
+    elif case in ("no_ota", "no_block"):
+        data = json.loads(NOMINAL.read_text())
+        data["block"] = json.loads(BLOCK.read_text())
+        del data["ota" if case == "no_ota" else "block"]
+        design.write_text(json.dumps(data))
+    before = sorted(p.name for p in tmp_path.iterdir())
+    expect = {"missing": "no such design file", "garbled": "not JSON", "no_ota": "no OTA sizing",
+              "no_block": "no block section"}[case]
+    step = run_klayout("lp1m_templates.py", design, tmp_path / "lp1m_templates.gds")
+    assert step.returncode == 1 and expect in step.stderr, step.stdout + step.stderr
+    step = run_python("boxbiq.layout.lp1m", str(design), str(tmp_path / "lp1m.gds"))
+    assert step.returncode == 1 and expect in step.stderr, step.stdout + step.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == before
+
+
+def test_odd_string_is_refused():
+    from boxbiq.layout import lp1m_plan
+    from boxbiq.netlist import SizingError
+    block = json.loads(BLOCK.read_text())
+    block["res"]["rq"]["segments"] = 7
+    with pytest.raises(SizingError, match="res.rq.segments = 7"):
+        lp1m_plan.check_block(block, "block")
+
+
+def test_two_filter_widths_are_refused():
+    from boxbiq.layout import lp1m_plan
+    from boxbiq.netlist import SizingError
+    block = json.loads(BLOCK.read_text())
+    block["res"]["rq"]["w"] = 2.5e-6
+    with pytest.raises(SizingError, match="2 widths"):
+        lp1m_plan.check_block(block, "block")
