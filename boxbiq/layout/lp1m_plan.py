@@ -430,12 +430,23 @@ def place(design: dict, tinfo: dict, ckt: dict | None = None) -> dict:
     py = uh + CAP_GAP + (-(uh + CAP_GAP)) % 10
     xa, ya = _pin_centre(tinfo, unit, "a")
     xb, yb = _pin_centre(tinfo, unit, "b")
-    cap_nets = ["VSS"] + [n for b in banks.values() for n in (b["plus"], b["minus"])]
+    # zone of tracks under each row: each bank's two plates side by side, a VSS shield between banks,
+    # the N banks mirroring the P banks
+    half = [[b["plus"], b["minus"]] for b in banks.values() if b["name"].endswith("P")]
+    other = [[b["minus"], b["plus"]] for b in banks.values() if b["name"].endswith("N")][::-1]
+    order = [net for pair in half for net in pair + ["VSS"]] + [net for pair in other for net in pair + ["VSS"]]
+    order.pop()
+    cap_nets = list(dict.fromkeys(order))
+    if len(cap_nets) != 2 * len(banks) + 1:
+        raise PlanError(f"banks {sorted(banks)}: expected P and N banks on nets of their own")
     zone_mid = (uy0 + uy0 + uh) // 2
-    zone = {net: _grid(zone_mid + (k - (len(cap_nets) - 1) / 2) * TRACK_P) for k, net in enumerate(cap_nets)}
-    z_low, z_high = min(zone.values()) - TRACK_P, max(zone.values()) + TRACK_P
+    zone_list = [(net, _grid(zone_mid + (k - (len(order) - 1) / 2) * TRACK_P)) for k, net in enumerate(order)]
+    shields = [y for net, y in zone_list if net == "VSS"]
+    zone = {net: y for net, y in zone_list if net != "VSS"}
+    zone["VSS"] = shields[len(shields) // 2]
+    z_low, z_high = zone_list[0][1] - TRACK_P, zone_list[-1][1] + TRACK_P
     if not yb + TRACK_P < z_low or not z_high < ya - TRACK_P:
-        raise PlanError(f"{unit}: {uh} nm is too short for {len(cap_nets)} tracks between its plate pads")
+        raise PlanError(f"{unit}: {uh} nm is too short for {len(order)} tracks between its plate pads")
     x_cap, y_cap = origin0 - ux0, origin0 - uy0
     x_cap += (-x_cap) % 10
     y_cap += (-y_cap) % 10
@@ -550,11 +561,15 @@ def place(design: dict, tinfo: dict, ckt: dict | None = None) -> dict:
                 stops[net].append((yt, "m34"))
             routes.append(dict(net=net, grid="m34", points=pts, vias=vias))
 
-    # the array's tracks, one for each net of a row, to the band
-    for (r, net), xs in row_vias.items():
-        yt = y_cap + r * py + zone[net]
-        routes.append(dict(net=net, grid="m23", points=[[min(xs), yt], [trunk_x[net], yt]], vias=[False, True]))
-        stops[net].append((yt, "m23"))
+    # the array's tracks to the band: in a row with units, every net runs the whole row, so that each
+    # net passes under the same plates as its partner
+    for r in range(side):
+        present = {net for (row, net) in row_vias if row == r}
+        row_left = min(x for (row, _), xs in row_vias.items() if row == r for x in xs)
+        for net, y in (zone_list if present != {"VSS"} else [("VSS", zone["VSS"])]):
+            yt = y_cap + r * py + y
+            routes.append(dict(net=net, grid="m23", points=[[row_left, yt], [trunk_x[net], yt]], vias=[False, True]))
+            stops[net].append((yt, "m23"))
 
     # the outer ring and the cell's size
     top = max(y_cap + uy0 + (side - 1) * py + uh, right_top)
