@@ -13,7 +13,7 @@ import klayout.lay as klay
 
 # layers left out of the picture: implants, markers and cuts hide the floorplan
 HIDDEN = {(14, 0), (44, 0), (6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (111, 0), (28, 0), (24, 0),
-          (7, 0), (36, 0), (129, 0), (38, 0)}
+          (7, 0), (36, 0), (129, 0), (38, 0), (51, 0), (63, 0), (128, 0)}
 
 
 def main(argv=None):

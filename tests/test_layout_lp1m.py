@@ -234,3 +234,22 @@ def test_two_filter_widths_are_refused():
     block["res"]["rq"]["w"] = 2.5e-6
     with pytest.raises(SizingError, match="2 widths"):
         lp1m_plan.check_block(block, "block")
+
+
+def test_klayout_engine_draws_when_laygo2_fails(built, tmp_path):
+    """A laygo2 that can't be imported: the klayout.db engine draws the same placement and says so."""
+    fake = tmp_path / "fake" / "laygo2"
+    fake.mkdir(parents=True)
+    (fake / "__init__.py").write_text('raise ImportError("laygo2 is broken here")\n')
+    folder = built["folder"]
+    out = tmp_path / "lp1m.gds"
+    env = dict(os.environ, PYTHONPATH=f"{tmp_path / 'fake'}{os.pathsep}{ROOT}")
+    step = subprocess.run([sys.executable, "-m", "boxbiq.layout.lp1m", str(built["design"]), str(out),
+                           "--templates", str(folder / "lp1m_templates.gds"), "--ota", str(folder / "ota_fd.gds")],
+                          capture_output=True, text=True, env=env, cwd=ROOT, timeout=300)
+    assert step.returncode == 0, step.stdout + step.stderr
+    assert "laygo2 failed (ImportError: laygo2 is broken here); drawing with klayout.db" in step.stdout
+    assert "lp1m: drawn by the klayout engine" in step.stdout
+    a_layers, _ = _flat(out)
+    b_layers, _ = _flat(built["gds"]["klayout"])
+    assert all((a_layers[key] ^ b_layers[key]).is_empty() for key in b_layers)
