@@ -253,3 +253,27 @@ def test_klayout_engine_draws_when_laygo2_fails(built, tmp_path):
     a_layers, _ = _flat(out)
     b_layers, _ = _flat(built["gds"]["klayout"])
     assert all((a_layers[key] ^ b_layers[key]).is_empty() for key in b_layers)
+
+
+def test_bias_rows_sit_in_closed_rings_of_their_own_kind(built):
+    """Each bias row cell holds its own ring: ptap round the NMOS, ntap in NWell round the PMOS, within 10 um."""
+    ly, top = _top(built["gds"]["laygo2"])
+    rows = [c for c in ly.each_cell() if c.name.startswith("lp1m_row_")]
+    assert sorted(c.name[9] for c in rows) == ["n", "p"]
+    for cell in rows:
+        def region(number):
+            li = ly.find_layer(number, 0)
+            return kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+        activ, poly, psd, nwell = region(1), region(5), region(14), region(31)
+        if cell.name[9] == "n":
+            taps, devices = (activ & psd) - nwell, activ - psd - nwell
+        else:
+            taps, devices = (activ & nwell) - psd, activ & psd & nwell
+        devices = devices.interacting(activ & poly)
+        rings = [p for p in taps.merged().each() if p.holes() == 1]
+        assert len(rings) == 1 and devices.count() == 1, cell.name
+        hole = kdb.Polygon(list(rings[0].each_point_hole(0))).bbox()
+        box = devices.bbox()
+        assert hole.contains(box.p1) and hole.contains(box.p2), cell.name
+        gaps = (box.left - hole.left, hole.right - box.right, box.bottom - hole.bottom, hole.top - box.top)
+        assert max(gaps) <= 10_000, (cell.name, gaps)

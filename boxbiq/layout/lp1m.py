@@ -98,7 +98,8 @@ def build(design_path: str, out: Path, engine: str, templates: Path | None = Non
     os.replace(tmp, out)
     out.with_suffix(".placement.json").write_text(json.dumps(placement, indent=1))
     box = top.bbox()
-    return dict(placement=placement, parts=parts, bbox=[box.left, box.bottom, box.right, box.top])
+    return dict(placement=placement, parts=parts, bbox=[box.left, box.bottom, box.right, box.top],
+                ota=ota or out.parent / "ota_fd.gds")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -126,8 +127,10 @@ def main(argv: list[str] | None = None) -> int:
     p = result["placement"]
     cell = p["cell"]
     for name in sorted({i["template"] for i in p["instances"]}):
-        origin = "boxbiq.layout (ota_fd.gds)" if name == lp1m_plan.OTA else "klayout (SG13_dev PCells and own shapes)"
-        print(f"{cell}/{name}: drawn by {origin}")
+        if name == lp1m_plan.OTA:
+            print(f"{cell}/{name}: copied from {result['ota']} (drawn by its own step, python -m boxbiq.layout)")
+        else:
+            print(f"{cell}/{name}: template drawn by klayout (SG13_dev PCells and own shapes)")
     for part in result["parts"]:
         print(f"{cell} {part}")
     x0, y0, x1, y1 = result["bbox"]
