@@ -26,6 +26,7 @@ RING_W = 1000          # outer ptap ring band
 RING_GAP = 3000        # ring to the contents
 BLOCK_GAP = 3000       # between blocks, and blocks to the trunk band
 CAP_GAP = 1800         # between cap units (TopMetal1 space 1.64 um)
+ZONE_PITCH = 1200      # the array's tracks under a row of units: wide, to keep their coupling low
 SEG_GAP = 1200         # between rppd segments
 CH_MARGIN = 900        # a channel's first track to the blocks it serves
 PACK_GAP = 900         # two wires on one track: ends this far apart (600 space after the 150 ends)
@@ -431,16 +432,17 @@ def place(design: dict, tinfo: dict, ckt: dict | None = None) -> dict:
     xa, ya = _pin_centre(tinfo, unit, "a")
     xb, yb = _pin_centre(tinfo, unit, "b")
     # zone of tracks under each row: each bank's two plates side by side, a VSS shield between banks,
-    # the N banks mirroring the P banks
-    half = [[b["plus"], b["minus"]] for b in banks.values() if b["name"].endswith("P")]
-    other = [[b["minus"], b["plus"]] for b in banks.values() if b["name"].endswith("N")][::-1]
+    # the N banks mirroring the P banks. The bottom plates (the OTA outputs) face away from the shields,
+    # which load the virtual grounds instead: there 0.3 pF is small beside C1 and C2.
+    half = [[b["minus"], b["plus"]] for b in banks.values() if b["name"].endswith("P")]
+    other = [[b["plus"], b["minus"]] for b in banks.values() if b["name"].endswith("N")][::-1]
     order = [net for pair in half for net in pair + ["VSS"]] + [net for pair in other for net in pair + ["VSS"]]
     order.pop()
     cap_nets = list(dict.fromkeys(order))
     if len(cap_nets) != 2 * len(banks) + 1:
         raise PlanError(f"banks {sorted(banks)}: expected P and N banks on nets of their own")
     zone_mid = (uy0 + uy0 + uh) // 2
-    zone_list = [(net, _grid(zone_mid + (k - (len(order) - 1) / 2) * TRACK_P)) for k, net in enumerate(order)]
+    zone_list = [(net, _grid(zone_mid + (k - (len(order) - 1) / 2) * ZONE_PITCH)) for k, net in enumerate(order)]
     shields = [y for net, y in zone_list if net == "VSS"]
     zone = {net: y for net, y in zone_list if net != "VSS"}
     zone["VSS"] = shields[len(shields) // 2]
@@ -496,8 +498,12 @@ def place(design: dict, tinfo: dict, ckt: dict | None = None) -> dict:
         for b in blocks:
             for term in b.terminals:
                 parts.setdefault(term["net"], set()).add(t)
+    # the array's nets first, P mirrored by N about VSS, so that each net's neighbours mirror its partner's
+    p_nets = [net for pair in half for net in pair]
+    n_nets = [net for pair in other for net in pair]
+    band_order = p_nets + ["VSS"] + n_nets
     trunk_nets = sorted((n for n, p in parts.items() if len(p) > 1 or n in ckt["ports"]),
-                        key=lambda n: (n not in cap_nets, cap_nets.index(n) if n in cap_nets else 0, n))
+                        key=lambda n: (n not in band_order, band_order.index(n) if n in band_order else 0, n))
     band_x0 = cap_right + BLOCK_GAP
     trunk_x = {n: band_x0 + TRACK_W // 2 + i * TRACK_P for i, n in enumerate(trunk_nets)}
     band_x1 = band_x0 + len(trunk_nets) * TRACK_P
