@@ -15,7 +15,7 @@ from pathlib import Path
 
 from boxbiq.layout import plan
 from boxbiq.layout.plan import PlanError, TRACK_P, TRACK_W, nm
-from boxbiq.netlist import SizingError, check_sizing
+from boxbiq.netlist import CMIM_MIN, L_MIN_HV, RPPD_W_MIN, W_FINGER_MIN, SizingError, check_sizing
 
 TEMPLATE_J2 = Path(__file__).resolve().parent.parent / "netlist" / "templates" / "lp1m.spice.j2"
 CELL = "lp1m"
@@ -42,7 +42,7 @@ _PORTS = re.compile(r'^\.subckt\s+\{\{\s*cell\s*\}\}\s+(.+)$', re.M)
 
 # ---------------------------------------------------------------- design JSON
 
-def _positive(where: str, value, low: float, high: float) -> float:
+def _number(where: str, value, low: float, high: float) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizingError(f"{where}: {value!r} is not a finite number")
     if not low <= value <= high:
@@ -101,7 +101,7 @@ def check_block(block, where: str) -> dict:
     if len(widths) != 1:
         raise SizingError(f"{where}.res: the filter resistors have {len(widths)} widths; the arrays need one")
     unit = _table(f"{where}.cap_unit", block["cap_unit"], ("w", "l"))
-    out["cap_unit"] = {k: _positive(f"{where}.cap_unit.{k}", unit[k], plan_cmim_min(), 100e-6) for k in ("w", "l")}
+    out["cap_unit"] = {k: _number(f"{where}.cap_unit.{k}", unit[k], CMIM_MIN, 100e-6) for k in ("w", "l")}
     cap = _table(f"{where}.cap", block["cap"], ("c1", "c2"))
     for key in ("c1", "c2"):
         units = _table(f"{where}.cap.{key}", cap[key], ("units",))["units"]
@@ -114,14 +114,9 @@ def check_block(block, where: str) -> dict:
         ng = _count(f"{where}.bias.{key}.ng", dev["ng"], 2, 64)
         if ng % 2:
             raise SizingError(f"{where}.bias.{key}.ng = {ng}: the rows draw finger pairs, ng must be even")
-        out["bias"][key] = dict(kind=kind, ng=ng, l=_positive(f"{where}.bias.{key}.l", dev["l"], 0.45e-6, 20e-6),
-                                w=_positive(f"{where}.bias.{key}.w", dev["w"], 0.3e-6 * ng, 1e-3))
+        out["bias"][key] = dict(kind=kind, ng=ng, l=_number(f"{where}.bias.{key}.l", dev["l"], L_MIN_HV, 20e-6),
+                                w=_number(f"{where}.bias.{key}.w", dev["w"], W_FINGER_MIN * ng, 1e-3))
     return out
-
-
-def plan_cmim_min() -> float:
-    from boxbiq.netlist import CMIM_MIN
-    return CMIM_MIN
 
 
 def _resistor(where: str, data) -> dict:
@@ -130,8 +125,8 @@ def _resistor(where: str, data) -> dict:
     if segments % 2:
         raise SizingError(f"{where}.segments = {segments}: the arrays draw even strings, so that both ends "
                           "of a string sit on the side of its row that faces the channel")
-    return dict(segments=segments, w=_positive(f"{where}.w", data["w"], 0.5e-6, 50e-6),
-                l=_positive(f"{where}.l", data["l"], 0.5e-6, 1e-3))
+    return dict(segments=segments, w=_number(f"{where}.w", data["w"], RPPD_W_MIN, 50e-6),
+                l=_number(f"{where}.l", data["l"], RPPD_W_MIN, 1e-3))
 
 
 def digest(design: dict) -> str:
@@ -339,7 +334,7 @@ def resistor_block(tinfo: dict, key: str, strings: list[dict], segments: int, si
             nets = {near: node(k - 1), far: node(k)} if k % 2 else {far: node(k - 1), near: node(k)}
             name, device = f"I_{st['name']}{k}", f"{st['name']}{k}"
         placed.append((i * pitch, nets, name, device))
-        if nets[far] != "VSS":
+        if device is not None:
             spans.setdefault(nets[far], []).append(i * pitch + pin_at[far][0])
     tracks = pack([(min(v), max(v), net) for net, v in spans.items()])
     n_tracks = max(tracks.values(), default=-1) + 1
@@ -355,7 +350,7 @@ def resistor_block(tinfo: dict, key: str, strings: list[dict], segments: int, si
         at = {pin: (origin[0] + px, origin[1] + py) for pin, (px, py) in pin_at.items()}
         y_far = at[far][1]
         block.terminals.append(dict(net=nets[near], x=at[near][0], y=at[near][1], layer="Metal3", device=device))
-        if nets[far] == "VSS":
+        if device is None:
             # a dummy: its far head strapped to its near head over the body
             block.routes.append(dict(net="VSS", grid="m34", points=[list(at[far]), list(at[near])], vias=[False, False]))
     # links: a stub from each far head to its track, the track joins the two heads
@@ -432,8 +427,8 @@ def place(design: dict, tinfo: dict, ckt: dict | None = None) -> dict:
     xa, ya = _pin_centre(tinfo, unit, "a")
     xb, yb = _pin_centre(tinfo, unit, "b")
     # zone of tracks under each row: each bank's two plates side by side, a VSS shield between banks,
-    # the N banks mirroring the P banks. The bottom plates (the OTA outputs) face away from the shields,
-    # which load the virtual grounds instead: there 0.3 pF is small beside C1 and C2.
+    # the N banks mirroring the P banks. The shields sit beside the top plates (the virtual grounds), where
+    # their load is small beside C1 and C2, and away from the OTA outputs.
     half = [[b["minus"], b["plus"]] for b in banks.values() if b["name"].endswith("P")]
     other = [[b["plus"], b["minus"]] for b in banks.values() if b["name"].endswith("N")][::-1]
     order = [net for pair in half for net in pair + ["VSS"]] + [net for pair in other for net in pair + ["VSS"]]
