@@ -236,11 +236,25 @@ def test_two_filter_widths_are_refused():
         lp1m_plan.check_block(block, "block")
 
 
-def test_klayout_engine_draws_when_laygo2_fails(built, tmp_path):
-    """A laygo2 that can't be imported: the klayout.db engine draws the same placement and says so."""
+BROKEN = "class Broken:\n    def __init__(self, *args, **kwargs):\n        raise RuntimeError('laygo2 is broken here')\n"
+
+
+@pytest.mark.parametrize("how", ["import", "raise"])
+def test_klayout_engine_draws_when_laygo2_fails(built, tmp_path, how):
+    """A laygo2 that can't be imported, or one that raises: the klayout.db engine draws the same
+    placement and says so."""
     fake = tmp_path / "fake" / "laygo2"
-    fake.mkdir(parents=True)
-    (fake / "__init__.py").write_text('raise ImportError("laygo2 is broken here")\n')
+    (fake / "object").mkdir(parents=True)
+    if how == "import":
+        (fake / "__init__.py").write_text('raise ImportError("laygo2 is broken here")\n')
+    else:
+        (fake / "__init__.py").write_text("")
+        (fake / "object" / "__init__.py").write_text("")
+        names = {"database": ["Design"], "grid": ["CircularMapping", "CircularMappingArray", "OneDimGrid",
+                                                   "PlacementGrid", "RoutingGrid"],
+                 "physical": ["Pin", "Rect", "Text", "Instance"], "template": ["NativeInstanceTemplate"]}
+        for module, classes in names.items():
+            (fake / "object" / f"{module}.py").write_text(BROKEN + "".join(f"{c} = Broken\n" for c in classes))
     folder = built["folder"]
     out = tmp_path / "lp1m.gds"
     env = dict(os.environ, PYTHONPATH=f"{tmp_path / 'fake'}{os.pathsep}{ROOT}")
@@ -248,7 +262,8 @@ def test_klayout_engine_draws_when_laygo2_fails(built, tmp_path):
                            "--templates", str(folder / "lp1m_templates.gds"), "--ota", str(folder / "ota_fd.gds")],
                           capture_output=True, text=True, env=env, cwd=ROOT, timeout=300)
     assert step.returncode == 0, step.stdout + step.stderr
-    assert "laygo2 failed (ImportError: laygo2 is broken here); drawing with klayout.db" in step.stdout
+    error = "ImportError" if how == "import" else "RuntimeError"
+    assert f"laygo2 failed ({error}: laygo2 is broken here); drawing with klayout.db" in step.stdout
     assert "lp1m: drawn by the klayout engine" in step.stdout
     a_layers, _ = _flat(out)
     b_layers, _ = _flat(built["gds"]["klayout"])

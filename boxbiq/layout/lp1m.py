@@ -83,8 +83,17 @@ def build(design_path: str, out: Path, engine: str, templates: Path | None = Non
     ota_cell = layout.create_cell(lp1m_plan.OTA)
     ota_cell.copy_tree(ota_layout.cell(lp1m_plan.OTA))
     top = layout.create_cell(lp1m_plan.CELL)
-    draw = {"laygo2": engines.draw_laygo2, "klayout": engines.draw_klayout}[engine]
-    parts = draw(layout, top, placement, tinfo)
+    notes = []
+    if engine == "laygo2":
+        try:
+            parts = engines.draw_laygo2(layout, top, placement, tinfo)
+        except Exception as error:  # noqa: BLE001 - any failure of laygo2 hands the cell to klayout.db
+            notes.append(f"{lp1m_plan.CELL}: laygo2 failed ({type(error).__name__}: {error}); drawing with klayout.db")
+            layout.delete_cell(top.cell_index())
+            top = layout.create_cell(lp1m_plan.CELL)
+            engine = "klayout"
+    if engine == "klayout":
+        parts = engines.draw_klayout(layout, top, placement, tinfo)
 
     # keep only what the cell uses
     keep = {top.cell_index()} | set(top.called_cells())
@@ -99,7 +108,7 @@ def build(design_path: str, out: Path, engine: str, templates: Path | None = Non
     out.with_suffix(".placement.json").write_text(json.dumps(placement, indent=1))
     box = top.bbox()
     return dict(placement=placement, parts=parts, bbox=[box.left, box.bottom, box.right, box.top],
-                ota=ota or out.parent / "ota_fd.gds")
+                ota=ota or out.parent / "ota_fd.gds", engine=engine, notes=notes)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -110,20 +119,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--templates", type=Path, help="templates GDS from the KLayout step (default: beside OUT)")
     ap.add_argument("--ota", type=Path, help="ota_fd GDS (default: beside OUT)")
     args = ap.parse_args(argv)
-    engine = args.engine
     try:
-        try:
-            result = build(args.design, args.out, engine, args.templates, args.ota)
-        except (ImportError, RuntimeError, AttributeError, TypeError, ValueError) as error:
-            if engine != "laygo2" or isinstance(error, (SizingError, plan.PlanError)):
-                raise
-            # laygo2 missing or failing: the klayout.db engine draws the same placement
-            print(f"{lp1m_plan.CELL}: laygo2 failed ({type(error).__name__}: {error}); drawing with klayout.db")
-            engine = "klayout"
-            result = build(args.design, args.out, engine, args.templates, args.ota)
+        result = build(args.design, args.out, args.engine, args.templates, args.ota)
     except (SizingError, plan.PlanError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for note in result["notes"]:
+        print(note)
+    engine = result["engine"]
     p = result["placement"]
     cell = p["cell"]
     for name in sorted({i["template"] for i in p["instances"]}):
