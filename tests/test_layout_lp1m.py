@@ -218,6 +218,36 @@ def test_bad_design_fails_and_writes_nothing(tmp_path, case):
     assert sorted(p.name for p in tmp_path.iterdir()) == before
 
 
+@pytest.mark.parametrize("path, value, expect", [
+    ("res.rq.segments", 7, "res.rq.segments = 7"),
+    ("res.rq.segments", 1, "from 2 to 64"),
+    ("res.rin.segments", True, "not a whole number"),
+    ("res.r12.l", float("nan"), "not a finite number"),
+    ("res.r21.w", 0.49e-6, "outside"),
+    ("cap.c1.units", 0, "from 1 to 200"),
+    ("cap_unit.w", 1.13e-6, "outside"),
+    ("bias.mn.kind", "pmos", "expected 'nmos'"),
+    ("bias.mp.ng", 3, "ng must be even"),
+    ("vcm.l", "106u", "not a finite number"),
+    ("cap", None, "block: missing cap"),
+    ("cap.c2", None, "block.cap: missing c2"),
+])
+def test_block_section_just_past_a_limit_is_refused(path, value, expect):
+    from boxbiq.layout import lp1m_plan
+    from boxbiq.netlist import SizingError
+    block = json.loads(BLOCK.read_text())
+    *keys, last = path.split(".")
+    table = block
+    for key in keys:
+        table = table[key]
+    if value is None:
+        del table[last]
+    else:
+        table[last] = value
+    with pytest.raises(SizingError, match=expect.replace("(", r"\(").replace(")", r"\)")):
+        lp1m_plan.check_block(block, "block")
+
+
 def test_odd_string_is_refused():
     from boxbiq.layout import lp1m_plan
     from boxbiq.netlist import SizingError
