@@ -76,6 +76,9 @@ build/gds/%_templates.gds: build/lp1m.json $(LAYOUT_SRC) | venv
 build/gds/%.gds: build/lp1m.json build/gds/%_templates.gds $(LAYOUT_SRC) | venv
 	@$(STAGE) layout $(BOXBIQ) build $< --cell $* --stage layout --engine $(ENGINE)
 build/gds/lp1m.gds: build/gds/ota_fd.gds
+# The floorplan figure of doc/lp1m.md, drawn with the klayout module of the venv.
+doc/lp1m_layout.png: build/gds/lp1m.gds scripts/render_layout.py | venv
+	$(PY) scripts/render_layout.py $< $@
 
 # gm/ID tables of the hv MOSFETs for the OTA sizing: swept once, again only when gmid.py or the kit's models change.
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice

@@ -141,4 +141,5 @@ def run(plan: Plan, echo=print) -> None:
             gds = plan.gds_path(cell)
             _run([sys.executable, "-m", module, design, os.path.relpath(gds.resolve(), ROOT), "--engine", plan.engine],
                  f"{cell} layout", echo)
-            echo(f"{cell}: templates by the KLayout binary, placed and routed by the {plan.engine} engine: {gds}")
+            echo(f"{cell}: templates by the KLayout binary, layout asked of the {plan.engine} engine (the step's lines "
+                 f"above say which engine drew it): {gds}")
