@@ -66,8 +66,11 @@ misstates an estimate.
      - The ring must be of the device's own kind, in its own cell, within 10 µm, enclosing no device
        of another cell.
      - ``tests/test_layout.py::test_every_transistor_in_a_closed_ring_within_10um`` checks that
-       ota_fd draws a closed ring of its own kind round each row, on two sizings. The rule and its
-       tests on clean lp1m and on lp1m with one OTA ring deleted are to come.
+       ota_fd draws a closed ring of its own kind round each row, on two sizings, and
+       ``tests/test_layout_lp1m.py::test_bias_rows_sit_in_closed_rings_of_their_own_kind`` does the
+       same for lp1m's bias rows, each in its own cell. lp1m is laid out whole with its outer ptap
+       ring, so the deleted-ring case can now be drawn. The rule and its tests on clean lp1m and on
+       lp1m with one OTA ring deleted are to come.
      - partly: ``boxbiq:rule:guard_ring``, ``boxbiq:fault:guard_ring_delete``
    * - R6
      - The complement of an MFB bandpass is no notch. With H(jω0) = −2 it gives Hc = 1 + 2·bp, a gain
@@ -133,8 +136,9 @@ misstates an estimate.
      - low
      - Route over the array on Metal1 to Metal4. The row is a stretch row, so it is measured and
        printed.
-     - lp1m.area_um2 from ``signoff run``.
-     - not built: ``boxbiq:cell:lp1m``, ``boxbiq:stretch:area``
+     - lp1m.area_um2 from ``signoff run signoff/lp1m.toml``: 135986 µm² (521.26 × 260.88 µm, the
+       8 × 8 array routed over on Metal1 to Metal4, no TopMetal channels), 2026-12-25.
+     - covered: the stretch row area is met
    * - case 1
      - The common-mode probe must break the CMFB loop. A probe between the output pins and the
        filter breaks only the path through the filter, because ota_fd holds its whole CMFB.
@@ -159,7 +163,11 @@ misstates an estimate.
      - The loop bench must add lp1m's extracted top-level capacitances, to ground and between nets,
        to the matching nodes at every corner.
      - The project's row ota_fd_pm_dm_wired (pm_dm ≥ 55° with 0.3 pF on each output) holds 59.8° at
-       ss_hot on the extracted netlist (``doc/ota_fd.md`` section 7). The loop bench is to come.
+       ss_hot on the extracted netlist (``doc/ota_fd.md`` section 7). The extracted lp1m puts 433 to
+       527 fF of wiring on each OTA output (``doc/lp1m.md``), so that row and the new row
+       ota_fd_pm_cm_wired also hold ota_fd with 0.53 pF on each output, all to ground: 57.7° DM at
+       ss_hot and 55.5° CM at sf_hot (``signoff sim signoff/lp1m.toml ota_char --at
+       cwire=0.53e-12``, 2026-12-25). The loop bench is to come.
      - not built: ``boxbiq:bench:loop``, ``lp1m:spec:phase_margin_dm1``,
        ``lp1m:spec:phase_margin_dm2``
    * - R13

@@ -82,7 +82,7 @@ def test_steps_run_from_the_table(tmp_path, monkeypatch, capsys):
     assert (out / "netlist" / "lp1m.spice").read_text().startswith("* lp1m: ")
     assert (out / "gds" / "lp1m_templates.gds").read_text().startswith("templates of designs/lp1m.json")
     assert (out / "gds" / "lp1m.gds").read_text().split()[1] == "klayout"
-    assert "lp1m: templates by the KLayout binary, placed and routed by the klayout engine" in printed
+    assert "lp1m: templates by the KLayout binary, layout asked of the klayout engine" in printed
 
 
 def test_a_failing_step_fails(tmp_path, monkeypatch):
@@ -97,6 +97,7 @@ def test_ota_fd_is_built_and_its_engine_named(tmp_path):
     done = boxbiq_build(str(DESIGN), "--cell", "ota_fd", "--out", str(tmp_path / "out"), cwd=ROOT)
     assert done.returncode == 0, done.stderr
     print(done.stdout.splitlines()[-1])
-    assert "ota_fd: templates by the KLayout binary, placed and routed by the laygo2 engine" in done.stdout
+    assert "ota_fd: templates by the KLayout binary, layout asked of the laygo2 engine" in done.stdout
+    assert "ota_fd instances: laygo2" in done.stdout
     names = sorted(p.relative_to(tmp_path / "out").as_posix() for p in (tmp_path / "out").rglob("*") if p.is_file())
     assert {"netlist/ota_fd.spice", "gds/ota_fd.gds", "gds/ota_fd_templates.gds"} <= set(names)

@@ -22,13 +22,17 @@ Built so far:
   (`doc/theory.md`), and an ngspice confirmation of each compensated design with controlled-source
   op-amps and the pole-pair fit `benches/post/fit_pair.py`, which the ac bench of lp1m will use;
 - `boxbiq complement` and `boxbiq sens` (below, and `doc/complement-sens.md`);
-- lp1m's schematic, rendered from the design's block section (`doc/lp1m_block.md`), and `boxbiq build`;
+- the block lp1m (`doc/lp1m.md`): its schematic, rendered from the design's block section, and its layout
+  (two ota_fd, a common-centroid cap_cmim array with dummies, interdigitated rppd strings, the VCM divider,
+  the bias mirror, an outer ptap ring), drawn by `boxbiq build` and passing signoff's DRC, LVS and
+  extraction (0.136 mm2);
 - the op bench of lp1m (`benches/op.sp`, `doc/op.md`): supply current, output offset and common mode, with
-  the supply current checked against the sum of the branch currents at VDD (`make check-op`).
+  the supply current checked against the sum of the branch currents at VDD (`make check-op`). The
+  supply_current row holds at all five corners on the extracted lp1m.
 
-lp1m's layout is not built yet. Each part of the plan that is not built, and every figure not yet met, is a
-row of `signoff/pending`, which CI prints. `signoff run signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is
-signed off yet.
+The ac, noise, THD, loop and startup benches of lp1m are not built yet. Each part of the plan that is not
+built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
+signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
 
 ## boxbiq synth
 
@@ -70,7 +74,7 @@ margins, current, input noise and headroom per corner, and compensates the filte
 The design JSON then holds the sizes that the netlist and the layout read. Last, it sizes the filter's
 own elements at the compensated values into the section `block`: each resistor a string of equal rppd
 segments, the cap_cmim unit, the VDD/2 divider and the bias mirror. Lengths are solved from the kit's
-models in ngspice and snapped to the 10 nm grid (`doc/lp1m_block.md`). `make` runs this chain for lp1m
+models in ngspice and snapped to the 10 nm grid (`doc/lp1m.md`, section Elements). `make` runs this chain for lp1m
 (`build/lp1m.json`; its committed copy is `designs/lp1m.json`, which `make check-design` compares).
 
 ## boxbiq build

@@ -55,10 +55,10 @@ carries more than 1 % of the total, so leaving any of them out, or counting one 
 With the divider's line of the deck set to zero, the check gave −1.37 %, and with its sign reversed
 −2.73 % (trial edits of the deck, not committed).
 
-Result at tt (`make check-op`, 2026-12-25): idd_ma 0.73706 from the supply source, idd_branches_ma 0.73706
-from the branches, a difference below the printed resolution. The sum is exact KCL over the same
-solution, so agreement to about 1e-10 is expected. The check guards the bench's bookkeeping rather than
-the solver.
+Result at tt (`make check-op`, 2026-12-25 08:20 UTC): idd_ma 0.73698 from the supply source and
+idd_branches_ma 0.73698 from the branches, a difference below the printed resolution. The sum is exact KCL
+over the same solution, so agreement to about 1e-10 is expected. The check guards the bench's bookkeeping
+rather than the solver.
 
 | group (tt) | current (mA) |
 |---|---|
@@ -66,38 +66,24 @@ the solver.
 | OTA2 | 0.34260 |
 | bias mirror | 0.031791 |
 | IBIAS | 0.01 |
-| VCM divider | 0.010072 |
-| sum | 0.73706 |
+| VCM divider | 0.0099996 |
+| sum | 0.73698 |
 
-## Results on the schematic
+## Results
 
-Corners (`signoff sim signoff/lp1m.toml op --schematic`, 2026-12-25):
+The figures on the extracted block, at five corners and over 40 mismatch samples, are in doc/lp1m.md
+(section Operating point), from `signoff run`. The extraction is "c", so the DC figures at the corners
+equal the schematic's (`signoff sim signoff/lp1m.toml op --schematic`, 2026-12-25 08:19 UTC): idd_ma
+0.73698 at tt, 0.7146 to 0.7667 mA over the corners, vocm 11.1 to 17.5 mV above VDD/2.
 
-| corner | VDD (V) | idd_ma | vos_mv | vocm_mv | vocm − VDD/2 (mV) |
-|---|---|---|---|---|---|
-| tt | 3.3 | 0.73706 | 0 | 1663.7 | +13.7 |
-| ss_hot | 3.0 | 0.71464 | 0 | 1517.5 | +17.5 |
-| ff_cold | 3.6 | 0.76676 | 0 | 1811.1 | +11.1 |
-| sf_hot | 3.0 | 0.71748 | 0 | 1517.1 | +17.1 |
-| fs_cold | 3.6 | 0.76171 | 0 | 1811.5 | +11.5 |
-
-The schematic is symmetric, so vos_mv is exactly zero without mismatch. supply_current holds at every
-corner with half of its 1.5 mA to spare.
-
-Mismatch, 40 fixed-seed samples at tt (`signoff sim signoff/lp1m.toml op --schematic --corner tt
---samples 40`, 2026-12-25):
-
-| figure | mean | standard deviation | lowest | highest |
-|---|---|---|---|---|
-| idd_ma | 0.7382 | 0.0152 | 0.7117 | 0.7772 |
-| vos_mv | +0.15 | 8.50 | −17.15 | +15.13 |
-| vocm_mv | 1663.3 | 4.31 | 1652.5 | 1673.2 |
-
-The stretch row output_offset (5 mV in every sample) is missed in 23 of 40 samples. Each OTA's input offset
-reaches the output through the filter's DC gain. A 1 mV source in series with one input (in a scratch copy of
-the netlist), with everything else nominal, moved vos_mv by −3.37 mV for OTA1 and by +1.38 mV for OTA2. If the two OTAs have equal
-offsets, the output's 8.5 mV therefore corresponds to about 2.3 mV at each OTA's input. Keeping every
-sample within 5 mV would need about a quarter of that.
+Mismatch draws differ between the schematic and the extracted netlist, because the extraction renumbers
+the devices. Over 40 samples at tt the schematic gave 23 samples above the 5 mV of the output_offset
+stretch row (at most 17.1 mV), and the extracted block 12 (mean −0.22 mV, standard deviation 4.96 mV,
+−7.7 to +12.9 mV). Each OTA's input offset reaches the output through the filter's DC gain. A 1 mV source
+in series with one input (in a scratch copy of the netlist), with everything else nominal, moved vos_mv by
+−3.37 mV for OTA1 and by +1.38 mV for OTA2. If the two OTAs have equal offsets, an output spread of 5 mV
+therefore corresponds to about 1.4 mV at each OTA's input, and every sample within 5 mV would need well
+under half of that.
 
 ## Output common mode
 
@@ -124,9 +110,4 @@ draws 0.3426 mA, 6 % more than in ota_char (0.3333 mA with its 10 uA reference, 
 
 ## Open points
 
-- Not run on an extracted netlist: lp1m has no layout yet.
-- The lp1m netlist of these runs was rendered from a block section added to `build/lp1m.json` for the
-  bench only: rin, r12, r21 8 segments of 2 x 13.87 um, rq 6 of 2 x 13.40 um, cap unit 28.8 x 28.8 um,
-  c1 8 and c2 9 units, vcm 6 + 6 segments of 1 x 106 um, bias mn 8/2 um ng 2, mp 16/2 um ng 4. The figures
-  must be run again on the block's own netlist once it is built.
-- output_offset is missed (see above). The mismatch run does not separate the MOS and the resistor shares.
+- output_offset is missed (see above). The mismatch runs do not separate the MOS and the resistor shares.

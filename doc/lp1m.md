@@ -1,0 +1,167 @@
+# lp1m: fully differential Tow-Thomas lowpass
+
+lp1m is a second-order lowpass with f0 = 1 MHz and Q = 0.707 for an RF baseband on IHP SG13G2 (3.3 V
+devices). Two ota_fd cells (`doc/ota_fd.md`) form the two integrators of a Tow-Thomas loop. OTA1 is the
+lossy integrator (Rin, Rq, C1) and OTA2 the lossless one (R21, C2). The Tow-Thomas inverter is left out,
+because R12 feeds each output back to the opposite side's input of OTA1. With ideal OTAs
+
+    w0^2 = 1/(R12 R21 C1 C2),   Q = Rq sqrt(C1/(R12 R21 C2)),   |H(0)| = R12/Rin.
+
+Every resistor is a series string of equal rppd segments (w 2 um) and every capacitor a bank of equal
+square cap_cmim units, so that the ratios that set f0, Q and the gain hold across process and
+temperature. `boxbiq ota` moves the lengths of the segments so that the dominant pole pair sits at f0 and
+Q with the OTA's real GB at tt. Rin moves with R12, so the gain stays at 0 dB. A divider of rppd segments
+sets VCM at VDD/2 for both CMFB loops, and a mirror turns the 10 uA into IBIAS into one copy for each OTA.
+
+You build the block from source with `make` (or `.venv/bin/boxbiq build build/lp1m.json`), which writes
+`build/netlist/lp1m.spice` and `build/gds/lp1m.gds`. The schematic is the template
+`boxbiq/netlist/templates/lp1m.spice.j2`. The layout is `boxbiq/layout/lp1m_plan.py` (placement and
+routing), `boxbiq/layout/lp1m_templates.py` (templates from the kit's PCells, drawn in the KLayout binary)
+and `boxbiq/layout/lp1m.py` (the laygo2 engine, with klayout.db as the fallback).
+
+## Ports
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| INP, INN | input | differential input, common mode at VDD/2 from the driving stage |
+| OUTP, OUTN | output | differential output, OUTP follows INP at DC; common mode near VDD/2 |
+| IBIAS | input | 10 uA flowing into the block from VDD |
+
+The outputs are characterised with 1 pF from each output to VSS and 20 kOhm between OUTP and OUTN (the
+next section's input).
+
+## Elements
+
+`boxbiq ota` sizes the passives after the compensation from the kit's models in ngspice at tt and 27 C
+(`boxbiq/passives.py`, `make build/lp1m.json`, 2026-12-25). Each segment is the compensated value over its
+count. The replica is one segment at the ideal unit value, for the f0 prediction of the ac bench.
+
+| element | device | count a half | w (um) | l (um) | each | wanted |
+|---|---|---|---|---|---|---|
+| Rin, R12, R21 | rppd | 8 | 2 | 13.86 | 1826.05 ohm | 1826.24 ohm |
+| Rq | rppd | 6 | 2 | 13.40 | 1766.61 ohm | 1766.02 ohm |
+| replica | rppd | - | 2 | 14.24 | 1875.16 ohm | 1875.66 ohm |
+| VCM divider (RVH, RVL) | rppd | 6 each | 1 | 106.77 | 27.501 kOhm | 27.5 kOhm |
+| C1, C2 | cap_cmim | 8, 9 | 28.81 | 28.81 | 1.24963 pF | 1.25 pF |
+| MBN1, MBN2 | sg13_hv_nmos | ng 2 | 8 | 2 | - | - |
+| MBP0, MBP1, MBP2 | sg13_hv_pmos | ng 4 | 16 | 2 | - | - |
+
+The 10 nm grid leaves every string within 0.04% of its wanted value and the cap unit within 0.03%.
+R0·C0, the replica times the cap unit, is 2.34326 ns. A fit of the rppd and cap_cmim models gives
+258.45 ohm/sq and 35 ohm of heads at w = 2 um, and 1.5 fF/um2 plus 0.04 fF/um for cap_cmim.
+`tests/test_passives.py` compares the simulated values with the kit's sheet and head values, within 1%
+(1826.05 ohm against 1831.41 ohm for one 2 x 13.86 um segment).
+
+The plates of every cap_cmim are placed alike: the top plate (PLUS) on the OTA's virtual ground, the bottom
+plate on its output.
+
+## Layout
+
+![lp1m layout](lp1m_layout.png)
+
+The picture is generated from `build/gds/lp1m.gds` by `scripts/render_layout.py` (`make
+doc/lp1m_layout.png`, 2026-12-25).
+
+The block is 521.26 um x 260.88 um, 0.136 mm2, within the 0.15 mm2 of the area row. The cap array sets its
+height. Positions are from `build/gds/lp1m.placement.json` after `make gds` (2026-12-25), in um from the
+lower left corner.
+
+| part | x | y | notes |
+|---|---|---|---|
+| outer ptap ring on VSS | 0 to 521.1 | 0 to 260.7 | 1 um band round the whole block |
+| cap array | 4.0 to 276.7 | 4.0 to 256.7 | 8 x 8 units, a ring of dummies round a 6 x 6 core |
+| trunks | 279.6 to 288.3 | full height | one vertical Metal3 trunk a net, P nets mirrored by N nets about VSS, port labels on the trunks |
+| OTA1, OTA2 | 291.7 to 383.8, 386.8 to 478.9 | 59.4 to 204.7 | two ota_fd instances, Metal4 channel above them |
+| VCM divider | 481.9 to 517.1 | 96.8 to 204.7 | RVH and RVL interdigitated, a dummy at each end |
+| Rin, R12 | 291.7 to 355.3, 358.3 to 421.9 | 38.9 to 54.0 | P and N halves interdigitated, a dummy at each end |
+| bias rows | 424.9 to 442.4 (NMOS), 445.4 to 482.5 (PMOS) | 38.9 to 48.7 | each row in its own cell inside its own guard ring |
+| R21, Rq | 291.7 to 355.3, 358.3 to 407.5 | 10.6 to 25.7 | as Rin |
+
+The cap array holds C1 and C2 of both halves (34 units) and 30 dummies, whose plates are both on VSS. The
+core, top row first (D is a dummy):
+
+    D   D   D   D   D   D   D   D
+    D C1N C2N C1P C2P C2P C1P   D
+    D C2N C1N C2P C2N C2P C1N   D
+    D C2P C1P C1P C1N   D C2N   D
+    D C1P C1N C2N C2N C2N C1N   D
+    D C2P C2N   D C1P C2P C1P   D
+    D C2P C1N C1P C2N C1N C2P   D
+    D   D   D   D   D   D   D   D
+
+The centroids of C1P and C1N lie on the array's centre. C2P and C2N share one centroid 0.079 of a pitch
+from it, the closest that nine units on a 6 x 6 core allow. Every unit has the same two stubs, and every
+row that holds filter units carries all eight signal nets across its full width, with VSS shields between
+the pairs. The wiring runs over the array on Metal1 to Metal4. Every resistor string has all its segments
+at one length and one width, and each string's two halves are interdigitated in one row.
+`tests/test_layout_lp1m.py` checks the centroids within a tenth of a pitch, every dummy, the lengths and
+widths, the rings, the port labels and the equality of the laygo2 and klayout.db engines' GDS (XOR).
+
+### Sign-off of the layout
+
+`make gds`, then `signoff run signoff/lp1m.toml -v` (2026-12-25 08:01 UTC):
+
+| check | lp1m | ota_fd |
+|---|---|---|
+| drc, the kit's KLayout deck | no violation | no violation |
+| lvs | 161 devices and 7 ports match | 25 devices and 10 ports match |
+| pex ("c") | 4526.6 fF of wiring | 590.4 fF of wiring |
+
+The lp1m netlist instantiates ota_fd and does not carry its subcircuit. signoff takes ota_fd from that
+cell's own schematic, `build/netlist/ota_fd.spice`. signoff does not run the density and antenna rules.
+The block has no metal fill, so the kit's density rules would fail on it.
+
+The extracted wiring on the filter's nets, in fF (from signoff's extracted lp1m netlist of the same run):
+
+| net | total | to VSS |
+|---|---|---|
+| a1n, a1p (OTA1 inputs) | 412.8, 437.3 | 140.2, 139.5 |
+| o1p, o1n (OTA1 outputs) | 433.5, 451.4 | 176.7, 172.2 |
+| a2n, a2p (OTA2 inputs) | 413.0, 423.9 | 201.1, 200.0 |
+| OUTP, OUTN | 525.4, 526.6 | 219.3, 217.7 |
+
+About 145 fF of each virtual ground's wiring is to its own bank's bottom plate, in parallel with C1 or C2.
+Each OTA output carries 433 to 527 fF, more than the 0.3 pF of the second design review. The project's
+rows ota_fd_pm_dm_wired and ota_fd_pm_cm_wired therefore also hold ota_fd with 0.53 pF on each output, all
+of it to ground, until the loop bench puts the extracted capacitances on their own nodes:
+`signoff sim signoff/lp1m.toml ota_char --at cwire=0.53e-12` (2026-12-25) gives pm_dm 57.7 deg at ss_hot
+and pm_cm 55.5 deg at sf_hot, the worst corners.
+
+## Operating point
+
+The op bench (`benches/op.sp`, `doc/op.md`) holds both inputs at VDD/2 from one source and feeds IBIAS from
+the VDD source, so that idd_ma is all the current drawn from VDD. On the extracted lp1m (`signoff run
+signoff/lp1m.toml -v`, 2026-12-25 08:01 UTC):
+
+| corner | VDD (V) | idd_ma | vos_mv | vocm_mv | vocm − VDD/2 (mV) |
+|---|---|---|---|---|---|
+| tt | 3.3 | 0.7370 | 0 | 1663.7 | +13.7 |
+| ss_hot | 3.0 | 0.7146 | 0 | 1517.5 | +17.5 |
+| ff_cold | 3.6 | 0.7666 | 0 | 1811.1 | +11.1 |
+| sf_hot | 3.0 | 0.7174 | 0 | 1517.1 | +17.1 |
+| fs_cold | 3.6 | 0.7616 | 0 | 1811.5 | +11.5 |
+
+The supply_current row (1.5 mA) holds at every corner with half of it to spare. The extraction is "c", so
+the DC solution equals the schematic's, and vos_mv is zero without mismatch. Over 40 fixed-seed mismatch
+samples at tt the output offset is 4.9 mV rms and at most 12.9 mV, and 12 samples miss the 5 mV of the
+output_offset stretch row. The output common mode stays within 22.3 mV of VDD/2 in every sample (project
+row output_cm_mismatch, 50 mV).
+
+The outputs sit 11 to 18 mV above VDD/2. The VCM divider gives VDD/2 to within 5 uV. The error is ota_fd's
+own and is the same in its characterisation with an ideal VCM (1663.4 mV at tt). Its first-stage loads copy
+the CMFB diodes at 1.255 (20.84 um over 16.6 um) while the input tail and the CMFB tail are at 1.189 (MT
+52.86 uA, MCT 44.47 uA). The CMFB pair then runs 2.3 uA out of balance, which needs about 14 mV at its
+input. A load-to-diode ratio equal to the tail ratio would remove most of it. The quick closed-loop run of
+the third design review saw the same 13 mV.
+
+The bias mirror copies about 6% high, because MBN2 and MBP1, MBP2 work at 2.35 to 2.50 V across their
+channels while their diodes have 0.82 V (all at l = 2 um). Each OTA receives 10.62 uA and draws 0.3426 mA
+against 0.3333 mA in ota_char with exactly 10 uA. This is most of the difference between the block's
+0.737 mA and the 0.70 mA that two OTAs, the mirror and the divider draw at an exact 10 uA.
+
+## What is not characterised yet
+
+The ac, noise, THD, loop and startup benches of lp1m are not built, so f0, Q, gain, noise, distortion, the
+phase margins in the closed filter and the start-up are not measured on the block. Each is a row of
+`signoff/pending`.
