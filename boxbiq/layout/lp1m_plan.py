@@ -15,7 +15,7 @@ from pathlib import Path
 
 from boxbiq.layout import plan
 from boxbiq.layout.plan import PlanError, TRACK_P, TRACK_W, nm
-from boxbiq.netlist import CMIM_MIN, L_MIN_HV, RPPD_W_MIN, W_FINGER_MIN, SizingError, check_sizing
+from boxbiq.netlist import CMIM_MIN, L_MIN_HV, RPPD_W_MIN, W_FINGER_MIN, SizingError, checked_number, check_sizing
 
 TEMPLATE_J2 = Path(__file__).resolve().parent.parent / "netlist" / "templates" / "lp1m.spice.j2"
 CELL = "lp1m"
@@ -41,14 +41,6 @@ _PORTS = re.compile(r'^\.subckt\s+\{\{\s*cell\s*\}\}\s+(.+)$', re.M)
 
 
 # ---------------------------------------------------------------- design JSON
-
-def _number(where: str, value, low: float, high: float) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{where}: {value!r} is not a finite number")
-    if not low <= value <= high:
-        raise SizingError(f"{where}: {value:g} is outside {low:g} .. {high:g}")
-    return float(value)
-
 
 def _count(where: str, value, low: int, high: int) -> int:
     if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
@@ -101,7 +93,7 @@ def check_block(block, where: str) -> dict:
     if len(widths) != 1:
         raise SizingError(f"{where}.res: the filter resistors have {len(widths)} widths; the arrays need one")
     unit = _table(f"{where}.cap_unit", block["cap_unit"], ("w", "l"))
-    out["cap_unit"] = {k: _number(f"{where}.cap_unit.{k}", unit[k], CMIM_MIN, 100e-6) for k in ("w", "l")}
+    out["cap_unit"] = {k: checked_number(f"{where}.cap_unit.{k}", unit[k], CMIM_MIN, 100e-6) for k in ("w", "l")}
     cap = _table(f"{where}.cap", block["cap"], ("c1", "c2"))
     for key in ("c1", "c2"):
         units = _table(f"{where}.cap.{key}", cap[key], ("units",))["units"]
@@ -114,8 +106,8 @@ def check_block(block, where: str) -> dict:
         ng = _count(f"{where}.bias.{key}.ng", dev["ng"], 2, 64)
         if ng % 2:
             raise SizingError(f"{where}.bias.{key}.ng = {ng}: the rows draw finger pairs, ng must be even")
-        out["bias"][key] = dict(kind=kind, ng=ng, l=_number(f"{where}.bias.{key}.l", dev["l"], L_MIN_HV, 20e-6),
-                                w=_number(f"{where}.bias.{key}.w", dev["w"], W_FINGER_MIN * ng, 1e-3))
+        out["bias"][key] = dict(kind=kind, ng=ng, l=checked_number(f"{where}.bias.{key}.l", dev["l"], L_MIN_HV, 20e-6),
+                                w=checked_number(f"{where}.bias.{key}.w", dev["w"], W_FINGER_MIN * ng, 1e-3))
     return out
 
 
@@ -125,8 +117,8 @@ def _resistor(where: str, data) -> dict:
     if segments % 2:
         raise SizingError(f"{where}.segments = {segments}: the arrays draw even strings, so that both ends "
                           "of a string sit on the side of its row that faces the channel")
-    return dict(segments=segments, w=_number(f"{where}.w", data["w"], RPPD_W_MIN, 50e-6),
-                l=_number(f"{where}.l", data["l"], RPPD_W_MIN, 1e-3))
+    return dict(segments=segments, w=checked_number(f"{where}.w", data["w"], RPPD_W_MIN, 50e-6),
+                l=checked_number(f"{where}.l", data["l"], RPPD_W_MIN, 1e-3))
 
 
 def digest(design: dict) -> str:

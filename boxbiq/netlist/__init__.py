@@ -28,7 +28,7 @@ class SizingError(ValueError):
     """The sizing file is missing, unreadable or out of range."""
 
 
-def _number(where: str, value, low: float, high: float) -> float:
+def checked_number(where: str, value, low: float, high: float) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizingError(f"{where}: {value!r} is not a finite number")
     if not low <= value <= high:
@@ -86,8 +86,8 @@ def check_sizing(data: dict, path) -> dict:
             raise SizingError(f"{where}.kind: {dev['kind']!r} is neither nmos nor pmos")
         if isinstance(dev["ng"], bool) or not isinstance(dev["ng"], int) or not 1 <= dev["ng"] <= 64:
             raise SizingError(f"{where}.ng: {dev['ng']!r} is not a whole number from 1 to 64")
-        _number(f"{where}.l", dev["l"], L_MIN_HV, 20e-6)
-        _number(f"{where}.w", dev["w"], W_FINGER_MIN * dev["ng"], 1e-3)
+        checked_number(f"{where}.l", dev["l"], L_MIN_HV, 20e-6)
+        checked_number(f"{where}.w", dev["w"], W_FINGER_MIN * dev["ng"], 1e-3)
     # passives: (w range, l range) of rppd and cap_cmim
     for table, (w_range, l_range) in (("res", ((RPPD_W_MIN, 50e-6), (RPPD_W_MIN, 1e-3))),
                                       ("cap", ((CMIM_MIN, 100e-6), (CMIM_MIN, 100e-6)))):
@@ -95,8 +95,8 @@ def check_sizing(data: dict, path) -> dict:
             where = f"{path}: {table}.{name}"
             if not isinstance(dev, dict) or set(dev) != {"w", "l"}:
                 raise SizingError(f"{where}: needs exactly w, l")
-            _number(f"{where}.w", dev["w"], *w_range)
-            _number(f"{where}.l", dev["l"], *l_range)
+            checked_number(f"{where}.w", dev["w"], *w_range)
+            checked_number(f"{where}.l", dev["l"], *l_range)
     data.setdefault("cell", "ota_fd")
     return data
 
