@@ -34,7 +34,7 @@ def test_missing_and_garbled_gds_fail(tmp_path):
     with pytest.raises(layout_input.RuleInputError, match="no such GDS"):
         layout_input.read_gds(tmp_path / "lp1m.gds")
     with pytest.raises(layout_input.RuleInputError, match="not a readable GDS"):
-        layout_input.read_gds(CASES / "garbled.gds", "garbled")
+        layout_input.read_gds(CASES / "garbled_gds.txt", "garbled_gds")
 
 
 def test_another_top_cell_fails(tmp_path):
