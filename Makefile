@@ -14,7 +14,7 @@ LOCK_DIR ?= ../shared/lock
 # The MFB GB-compensation thesis as text; only `make design-b-fixture` reads it, never CI.
 THESIS_TXT ?= ../shared/references/gain-bandwidth-compensation-of-mfb-lowpass-thesis.txt
 
-.PHONY: all venv design check-design check-ota check-op netlists gds signoff test pytest lock design-b-fixture gmid clean
+.PHONY: all venv design check-design check-ota check-op netlists gds rules signoff test pytest lock design-b-fixture gmid clean
 .DELETE_ON_ERROR:
 
 all: design signoff
@@ -89,6 +89,15 @@ gmid: build/gmid/manifest.json
 build/gmid/manifest.json: boxbiq/ota/gmid.py $(KIT_MODELS) | venv
 	@$(STAGE) gmid $(PY) -m boxbiq.ota.gmid $(@D) --jobs $(GMID_JOBS)
 
+# The project's own layout rules (rules/*.py) on both cells; each exits non-zero on a violation or on an input
+# it can't read. They add to the kit's deck, which signoff runs. The whole target has 2 minutes.
+RULES := guard_ring latchup wide_space
+RULES_GDS := build/gds/lp1m.gds build/gds/ota_fd.gds
+RULES_BUDGET_S := 120
+rules: $(RULES_GDS) | venv
+	@$(STAGE) rules timeout $(RULES_BUDGET_S) bash -c 'status=0; for rule in $(RULES); do \
+		$(STAGE) $$rule $(PY) rules/$$rule.py $(RULES_GDS) || status=1; done; exit $$status'
+
 signoff: netlists gds
 	@$(STAGE) signoff signoff run signoff/lp1m.toml
 
@@ -96,7 +105,7 @@ pytest: venv
 	@$(STAGE) pytest $(PY) -m pytest -q
 
 test: pytest
-	@$(MAKE) --no-print-directory all check-design check-ota check-op
+	@$(MAKE) --no-print-directory all rules check-design check-ota check-op
 
 lock:
 	rsync -rl --exclude pending $(LOCK_DIR)/ .
