@@ -111,7 +111,7 @@ class Check:
             devices.append(Device(kind, polygon, holder, occurrence.cell, occurrence.trans.inverted()))
         if not devices:
             raise RuleInputError(f"{self.path}: no MOS device (GatPoly over Activ) in {self.top.name}")
-        print(f"guard ring: {self.path.name}: {len(devices)} MOS devices "
+        print(f"guard_ring: {self.path.name}: {len(devices)} MOS devices "
               f"({sum(d.kind == 'nmos' for d in devices)} NMOS, {sum(d.kind == 'pmos' for d in devices)} PMOS)")
 
         nets = Nets(self)
@@ -176,15 +176,15 @@ class Check:
         for cell in sorted(cells):
             r = cells[cell]
             count = sum(x.cell == cell for x in self.results)
-            print(f"guard ring: {self.path.name} cell {cell}: largest device-to-ring distance "
+            print(f"guard_ring: {self.path.name} cell {cell}: largest device-to-ring distance "
                   f"{r.distance_nm / 1000:.3f} um, {r.device.kind.upper()} at {r.device.where()} "
                   f"({r.ring}, {count} device occurrences)")
         if self.results:
             worst = max(self.results, key=lambda x: x.distance_nm)
-            print(f"guard ring: {self.path.name} largest device-to-ring distance {worst.distance_nm / 1000:.3f} um "
+            print(f"guard_ring: {self.path.name} largest device-to-ring distance {worst.distance_nm / 1000:.3f} um "
                   f"in cell {worst.cell}, {worst.device.kind.upper()} at {worst.device.where()}")
         if not self.violations:
-            print(f"guard ring: {self.path.name} passes ({len(cells)} cells, limit {LIMIT_NM / 1000:g} um)")
+            print(f"guard_ring: {self.path.name} passes ({len(cells)} cells, limit {LIMIT_NM / 1000:g} um)")
             return 0
         for _, text in self.violations:
             print(text)
@@ -277,11 +277,14 @@ def main(argv: list[str]) -> int:
         return 2
     status = 0
     for path in argv:
-        print(f"guard ring: checking {path}")
+        print(f"guard_ring: checking {path}")
         try:
             status = max(status, Check(path).run())
         except RuleInputError as error:
-            print(f"guard ring: cannot check {path}: {error}")
+            print(f"guard_ring: cannot check {path}: {error}")
+            status = 2
+        except Exception as error:  # noqa: BLE001 - a crash of the check is a failure, never a pass
+            print(f"guard_ring: cannot check {path}: {type(error).__name__}: {error}")
             status = 2
     return status
 
