@@ -178,7 +178,7 @@ class Check:
             count = sum(x.cell == cell for x in self.results)
             print(f"guard_ring: {self.path.name} cell {cell}: largest device-to-ring distance "
                   f"{r.distance_nm / 1000:.3f} um, {r.device.kind.upper()} at {r.device.where()} "
-                  f"({r.ring}, {count} device occurrences)")
+                  f"({r.ring}, {count} occurrence{'s' if count > 1 else ''})")
         if self.results:
             worst = max(self.results, key=lambda x: x.distance_nm)
             print(f"guard_ring: {self.path.name} largest device-to-ring distance {worst.distance_nm / 1000:.3f} um "
@@ -191,8 +191,10 @@ class Check:
         sized = [v for v in self.violations if v[0] > 0]
         if sized:
             size, text = max(sized, key=lambda v: v[0])
-            print(f"guard ring: {self.path.name} worst distance violation {size / 1000:.3f} um: {text}")
-        print(f"guard ring: {self.path.name} fails with {len(self.violations)} violations")
+            print(f"guard ring: {self.path.name} worst distance violation {size / 1000:.3f} um: "
+                  f"{text.removeprefix('guard ring: ')}")
+        count = len(self.violations)
+        print(f"guard ring: {self.path.name} fails with {count} violation{'s' if count > 1 else ''}")
         return 1
 
 
