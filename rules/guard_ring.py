@@ -85,6 +85,7 @@ class Check:
         activ, psd, nwell, poly = (self.flat(n) for n in BASE)
         gate = (activ & poly).merged()
         taps = {"ptap": activ & psd - nwell, "ntap": activ & nwell - psd}
+        self.metal1 = self.flat("Metal1")
         occurrences = self.occurrences()
 
         # find the MOS devices and the cell that holds each one's instance
@@ -156,8 +157,12 @@ class Check:
                 self.fail(f"guard ring: the {want} ring of {name} also encloses the {other.kind.upper()} at "
                           f"{other.where()} of cell {other.cell}")
 
-        # tie to the supply
+        # tie to the supply: Metal1 over the whole ring, on the supply's net
         supply = SUPPLY[want]
+        bare = kdb.Region(ring) - self.metal1
+        if not bare.is_empty():
+            self.fail(f"guard ring: the {want} ring of {name} is not covered by Metal1 "
+                      f"({bare.area() / 1e6:.3f} um2 bare, at {fmt(bare.bbox().center())})")
         names = nets.names(ring)
         if supply not in names:
             on = ", ".join(sorted(names)) or "no named net"

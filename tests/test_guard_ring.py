@@ -48,7 +48,7 @@ class Case:
         cell.shapes(self.layout.layer(*LAYER["Metal1.text"])).insert(kdb.Text(text, kdb.Trans(x, y)))
 
     def row(self, name, kind="nmos", at=(0, 0), gaps=(1000, 1000, 1000, 1000), ring="own", net=None,
-            gap_in_ring=False):
+            gap_in_ring=False, bare_band=False):
         """A device 2 x 1 um with a ring whose inner edge is gaps (left, bottom, right, top) nm from it.
         ring: own (the row's kind), wrong (the other kind) or none."""
         device = self.layout.create_cell(f"{name}_mos")
@@ -72,9 +72,10 @@ class Case:
                           (right_band[0], mid + 300, right_band[2], right_band[3])]
             else:
                 bands.append(right_band)
-            for band in bands:
+            for k, band in enumerate(bands):
                 self.box(row, "Activ", *band)
-                self.box(row, "Metal1", *band)
+                if not (bare_band and k == 0):
+                    self.box(row, "Metal1", *band)
                 if tap == "nmos":
                     self.box(row, "pSD", band[0] - 100, band[1] - 100, band[2] + 100, band[3] + 100)
                 x, y = (band[0] + band[2]) // 2, (band[1] + band[3]) // 2
@@ -85,7 +86,7 @@ class Case:
                 for band in bands:
                     self.box(row, "NWell", band[0] - 400, band[1] - 400, band[2] + 400, band[3] + 400)
             supply = net or ("VSS" if tap == "nmos" else "VDD")
-            self.label(row, supply, outer[0] + BAND // 2, outer[1] + BAND // 2)
+            self.label(row, supply, outer[0] + BAND // 2, (inner[1] + inner[3]) // 2)
         self.top.insert(kdb.CellInstArray(row.cell_index(), kdb.Trans(*at)))
         return row
 
@@ -178,6 +179,17 @@ def test_the_worst_of_two_distance_violations_is_reported(tmp_path, first, secon
     assert (f"guard ring: case.gds worst distance violation 12.000 um: NMOS at (1.000, 0.500) um of "
             f"cell {worst} is 12.000 um") in result.stdout
     assert f"largest device-to-ring distance 12.000 um in cell {worst}" in result.stdout
+
+
+def test_a_ring_without_metal1_on_one_band_fails(tmp_path):
+    case = Case()
+    case.row("row_n", bare_band=True)
+    result = run_rule(case.write(tmp_path))
+    print(result.stdout)
+    assert result.returncode == 1
+    assert "the ptap ring of NMOS at (1.000, 0.500) um of cell row_n is not covered by Metal1 (6.000 um2 bare" \
+        in result.stdout
+    assert "fails with 1 violation\n" in result.stdout
 
 
 # ---------------------------------------------------------------- inputs it can't read
