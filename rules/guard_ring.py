@@ -164,9 +164,10 @@ class Check:
             self.fail(f"guard ring: the {want} ring of {name} is not covered by Metal1 "
                       f"({bare.area() / 1e6:.3f} um2 bare, at {fmt(bare.bbox().center())})")
         names = nets.names(ring)
-        if supply not in names:
+        if names != {supply}:
             on = ", ".join(sorted(names)) or "no named net"
-            self.fail(f"guard ring: the {want} ring of {name} is not tied by metal to {supply} (it is on {on})")
+            alone = " alone" if supply in names else ""
+            self.fail(f"guard ring: the {want} ring of {name} is not tied by metal to {supply}{alone} (it is on {on})")
 
         if distance > LIMIT_NM:
             self.fail(f"guard ring: {name} is {distance / 1000:.3f} um from its {want} ring, more than "

@@ -167,6 +167,16 @@ def test_a_ring_not_tied_to_its_supply_fails(tmp_path):
         in result.stdout
 
 
+def test_a_ring_on_its_supply_shorted_to_another_net_fails(tmp_path):
+    case = Case()
+    row = case.row("row_n")
+    case.label(row, "NET1", -1500, 2000)
+    result = run_rule(case.write(tmp_path))
+    print(result.stdout)
+    assert result.returncode == 1
+    assert "row_n is not tied by metal to VSS alone (it is on NET1, VSS)" in result.stdout
+
+
 @pytest.mark.parametrize("first, second", [(10500, 12000), (12000, 10500)])
 def test_the_worst_of_two_distance_violations_is_reported(tmp_path, first, second):
     case = Case()
