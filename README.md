@@ -91,12 +91,13 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 ## The two commands
 
     make          # the main job: builds every netlist and layout from source, then `signoff run signoff/lp1m.toml`
-    make test     # the tests (pytest), the same chain and `signoff run`, then check-design, check-ota and check-op
+    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota and check-op
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
 
-Other targets: `make netlists`, `make gds`, `make lock` (refreshes the locked copy of the specification
+Other targets: `make netlists`, `make gds`, `make rules` (the project's own layout rules of doc/layout_rules.md on both
+cells), `make lock` (refreshes the locked copy of the specification
 from the project's lock folder; CI never runs it), `make clean`.
 
 ## Tools the project needs
