@@ -110,7 +110,7 @@ class Check:
             occurrence = occurrences.setdefault(holder, Occurrence(self.holding_cell(owners[0]),
                                                                    self.holding_trans(owners[0])))
             devices.append(Device(kind, polygon, holder, occurrence.cell, occurrence.trans.inverted()))
-        if not devices:
+        if not devices and not self.violations:
             raise RuleInputError(f"{self.path}: no MOS device (GatPoly over Activ) in {self.top.name}")
         print(f"guard_ring: {self.path.name}: {len(devices)} MOS devices "
               f"({sum(d.kind == 'nmos' for d in devices)} NMOS, {sum(d.kind == 'pmos' for d in devices)} PMOS)")

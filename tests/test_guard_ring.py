@@ -191,6 +191,26 @@ def test_the_worst_of_two_distance_violations_is_reported(tmp_path, first, secon
     assert f"largest device-to-ring distance 12.000 um in cell {worst}" in result.stdout
 
 
+def test_a_gate_partly_in_nwell_fails(tmp_path):
+    case = Case()
+    row = case.row("row_n")
+    case.box(row, "NWell", 1000, -500, 3000, 1500)
+    result = run_rule(case.write(tmp_path))
+    print(result.stdout)
+    assert result.returncode == 1
+    assert "guard ring: device at (1.000, 0.500) um of case has its gate partly in NWell" in result.stdout
+
+
+def test_a_device_drawn_across_two_cells_fails(tmp_path):
+    case = Case()
+    row = case.row("row_n")
+    case.box(row, "Activ", 1000, 0, 2500, 1000)
+    result = run_rule(case.write(tmp_path))
+    print(result.stdout)
+    assert result.returncode == 1
+    assert "guard ring: device at (1.250, 0.500) um of case is drawn across 2 cells" in result.stdout
+
+
 def test_a_ring_without_metal1_on_one_band_fails(tmp_path):
     case = Case()
     case.row("row_n", bare_band=True)
