@@ -1,0 +1,95 @@
+# Layout rules
+
+The project measures some of the kit's layout rules with its own KLayout Python scripts under rules/, on
+every GDS that `make gds` builds. Each script takes GDS files, reads the top cell named after the file,
+resolves the kit's layer names from sg13g2.lyp and prints its figures. It exits 0 when every figure holds,
+1 on a violation and 2 with the reason when it can't read a GDS or resolve a layer. These scripts add to
+the kit's DRC deck, which signoff applies, and never replace it.
+
+## Latch-up: N+ Activ to substrate tie (LU.b)
+
+    .venv/bin/python rules/latchup.py build/gds/lp1m.gds build/gds/ota_fd.gds
+
+Every part of an N+ active area in the p substrate must lie within 20 um of a substrate tie. The layers are
+derived as the kit's deck derives nact_fet and ptap (IHP SG13G2 DRC deck, common derivations and table
+7.2 Latch-up):
+
+| Region | Derivation |
+|---|---|
+| p substrate | outside NWell and PWell.block, less the 1 nm inner outline of DigiSub |
+| N+ Activ | Activ not (pSD or nSD.block), in the p substrate |
+| substrate tie | Activ and pSD, in the p substrate |
+
+The script grows the ties by a radius and checks whether any N+ Activ is left uncovered. It first decides
+the rule at 20 um, then bisects on the radius to 5 nm. The printed figure is the smallest radius found that
+covers all of N+ Activ. It is the largest distance from any point of N+ Activ to its nearest tie, as an
+upper bound within 5 nm. The ties are grown by their Minkowski sum with a 256-sided polygon inscribed in
+the circle (vertices on both axes and the diagonals). A grown tie never reaches past the radius, so the
+figure is never low, and it is high by at most the 5 nm step plus 0.008% of the radius (1.5 nm at 20 um). The printed point is the centre of what stays
+uncovered just short of the figure; when the layout holds several such points (a mirrored layout has two)
+the count of the others is printed too.
+
+A cell with N+ Activ and no tie fails, and a cell without N+ Activ holds.
+
+Note that the kit's deck checks LU.b differently. It grows the ties in 0.5 um steps with octagon corners
+and flags an N+ Activ shape only when no part of it touches the grown ties. A long N+ area with one end
+near a tie therefore passes there, and the octagon reaches beyond 20 um between the axes and the diagonals.
+This script measures every point of the area, so it is stricter.
+
+Figures on 2026-12-25, from `make gds` and the command above:
+
+| Top cell | Largest distance (um) | At x, y (um) | Limit (um) | Result |
+|---|---|---|---|---|
+| lp1m | 5.209 | 337.720, 89.985 (and one mirrored place) | 20 | holds |
+| ota_fd | 5.209 | 46.040, 30.625 | 20 | holds |
+
+In both cells the farthest N+ Activ is the same point of ota_fd (lp1m places its first ota_fd at 291.68,
+59.36 um), inside the p+ guard ring of an NMOS row. The ring's inner edges are 10.41 um apart in y, so the
+exact figure there is 5.205 um. The run takes about 30 s on lp1m.
+
+## Space beside a wide metal line
+
+    .venv/bin/python rules/wide_space.py build/gds/lp1m.gds build/gds/ota_fd.gds
+
+A metal line that is wide needs more space to its neighbours where the two run in parallel. The classes are
+those of the kit's layout rules (IHP SG13G2 layout rules, sections 5.16 Metal1, 5.17 Metal2 to Metal5 and
+5.25 TopMetal2):
+
+| Layer | Wider than (um) | Parallel run above (um) | Minimum space (um) | Kit rule |
+|---|---|---|---|---|
+| Metal1 | 0.3 | 1 | 0.22 | M1.e |
+| Metal1 | 10 | 10 | 0.6 | M1.f |
+| Metal2 to Metal5 | 0.39 | 1 | 0.24 | Mn.e |
+| Metal2 to Metal5 | 10 | 10 | 0.6 | Mn.f |
+| TopMetal2 | 5 | 50 | 5 | TM2.bR |
+
+The wide part of a layer is what survives when the merged drawing is shrunk by half the width and grown
+back by the same amount, as in the kit's deck. A part exactly as wide as the threshold shrinks to nothing,
+so only wider parts count, in either direction. TopMetal2 inside IND is left out of the wide part, because
+the kit does not check TM2.bR in inductor regions.
+
+The space is measured from every edge of the layer to the facing edges of the wide part, perpendicular to
+them (projection metrics). The parallel run is the length over which the two edges face each other, and an
+edge pair counts only when it exceeds the class's run by at least 1 nm. The run is therefore taken per
+pair of straight edges, so a neighbour with a jog presents two shorter runs. The check is unshielded,
+because the wide part lies inside the layer's own drawing. With shielding, KLayout's separation check finds
+no space between two wide lines and none in a notch between wide arms, only the space from a wide line to
+a narrow one (klayout.db 0.30.14). A notch between two wide parts of one polygon is counted as a space.
+
+For each class and layer the script prints the smallest space found up to five times the limit, and where
+(the centre of the edge pair). A class with no line that wide, or with no such space and run, says so and
+holds.
+
+Figures on 2026-12-25, from `make gds` and the command above:
+
+| Class | lp1m smallest space (um) | At x, y (um) | ota_fd smallest space (um) | At x, y (um) | Result |
+|---|---|---|---|---|---|
+| Metal1, 0.3 um | 1.020 | 319.140, 174.145 | 1.020 | 27.460, 114.785 | holds |
+| Metal1, 10 um | no line that wide | | no line that wide | | holds |
+| Metal2 to Metal4, 0.39 um | none under 1.2 um | | none under 1.2 um | | holds |
+| Metal2 to Metal4, 10 um | no line that wide | | no line that wide | | holds |
+| Metal5, 0.39 um | none under 1.2 um | | none under 1.2 um | | holds |
+| Metal5, 10 um | 1.800 | 19.005, 34.910 | 2.500 | 9.075, 50.860 | holds |
+| TopMetal2, 5 um | no line that wide | | no line that wide | | holds |
+
+Neither cell draws TopMetal2.
