@@ -76,8 +76,9 @@ def measure_class(layout: kdb.Layout, cell: kdb.Cell, layers: dict, space_class:
     if wide.is_empty():
         return finding
 
-    pairs = sorted(((pair.distance(), pair.bbox().center()) for pair in smallest_space(metal, wide, space_class, dbu).each()),
-                   key=lambda found: (found[0], found[1].x, found[1].y))
+    found = smallest_space(metal, wide, space_class, dbu)
+    pairs = sorted(((pair.distance(), pair.bbox().center()) for pair in found.each()),
+                   key=lambda pair: (pair[0], pair[1].x, pair[1].y))
     if not pairs:
         return finding
     distance, where = pairs[0]
@@ -85,7 +86,7 @@ def measure_class(layout: kdb.Layout, cell: kdb.Cell, layers: dict, space_class:
     finding.x_um = where.x * dbu
     finding.y_um = where.y * dbu
     limit = round(space_class.limit_um / dbu)
-    finding.under_limit = sum(1 for found in pairs if found[0] < limit)
+    finding.under_limit = sum(1 for space, _ in pairs if space < limit)
     return finding
 
 
