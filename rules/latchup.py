@@ -89,7 +89,9 @@ def measure(path: str | Path) -> Finding:
         low, high = 0, limit
     else:
         box = (nplus + ties).bbox()
-        low, high = limit, math.ceil(math.hypot(box.width(), box.height())) + step
+        low, high = limit, max(limit, math.ceil(math.hypot(box.width(), box.height())))
+        while not uncovered(nplus, ties, high).is_empty():
+            high *= 2
     while high - low > step:
         middle = (low + high) // 2
         if uncovered(nplus, ties, middle).is_empty():
@@ -114,7 +116,8 @@ def report(finding: Finding) -> str:
         return f"{head}, no N+ Activ outside NWell: {verdict}"
     if finding.tie_count == 0:
         return f"{head}, {finding.nplus_count} N+ Activ areas and no substrate tie: {verdict}"
-    places = f" and {finding.places - 1} more places" if finding.places > 1 else ""
+    others = finding.places - 1
+    places = f" and {others} more place{'s' if others > 1 else ''}" if others else ""
     return (f"{head}, largest distance {finding.distance_um:.3f} um at ({finding.x_um:.3f}, {finding.y_um:.3f}) um"
             f"{places}, limit {LIMIT_UM:g} um: {verdict}")
 

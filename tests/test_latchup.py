@@ -98,3 +98,18 @@ def test_a_bad_input_fails_the_run_after_a_good_one(tmp_path):
     result = run_rule("latchup.py", path, tmp_path / "none.gds")
     assert result.returncode == 2
     assert "holds" in result.stdout and "no such GDS" in result.stderr
+
+
+def test_a_distant_nplus_area_is_measured_past_the_limit(tmp_path):
+    path = tie_and_nplus(tmp_path / "distant.gds", (299.0, 2.0, 300.0, 8.0))
+    finding = latchup.measure(path)
+    assert not finding.holds
+    assert finding.distance_um == pytest.approx(300.0, abs=0.010)
+
+
+def test_an_off_axis_figure_stays_within_its_stated_bound(tmp_path):
+    # The far corner (201, 151) is 250 um from the tie's corner (1, 1), at 36.87 degrees.
+    path = write_gds(tmp_path / "skew.gds", {"Activ": [(0.0, 0.0, 1.0, 1.0), (200.0, 150.0, 201.0, 151.0)],
+                                             "pSD": [(0.0, 0.0, 1.0, 1.0)]})
+    finding = latchup.measure(path)
+    assert 250.0 - 0.001 <= finding.distance_um <= 250.0 + latchup.RESOLUTION_UM + 0.00008 * 250.0
