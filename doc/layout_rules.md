@@ -27,7 +27,7 @@ upper bound within 5 nm. The ties are grown by their Minkowski sum with a 256-si
 the circle (vertices on both axes and the diagonals). A grown tie never reaches past the radius, so the
 figure is never low, and it is high by at most the 5 nm step plus 0.008% of the radius (1.5 nm at 20 um). The printed point is the centre of what stays
 uncovered just short of the figure; when the layout holds several such points (a mirrored layout has two)
-the count of the others is printed too.
+the others are counted.
 
 A cell with N+ Activ and no tie fails, and a cell without N+ Activ holds.
 
@@ -40,11 +40,11 @@ Figures on 2026-12-25, from `make gds` and the command above:
 
 | Top cell | Largest distance (um) | At x, y (um) | Limit (um) | Result |
 |---|---|---|---|---|
-| lp1m | 5.209 | 337.720, 89.985 (and one mirrored place) | 20 | holds |
+| lp1m | 5.209 | 337.720, 89.985 (and 432.810, 89.985) | 20 | holds |
 | ota_fd | 5.209 | 46.040, 30.625 | 20 | holds |
 
-In both cells the farthest N+ Activ is the same point of ota_fd (lp1m places its first ota_fd at 291.68,
-59.36 um), inside the p+ guard ring of an NMOS row. The ring's inner edges are 10.41 um apart in y, so the
+In both cells the farthest N+ Activ is the same point of ota_fd (lp1m places its two ota_fd at 291.68 and
+386.77 um in x, 59.36 um in y), inside the p+ guard ring of an NMOS row. The ring's inner edges are 10.41 um apart in y, so the
 exact figure there is 5.205 um. The run takes about 30 s on lp1m.
 
 ## Space beside a wide metal line
