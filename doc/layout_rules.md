@@ -22,12 +22,13 @@ derived as the kit's deck derives nact_fet and ptap (IHP SG13G2 DRC deck, common
 
 The script grows the ties by a radius and checks whether any N+ Activ is left uncovered. It first decides
 the rule at 20 um, then bisects on the radius to 5 nm. The printed figure is the smallest radius found that
-covers all of N+ Activ. It is the largest distance from any point of N+ Activ to its nearest tie, as an
-upper bound within 5 nm. The ties are grown by their Minkowski sum with a 256-sided polygon inscribed in
-the circle (vertices on both axes and the diagonals). A grown tie never reaches past the radius, so the
-figure is never low, and it is high by at most the 5 nm step plus 0.008% of the radius (1.5 nm at 20 um). The printed point is the centre of what stays
-uncovered just short of the figure; when the layout holds several such points (a mirrored layout has two)
-the others are counted.
+covers all of N+ Activ, which is the largest distance from any point of N+ Activ to its nearest tie. The
+ties are grown by their Minkowski sum with a 256-sided polygon inscribed in the circle, with vertices on
+both axes and the diagonals. A grown tie never reaches past the radius, so the figure is never low. It is
+high by at most the 5 nm step plus 0.008% of the radius (1.5 nm at 20 um).
+
+The printed point is the centre of what stays uncovered just short of the figure. When several points are
+that far (lp1m has one in each ota_fd), the first in x is printed and the others are counted.
 
 A cell with N+ Activ and no tie fails, and a cell without N+ Activ holds.
 
@@ -44,8 +45,8 @@ Figures on 2026-12-25, from `make gds` and the command above:
 | ota_fd | 5.209 | 46.040, 30.625 | 20 | holds |
 
 In both cells the farthest N+ Activ is the same point of ota_fd (lp1m places its two ota_fd at 291.68 and
-386.77 um in x, 59.36 um in y), inside the p+ guard ring of an NMOS row. The ring's inner edges are 10.41 um apart in y, so the
-exact figure there is 5.205 um. The run takes about 30 s on lp1m.
+386.77 um in x, 59.36 um in y), inside the p+ guard ring of an NMOS row. The ring's inner edges are
+10.41 um apart in y, so the exact figure there is 5.205 um. The run takes about 30 s on lp1m.
 
 ## Space beside a wide metal line
 
@@ -70,7 +71,7 @@ the kit does not check TM2.bR in inductor regions.
 
 The space is measured from every edge of the layer to the facing edges of the wide part, perpendicular to
 them (projection metrics). The parallel run is the length over which the two edges face each other, and an
-edge pair counts only when it exceeds the class's run by at least 1 nm. The run is therefore taken per
+edge pair counts only when it exceeds the class's run by at least 1 nm. The run is taken per
 pair of straight edges, so a neighbour with a jog presents two shorter runs. The check is unshielded,
 because the wide part lies inside the layer's own drawing. With shielding, KLayout's separation check finds
 no space between two wide lines and none in a notch between wide arms, only the space from a wide line to
