@@ -65,13 +65,11 @@ misstates an estimate.
      - high
      - The ring must be of the device's own kind, in its own cell, within 10 µm, enclosing no device
        of another cell.
-     - ``tests/test_layout.py::test_every_transistor_in_a_closed_ring_within_10um`` checks that
-       ota_fd draws a closed ring of its own kind round each row, on two sizings, and
-       ``tests/test_layout_lp1m.py::test_bias_rows_sit_in_closed_rings_of_their_own_kind`` does the
-       same for lp1m's bias rows, each in its own cell. lp1m is laid out whole with its outer ptap
-       ring, so the deleted-ring case can now be drawn. The rule and its tests on clean lp1m and on
-       lp1m with one OTA ring deleted are to come.
-     - partly: ``boxbiq:rule:guard_ring``, ``boxbiq:fault:guard_ring_delete``
+     - ``rules/guard_ring.py`` in ``make rules``, with ``tests/test_guard_ring.py`` (clean lp1m and
+       ota_fd pass; lp1m with one OTA's ptap rings deleted and the outer ring kept fails with "guard
+       ring"; drawn cases of a gap, the wrong kind, 9.9 and 10.1 µm, another cell's device, a ring not
+       tied to its supply) and the fault guard_ring_delete in ``signoff run``.
+     - covered
    * - R6
      - The complement of an MFB bandpass is no notch. With H(jω0) = −2 it gives Hc = 1 + 2·bp, a gain
        of 3 at ω0.
