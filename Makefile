@@ -59,10 +59,13 @@ BOXBIQ := $(VENV)/bin/boxbiq
 CELLS := ota_fd lp1m
 ENGINE ?= laygo2
 NETLIST_SRC := boxbiq/build.py boxbiq/design.py boxbiq/netlist/__init__.py
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lp1m_bench.spice
 netlists: $(NETLISTS)
 build/netlist/%.spice: build/lp1m.json $(NETLIST_SRC) boxbiq/netlist/templates/%.spice.j2 | venv
 	@$(STAGE) netlists $(BOXBIQ) build $< --cell $* --stage netlist
+# The ac bench's replica sizes and R0 C0 (signoff/lp1m.toml, [spice] include), written with lp1m's netlist.
+build/netlist/lp1m_bench.spice: build/lp1m.json $(NETLIST_SRC) boxbiq/netlist/templates/lp1m_bench.spice.j2 | venv
+	@$(STAGE) netlists $(BOXBIQ) build $< --cell lp1m --stage netlist
 
 # Layout in two steps: the KLayout binary draws the templates from the kit's PCells (only it loads them),
 # then laygo2 in the venv places and routes them and writes the cell through klayout.db.

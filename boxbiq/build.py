@@ -41,6 +41,10 @@ class Plan:
     stages: tuple
     engine: str
     netlists: dict = field(default_factory=dict)       # cell: text
+    bench_includes: dict = field(default_factory=dict)  # cell: text
+
+    def bench_include_path(self, cell: str) -> Path:
+        return self.out / "netlist" / f"{cell}_bench.spice"
 
     def netlist_path(self, cell: str) -> Path:
         return self.out / "netlist" / f"{cell}.spice"
@@ -90,6 +94,8 @@ def prepare(design: Path, out: Path, cells=CELLS, stages=STAGES, engine: str = "
     for cell in plan.cells:
         try:
             plan.netlists[cell] = netlist.netlist(cell, design)
+            if cell in netlist.BENCH_INCLUDES and "netlist" in plan.stages:
+                plan.bench_includes[cell] = netlist.BENCH_INCLUDES[cell](design, cell)
         except netlist.SizingError as error:
             raise BuildError(f"{cell} netlist: {error}") from None
 
@@ -129,6 +135,10 @@ def run(plan: Plan, echo=print) -> None:
             target = plan.netlist_path(cell)
             netlist.write_atomic(target, plan.netlists[cell])
             echo(f"wrote {target}")
+            if cell in plan.bench_includes:
+                target = plan.bench_include_path(cell)
+                netlist.write_atomic(target, plan.bench_includes[cell])
+                echo(f"wrote {target}")
     for cell in plan.cells:
         script, module = LAYOUT_STEPS[cell]
         design = os.path.relpath(plan.design.resolve(), ROOT)

@@ -157,6 +157,28 @@ def render_block(block: dict, source: str, cell: str = "lp1m") -> str:
     return text.lstrip("\n")
 
 
+def render_bench_include(path: str | os.PathLike, cell: str = "lp1m") -> str:
+    """The .param lines that the ac bench reads: replica and cap unit sizes, R0·C0 and the design's f0."""
+    import jinja2
+
+    block = load_block(path)
+    design = json.loads(Path(path).read_text())
+    f0_hz = design.get("f0_hz")
+    if isinstance(f0_hz, bool) or not isinstance(f0_hz, (int, float)) or not f0_hz > 0:
+        raise SizingError(f"{path}: f0_hz: {f0_hz!r} is not a positive frequency; the ac bench predicts f0 from it")
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    env.filters["si"] = si
+    text = env.get_template(f"{cell}_bench.spice.j2").render(
+        cell=cell, replica=block["replica"], cap_unit=block["cap_unit"], r0c0_s=block["r0c0_s"], f0_hz=f0_hz,
+        source=str(path))
+    return text.lstrip("\n")
+
+
+# each cell's bench include, written beside its netlist
+BENCH_INCLUDES = {"lp1m": render_bench_include}
+
+
 # each cell: how its netlist is made from a design JSON or sizing file
 CELLS = {
     "ota_fd": lambda path: render("ota_fd.spice.j2", load_sizing(path), str(path)),
