@@ -80,6 +80,7 @@ def test_steps_run_from_the_table(tmp_path, monkeypatch, capsys):
     print(printed)
     out = tmp_path / "out"
     assert (out / "netlist" / "lp1m.spice").read_text().startswith("* lp1m: ")
+    assert "wrote " + str(out / "netlist" / "lp1m_bench.spice") in printed
     assert (out / "gds" / "lp1m_templates.gds").read_text().startswith("templates of designs/lp1m.json")
     assert (out / "gds" / "lp1m.gds").read_text().split()[1] == "klayout"
     assert "lp1m: templates by the KLayout binary, layout asked of the klayout engine" in printed
@@ -101,3 +102,28 @@ def test_ota_fd_is_built_and_its_engine_named(tmp_path):
     assert "ota_fd instances: laygo2" in done.stdout
     names = sorted(p.relative_to(tmp_path / "out").as_posix() for p in (tmp_path / "out").rglob("*") if p.is_file())
     assert {"netlist/ota_fd.spice", "gds/ota_fd.gds", "gds/ota_fd_templates.gds"} <= set(names)
+
+
+def test_bench_include(tmp_path):
+    """The ac bench's .params come from the block section; the replicas stay out of lp1m's own netlist."""
+    plan = builder.prepare(DESIGN, tmp_path / "out", cells=("lp1m",), stages=("netlist",))
+    builder.run(plan)
+    text = (tmp_path / "out" / "netlist" / "lp1m_bench.spice").read_text()
+    params = dict(line.split()[1::2] for line in text.splitlines() if line.startswith(".param"))
+    block = json.loads(DESIGN.read_text())["block"]
+    assert {name: float(value) for name, value in params.items()} == {
+        "replica_w": block["replica"]["w"], "replica_l": block["replica"]["l"],
+        "cap_unit_w": block["cap_unit"]["w"], "cap_unit_l": block["cap_unit"]["l"],
+        "r0c0_s": pytest.approx(block["r0c0_s"], rel=1e-11), "f0_design_hz": 1e6}
+    cell = (tmp_path / "out" / "netlist" / "lp1m.spice").read_text()
+    assert "replica" not in cell.lower() and f"l={block['replica']['l']:.6g}" not in cell
+
+
+def test_bench_include_needs_f0(tmp_path):
+    design = json.loads(DESIGN.read_text())
+    design["f0_hz"] = None
+    path = tmp_path / "no_f0.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(builder.BuildError, match="f0_hz: None is not a positive frequency"):
+        builder.prepare(path, tmp_path / "out", cells=("lp1m",), stages=("netlist",))
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["no_f0.json"]
