@@ -83,6 +83,10 @@ build/gds/lp1m.gds: build/gds/ota_fd.gds
 doc/lp1m_layout.png: build/gds/lp1m.gds scripts/render_layout.py | venv
 	$(PY) scripts/render_layout.py $< $@
 
+# The Bode figure of the ac bench, from the run folders of the last `signoff run signoff/lp1m.toml`.
+doc/lp1m_ac.png: scripts/plot_ac.py | venv
+	$(PY) scripts/plot_ac.py -o $@
+
 # gm/ID tables of the hv MOSFETs for the OTA sizing: swept once, again only when gmid.py or the kit's models change.
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 KIT_MODELS := $(KIT_NGSPICE)/.spiceinit $(KIT_NGSPICE)/osdi/psp103.osdi \

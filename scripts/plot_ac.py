@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""doc/lp1m_ac.png: Bode plot of lp1m's differential response at the five corners.
+
+    signoff run signoff/lp1m.toml      # or: signoff sim signoff/lp1m.toml ac
+    .venv/bin/python scripts/plot_ac.py [--runs build/signoff/lp1m/spec/ac] [-o doc/lp1m_ac.png]
+
+It reads each corner's ac_h.txt and post.log that the ac bench left in its run folder, prints the figures
+as a table, and writes the command and the date (UTC) into the figure's caption and the PNG's metadata.
+"""
+
+import argparse
+import shlex
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import fit_pair  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold")
+COLUMNS = ("f0_err_pct", "q", "gain_db", "f0_hz", "f0_pred_hz", "fit_rms", "f0_90_hz", "q_peak")
+RUN_COMMANDS = {"lp1m": "signoff run signoff/lp1m.toml", "lp1m.sim.ac": "signoff sim signoff/lp1m.toml ac"}
+
+
+def figures(path: Path) -> dict:
+    """The post-script's 'name = number' lines of one run."""
+    out = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals:
+            raise ValueError(f"{path}:{number}: not 'name = number': {line!r}")
+        out[name] = float(value)
+    missing = [name for name in COLUMNS if name not in out]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}; did the post-script pass?")
+    return out
+
+
+def revision() -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
+                              cwd=ROOT)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True, cwd=ROOT)
+    except (OSError, subprocess.CalledProcessError):
+        return "no git revision"
+    return f"commit {head.stdout.strip()}{'+changes' if dirty.stdout.strip() else ''}"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--runs", default="build/signoff/lp1m/spec/ac", help="the ac bench's run folders")
+    parser.add_argument("-o", "--output", default="doc/lp1m_ac.png")
+    args = parser.parse_args(argv)
+    runs = Path(args.runs)
+
+    # read every corner first: a missing one fails the plot
+    data = {}
+    try:
+        for corner in CORNERS:
+            folder = runs / corner
+            data[corner] = (*fit_pair.read_wrdata(folder / "ac_h.txt"), figures(folder / "post.log"))
+    except (OSError, ValueError) as error:
+        print(f"plot_ac: error: {error}", file=sys.stderr)
+        return 1
+    print(f"read {len(data)} corners from {runs}")
+
+    # table of figures
+    print("| corner | " + " | ".join(COLUMNS) + " |")
+    print("|---" * (len(COLUMNS) + 1) + "|")
+    for corner, (_, _, got) in data.items():
+        cells = [f"{got[name]:.6g}" for name in COLUMNS]
+        print(f"| {corner} | " + " | ".join(cells) + " |")
+
+    # magnitude and phase
+    fig, (mag, phase) = plt.subplots(2, 1, figsize=(8, 6.4), sharex=True)
+    for corner, (freq, h, got) in data.items():
+        label = f"{corner}: f0 {got['f0_hz'] / 1e6:.4f} MHz ({got['f0_err_pct']:+.2f} %), Q {got['q']:.4f}"
+        mag.semilogx(freq, 20 * np.log10(np.abs(h)), label=label)
+        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(h))))
+    mag.set_ylabel("|H| (dB)")
+    mag.set_ylim(-60, 5)
+    mag.grid(True, which="both", alpha=0.3)
+    mag.legend(fontsize=7, loc="lower left")
+    mag.set_title("lp1m: (V(OUTP) − V(OUTN)) / (V(INP) − V(INN))", fontsize=10)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    phase.grid(True, which="both", alpha=0.3)
+
+    source = next((command for name, command in RUN_COMMANDS.items() if name in runs.parts), f"runs in {runs}")
+    plot_command = " ".join(shlex.quote(word) for word in ["scripts/plot_ac.py", *(sys.argv[1:] if argv is None else argv)])
+    stamp = f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"
+    made = f"made by: {source}, then .venv/bin/python {plot_command} ({revision()}, {stamp})"
+    fig.text(0.01, 0.005, made, fontsize=6.5, ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(output, format="png", dpi=110,
+                metadata={"Title": "lp1m ac response, five corners", "Software": "scripts/plot_ac.py (generated)",
+                          "Description": made})
+    print(made)
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
