@@ -81,8 +81,9 @@ models in ngspice and snapped to the 10 nm grid (`doc/lp1m.md`, section Elements
 
     .venv/bin/boxbiq build build/lp1m.json                     # --engine klayout for the klayout.db engine
 
-`build` writes `build/netlist/ota_fd.spice` and `lp1m.spice`, then draws `build/gds/ota_fd.gds` and
-`lp1m.gds`, each in two steps: the KLayout binary draws the templates, then the placement module places and
+`build` writes `build/netlist/ota_fd.spice`, `lp1m.spice` and `lp1m_bench.spice` (the replica sizes and R0·C0
+of the block section as `.param` lines, which signoff includes in the ac bench), then draws
+`build/gds/ota_fd.gds` and `lp1m.gds`, each in two steps: the KLayout binary draws the templates, then the placement module places and
 routes them with the engine asked for (laygo2 by default). It prints which engine drew each cell.
 A design without an OTA sizing or a block section, a garbled design, or a layout step that is not in the
 tree is refused before anything is written. `--cell` and `--stage` (netlist, templates, layout) narrow
