@@ -14,7 +14,7 @@ LOCK_DIR ?= ../shared/lock
 # The MFB GB-compensation thesis as text; only `make design-b-fixture` reads it, never CI.
 THESIS_TXT ?= ../shared/references/gain-bandwidth-compensation-of-mfb-lowpass-thesis.txt
 
-.PHONY: all venv design check-design check-ota check-op netlists gds rules signoff test pytest lock design-b-fixture gmid clean
+.PHONY: all venv design check-design check-ota check-op check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
 .DELETE_ON_ERROR:
 
 all: design signoff
@@ -52,6 +52,11 @@ check-ota: build/lp1m.json build/netlist/ota_fd.spice | venv
 check-op: build/netlist/lp1m.spice build/netlist/ota_fd.spice | venv
 	@mkdir -p build/check
 	@$(STAGE) check-op bash -c 'signoff sim signoff/lp1m.toml op --schematic --corner tt --samples 0 --at schematic_probes=1 > build/check/op_tt.txt && $(PY) scripts/compare_op.py build/check/op_tt.txt'
+
+# The cap array's wiring beside each bank in signoff's extraction against the figure the compensation counts
+# (boxbiq/block.py), within 10%; run after `signoff run`, which writes the extracted netlist.
+check-wiring: | venv
+	@$(STAGE) check-wiring $(PY) scripts/compare_wiring.py build/signoff/lp1m/netlists/lp1m.spice
 
 # Netlists and layouts of both cells by boxbiq build, one cell and stage a rule (boxbiq/build.py names
 # each cell's layout steps).
@@ -112,7 +117,7 @@ pytest: venv
 	@$(STAGE) pytest $(PY) -m pytest -q
 
 test: pytest
-	@$(MAKE) --no-print-directory all rules check-design check-ota check-op
+	@$(MAKE) --no-print-directory all rules check-design check-ota check-op check-wiring
 
 lock:
 	rsync -rl --exclude pending $(LOCK_DIR)/ .

@@ -15,6 +15,20 @@ VCM_OHM = 165e3             # a side, so that the divider draws about 10 uA at 3
 STRINGS = {"rin": "Rin", "r12": "R12", "r21": "R21", "rq": "Rq"}
 BIAS = {"mn": {"kind": "nmos", "w": 8e-6, "l": 2e-6, "ng": 2},
         "mp": {"kind": "pmos", "w": 16e-6, "l": 2e-6, "ng": 4}}
+# Wiring of the cap array in parallel with each bank, one half: the virtual ground's tracks and stubs
+# against the bank's own bottom plates. It raises C1 and C2 by about 1.4% and would pull f0 down by as
+# much, so the compensation counts it. The figures are the mean of the two halves in signoff's extraction
+# of lp1m, and `make check-wiring` fails when the extraction moves more than WIRING_TOL away from them.
+BANK_WIRING_F = {"C1": 145.5e-15, "C2": 146.7e-15}
+WIRING_TOL = 0.10
+
+
+def with_bank_wiring(values: dict[str, float], c_unit_f: float, units) -> dict[str, float]:
+    """Normalised values whose C1 and C2 carry the array's wiring in parallel with each bank."""
+    out = dict(values)
+    for name, wiring in BANK_WIRING_F.items():
+        out[name] = values[name] * (1 + wiring / (units.counts[name] * c_unit_f))
+    return out
 
 
 def make(units, compensated: dict[str, float], generated_by: str, folder: Path | None = None) -> tuple[Block, passives.Fits]:

@@ -246,8 +246,10 @@ def ota(
     gbn = sized.corners["tt"].gb_hz / design.f0_hz
     module = TOPOLOGIES[design.topology]
     try:
-        result = compensate_for(design.topology, design.shape, design.q, gbn, diff=True,
-                                start=dict(design.normalized.ideal))
+        # compensate the capacitances as drawn: whole units plus the array's wiring beside each bank
+        from boxbiq.block import with_bank_wiring
+        start = with_bank_wiring(dict(design.normalized.ideal), design.units.c_unit_f, design.units)
+        result = compensate_for(design.topology, design.shape, design.q, gbn, diff=True, start=start)
         ideal_pair = dominant_pair(module.coefficients(design.shape, design.normalized.ideal, gbn, diff=True)[1])
         comp_pair = dominant_pair(module.coefficients(design.shape, result.compensated, gbn, diff=True)[1])
     except (CompensationError, ValueError) as error:
