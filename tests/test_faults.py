@@ -1,0 +1,220 @@
+"""Planted faults of signoff/lp1m.toml, each applied to a copy of the sources."""
+
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from boxbiq.compensate import dominant_pair
+from boxbiq.theory import tow_thomas
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+DESIGN = ROOT / "designs" / "lp1m.json"
+CONFIG = tomllib.loads((ROOT / "signoff" / "lp1m.toml").read_text())
+STRINGS = ("RINP", "RINN", "RQP", "RQN", "R12P", "R12N", "R21P", "R21N", "RVH", "RVL")
+
+# The patched compensation, run in the copy and printed as JSON.
+COMPENSATE = r"""
+import json, sys
+import boxbiq
+from boxbiq.compensate import compensate, dominant_pair
+from boxbiq.theory import tow_thomas
+design = json.load(open(sys.argv[1]))
+ideal, gbn = design["normalized"]["ideal"], design["gbn"]
+result = compensate("tow-thomas", "lp", design["q"], gbn, diff=True, start=ideal)
+pair = dominant_pair(tow_thomas.coefficients("lp", result.compensated, gbn, True)[1])
+print(json.dumps(dict(source=boxbiq.__file__, compensated=result.compensated, w0=pair.w0, q=pair.q)))
+"""
+
+# What build writes from the copy: lp1m's netlist, and the placement of each filter resistor's row.
+BUILD = r"""
+import json, sys
+import boxbiq
+from boxbiq import netlist
+from boxbiq.layout import lp1m_plan
+design, tinfo = sys.argv[1], json.loads(sys.argv[2])
+ckt = lp1m_plan.circuit()
+strings = {}
+for s in ckt["strings"]:
+    strings.setdefault(s["key"], []).append(s)
+block = netlist.load_block(design)
+rows = {}
+for key in ("rin", "r12", "r21", "rq"):
+    row = lp1m_plan.resistor_block(tinfo, key, strings[key], block["res"][key]["segments"], "bottom")
+    rows[key] = dict(instances=row.instances, routes=row.routes, terminals=row.terminals)
+print(json.dumps(dict(source=boxbiq.__file__, netlist=netlist.netlist("lp1m", design), block=block,
+                      strings=len(ckt["strings"]), rows=rows)))
+"""
+
+
+def res_template(length_nm: int) -> dict:
+    """An rppd segment template shaped as lp1m_templates.py draws one: heads on Metal3, a at the bottom."""
+    top = length_nm + 600
+    return {"type": "res", "bbox": [-200, -610, 2200, top + 90],
+            "pins": [{"net": "a", "layer": "Metal3", "box": [760, -520, 1240, -40]},
+                     {"net": "b", "layer": "Metal3", "box": [760, top - 480, 1240, top]}]}
+
+
+TINFO = {f"lp1m_res_{key}": res_template(length) for key, length in
+         (("rin", 13860), ("r12", 13860), ("r21", 13860), ("rq", 13400))}
+
+
+# what build/lp1m.json depends on in the Makefile (SYNTH_SRC and the sizing)
+DESIGN_STEP = re.compile(r"boxbiq/(theory/)?[^/]+\.py|boxbiq/ota/size\.py")
+
+
+def patched_files(name: str) -> list[str]:
+    return re.findall(r"^\+\+\+ b/(\S+)", (FAULTS / f"{name}.patch").read_text(), re.M)
+
+
+def planted(tmp_path: Path, name: str) -> Path:
+    """A copy of boxbiq with the fault's patch applied."""
+    copy = tmp_path / name
+    shutil.copytree(ROOT / "boxbiq", copy / "boxbiq", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULTS / f"{name}.patch")],
+                          cwd=copy, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    print(f"{name}: planted in {copy}")
+    return copy
+
+
+def run_in(folder: Path, script: str, *args: str) -> dict:
+    done = subprocess.run([sys.executable, "-c", script, *args], cwd=folder, capture_output=True, text=True,
+                          env={"PYTHONPATH": str(folder), "PATH": "/usr/bin:/bin"}, timeout=120)
+    assert done.returncode == 0, done.stderr
+    out = json.loads(done.stdout)
+    assert Path(out["source"]).is_relative_to(folder), f"boxbiq was imported from {out['source']}, not {folder}"
+    return out
+
+
+def segments(text: str) -> dict[str, list[list[str]]]:
+    """Each string's segments in the netlist, as their two nodes."""
+    out: dict[str, list[list[str]]] = {name: [] for name in STRINGS}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 4 and words[4] == "rppd":
+            out[re.sub(r"\d+$", "", words[0][1:])].append(words[1:3])
+    return out
+
+
+def is_chain(nodes: list[list[str]], start: str, end: str) -> bool:
+    at = start
+    for a, b in nodes:
+        if a != at:
+            return False
+        at = b
+    return at == end
+
+
+def heads(instance: dict) -> list[tuple[int, int]]:
+    """Centres of a placed segment's two heads."""
+    template = TINFO[instance["template"]]
+    x0, y0 = instance["x"] - template["bbox"][0], instance["y"] - template["bbox"][1]
+    return sorted((x0 + (p["box"][0] + p["box"][2]) // 2, y0 + (p["box"][1] + p["box"][3]) // 2)
+                  for p in template["pins"])
+
+
+def effective(row: dict, string: str) -> int:
+    """Segments of a string whose two heads are on different nets."""
+    return sum(1 for i in row["instances"] if (i.get("device") or "").rstrip("0123456789") == string
+               and len(set(i["nets"].values())) == 2)
+
+
+# ---------------------------------------------------------------- every fault
+
+@pytest.mark.parametrize("fault", CONFIG["fault"], ids=lambda f: f["name"])
+def test_every_fault_patch_says_what_it_is_and_applies(fault):
+    patch = ROOT / fault["patch"]
+    first = patch.read_text().splitlines()[0]
+    print(f"{fault['name']}: {first}")
+    assert first.startswith("Deliberate test bug") and fault["name"] in first
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(patch)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+# ---------------------------------------------------------------- gb_sign_flip
+
+def test_gb_sign_flip_moves_the_compensated_values_the_wrong_way(tmp_path):
+    design = json.loads(DESIGN.read_text())
+    ideal, gbn = design["normalized"]["ideal"], design["gbn"]
+    clean = run_in(ROOT, COMPENSATE, str(DESIGN))
+    flipped = run_in(planted(tmp_path, "gb_sign_flip"), COMPENSATE, str(DESIGN))
+
+    # every moved element on the other side of its ideal value, by the inverse ratio
+    for name in ("Rin", "R12", "R21", "Rq"):
+        right, wrong = clean["compensated"][name] / ideal[name], flipped["compensated"][name] / ideal[name]
+        print(f"{name}: compensated x{right:.5f}, flipped x{wrong:.5f}")
+        assert right < 0.99 and wrong > 1.01
+        assert right * wrong == pytest.approx(1, rel=1e-9)
+    assert flipped["compensated"]["C1"] == ideal["C1"] and flipped["compensated"]["C2"] == ideal["C2"]
+
+    # the design's own pair prediction: the uncompensated error about doubles
+    pair = dominant_pair(tow_thomas.coefficients("lp", ideal, gbn, True)[1])
+    w0_ratio = (flipped["w0"] - 1) / (pair.w0 - 1)
+    q_ratio = (flipped["q"] / design["q"] - 1) / (pair.q / design["q"] - 1)
+    print(f"ideal values: w0 {pair.w0:.5f}, Q {pair.q:.5f}; flipped: w0 {flipped['w0']:.5f}, Q {flipped['q']:.5f}")
+    assert clean["w0"] == pytest.approx(1, abs=1e-9) and clean["q"] == pytest.approx(design["q"], abs=1e-9)
+    assert 1.8 < w0_ratio < 2.2 and 1.8 < q_ratio < 2.2
+
+
+def test_gb_sign_flip_is_planted_in_the_design_step():
+    assert patched_files("gb_sign_flip") == ["boxbiq/compensate.py"]
+    assert DESIGN_STEP.fullmatch("boxbiq/compensate.py")
+    entry = next(f for f in CONFIG["fault"] if f["name"] == "gb_sign_flip")
+    assert "build/lp1m.json" in entry["build"].split() and entry["fails"] == "spec:f0_error"
+
+
+# ---------------------------------------------------------------- rppd_drop, rppd_drop_r12
+
+@pytest.mark.parametrize("fault,string,key,count,other", [
+    ("rppd_drop", "RQP", "rq", 6, "RQN"),
+    ("rppd_drop_r12", "R12P", "r12", 8, "R12N"),
+])
+def test_one_segment_dropped_on_one_half_after_compensation(tmp_path, fault, string, key, count, other):
+    clean = run_in(ROOT, BUILD, str(DESIGN), json.dumps(TINFO))
+    dropped = run_in(planted(tmp_path, fault), BUILD, str(DESIGN), json.dumps(TINFO))
+
+    # the design and its block section are left as they were
+    assert not any(DESIGN_STEP.fullmatch(path) for path in patched_files(fault))
+    assert dropped["block"] == clean["block"] and dropped["block"]["res"][key]["segments"] == count
+    assert dropped["strings"] == clean["strings"] == len(STRINGS)
+
+    # netlist: one segment fewer on the one half, still from its start to its end; the rest as it was
+    before, after = segments(clean["netlist"]), segments(dropped["netlist"])
+    print(f"{fault}: netlist {string} {len(before[string])} -> {len(after[string])} segments")
+    assert len(before[string]) == count and len(after[string]) == count - 1
+    assert is_chain(after[string], before[string][0][0], before[string][-1][1])
+    assert all(after[name] == before[name] for name in STRINGS if name != string)
+    assert len(after[other]) == count
+
+    # layout: every segment placed, the last of the one half strapped with both heads on the string's end
+    row, clean_row = dropped["rows"][key], clean["rows"][key]
+    names = [i["name"] for i in row["instances"]]
+    assert names == [i["name"] for i in clean_row["instances"]]
+    last = next(i for i in row["instances"] if i.get("device") == f"{string}{count}")
+    end = before[string][-1][1]
+    assert last["nets"] == {"a": end, "b": end}
+    strap = [r for r in row["routes"] if sorted(map(tuple, r["points"])) == heads(last)]
+    print(f"{fault}: layout {string}{count} on {end} at both heads, strapped by {strap}")
+    assert [r["net"] for r in strap] == [end]
+    assert not [r for r in clean_row["routes"] if sorted(map(tuple, r["points"])) == heads(last)]
+    assert effective(clean_row, string) == count and effective(row, string) == count - 1
+    assert [i for i in row["instances"] if (i.get("device") or "").startswith(other)] == \
+        [i for i in clean_row["instances"] if (i.get("device") or "").startswith(other)]
+    assert all(dropped["rows"][k] == clean["rows"][k] for k in ("rin", "r12", "r21", "rq") if k != key)
+
+
+@pytest.mark.parametrize("fault", ["rppd_drop", "rppd_drop_r12"])
+def test_rppd_faults_rebuild_without_the_design_step(fault):
+    entry = next(f for f in CONFIG["fault"] if f["name"] == fault)
+    assert entry["build"] == "make netlists gds"
+    assert entry["fails"] == {"rppd_drop": "spec:q", "rppd_drop_r12": "spec:f0_error"}[fault]
