@@ -30,7 +30,7 @@ Built so far:
   the supply current checked against the sum of the branch currents at VDD (`make check-op`). The
   supply_current row holds at all five corners on the extracted lp1m.
 
-The ac, noise, THD, loop and startup benches of lp1m are not built yet. Each part of the plan that is not
+The noise, THD, loop and startup benches of lp1m are not built yet. Each part of the plan that is not
 built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
 signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
 

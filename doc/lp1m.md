@@ -10,7 +10,8 @@ because R12 feeds each output back to the opposite side's input of OTA1. With id
 Every resistor is a series string of equal rppd segments (w 2 um) and every capacitor a bank of equal
 square cap_cmim units, so that the ratios that set f0, Q and the gain hold across process and
 temperature. `boxbiq ota` moves the lengths of the segments so that the dominant pole pair sits at f0 and
-Q with the OTA's real GB at tt. Rin moves with R12, so the gain stays at 0 dB. A divider of rppd segments
+Q with the OTA's real GB at tt, and with the wiring of the cap array that lies in parallel with each bank.
+Rin moves with R12, so the gain stays at 0 dB. A divider of rppd segments
 sets VCM at VDD/2 for both CMFB loops, and a mirror turns the 10 uA into IBIAS into one copy for each OTA.
 
 You build the block from source with `make` (or `.venv/bin/boxbiq build build/lp1m.json`), which writes
@@ -39,8 +40,8 @@ count. The replica is one segment at the ideal unit value, for the f0 prediction
 
 | element | device | count a half | w (um) | l (um) | each | wanted |
 |---|---|---|---|---|---|---|
-| Rin, R12, R21 | rppd | 8 | 2 | 13.86 | 1826.05 ohm | 1826.24 ohm |
-| Rq | rppd | 6 | 2 | 13.40 | 1766.61 ohm | 1766.02 ohm |
+| Rin, R12, R21 | rppd | 8 | 2 | 13.67 | 1801.50 ohm | 1801.41 ohm |
+| Rq | rppd | 6 | 2 | 13.20 | 1740.77 ohm | 1740.74 ohm |
 | replica | rppd | - | 2 | 14.24 | 1875.16 ohm | 1875.66 ohm |
 | VCM divider (RVH, RVL) | rppd | 6 each | 1 | 106.77 | 27.501 kOhm | 27.5 kOhm |
 | C1, C2 | cap_cmim | 8, 9 | 28.81 | 28.81 | 1.24963 pF | 1.25 pF |
@@ -51,7 +52,7 @@ The 10 nm grid leaves every string within 0.04% of its wanted value and the cap 
 R0·C0, the replica times the cap unit, is 2.34326 ns. A fit of the rppd and cap_cmim models gives
 258.45 ohm/sq and 35 ohm of heads at w = 2 um, and 1.5 fF/um2 plus 0.04 fF/um for cap_cmim.
 `tests/test_passives.py` compares the simulated values with the kit's sheet and head values, within 1%
-(1826.05 ohm against 1831.41 ohm for one 2 x 13.86 um segment).
+(1826.05 ohm against 1831.41 ohm for a 2 x 13.86 um segment).
 
 The plates of every cap_cmim are placed alike: the top plate (PLUS) on the OTA's virtual ground, the bottom
 plate on its output.
@@ -100,19 +101,20 @@ widths, the rings, the port labels and the equality of the laygo2 and klayout.db
 
 ### Sign-off of the layout
 
-`make gds`, then `signoff run signoff/lp1m.toml -v` (2026-12-25 08:01 UTC):
+`make gds`, then `signoff run signoff/lp1m.toml -v` (2026-12-25 09:35 UTC):
 
 | check | lp1m | ota_fd |
 |---|---|---|
 | drc, the kit's KLayout deck | no violation | no violation |
 | lvs | 161 devices and 7 ports match | 25 devices and 10 ports match |
-| pex ("c") | 4526.6 fF of wiring | 590.4 fF of wiring |
+| pex ("c") | 4523.2 fF of wiring | 590.4 fF of wiring |
 
 The lp1m netlist instantiates ota_fd and does not carry its subcircuit. signoff takes ota_fd from that
 cell's own schematic, `build/netlist/ota_fd.spice`. signoff does not run the density and antenna rules.
 The block has no metal fill, so the kit's density rules would fail on it.
 
-The extracted wiring on the filter's nets, in fF (from signoff's extracted lp1m netlist of the same run):
+The extracted wiring on the filter's nets, in fF (from signoff's extracted lp1m netlist of the run of
+2026-12-25 08:01 UTC, before the compensation counted the bank wiring):
 
 | net | total | to VSS |
 |---|---|---|
@@ -121,7 +123,11 @@ The extracted wiring on the filter's nets, in fF (from signoff's extracted lp1m 
 | a2n, a2p (OTA2 inputs) | 413.0, 423.9 | 201.1, 200.0 |
 | OUTP, OUTN | 525.4, 526.6 | 219.3, 217.7 |
 
-About 145 fF of each virtual ground's wiring is to its own bank's bottom plate, in parallel with C1 or C2.
+About 145 fF of each virtual ground's wiring is to its own bank's bottom plate, in parallel with C1 or C2
+(144.4 and 146.6 fF for C1's halves, 146.2 and 147.1 fF for C2's). It raises both by about 1.4% and pulled
+f0 down by 1.24% at tt. `boxbiq ota` therefore compensates C1 and C2 as drawn, whole units plus 145.5 and
+146.7 fF (`boxbiq/block.py`), and `make check-wiring` (`scripts/compare_wiring.py`) fails when signoff's
+extraction moves more than 10% from those figures. On 2026-12-25 it read −0.7%, +0.8%, −0.3% and +0.3%.
 Each OTA output carries 433 to 527 fF, more than the 0.3 pF of the second design review. The project's
 rows ota_fd_pm_dm_wired and ota_fd_pm_cm_wired therefore also hold ota_fd with 0.53 pF on each output, all
 of it to ground, until the loop bench puts the extracted capacitances on their own nodes:
@@ -160,8 +166,53 @@ channels while their diodes have 0.82 V (all at l = 2 um). Each OTA receives 10.
 against 0.3333 mA in ota_char with exactly 10 uA. This is most of the difference between the block's
 0.737 mA and the 0.70 mA that two OTAs, the mirror and the divider draw at an exact 10 uA.
 
+## Frequency response
+
+![lp1m frequency response](lp1m_ac.png)
+
+The ac bench (`benches/ac.sp`, post-script `benches/post/ac_figures.py`) drives INP and INN differentially
+around VDD/2 with the same loads and fits the dominant pole pair, K·exp(−sτ)/(s²/ω0² + s/(ω0·Q) + 1), over
+0.2 to 2 times the predicted f0 (`benches/post/fit_pair.py`). The prediction is
+f0_pred = 1 MHz × R0·C0/(R·C). R and C are a replica rppd segment at the ideal unit size and a cap_cmim
+unit, simulated in the same run at the corner's models and temperature. R0·C0 is their product at tt and
+27 C from the design JSON. `boxbiq build` passes the replica sizes to the bench in
+`build/netlist/lp1m_bench.spice`. The picture is drawn by `scripts/plot_ac.py` (`make doc/lp1m_ac.png`).
+
+On the extracted lp1m (`signoff run signoff/lp1m.toml -v`, 2026-12-25 09:35 UTC):
+
+| corner | f0_err_pct | q | gain_db | f0 (kHz) | f0_pred (kHz) | fit_rms |
+|---|---|---|---|---|---|---|
+| tt | +0.07 | 0.7106 | −0.012 | 1000.7 | 1000.0 | 0.0011 |
+| ss_hot | −1.02 | 0.7218 | −0.009 | 1196.7 | 1209.1 | 0.0023 |
+| ff_cold | +0.79 | 0.7040 | −0.014 | 841.9 | 835.3 | 0.0006 |
+| sf_hot | −0.28 | 0.7134 | −0.014 | 989.8 | 992.6 | 0.0014 |
+| fs_cold | +0.24 | 0.7096 | −0.012 | 1019.2 | 1016.8 | 0.0010 |
+
+f0_error (±3%), q (0.67165 to 0.74235) and the stretch row passband_gain (±0.2 dB) hold at every corner.
+Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −0.44% and +0.51% (standard deviation
+0.28%) and Q between 0.7079 and 0.7125, so f0_error_mismatch and q_mismatch hold. Most of that f0 spread is
+the bench's own single replica segment, whose mismatch moves f0_pred (0.29% alone), while the filter's f0
+itself spreads by 0.065%.
+
+The project aims at 0.5% in f0 at every corner. tt, sf_hot and fs_cold meet it, ss_hot and ff_cold do not.
+The compensation places the pair at tt, and the OTA's GB does not follow 1/RC over the corners: at ss_hot
+f0 rises to 1.2 MHz while GB falls, and at ff_cold the reverse. The schematic alone shows the same spread
+(−1.0% at ss_hot, +0.6% at ff_cold). A bias whose gm tracks the rppd, or about twice the GB, would close it.
+The second is beyond the 1.5 mA of the supply row with this OTA.
+
+## Planted faults
+
+`signoff run` plants four faults in copies of the project and checks that a row catches each
+(2026-12-25 09:35 UTC):
+
+| fault | what the patch does | caught by | figure |
+|---|---|---|---|
+| gb_sign_flip | the compensation's scale factors applied with their sign flipped | f0_error | −6.9% to −8.5% |
+| rppd_drop | one Rq segment left out on one half, in the netlist and the layout | q | 0.641 to 0.656 |
+| rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +2.26% to +4.20%, four corners outside |
+| guard_ring_delete | OTA1's ptap rings deleted, the outer ring kept | `make rules` | "guard ring" |
+
 ## What is not characterised yet
 
-The ac, noise, THD, loop and startup benches of lp1m are not built, so f0, Q, gain, noise, distortion, the
-phase margins in the closed filter and the start-up are not measured on the block. Each is a row of
-`signoff/pending`.
+The noise, THD, loop and startup benches of lp1m are not built, so noise, distortion, the phase margins in
+the closed filter and the start-up are not measured on the block. Each is a row of `signoff/pending`.
