@@ -3,7 +3,7 @@ Design review
 
 Every finding of the design reviews of lp1m and its tool stands here, one row each: the first round
 (R1 to R12), the second round (the two cases on the phase-margin benches) and the third round (R13 to
-R16). A row is covered only when the test or run that it names exists in the project and passes. A
+R16). The rows B1 to B7 are findings made while the block and its checks were built. A row is covered only when the test or run that it names exists in the project and passes. A
 part that is not built yet is named with its row in ``signoff/pending``, which CI prints.
 
 Severity is *high* where the fault would let a broken block pass a binding row or a planted fault go
@@ -27,19 +27,21 @@ misstates an estimate.
      - high
      - f0_pred = 1 MHz × R0·C0/(R·C), from unit replicas at the corner and R0·C0 at tt, 27 °C,
        kept in the design JSON.
-     - The ac bench on a controlled-source build (f0_err_pct near 0 compensated, near −5% with the
-       sign flipped) and the fault gb_sign_flip.
-     - not built: ``boxbiq:bench:ac``, ``boxbiq:fault:gb_sign_flip``
+     - The ac bench on the extracted lp1m: f0_err_pct +0.07% at tt, −1.02% to +0.79% over the
+       corners, and the fault gb_sign_flip, which signoff catches on f0_error at every corner
+       (−6.9% to −8.5%, ``signoff run signoff/lp1m.toml -v``, 2026-12-25).
+     - covered
    * - R2
      - The compensation places the pole pair, while the bench read the −90° point, which lies 2.2%
        below the pair at GBn 60 (ss_hot reads −3.9% to −4.5%, Q 0.736 to 0.741).
      - high
      - The bench fits K·e^(−sτ)/(s²/ω0² + s/(ω0·Q) + 1) over 0.2 to 2·f0 and prints the pair. The
        −90° point is printed for comparison only.
-     - ``tests/test_fit_pair.py``: ``benches/post/fit_pair.py`` on a known fourth-order response
-       (pair within 0.1%) and on garbled, empty, missing and NaN responses, which fail.
-     - partly: the fit is built and tested; the ac bench that uses it is not built
-       (``boxbiq:bench:ac``)
+     - ``tests/test_fit_pair.py`` (a known fourth-order response and garbled, empty, missing and NaN
+       responses) and ``tests/test_ac_figures.py`` (the fit through the ac bench's post-script on a
+       controlled-source lp1m with known poles, −0.035% in f0, and fit_rms just past 1%, which fails).
+       The ac bench prints the fitted pair, and f0_90_hz for comparison only.
+     - covered
    * - R3
      - "The complex pair of the cubic" is wrong for two OTAs. The Tow-Thomas with two one-pole OTAs
        is quartic, its fast pair (−61.6 ± 0.77j) is complex too, and one root selection steered the
@@ -56,8 +58,10 @@ misstates an estimate.
        back to f0 and Q by ``boxbiq ota``, so spec:q passes and the fault entry fails CI.
      - high
      - The drop is planted after compensation, in build's netlist and layout alike.
-     - The fault rppd_drop, which must fail spec:q.
-     - not built: ``boxbiq:fault:rppd_drop``
+     - The fault rppd_drop, planted in build's netlist and layout after the compensation (RQP keeps
+       five segments, the sixth strapped out in the layout), which signoff catches on q at every corner
+       (0.641 to 0.656, 2026-12-25), and ``tests/test_faults.py`` on the patched copy.
+     - covered
    * - R5
      - The guard-ring rule passed with the OTA's ring deleted. With ota_fd's ptap ring removed, every
        NMOS of lp1m still lies inside the block's outer ptap ring, so ``make rules`` passes and LU.b
@@ -94,10 +98,11 @@ misstates an estimate.
        every corner, which fails the ±0.2 dB stretch row.
      - medium
      - Rin scales with R12.
-     - ``tests/test_cli.py::test_lp1m_units_and_values`` (R12/Rin = 1 after compensation) and
-       ``tests/test_confirm_compensated.py::test_dc_gain_is_r12_over_rin`` (ngspice reads R12/Rin).
-       The ac bench's gain_db within ±0.05 dB is to come.
-     - partly: ``boxbiq:bench:ac``
+     - ``tests/test_cli.py::test_lp1m_units_and_values`` (R12/Rin = 1 after compensation),
+       ``tests/test_confirm_compensated.py::test_dc_gain_is_r12_over_rin`` and the ac bench on the
+       extracted lp1m: gain_db −0.009 to −0.014 dB over the corners (stretch row passband_gain,
+       ±0.2 dB), and ``tests/test_ac_figures.py::test_gain_against_the_resistor_ratio``.
+     - covered
    * - R9
      - The OTA noise is about twice the plan's figure. A PMOS of 80 µm at 25 µA gives 24.5 nV/√Hz at
        10 kHz (29.7 at ss, 125 °C), OTA1's noise gain is 3.3, and the total reaches 110 to
@@ -177,8 +182,13 @@ misstates an estimate.
      - The fault rppd_drop drops one segment of Rq on one half (Q about 0.645 at tt). The R12 reading
        stays as a second fault, rppd_drop_r12, which must fail f0_error. This table will give its
        measured Q.
-     - The faults rppd_drop (spec:q) and rppd_drop_r12 (spec:f0_error).
-     - not built: ``boxbiq:fault:rppd_drop``, ``boxbiq:fault:rppd_drop_r12``
+     - The faults rppd_drop (spec:q, caught at every corner) and rppd_drop_r12 (spec:f0_error, caught
+       at four corners: +3.43% tt, +2.26% ss_hot, +4.20% ff_cold, +3.06% sf_hot, +3.61% fs_cold). The
+       R12 reading's Q on the extracted block is 0.7371 tt, 0.7499 ss_hot, 0.7296 ff_cold, 0.7402 sf_hot
+       and 0.7359 fs_cold (``signoff sim signoff/lp1m.toml ac`` on the patched copy, 2026-12-25), so it
+       leaves the q row at ss_hot only. Before the compensation counted the cap array's wiring, the
+       clean block read −1.24% at tt and rppd_drop_r12 passed f0_error at every corner.
+     - covered
    * - R14
      - A replica "of the drawn size" carries the compensation. Taken from a drawn R12 segment
        (0.974 Ru), the clean design reads −2.7% at tt and −3.7% at ss_hot, which fails, while
@@ -186,9 +196,11 @@ misstates an estimate.
      - high
      - The replicas are at the ideal unit size. Their w and l are written to the design JSON before
        compensation and read by the ac bench.
-     - A test that the replica's length differs from each drawn segment's by that resistor's
-       compensation ratio, and the ac bench that reads it.
-     - not built: ``boxbiq:bench:ac``
+     - ``tests/test_ac_figures.py`` (R14 case): the replica in the design JSON's block section is one
+       segment at the ideal unit value, and each drawn segment differs from it by its resistor's
+       compensation ratio in ohm and in length. The ac bench reads the replica's size from
+       ``build/netlist/lp1m_bench.spice``, which ``boxbiq build`` writes from the block section.
+     - covered
    * - R15
      - miller_half is absorbed by the sizing it patches. With Cc halved before sizing, GB is 120 MHz,
        the sizer doubles gm6, the compensation solves again at GBn 120 and the margin is back at 60
@@ -210,3 +222,63 @@ misstates an estimate.
      - The startup bench at five corners and at the slow-and-cold crossing, and two test decks, one
        with a railed pair and one with a ringing CM, which must fail.
      - not built: ``boxbiq:bench:startup``, ``lp1m:spec:startup``
+   * - B1
+     - Found while building lp1m: the cap array's wiring lies in parallel with each bank (144 to 147 fF
+       between each virtual ground and its bank's bottom plates). It raised C1 and C2 by about 1.4% and
+       put f0 at −1.24% at tt and −2.30% at ss_hot, which also hid the fault rppd_drop_r12 inside
+       f0_error at every corner.
+     - high
+     - The compensation counts C1 and C2 as drawn, whole units plus 145.5 and 146.7 fF
+       (``boxbiq/block.py``). ``make check-wiring`` fails when the extraction moves more than 10% from
+       those figures.
+     - ``scripts/compare_wiring.py`` with ``tests/test_compare_wiring.py``, ``make check-wiring`` in
+       ``make test``, and the ac bench on the extracted lp1m (+0.07% at tt, 2026-12-25).
+     - covered
+   * - B2
+     - Found while building lp1m: each OTA output carries 433 to 527 fF of extracted wiring, more than
+       the 0.3 pF that the row of case 2 assumed.
+     - medium
+     - The rows ota_fd_pm_dm_wired and ota_fd_pm_cm_wired also hold ota_fd with 0.53 pF on each output,
+       all of it to ground.
+     - ``signoff run``: 57.7° DM at ss_hot and 55.5° CM at sf_hot with 0.53 pF (2026-12-25). The loop
+       bench with the extracted capacitances on their own nodes is to come.
+     - partly: ``boxbiq:bench:loop``
+   * - B3
+     - Found while writing ``rules/wide_space.py``: the kit's deck that signoff applies measures the
+       wide-line spaces with shielding on, so it can find no space between two wide lines. A one-off run
+       of the deck on a drawn case gave no M1.e marker for two 0.31 µm lines 0.20 µm apart.
+     - medium
+     - None in signoff, which the project never edits. ``rules/wide_space.py`` measures unshielded on
+       every GDS.
+     - ``tests/test_wide_space.py`` and ``make rules``.
+     - open: ``boxbiq:rule:kit_deck_wide_space`` (tool)
+   * - B4
+     - Found while writing ``rules/latchup.py``: the kit's LU.b flags an N+ area only when no part of it
+       reaches the grown ties, so a long N+ strip with one end near a tie passes.
+     - medium
+     - None in signoff. ``rules/latchup.py`` measures every point of N+ Activ.
+     - ``tests/test_latchup.py`` and ``make rules``.
+     - open: ``boxbiq:rule:kit_deck_lu_b`` (tool)
+   * - B5
+     - Found by the op bench: the output common mode sits 11 to 18 mV above VDD/2, because ota_fd's
+       first-stage loads copy the CMFB diodes at 1.255 while the tails are at 1.189.
+     - low
+     - None yet. A load-to-diode ratio equal to the tail ratio in ``boxbiq/ota/size.py`` would remove
+       most of it.
+     - The project's rows output_cm and output_cm_mismatch (50 mV) hold it: 17.5 mV at ss_hot, 20.8 mV
+       in the worst of 40 samples (2026-12-25).
+     - open, held by its rows
+   * - B6
+     - Found by the op bench: the output offset under mismatch misses the 5 mV of the stretch row
+       output_offset in 17 of 40 samples (largest 9.98 mV).
+     - medium
+     - None yet. Each OTA would need well under half its present input offset.
+     - The stretch row output_offset in ``signoff run``.
+     - not met: ``boxbiq:stretch:output_offset``
+   * - B7
+     - Found by the ac bench: the project's aim of 0.5% in f0 is missed at ss_hot (−1.02%) and ff_cold
+       (+0.79%), because the OTA's GB does not follow 1/RC over the corners.
+     - low
+     - None yet. A bias whose gm tracks the rppd, or about twice the GB, would close it.
+     - The ac bench in ``signoff run``.
+     - not met: ``boxbiq:aim:f0_half_percent``
