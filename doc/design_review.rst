@@ -28,8 +28,9 @@ misstates an estimate.
      - f0_pred = 1 MHz × R0·C0/(R·C), from unit replicas at the corner and R0·C0 at tt, 27 °C,
        kept in the design JSON.
      - The ac bench on the extracted lp1m: f0_err_pct +0.07% at tt, −1.02% to +0.79% over the
-       corners, and the fault gb_sign_flip, which signoff catches on f0_error at every corner
-       (−6.9% to −8.5%, ``signoff run signoff/lp1m.toml -v``, 2026-12-25).
+       corners, and the fault gb_sign_flip, which signoff catches on f0_error at every corner: −7.51%
+       tt, −8.47% ss_hot, −6.88% ff_cold, −7.85% sf_hot, −7.33% fs_cold, with Q 0.754 to 0.772
+       (``signoff run signoff/lp1m.toml -v``, 2026-12-25 09:35 UTC).
      - covered
    * - R2
      - The compensation places the pole pair, while the bench read the −90° point, which lies 2.2%
@@ -59,8 +60,9 @@ misstates an estimate.
      - high
      - The drop is planted after compensation, in build's netlist and layout alike.
      - The fault rppd_drop, planted in build's netlist and layout after the compensation (RQP keeps
-       five segments, the sixth strapped out in the layout), which signoff catches on q at every corner
-       (0.641 to 0.656, 2026-12-25), and ``tests/test_faults.py`` on the patched copy.
+       five segments, the sixth strapped out in the layout), which signoff catches on q at every corner:
+       0.6467 tt, 0.6558 ss_hot, 0.6413 ff_cold, 0.6489 sf_hot, 0.6459 fs_cold (the same run), and
+       ``tests/test_faults.py`` on the patched copy.
      - covered
    * - R5
      - The guard-ring rule passed with the OTA's ring deleted. With ota_fd's ptap ring removed, every
