@@ -23,6 +23,9 @@ CHECK_SWEEP = "dec 100 10k 100meg"
 # and the largest difference of the differential response, over its own largest value.
 CHECK_OP_MAX_V = 1e-6
 CHECK_AC_MAX = 1e-6
+# A margin read from a loop gain whose phase at the sweep's start is this far from 0 would be of a loop
+# with positive feedback, so it is refused.
+DC_PHASE_MAX_DEG = 45
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.I)
 # element letter: how many nodes it has (X: every word before its subcircuit name)
@@ -180,7 +183,8 @@ def probe_control(name, mode, driven):
         f"ac {SWEEP}", f"let lg_a = {current}", f"let lg_c = {voltage}",
         "let t = tian_lg(lg_a, {$plot_v}.lg_b, lg_c, {$plot_v}.lg_d)",
         "let t_mag = mag(t)", "let t_ph = 180/pi*cph(t)",
-        f"let lg_{name}_dc_db = db(t_mag[0])", f"print lg_{name}_dc_db",
+        f"let lg_{name}_dc_db = db(t_mag[0])", f"let ph_{name}_dc_deg = t_ph[0]",
+        f"print lg_{name}_dc_db ph_{name}_dc_deg",
         f"meas ac ugf_{name}_hz when t_mag=1 fall=1",
         f"meas ac ph_{name}_deg find t_ph at=ugf_{name}_hz",
         f"let pm_{name}_deg = 180 + ph_{name}_deg", f"let ugf_{name}_mhz = ugf_{name}_hz/1e6",
@@ -211,6 +215,28 @@ def check_deck(header, netlist, extra):
               "let check_ac_err = vecmax(mag(h - h_ref))/vecmax(mag(h_ref))", "print check_ac_err",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def judge_check(op_v, ac):
+    """Refuse a split block that differs from lp1m with its probes at zero."""
+    if not (op_v <= CHECK_OP_MAX_V and ac <= CHECK_AC_MAX):
+        raise LoopError(f"check: the split block differs from {CELL} with its probes at zero: {op_v:.3g} V "
+                        f"(at most {CHECK_OP_MAX_V:g}), response {ac:.3g} (at most {CHECK_AC_MAX:g})")
+
+
+def judge_loops(values):
+    """The figures to print, by name; a loop without a crossing or with positive feedback raises."""
+    names = [f"{kind}_{name}_{unit}" for name, *_ in probes()
+             for kind, unit in (("pm", "deg"), ("ugf", "mhz"), ("lg", "dc_db"))]
+    missing = [name for name in names + [f"ph_{name}_dc_deg" for name, *_ in probes()]
+               if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise LoopError(f"not measured: {', '.join(missing)} (a loop that never crosses unity has no margin)")
+    positive = [name for name, *_ in probes() if abs(values[f"ph_{name}_dc_deg"]) > DC_PHASE_MAX_DEG]
+    if positive:
+        raise LoopError("loop gain not near 0 deg at the sweep's start: " + ", ".join(
+            f"{name} {values[f'ph_{name}_dc_deg']:.1f} deg" for name in positive))
+    return {name: values[name] for name in names}
 
 
 def op_error(text, ports):
@@ -302,28 +328,18 @@ def main():
             raise LoopError("check: check_ac_err was not printed")
         print(f"loop: check: {compared} nodes, largest difference {check_op_v:.3g} V; response {check_ac:.3g}",
               file=sys.stderr)
-        if check_op_v > CHECK_OP_MAX_V or check_ac > CHECK_AC_MAX:
-            raise LoopError(f"check: the split block differs from {CELL} with its probes at zero: "
-                            f"{check_op_v:.3g} V (at most {CHECK_OP_MAX_V:g}), response {check_ac:.3g} "
-                            f"(at most {CHECK_AC_MAX:g})")
+        judge_check(check_op_v, check_ac)
 
         # the loops
         print("loop: probe runs", file=sys.stderr)
         values = figures_of(run_ngspice("loop.sp", loop_deck(paths["SIGNOFF_HEADER"], extra), folder))
+        result = judge_loops(values)
     except (LoopError, OSError, UnicodeDecodeError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
         return 1
 
-    # every loop must cross unity
-    names = [f"{kind}_{name}_{unit}" for name, *_ in probes() for kind, unit in (("pm", "deg"), ("ugf", "mhz"),
-                                                                                   ("lg", "dc_db"))]
-    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
-    if missing:
-        print(f"loop: error: not measured: {', '.join(missing)} (a loop that never crosses unity has no margin)",
-              file=sys.stderr)
-        return 1
-    for name in names:
-        print(f"{name} = {values[name]:.6g}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
     print(f"check_op_err_uv = {check_op_v * 1e6:.6g}")
     print(f"check_ac_err = {check_ac:.6g}")
     return 0
