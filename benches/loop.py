@@ -23,11 +23,15 @@ CHECK_SWEEP = "dec 100 10k 100meg"
 # and the largest difference of the differential response, over its own largest value.
 CHECK_OP_MAX_V = 1e-6
 CHECK_AC_MAX = 1e-6
-# A margin read from a loop gain whose phase at the sweep's start is this far from 0 would be of a loop
-# with positive feedback, so it is refused.
+# The loop gain must be real at the sweep's start, within this angle of 0 or of -180 deg. OTA1's loops start
+# at -180 deg: with OTA1's outputs held, OTA2 and R12 give the filter's side a negative DC admittance, so
+# Tian's loop gain is negative at DC and has one pole in the right half plane. The margin at the unity
+# crossing is then read the same way, from a phase that starts at -180 deg.
 DC_PHASE_MAX_DEG = 45
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.I)
+ERROR = re.compile(r"^\s*(error|fatal)\b|interrupted due to error|timestep too small|no such command|"
+                   r"unable to (open|find)|undefined parameter|is not a valid|too (few|many) parameters", re.I)
 # element letter: how many nodes it has (X: every word before its subcircuit name)
 NODE_COUNT = {"c": 2, "r": 2, "l": 2, "v": 2, "i": 2, "e": 4, "g": 4, "x": None}
 
@@ -182,7 +186,7 @@ def probe_control(name, mode, driven):
         f"* {name}, run I"] + sources("v", "0") + sources("i", size) + [
         f"ac {SWEEP}", f"let lg_a = {current}", f"let lg_c = {voltage}",
         "let t = tian_lg(lg_a, {$plot_v}.lg_b, lg_c, {$plot_v}.lg_d)",
-        "let t_mag = mag(t)", "let t_ph = 180/pi*cph(t)",
+        "let t_mag = mag(t)", "let t_ph = 180/pi*cph(t)", "if t_ph[0] > 90", "let t_ph = t_ph - 360", "end",
         f"let lg_{name}_dc_db = db(t_mag[0])", f"let ph_{name}_dc_deg = t_ph[0]",
         f"print lg_{name}_dc_db ph_{name}_dc_deg",
         f"meas ac ugf_{name}_hz when t_mag=1 fall=1",
@@ -232,11 +236,15 @@ def judge_loops(values):
                if name not in values or not math.isfinite(values[name])]
     if missing:
         raise LoopError(f"not measured: {', '.join(missing)} (a loop that never crosses unity has no margin)")
-    positive = [name for name, *_ in probes() if abs(values[f"ph_{name}_dc_deg"]) > DC_PHASE_MAX_DEG]
-    if positive:
-        raise LoopError("loop gain not near 0 deg at the sweep's start: " + ", ".join(
-            f"{name} {values[f'ph_{name}_dc_deg']:.1f} deg" for name in positive))
-    return {name: values[name] for name in names}
+    start = {name: values[f"ph_{name}_dc_deg"] for name, *_ in probes()}
+    complex_start = [name for name, phase in start.items()
+                     if abs(phase) > DC_PHASE_MAX_DEG and abs(phase + 180) > DC_PHASE_MAX_DEG]
+    if complex_start:
+        raise LoopError("loop gain not real at the sweep's start: " + ", ".join(
+            f"{name} {start[name]:.1f} deg" for name in complex_start))
+    result = {name: values[name] for name in names}
+    result.update({f"ph_{name}_dc_deg": phase for name, phase in start.items()})
+    return result
 
 
 def op_error(text, ports):
@@ -278,7 +286,7 @@ def run_ngspice(deck_name, text, folder):
         raise LoopError("ngspice is not on the PATH") from None
     log = done.stdout + done.stderr
     (folder / (Path(deck_name).stem + ".log")).write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
+    errors = [line for line in log.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or errors:
         raise LoopError(f"{deck_name}: ngspice exited {done.returncode}: " + "; ".join(errors[:3] or log.splitlines()[-3:]))
     return log

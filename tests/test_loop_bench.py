@@ -118,19 +118,21 @@ def good_values():
 
 
 def test_loop_judgement():
-    print("a missing crossing and a loop with positive feedback are refused")
-    assert len(loop.judge_loops(good_values())) == 12
+    print("a missing crossing and a loop gain that is not real at the sweep's start are refused")
+    assert len(loop.judge_loops(good_values())) == 16
     for name in ("pm_cm2_deg", "ugf_dm1_mhz", "ph_dm2_dc_deg"):
         values = good_values()
         del values[name]
         with pytest.raises(loop.LoopError, match=name):
             loop.judge_loops(values)
-    values = good_values()
-    values["ph_cm1_dc_deg"] = 45.1
-    with pytest.raises(loop.LoopError, match="cm1"):
-        loop.judge_loops(values)
-    values["ph_cm1_dc_deg"] = -44.9
-    loop.judge_loops(values)
+    for phase in (45.1, -45.1, -134.9, -225.1):
+        values = good_values()
+        values["ph_cm1_dc_deg"] = phase
+        with pytest.raises(loop.LoopError, match="cm1"):
+            loop.judge_loops(values)
+    for phase in (44.9, -44.9, -135.1, -224.9):
+        values["ph_cm1_dc_deg"] = phase
+        assert loop.judge_loops(values)["ph_cm1_dc_deg"] == phase
 
 
 def run_command(tmp_path, netlist, header_text="* test header\n.param vdd=3.3\n"):
@@ -216,12 +218,17 @@ def test_no_crossing_fails(tmp_path):
     assert "ugf_dm2_hz" in log
 
 
-def test_positive_feedback_fails(tmp_path):
-    print("OTA1's CM gain turned round: positive feedback, so no figure")
+def test_positive_feedback_reads_negative(tmp_path):
+    print("OTA1's CM gain turned round: the loop starts at -180 deg and its margin is negative")
     netlist = tmp_path / "lp1m.spice"
     netlist.write_text(CASE.read_text().replace("E11c xota1_xc 0 xota1_cms 0 -200", "E11c xota1_xc 0 xota1_cms 0 200"))
     code, figures, log = run_command(tmp_path, netlist)
-    assert code != 0 and not figures
+    assert code == 0, log
+    # T = -150/((1 + jf/10k)(1 + jf/5M)): hand figure from the same crossing, 180 deg less phase
+    ugf_hz, pm_deg = hand_loop(200, 1e4, 5e6, lambda f: 3e3)
+    print(f"pm_cm1_deg {figures['pm_cm1_deg']:.3f}, hand {pm_deg - 180:.3f}")
+    assert abs(figures["ph_cm1_dc_deg"] + 180) < 1
+    assert abs(figures["pm_cm1_deg"] - (pm_deg - 180)) < 0.05
 
 
 def test_missing_netlist_fails(tmp_path):
