@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -218,3 +219,64 @@ def test_rppd_faults_rebuild_without_the_design_step(fault):
     entry = next(f for f in CONFIG["fault"] if f["name"] == fault)
     assert entry["build"] == "make netlists gds"
     assert entry["fails"] == {"rppd_drop": "spec:q", "rppd_drop_r12": "spec:f0_error"}[fault]
+
+
+# ---------------------------------------------------------------- miller_half
+
+# What build draws of ota_fd from the copy: its netlist, the layout templates' list, the sizing and the block.
+OTA_BUILD = r"""
+import json, sys
+import boxbiq
+from boxbiq import netlist
+from boxbiq.layout import plan
+design = sys.argv[1]
+sizing = netlist.load_sizing(design)
+print(json.dumps(dict(source=boxbiq.__file__, netlist=netlist.netlist("ota_fd", design),
+                      templates=plan.templates(sizing), mos=sizing["mos"], res=sizing["res"], cap=sizing["cap"],
+                      block=netlist.load_block(design))))
+"""
+
+
+def test_miller_half_halves_cc_alone_after_sizing(tmp_path):
+    clean = run_in(ROOT, OTA_BUILD, str(DESIGN))
+    halved = run_in(planted(tmp_path, "miller_half"), OTA_BUILD, str(DESIGN))
+    design = json.loads(DESIGN.read_text())
+
+    # the design is not remade, and every size but Cc's reaches build as the design holds it
+    assert not any(DESIGN_STEP.fullmatch(path) for path in patched_files("miller_half"))
+    assert halved["mos"] == clean["mos"] == design["ota"]["sizing"]["mos"]
+    assert halved["mos"]["m56"] == design["ota"]["sizing"]["mos"]["m56"]
+    assert halved["res"] == clean["res"] == design["ota"]["sizing"]["res"]
+    assert halved["block"] == clean["block"]
+    assert halved["cap"]["cs"] == clean["cap"]["cs"]
+
+    # Cc: its side over sqrt 2 on the 10 nm grid, so half its area
+    side = clean["cap"]["cc"]["w"]
+    assert side == design["ota"]["sizing"]["cap"]["cc"]["w"] == clean["cap"]["cc"]["l"]
+    new = halved["cap"]["cc"]["w"]
+    print(f"miller_half: Cc side {side * 1e6:.3f} um -> {new * 1e6:.3f} um, area x {(new / side) ** 2:.5f}")
+    assert halved["cap"]["cc"]["l"] == new
+    assert abs(new - side / math.sqrt(2)) <= 5e-9
+    assert abs((new / side) ** 2 - 0.5) < 1e-3
+
+    # netlist: both Miller capacitors at the new side, every other line as it was
+    before, after = clean["netlist"].splitlines(), halved["netlist"].splitlines()
+    assert len(before) == len(after)
+    changed = [(b, a) for b, a in zip(before, after) if b != a]
+    assert [a.split()[0] for _, a in changed] == ["XCC1", "XCC2"]
+    for _, line in changed:
+        assert f"w={new:.6g} l={new:.6g}" in line
+
+    # layout templates: the cc template at the new side in nm, the rest as it was
+    by_name = lambda templates: {t["name"]: t for t in templates}
+    before, after = by_name(clean["templates"]), by_name(halved["templates"])
+    assert set(before) == set(after)
+    assert after["cap_cc"]["w"] == after["cap_cc"]["l"] == round(new * 1e9)
+    assert before["cap_cc"]["w"] == round(side * 1e9)
+    assert all(after[name] == before[name] for name in before if name != "cap_cc")
+
+
+def test_miller_half_rebuilds_without_the_design_step():
+    entry = next(f for f in CONFIG["fault"] if f["name"] == "miller_half")
+    assert entry["build"] == "make netlists gds" and entry["fails"] == "spec:phase_margin_dm1"
+    assert patched_files("miller_half") == ["boxbiq/netlist/__init__.py"]
