@@ -216,7 +216,7 @@ def check_deck(header, netlist, extra):
     lines += [".control", "set num_threads=1", "set numdgt=12", "op", "print all > check_op.txt",
               f"ac {CHECK_SWEEP}", "let h = (v(OUTP) - v(OUTN))/(v(inp) - v(inn))",
               "let h_ref = (v(routp) - v(routn))/(v(inp) - v(inn))",
-              "let check_ac_err = vecmax(mag(h - h_ref))/vecmax(mag(h_ref))", "print check_ac_err",
+              "let check_ac_err = vecmax(mag(h - h_ref))/vecmax(mag(h_ref))", "print check_ac_err", "wrdata check_h.txt h",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
