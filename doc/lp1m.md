@@ -200,6 +200,77 @@ f0 rises to 1.2 MHz while GB falls, and at ff_cold the reverse. The schematic al
 (−1.0% at ss_hot, +0.6% at ff_cold). A bias whose gm tracks the rppd, or about twice the GB, would close it.
 The second is beyond the 1.5 mA of the supply row with this OTA.
 
+## Loop gains
+
+The loop bench (`benches/loop.py`, a command bench of signoff) measures the four loops of the block in the
+closed filter, on signoff's extracted lp1m at every corner, with the Tian probe of `benches/loop_probe.inc`
+(`doc/ota_fd.md`, section 3). A deck cannot break a net inside the extracted subcircuit, so the script reads
+the flat extracted netlist that signoff hands it (`$SIGNOFF_NETLIST`) and splits each OTA's output net into
+three pieces:
+
+| piece | what is on it |
+|---|---|
+| OTA side (`o1p_ota`, `OUTP_ota`, ...) | the OTA's own devices on the output (M5, M7 and Cc) and the wiring capacitance to the OTA's own nets |
+| sense side (`o1p_sns`, ...) | RS and CS of the CMFB sense and the wiring capacitance to the sense midpoint cms |
+| filter side (`o1p`, `OUTP`, ...) | Rq, C1 and R21 (OTA1) or C2 and R12 (OTA2), the output port and loads, and the wiring capacitance to VSS, VDD, the filter's nets and the other OTA |
+
+A terminal on an output belongs to the OTA when another net of its element is one of that OTA's own nets
+(prefix `xota1_` or `xota2_` in the flat extraction), and to the sense side when that net is the OTA's cms.
+A DM probe sits between the OTA side and the filter side, and a CM probe between the OTA side and the sense
+side, as in ota_char. The CM probe therefore breaks the CMFB loop itself and not the common-mode path
+through the filter. Where a grounded capacitance sits relative to the break does not change Tian's loop gain,
+y12/(y11 + y22), so every extracted capacitance keeps its own node at every corner.
+
+The other way, two extracted ota_fd in a rebuilt filter with lp1m's top-level capacitances added, was not
+taken. signoff's lp1m extraction is flat and holds each OTA's own wiring on the same nets as the top-level
+wiring, so those capacitances could not be added without counting the OTA's wiring twice.
+
+Each run first simulates the split block with every probe at zero beside lp1m itself, both driven and loaded
+as in the ac bench. The run fails unless every node voltage agrees within 1 uV and the differential response
+within 1e-6 of its largest value. On 2026-12-25 the largest differences were 0.15 nV and 1.2e-11 over 351
+nodes. At sf_hot the check run's response also matched the ac bench's own output file within 1.4e-11
+(`signoff sim signoff/lp1m.toml ac --corner sf_hot`, then the loop bench at sf_hot, 2026-12-25 10:00 UTC).
+
+Results on the extracted lp1m (`signoff sim signoff/lp1m.toml loop`, 2026-12-25 09:57 UTC):
+
+| corner | pm_dm1 (deg) | ugf_dm1 (MHz) | pm_cm1 (deg) | ugf_cm1 (MHz) | pm_dm2 (deg) | ugf_dm2 (MHz) | pm_cm2 (deg) | ugf_cm2 (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 72.78 | 45.28 | 62.98 | 12.30 | 62.54 | 42.00 | 57.49 | 12.73 |
+| ss_hot | 71.65 | 37.16 | 61.93 | 10.83 | 61.19 | 34.53 | 55.88 | 11.37 |
+| ff_cold | 75.26 | 51.72 | 64.21 | 13.21 | 65.16 | 48.01 | 59.21 | 13.57 |
+| sf_hot | 70.57 | 40.06 | 60.79 | 11.18 | 60.35 | 36.51 | **54.58** | 11.61 |
+| fs_cold | 74.52 | 48.37 | 64.56 | 12.95 | 64.48 | 45.54 | 59.61 | 13.40 |
+
+phase_margin_dm1, dm2 and cm1 hold at every corner. phase_margin_cm2, the CMFB loop of OTA2, misses at
+sf_hot by 0.42 deg. OTA2's outputs are the block's outputs and carry the 1 pF loads, the 20 kOhm and the
+largest wiring (about 0.53 pF on each), so its CMFB loop is the slowest. The project's row
+ota_fd_pm_cm_wired, which puts 0.53 pF from each output to ground in ota_char, reads 55.5 deg at the same
+corner. The row stays on `signoff/pending` with its figure.
+
+OTA1's two loop gains are negative at DC (the bench prints ph_dm1_dc_deg and ph_cm1_dc_deg, both −180 deg).
+With OTA1's outputs held by the probe, OTA2 and R12 drive the lossy integrator's input, so the filter's side
+presents a negative DC admittance to the break. Tian's loop gain then has one pole in the right half plane,
+and the closed loop is stable when the Nyquist curve circles −1 once counterclockwise, which a phase that
+rises from −180 deg and falls back through the unity crossing does. The margin is read the same way as for
+a loop that starts at 0 deg, 180 deg plus the phase at the crossing. The bench refuses a loop gain whose phase at
+10 Hz lies more than 45 deg from both 0 and −180 deg. It also gives no figure, and exits non-zero, when a
+loop never crosses unity, so a missing crossing fails the row.
+
+The script is checked against known loops (`tests/test_loop_bench.py`). A stand-in lp1m, named as signoff's
+extraction names lp1m, puts the two-pole amplifier of the probe's own check in each OTA's place. With the
+bench's loads on OTA2, the command reads, against the closed form:
+
+| loop | pm (deg) | closed form | ugf (MHz) | closed form |
+|---|---|---|---|---|
+| dm1 | 57.733 | 57.734 | 0.63360 | 0.63355 |
+| cm1 | 74.308 | 74.318 | 1.44225 | 1.44128 |
+| dm2 | 59.038 | 59.040 | 0.59869 | 0.59861 |
+| cm2 | 73.919 | 73.929 | 1.44223 | 1.44125 |
+
+The dm1 and cm1 figures equal those of `tests/cases/loop_probe_two_pole.sp` run alone within 0.01 deg. A
+missing netlist, an ngspice error and a loop that never crosses unity each give no figure and a non-zero exit.
+Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
+
 ## Planted faults
 
 `signoff run` plants four faults in copies of the project and checks that a row catches each
