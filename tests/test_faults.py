@@ -276,7 +276,9 @@ def test_miller_half_halves_cc_alone_after_sizing(tmp_path):
     assert all(after[name] == before[name] for name in before if name != "cap_cc")
 
 
-def test_miller_half_rebuilds_without_the_design_step():
-    entry = next(f for f in CONFIG["fault"] if f["name"] == "miller_half")
-    assert entry["build"] == "make netlists gds" and entry["fails"] == "spec:phase_margin_dm1"
+@pytest.mark.parametrize("fault,row", [("miller_half", "phase_margin_dm1"), ("miller_half_dm2", "phase_margin_dm2")])
+def test_miller_half_rebuilds_without_the_design_step(fault, row):
+    entry = next(f for f in CONFIG["fault"] if f["name"] == fault)
+    assert entry["patch"] == "tests/faults/miller_half.patch"
+    assert entry["build"] == "make netlists gds" and entry["fails"] == f"spec:{row}"
     assert patched_files("miller_half") == ["boxbiq/netlist/__init__.py"]
