@@ -28,9 +28,13 @@ Built so far:
   extraction (0.136 mm2);
 - the op bench of lp1m (`benches/op.sp`, `doc/op.md`): supply current, output offset and common mode, with
   the supply current checked against the sum of the branch currents at VDD (`make check-op`). The
-  supply_current row holds at all five corners on the extracted lp1m.
+  supply_current row holds at all five corners on the extracted lp1m;
+- the loop bench of lp1m (`benches/loop.py`, `doc/lp1m.md`, section Loop gains): Tian probes in the closed
+  filter on the extracted block, at each OTA's outputs (DM) and in its sense connections (CMFB). The DM
+  loops of both OTAs and OTA1's CMFB loop hold their 55 deg at every corner; OTA2's CMFB loop misses at
+  sf_hot (54.6 deg).
 
-The noise, THD, loop and startup benches of lp1m are not built yet. Each part of the plan that is not
+The noise, THD and startup benches of lp1m are not built yet. Each part of the plan that is not
 built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
 signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
 

@@ -249,12 +249,13 @@ corner. The row stays on `signoff/pending` with its figure.
 
 OTA1's two loop gains are negative at DC (the bench prints ph_dm1_dc_deg and ph_cm1_dc_deg, both −180 deg).
 With OTA1's outputs held by the probe, OTA2 and R12 drive the lossy integrator's input, so the filter's side
-presents a negative DC admittance to the break. Tian's loop gain then has one pole in the right half plane,
-and the closed loop is stable when the Nyquist curve circles −1 once counterclockwise, which a phase that
-rises from −180 deg and falls back through the unity crossing does. The margin is read the same way as for
-a loop that starts at 0 deg, 180 deg plus the phase at the crossing. The bench refuses a loop gain whose phase at
-10 Hz lies more than 45 deg from both 0 and −180 deg. It also gives no figure, and exits non-zero, when a
-loop never crosses unity, so a missing crossing fails the row.
+presents a negative DC admittance to the break (at tt the voltage-injection loop gain alone is 111 dB, the
+combined one 61.8 dB). The phase then rises from −180 deg, as that of a loop gain with one pole in the right
+half plane does, and falls back through the unity crossing at −105 to −110 deg. The Nyquist curve of such a
+loop gain circles −1 once counterclockwise, which is the stable case for one such pole, and the margin is 180
+deg plus the phase at the crossing as for a loop that starts at 0 deg. The bench reads it that way. It
+refuses a loop gain whose phase at 10 Hz lies more than 45 deg from both 0 and −180 deg, and it gives no
+figure, and exits non-zero, when a loop never crosses unity, so a missing crossing fails the row.
 
 The script is checked against known loops (`tests/test_loop_bench.py`). A stand-in lp1m, named as signoff's
 extraction names lp1m, puts the two-pole amplifier of the probe's own check in each OTA's place. With the
@@ -285,5 +286,7 @@ Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
 
 ## What is not characterised yet
 
-The noise, THD, loop and startup benches of lp1m are not built, so noise, distortion, the phase margins in
-the closed filter and the start-up are not measured on the block. Each is a row of `signoff/pending`.
+The noise, THD and startup benches of lp1m are not built, so noise, distortion and the start-up are not
+measured on the block. Each is a row of `signoff/pending`. The closed loop's stability with OTA1's loop gains
+negative at DC rests on the Nyquist reading in the section Loop gains. No transient of the block has been run
+to show it.
