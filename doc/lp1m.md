@@ -250,8 +250,9 @@ corner. The row stays on `signoff/pending` with its figure.
 OTA1's two loop gains are negative at DC (the bench prints ph_dm1_dc_deg and ph_cm1_dc_deg, both −180 deg).
 With OTA1's outputs held by the probe, OTA2 and R12 drive the lossy integrator's input, so the filter's side
 presents a negative DC admittance to the break (at tt the voltage-injection loop gain alone is 111 dB, the
-combined one 61.8 dB). The phase then rises from −180 deg, as that of a loop gain with one pole in the right
-half plane does, and falls back through the unity crossing at −105 to −110 deg. The Nyquist curve of such a
+combined one 61.8 dB). The phase of dm1, read point by point at tt and fs_cold, rises from −180 deg, as that
+of a loop gain with one pole in the right half plane does, to about −72 deg near 2.5 MHz, and falls back
+through the unity crossing at −105 to −107 deg. The phase of cm1 was not read point by point. The Nyquist curve of such a
 loop gain circles −1 once counterclockwise, which is the stable case for one such pole, and the margin is 180
 deg plus the phase at the crossing as for a loop that starts at 0 deg. The bench reads it that way. It
 refuses a loop gain whose phase at 10 Hz lies more than 45 deg from both 0 and −180 deg, and it gives no
