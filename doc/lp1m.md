@@ -275,8 +275,8 @@ Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
 
 ## Planted faults
 
-`signoff run` plants four faults in copies of the project and checks that a row catches each
-(2026-12-25 09:35 UTC):
+`signoff run` plants six faults in copies of the project and checks that a row catches each
+(2026-12-25 09:35 UTC for the first four):
 
 | fault | what the patch does | caught by | figure |
 |---|---|---|---|
@@ -284,6 +284,25 @@ Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
 | rppd_drop | one Rq segment left out on one half, in the netlist and the layout | q | 0.641 to 0.656 |
 | rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +2.26% to +4.20%, four corners outside |
 | guard_ring_delete | OTA1's ptap rings deleted, the outer ring kept | `make rules` | "guard ring" |
+| miller_half | Cc of ota_fd at half its area in the netlist and the layout, after sizing and compensation | not caught by phase_margin_dm1 | 57.2 to 61.9 deg |
+| miller_half_dm2 | the same patch | phase_margin_dm2 | 45.7 to 49.6 deg |
+
+miller_half was written for phase_margin_dm1 and is not caught by it, so it is a row of `signoff/pending`.
+With Cc halved the loop bench reads, on the faulty block's extraction (`signoff run signoff/lp1m.toml --only
+faults`, 2026-12-25 10:03 UTC):
+
+| corner | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) | ugf_dm1 (MHz) | ugf_dm2 (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 59.67 | 51.10 | 47.61 | 41.57 | 82.2 | 70.4 |
+| ss_hot | 58.93 | 48.80 | 46.92 | 38.04 | 67.0 | 57.6 |
+| ff_cold | 61.84 | 53.63 | 49.57 | 45.08 | 94.4 | 81.1 |
+| sf_hot | 57.16 | 47.69 | 45.69 | 37.08 | 71.7 | 60.3 |
+| fs_cold | 61.87 | 53.49 | 49.54 | 44.84 | 88.8 | 77.5 |
+
+OTA1's DM loop keeps 13 deg more than OTA2's, in the clean block as with the fault, and stays above 55 deg.
+ota_char put the older sizing at 46 to 51 deg with Cc halved (`doc/ota_fd.md`, section 5), with OTA1 alone
+in the lossy integrator. Every other loop falls below 55 deg at every corner. phase_margin_cm2 already
+misses on the clean block, so it cannot show a catch, and miller_half_dm2 is the entry that catches the fault.
 
 ## What is not characterised yet
 
