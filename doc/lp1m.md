@@ -299,7 +299,7 @@ faults`, 2026-12-25 10:03 UTC):
 | sf_hot | 57.16 | 47.69 | 45.69 | 37.08 | 71.7 | 60.3 |
 | fs_cold | 61.87 | 53.49 | 49.54 | 44.84 | 88.8 | 77.5 |
 
-OTA1's DM loop keeps 13 deg more than OTA2's, in the clean block as with the fault, and stays above 55 deg.
+OTA1's DM loop keeps 10 to 12 deg more than OTA2's, in the clean block as with the fault, and stays above 55 deg.
 ota_char put the older sizing at 46 to 51 deg with Cc halved (`doc/ota_fd.md`, section 5), with OTA1 alone
 in the lossy integrator. Every other loop falls below 55 deg at every corner. phase_margin_cm2 already
 misses on the clean block, so it cannot show a catch, and miller_half_dm2 is the entry that catches the fault.
