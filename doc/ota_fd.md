@@ -314,6 +314,9 @@ netlist rendered back from the sizing file (then designs/ota_fd.toml).
 Below 50 deg at tt, ss_hot and sf_hot, below the 55 deg limit at every corner; at ff_cold and
 fs_cold it stays at 51.2 and 50.1 deg.
 
+The planted fault miller_half of `signoff/lp1m.toml` now halves Cc of the present sizing in the closed
+filter. Its figures are in the lp1m document, section Planted faults.
+
 ## 6. Open points
 
 - Not run: THD, noise, startup, mismatch, PSRR; the filter benches that read the rows.
