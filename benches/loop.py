@@ -19,14 +19,14 @@ SUPPLIES = {"vdd", "vss", "0"}
 SWEEP = "dec 40 10 3g"
 CHECK_SWEEP = "dec 100 10k 100meg"
 
-# The split netlist with every probe at zero must equal lp1m itself: the largest node-voltage difference
-# and the largest difference of the differential response, over its own largest value.
+# With every probe at zero the split netlist must equal lp1m itself. The limits are the largest node-voltage
+# difference and the largest difference of the differential response over its own largest value.
 CHECK_OP_MAX_V = 1e-6
 CHECK_AC_MAX = 1e-6
 # The loop gain must be real at the sweep's start, within this angle of 0 or of -180 deg. OTA1's loops start
-# at -180 deg: with OTA1's outputs held, OTA2 and R12 give the filter's side a negative DC admittance, so
-# Tian's loop gain is negative at DC and has one pole in the right half plane. The margin at the unity
-# crossing is then read the same way, from a phase that starts at -180 deg.
+# at -180 deg, because with OTA1's outputs held OTA2 and R12 give the filter's side a negative DC admittance.
+# Such a loop gain rises from -180 deg as one with a pole in the right half plane does, and its margin is
+# read at the unity crossing the same way, from a phase that starts at -180 deg.
 DC_PHASE_MAX_DEG = 45
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.I)
