@@ -243,17 +243,17 @@ Results on the extracted lp1m (`signoff sim signoff/lp1m.toml loop`, 2026-12-25 
 
 phase_margin_dm1, dm2 and cm1 hold at every corner. phase_margin_cm2, the CMFB loop of OTA2, misses at
 sf_hot by 0.42 deg. OTA2's outputs are the block's outputs and carry the 1 pF loads, the 20 kOhm and the
-largest wiring (about 0.53 pF on each), so its CMFB loop is the slowest. The project's row
+largest wiring (about 0.53 pF on each), and its CMFB loop has the least margin of the four. The project's row
 ota_fd_pm_cm_wired, which puts 0.53 pF from each output to ground in ota_char, reads 55.5 deg at the same
 corner. The row stays on `signoff/pending` with its figure.
 
 OTA1's two loop gains are negative at DC (the bench prints ph_dm1_dc_deg and ph_cm1_dc_deg, both −180 deg).
 With OTA1's outputs held by the probe, OTA2 and R12 drive the lossy integrator's input, so the filter's side
-presents a negative DC admittance to the break (at tt the voltage-injection loop gain alone is 111 dB, the
-combined one 61.8 dB). The phase of dm1, read point by point at tt and fs_cold, rises from −180 deg, as that
+presents a negative DC admittance to the break. A one-off run of the loop deck at tt with the voltage run's
+ratio printed gave 111 dB for the voltage-injection loop gain alone and 61.8 dB for Tian's combined one. The phase of dm1, read point by point at tt and fs_cold, rises from −180 deg, as that
 of a loop gain with one pole in the right half plane does, to about −72 deg near 2.5 MHz, and falls back
-through the unity crossing at −105 to −107 deg. The phase of cm1 was not read point by point. The Nyquist curve of such a
-loop gain circles −1 once counterclockwise, which is the stable case for one such pole, and the margin is 180
+through the unity crossing at −105 to −107 deg. The phase of cm1 was not read point by point. The Nyquist
+curve of such a loop gain circles −1 once counterclockwise, which is the stable case for one such pole, and the margin is 180
 deg plus the phase at the crossing as for a loop that starts at 0 deg. The bench reads it that way. It
 refuses a loop gain whose phase at 10 Hz lies more than 45 deg from both 0 and −180 deg, and it gives no
 figure, and exits non-zero, when a loop never crosses unity, so a missing crossing fails the row.
