@@ -231,7 +231,8 @@ within 1e-6 of its largest value. On 2026-12-25 the largest differences were 0.1
 nodes. At sf_hot the check run's response also matched the ac bench's own output file within 1.4e-11
 (`signoff sim signoff/lp1m.toml ac --corner sf_hot`, then the loop bench at sf_hot, 2026-12-25 10:00 UTC).
 
-Results on the extracted lp1m (`signoff sim signoff/lp1m.toml loop`, 2026-12-25 09:57 UTC):
+Results on the extracted lp1m (`signoff sim signoff/lp1m.toml loop`, 2026-12-25 09:57 UTC, and the same
+figures in `signoff run signoff/lp1m.toml -v`, 2026-12-25 10:16 UTC):
 
 | corner | pm_dm1 (deg) | ugf_dm1 (MHz) | pm_cm1 (deg) | ugf_cm1 (MHz) | pm_dm2 (deg) | ugf_dm2 (MHz) | pm_cm2 (deg) | ugf_cm2 (MHz) |
 |---|---|---|---|---|---|---|---|---|
@@ -276,7 +277,7 @@ Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
 ## Planted faults
 
 `signoff run` plants six faults in copies of the project and checks that a row catches each
-(2026-12-25 09:35 UTC for the first four):
+(2026-12-25 09:35 UTC for the first four, 10:16 UTC for miller_half and miller_half_dm2):
 
 | fault | what the patch does | caught by | figure |
 |---|---|---|---|
@@ -288,8 +289,8 @@ Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
 | miller_half_dm2 | the same patch | phase_margin_dm2 | 45.7 to 49.6 deg |
 
 miller_half was written for phase_margin_dm1 and is not caught by it, so it is a row of `signoff/pending`.
-With Cc halved the loop bench reads, on the faulty block's extraction (`signoff run signoff/lp1m.toml --only
-faults`, 2026-12-25 10:03 UTC):
+With Cc halved the loop bench reads, on the faulty block's extraction (`signoff run signoff/lp1m.toml -v`,
+2026-12-25 10:16 UTC):
 
 | corner | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) | ugf_dm1 (MHz) | ugf_dm2 (MHz) |
 |---|---|---|---|---|---|---|
