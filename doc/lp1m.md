@@ -200,10 +200,84 @@ f0 rises to 1.2 MHz while GB falls, and at ff_cold the reverse. The schematic al
 (−1.0% at ss_hot, +0.6% at ff_cold). A bias whose gm tracks the rppd, or about twice the GB, would close it.
 The second is beyond the 1.5 mA of the supply row with this OTA.
 
+## Loop gains
+
+The loop bench (`benches/loop.py`, a command bench of signoff) measures the four loops of the block in the
+closed filter, on signoff's extracted lp1m at every corner, with the Tian probe of `benches/loop_probe.inc`
+(`doc/ota_fd.md`, section 3). A deck cannot break a net inside the extracted subcircuit, so the script reads
+the flat extracted netlist that signoff hands it (`$SIGNOFF_NETLIST`) and splits each OTA's output net into
+three pieces:
+
+| piece | what is on it |
+|---|---|
+| OTA side (`o1p_ota`, `OUTP_ota`, ...) | the OTA's own devices on the output (M5, M7 and Cc) and the wiring capacitance to the OTA's own nets |
+| sense side (`o1p_sns`, ...) | RS and CS of the CMFB sense and the wiring capacitance to the sense midpoint cms |
+| filter side (`o1p`, `OUTP`, ...) | Rq, C1 and R21 (OTA1) or C2 and R12 (OTA2), the output port and loads, and the wiring capacitance to VSS, VDD, the filter's nets and the other OTA |
+
+A terminal on an output belongs to the OTA when another net of its element is one of that OTA's own nets
+(prefix `xota1_` or `xota2_` in the flat extraction), and to the sense side when that net is the OTA's cms.
+A DM probe sits between the OTA side and the filter side, and a CM probe between the OTA side and the sense
+side, as in ota_char. The CM probe therefore breaks the CMFB loop itself and not the common-mode path
+through the filter. Where a grounded capacitance sits relative to the break does not change Tian's loop gain,
+y12/(y11 + y22), so every extracted capacitance keeps its own node at every corner.
+
+The other way, two extracted ota_fd in a rebuilt filter with lp1m's top-level capacitances added, was not
+taken. signoff's lp1m extraction is flat and holds each OTA's own wiring on the same nets as the top-level
+wiring, so those capacitances could not be added without counting the OTA's wiring twice.
+
+Each run first simulates the split block with every probe at zero beside lp1m itself, both driven and loaded
+as in the ac bench. The run fails unless every node voltage agrees within 1 uV and the differential response
+within 1e-6 of its largest value. On 2026-12-25 the largest differences were 0.15 nV and 1.2e-11 over 351
+nodes. At sf_hot the check run's response also matched the ac bench's own output file within 1.4e-11
+(`signoff sim signoff/lp1m.toml ac --corner sf_hot`, then the loop bench at sf_hot, 2026-12-25 10:00 UTC).
+
+Results on the extracted lp1m (`signoff sim signoff/lp1m.toml loop`, 2026-12-25 09:57 UTC, and the same
+figures in `signoff run signoff/lp1m.toml -v`, 2026-12-25 10:16 UTC):
+
+| corner | pm_dm1 (deg) | ugf_dm1 (MHz) | pm_cm1 (deg) | ugf_cm1 (MHz) | pm_dm2 (deg) | ugf_dm2 (MHz) | pm_cm2 (deg) | ugf_cm2 (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 72.78 | 45.28 | 62.98 | 12.30 | 62.54 | 42.00 | 57.49 | 12.73 |
+| ss_hot | 71.65 | 37.16 | 61.93 | 10.83 | 61.19 | 34.53 | 55.88 | 11.37 |
+| ff_cold | 75.26 | 51.72 | 64.21 | 13.21 | 65.16 | 48.01 | 59.21 | 13.57 |
+| sf_hot | 70.57 | 40.06 | 60.79 | 11.18 | 60.35 | 36.51 | **54.58** | 11.61 |
+| fs_cold | 74.52 | 48.37 | 64.56 | 12.95 | 64.48 | 45.54 | 59.61 | 13.40 |
+
+phase_margin_dm1, dm2 and cm1 hold at every corner. phase_margin_cm2, the CMFB loop of OTA2, misses at
+sf_hot by 0.42 deg. OTA2's outputs are the block's outputs and carry the 1 pF loads, the 20 kOhm and the
+largest wiring (about 0.53 pF on each), and its CMFB loop has the least margin of the four. The project's row
+ota_fd_pm_cm_wired, which puts 0.53 pF from each output to ground in ota_char, reads 55.5 deg at the same
+corner. The row stays on `signoff/pending` with its figure.
+
+OTA1's two loop gains are negative at DC (the bench prints ph_dm1_dc_deg and ph_cm1_dc_deg, both −180 deg).
+With OTA1's outputs held by the probe, OTA2 and R12 drive the lossy integrator's input, so the filter's side
+presents a negative DC admittance to the break. A one-off run of the loop deck at tt with the voltage run's
+ratio printed gave 111 dB for the voltage-injection loop gain alone and 61.8 dB for Tian's combined one. The phase of dm1, read point by point at tt and fs_cold, rises from −180 deg, as that
+of a loop gain with one pole in the right half plane does, to about −72 deg near 2.5 MHz, and falls back
+through the unity crossing at −105 to −107 deg. The phase of cm1 was not read point by point. The Nyquist
+curve of such a loop gain circles −1 once counterclockwise, which is the stable case for one such pole, and the margin is 180
+deg plus the phase at the crossing as for a loop that starts at 0 deg. The bench reads it that way. It
+refuses a loop gain whose phase at 10 Hz lies more than 45 deg from both 0 and −180 deg, and it gives no
+figure, and exits non-zero, when a loop never crosses unity, so a missing crossing fails the row.
+
+The script is checked against known loops (`tests/test_loop_bench.py`). A stand-in lp1m, named as signoff's
+extraction names lp1m, puts the two-pole amplifier of the probe's own check in each OTA's place. With the
+bench's loads on OTA2, the command reads, against the closed form:
+
+| loop | pm (deg) | closed form | ugf (MHz) | closed form |
+|---|---|---|---|---|
+| dm1 | 57.733 | 57.734 | 0.63360 | 0.63355 |
+| cm1 | 74.308 | 74.318 | 1.44225 | 1.44128 |
+| dm2 | 59.038 | 59.040 | 0.59869 | 0.59861 |
+| cm2 | 73.919 | 73.929 | 1.44223 | 1.44125 |
+
+The dm1 and cm1 figures equal those of `tests/cases/loop_probe_two_pole.sp` run alone within 0.01 deg. A
+missing netlist, an ngspice error and a loop that never crosses unity each give no figure and a non-zero exit.
+Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
+
 ## Planted faults
 
-`signoff run` plants four faults in copies of the project and checks that a row catches each
-(2026-12-25 09:35 UTC):
+`signoff run` plants six faults in copies of the project and checks that a row catches each
+(2026-12-25 09:35 UTC for the first four, 10:16 UTC for miller_half and miller_half_dm2):
 
 | fault | what the patch does | caught by | figure |
 |---|---|---|---|
@@ -211,8 +285,29 @@ The second is beyond the 1.5 mA of the supply row with this OTA.
 | rppd_drop | one Rq segment left out on one half, in the netlist and the layout | q | 0.641 to 0.656 |
 | rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +2.26% to +4.20%, four corners outside |
 | guard_ring_delete | OTA1's ptap rings deleted, the outer ring kept | `make rules` | "guard ring" |
+| miller_half | Cc of ota_fd at half its area in the netlist and the layout, after sizing and compensation | not caught by phase_margin_dm1 | 57.2 to 61.9 deg |
+| miller_half_dm2 | the same patch | phase_margin_dm2 | 45.7 to 49.6 deg |
+
+miller_half was written for phase_margin_dm1 and is not caught by it, so it is a row of `signoff/pending`.
+With Cc halved the loop bench reads, on the faulty block's extraction (`signoff run signoff/lp1m.toml -v`,
+2026-12-25 10:16 UTC):
+
+| corner | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) | ugf_dm1 (MHz) | ugf_dm2 (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 59.67 | 51.10 | 47.61 | 41.57 | 82.2 | 70.4 |
+| ss_hot | 58.93 | 48.80 | 46.92 | 38.04 | 67.0 | 57.6 |
+| ff_cold | 61.84 | 53.63 | 49.57 | 45.08 | 94.4 | 81.1 |
+| sf_hot | 57.16 | 47.69 | 45.69 | 37.08 | 71.7 | 60.3 |
+| fs_cold | 61.87 | 53.49 | 49.54 | 44.84 | 88.8 | 77.5 |
+
+OTA1's DM loop keeps 10 to 12 deg more than OTA2's, in the clean block as with the fault, and stays above 55 deg.
+ota_char put the older sizing at 46 to 51 deg with Cc halved (`doc/ota_fd.md`, section 5), with OTA1 alone
+in the lossy integrator. Every other loop falls below 55 deg at every corner. phase_margin_cm2 already
+misses on the clean block, so it cannot show a catch, and miller_half_dm2 is the entry that catches the fault.
 
 ## What is not characterised yet
 
-The noise, THD, loop and startup benches of lp1m are not built, so noise, distortion, the phase margins in
-the closed filter and the start-up are not measured on the block. Each is a row of `signoff/pending`.
+The noise, THD and startup benches of lp1m are not built, so noise, distortion and the start-up are not
+measured on the block. Each is a row of `signoff/pending`. The closed loop's stability with OTA1's loop gains
+negative at DC rests on the Nyquist reading in the section Loop gains. No transient of the block has been run
+to show it.
