@@ -114,7 +114,9 @@ def test_bench_include(tmp_path):
     assert {name: float(value) for name, value in params.items()} == {
         "replica_w": block["replica"]["w"], "replica_l": block["replica"]["l"],
         "cap_unit_w": block["cap_unit"]["w"], "cap_unit_l": block["cap_unit"]["l"],
-        "r0c0_s": pytest.approx(block["r0c0_s"], rel=1e-11), "f0_design_hz": 1e6}
+        "r0c0_s": pytest.approx(block["r0c0_s"], rel=1e-11), "f0_design_hz": 1e6,
+        "dc_gain": pytest.approx(block["res"]["r12"]["segments"] * block["res"]["r12"]["ohm"]
+                                 / (block["res"]["rin"]["segments"] * block["res"]["rin"]["ohm"]), rel=1e-11)}
     cell = (tmp_path / "out" / "netlist" / "lp1m.spice").read_text()
     assert "replica" not in cell.lower() and f"l={block['replica']['l']:.6g}" not in cell
 

@@ -158,7 +158,7 @@ def render_block(block: dict, source: str, cell: str = "lp1m") -> str:
 
 
 def render_bench_include(path: str | os.PathLike, cell: str = "lp1m") -> str:
-    """The .param lines that the ac bench reads: replica and cap unit sizes, R0·C0 and the design's f0."""
+    """The .param lines that the benches read: replica and cap unit sizes, R0·C0, the design's f0 and DC gain."""
     import jinja2
 
     block = load_block(path)
@@ -166,12 +166,17 @@ def render_bench_include(path: str | os.PathLike, cell: str = "lp1m") -> str:
     f0_hz = design.get("f0_hz")
     if isinstance(f0_hz, bool) or not isinstance(f0_hz, (int, float)) or not f0_hz > 0:
         raise SizingError(f"{path}: f0_hz: {f0_hz!r} is not a positive frequency; the ac bench predicts f0 from it")
+
+    # DC gain R12/Rin of the strings as drawn, for the startup bench's step
+    res = block["res"]
+    dc_gain = res["r12"]["segments"] * res["r12"]["ohm"] / (res["rin"]["segments"] * res["rin"]["ohm"])
+
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)
     env.filters["si"] = si
     text = env.get_template(f"{cell}_bench.spice.j2").render(
         cell=cell, replica=block["replica"], cap_unit=block["cap_unit"], r0c0_s=block["r0c0_s"], f0_hz=f0_hz,
-        source=str(path))
+        dc_gain=dc_gain, source=str(path))
     return text.lstrip("\n")
 
 
