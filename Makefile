@@ -14,7 +14,7 @@ LOCK_DIR ?= ../shared/lock
 # The MFB GB-compensation thesis as text; only `make design-b-fixture` reads it, never CI.
 THESIS_TXT ?= ../shared/references/gain-bandwidth-compensation-of-mfb-lowpass-thesis.txt
 
-.PHONY: all venv design check-design check-ota check-op check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
+.PHONY: all venv design check-design check-ota check-op check-startup check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
 .DELETE_ON_ERROR:
 
 all: design signoff
@@ -52,6 +52,13 @@ check-ota: build/lp1m.json build/netlist/ota_fd.spice | venv
 check-op: build/netlist/lp1m.spice build/netlist/ota_fd.spice | venv
 	@mkdir -p build/check
 	@$(STAGE) check-op bash -c 'signoff sim signoff/lp1m.toml op --schematic --corner tt --samples 0 --at schematic_probes=1 > build/check/op_tt.txt && $(PY) scripts/compare_op.py build/check/op_tt.txt'
+
+# The startup bench's output common mode over 30 to 40 us and at 40 us against the op bench's at the same
+# corner, all five corners on the extracted lp1m, within 1 mV. CHECK_JOBS bounds the cores signoff sim takes.
+CHECK_JOBS ?= $(shell nproc)
+check-startup: netlists gds | venv
+	@mkdir -p build/check
+	@$(STAGE) check-startup bash -c 'signoff sim signoff/lp1m.toml startup op --samples 0 -j $(CHECK_JOBS) --out build/check/startup_op > build/check/startup_op.txt && $(PY) scripts/compare_startup.py build/check/startup_op.txt'
 
 # The cap array's wiring beside each bank in signoff's extraction against the figure the compensation counts
 # (boxbiq/block.py), within 10%; run after `signoff run`, which writes the extracted netlist.
@@ -117,7 +124,7 @@ pytest: venv
 	@$(STAGE) pytest $(PY) -m pytest -q
 
 test: pytest
-	@$(MAKE) --no-print-directory all rules check-design check-ota check-op check-wiring
+	@$(MAKE) --no-print-directory all rules check-design check-ota check-op check-startup check-wiring
 
 lock:
 	rsync -rl --exclude pending $(LOCK_DIR)/ .
