@@ -28,9 +28,13 @@ Built so far:
   extraction (0.136 mm2);
 - the op bench of lp1m (`benches/op.sp`, `doc/op.md`): supply current, output offset and common mode, with
   the supply current checked against the sum of the branch currents at VDD (`make check-op`). The
-  supply_current row holds at all five corners on the extracted lp1m.
+  supply_current row holds at all five corners on the extracted lp1m;
+- the startup bench of lp1m (`benches/startup.sp`, `doc/lp1m.md`, section Start-up): lp1m from 0 V with a
+  10 us supply ramp, its output common mode, difference and swing over 30 to 40 us and a differential
+  step, with the common mode checked against the op bench's (`make check-startup`). Every row holds at all
+  five corners on the extracted lp1m.
 
-The noise, THD, loop and startup benches of lp1m are not built yet. Each part of the plan that is not
+The noise, THD and loop benches of lp1m are not built yet. Each part of the plan that is not
 built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
 signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
 
@@ -92,7 +96,7 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 ## The two commands
 
     make          # the main job: builds every netlist and layout from source, then `signoff run signoff/lp1m.toml`
-    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota and check-op
+    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-startup and check-wiring
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
@@ -123,4 +127,4 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
-| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op) and the generators of committed files |
+| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-startup) and the generators of committed files |

@@ -200,6 +200,68 @@ f0 rises to 1.2 MHz while GB falls, and at ff_cold the reverse. The schematic al
 (−1.0% at ss_hot, +0.6% at ff_cold). A bias whose gm tracks the rppd, or about twice the GB, would close it.
 The second is beyond the 1.5 mA of the supply row with this OTA.
 
+## Start-up
+
+![lp1m start-up at tt](lp1m_startup.png)
+
+The startup bench (`benches/startup.sp`, post-script `benches/post/startup_figures.py`) starts lp1m from
+0 V. VDD and the 10 uA into IBIAS ramp from zero to their full values in 10 us, and a controlled source
+holds both inputs at half the ramped supply. The outputs carry the loads of the op bench. Every source is
+at zero at t = 0, so the operating point that ngspice solves before the transient is the all-zero state,
+and `uic` is not used. The deck prints that state, every node and branch current of the extracted netlist
+(3013 vectors), and the post-script fails the run when one of them is more than 1 uV or 1 nA off zero. The
+transient runs to 50 us with at most 10 ns between time points and is linearized onto a 10 ns grid, which
+the post-script reads. Missing, garbled, short or NaN data fail the run and print no figure.
+
+A 20 mV differential step is applied to the inputs at 40 us. The figures and their rows:
+
+| figure | what | row | limit |
+|---|---|---|---|
+| vocm_err_mv | largest \|VOCM − VDD/2\| over 30 to 40 us | startup (specification) | 50 mV |
+| vod_err_mv | largest \|OUTP − OUTN\| over 30 to 40 us | startup_vod | 50 mV |
+| outp_pp_mv, outn_pp_mv | peak-to-peak of each output over 30 to 40 us | startup_outp_pp, startup_outn_pp | 50 mV |
+| settle_err_pct | \|change of OUTP − OUTN from 39–40 us to 49–50 us over the step − R12/Rin\| in % of R12/Rin | startup_settle | 1% |
+
+A railed pair (OUTP at VDD, OUTN at 0 V) has its common mode at exactly VDD/2, and a ringing common mode
+can pass at a single instant. The common-mode row alone would pass both, so the project's rows hold the
+difference and the swing of each output over the same window, and the step must settle to the DC gain.
+R12/Rin is the ratio of the drawn strings, which `boxbiq build` writes as `dc_gain` into
+`build/netlist/lp1m_bench.spice` (1 for lp1m).
+
+On the extracted lp1m (`signoff sim signoff/lp1m.toml startup`, 2026-12-25 09:51 UTC):
+
+| corner | VDD (V) | vocm_err_mv | vod_err_mv | outp_pp_mv | outn_pp_mv | settle_err_pct | step gain |
+|---|---|---|---|---|---|---|---|
+| tt | 3.3 | 13.704 | 5.5e-7 | 2.7e-8 | 5.5e-8 | 0.263 | 0.99737 |
+| ss_hot | 3.0 | 17.519 | 4.3e-7 | 1.1e-7 | 1.3e-7 | 0.339 | 0.99662 |
+| ff_cold | 3.6 | 11.062 | 6.1e-7 | 6.1e-8 | 5.9e-8 | 0.224 | 0.99776 |
+| sf_hot | 3.0 | 17.051 | 5.3e-7 | 2.5e-8 | 3.2e-8 | 0.314 | 0.99686 |
+| fs_cold | 3.6 | 11.473 | 5.1e-7 | 1.8e-7 | 2.0e-7 | 0.241 | 0.99759 |
+
+Every row holds at every corner. The block comes up in one pass. While VDD passes 0.76 to 1.03 V, the
+output common mode leaves VDD/2 by up to +238 mV and −269 mV as the bias and the CMFB loops come up, and
+at every corner it is within 1 mV of its final value when the ramp ends at 10 us. Without mismatch the two
+halves stay equal, so the difference and the swing over the window are at the solver's resolution.
+
+The common mode at the end of the run is the DC state of the op bench. `make check-startup`
+(`scripts/compare_startup.py`) runs both benches at the five corners and fails when the startup bench's
+vocm_err_mv, or its common mode at 40 us, differs by more than 1 mV from the op bench's figure at the same
+corner. The step gain is below 1 by the OTAs' finite gain, not by the bench: the ac bench's |H| at 10 kHz at
+tt is 0.99738 (`signoff sim signoff/lp1m.toml ac --corner tt`, 2026-12-25), against a step gain of 0.99737.
+
+The slow-and-cold crossing is run outside CI with `signoff sim signoff/lp1m.toml startup --corner ss_hot
+--at temp=-40`, which keeps ss_hot's ss models, 3.0 V and bcs passives and sets −40 C (the run's deck reads
+`.temp -40.0`). On 2026-12-25 it gave vocm_err_mv 11.382, vod_err_mv 4.2e-7, outp_pp_mv 6.6e-8, outn_pp_mv
+5.9e-8 and settle_err_pct 0.229, all within the rows.
+
+The picture is drawn by `scripts/plot_startup.py` from the tt run folder (`make doc/lp1m_startup.png`
+after `signoff run signoff/lp1m.toml`). `tests/test_startup.py` runs the post-script on written data (each
+row just inside and just past its limit, the worst of unequal values in both orders, the window's edges,
+bad files) and the deck itself in ngspice with controlled-source stand-ins for lp1m: a Tow-Thomas with
+one-pole OTAs, which passes, a railed pair, which fails startup_vod while the startup row passes it, a
+±100 mV common-mode limit cycle at 200 kHz, which reads 0 mV at 40 us and fails the common-mode and swing
+rows, and a stand-in with an inner node held at 1 V, which the start check refuses.
+
 ## Planted faults
 
 `signoff run` plants four faults in copies of the project and checks that a row catches each
@@ -214,5 +276,7 @@ The second is beyond the 1.5 mA of the supply row with this OTA.
 
 ## What is not characterised yet
 
-The noise, THD, loop and startup benches of lp1m are not built, so noise, distortion, the phase margins in
-the closed filter and the start-up are not measured on the block. Each is a row of `signoff/pending`.
+The noise, THD and loop benches of lp1m are not built, so noise, distortion and the phase margins in the
+closed filter are not measured on the block. Each is a row of `signoff/pending`. The start-up is not run
+under mismatch, with another ramp time, or with a bias reference or an input stage that comes up apart from
+the supply.
