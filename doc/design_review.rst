@@ -219,9 +219,13 @@ misstates an estimate.
      - Over the last 10 µs the bench reports the largest \|VOCM − VDD/2\|, the largest
        \|OUTP − OUTN\| and the peak-to-peak of each output. A small differential step must then
        settle to the DC gain.
-     - The startup bench at five corners and at the slow-and-cold crossing, and two test decks, one
-       with a railed pair and one with a ringing CM, which must fail.
-     - not built: ``boxbiq:bench:startup``, ``lp1m:spec:startup``
+     - ``benches/startup.sp`` with the project's rows startup_vod, startup_outp_pp, startup_outn_pp
+       (50 mV) and startup_settle (1%) beside the startup row, all held at the five corners on the
+       extracted lp1m and at ss, 3.0 V, −40 C (``doc/lp1m.md``, section Start-up, 2026-12-25).
+       ``tests/test_startup.py`` runs the deck with a railed pair, which passes the startup row and
+       fails startup_vod, and with a ±100 mV CM limit cycle that reads 0 mV at 40 us and fails the
+       startup row and both swing rows.
+     - covered
    * - B1
      - Found while building lp1m: the cap array's wiring lies in parallel with each bank (144 to 147 fF
        between each virtual ground and its bank's bottom plates). It raised C1 and C2 by about 1.4% and
