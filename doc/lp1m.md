@@ -228,7 +228,8 @@ difference and the swing of each output over the same window, and the step must 
 R12/Rin is the ratio of the drawn strings, which `boxbiq build` writes as `dc_gain` into
 `build/netlist/lp1m_bench.spice` (1 for lp1m).
 
-On the extracted lp1m (`signoff sim signoff/lp1m.toml startup`, 2026-12-25 09:51 UTC):
+On the extracted lp1m (`signoff run signoff/lp1m.toml -v`, 2026-12-25 09:59 UTC, and the same figures from
+`signoff sim signoff/lp1m.toml startup` at 09:51 UTC):
 
 | corner | VDD (V) | vocm_err_mv | vod_err_mv | outp_pp_mv | outn_pp_mv | settle_err_pct | step gain |
 |---|---|---|---|---|---|---|---|
@@ -246,7 +247,8 @@ halves stay equal, so the difference and the swing over the window are at the so
 The common mode at the end of the run is the DC state of the op bench. `make check-startup`
 (`scripts/compare_startup.py`) runs both benches at the five corners and fails when the startup bench's
 vocm_err_mv, or its common mode at 40 us, differs by more than 1 mV from the op bench's figure at the same
-corner. The step gain is below 1 by the OTAs' finite gain, not by the bench: the ac bench's |H| at 10 kHz at
+corner. On 2026-12-25 10:03 UTC it found no difference at any corner, to the 0.001 mV of vocm_err_mv and
+the 0.1 mV of the common mode as signoff prints them. The step gain is below 1 by the OTAs' finite gain, not by the bench: the ac bench's |H| at 10 kHz at
 tt is 0.99738 (`signoff sim signoff/lp1m.toml ac --corner tt`, 2026-12-25), against a step gain of 0.99737.
 
 The slow-and-cold crossing is run outside CI with `signoff sim signoff/lp1m.toml startup --corner ss_hot
@@ -255,7 +257,7 @@ The slow-and-cold crossing is run outside CI with `signoff sim signoff/lp1m.toml
 5.9e-8 and settle_err_pct 0.229, all within the rows.
 
 The picture is drawn by `scripts/plot_startup.py` from the tt run folder (`make doc/lp1m_startup.png`
-after `signoff run signoff/lp1m.toml`). `tests/test_startup.py` runs the post-script on written data (each
+after `signoff run signoff/lp1m.toml`, 2026-12-25 10:01 UTC). `tests/test_startup.py` runs the post-script on written data (each
 row just inside and just past its limit, the worst of unequal values in both orders, the window's edges,
 bad files) and the deck itself in ngspice with controlled-source stand-ins for lp1m: a Tow-Thomas with
 one-pole OTAs, which passes, a railed pair, which fails startup_vod while the startup row passes it, a
