@@ -222,6 +222,10 @@ A 20 mV differential step is applied to the inputs at 40 us. The figures and the
 | outp_pp_mv, outn_pp_mv | peak-to-peak of each output over 30 to 40 us | startup_outp_pp, startup_outn_pp | 50 mV |
 | settle_err_pct | \|change of OUTP − OUTN from 39–40 us to 49–50 us over the step − R12/Rin\| in % of R12/Rin | startup_settle | 1% |
 
+The rows startup_mismatch and startup_vod_mismatch hold vocm_err_mv and vod_err_mv at 50 mV in each of 10
+fixed-seed mismatch samples at tt, because a start-up that latches one half or splits the pair depends on
+the offsets.
+
 A railed pair (OUTP at VDD, OUTN at 0 V) has its common mode at exactly VDD/2, and a ringing common mode
 can pass at a single instant. The common-mode row alone would pass both, so the project's rows hold the
 difference and the swing of each output over the same window, and the step must settle to the DC gain.
@@ -239,7 +243,11 @@ On the extracted lp1m (`signoff run signoff/lp1m.toml -v`, 2026-12-25 09:59 UTC,
 | sf_hot | 3.0 | 17.051 | 5.3e-7 | 2.5e-8 | 3.2e-8 | 0.314 | 0.99686 |
 | fs_cold | 3.6 | 11.473 | 5.1e-7 | 1.8e-7 | 2.0e-7 | 0.241 | 0.99759 |
 
-Every row holds at every corner. The block comes up in one pass. While VDD passes 0.76 to 1.03 V, the
+Every row holds at every corner. Under mismatch at tt (`signoff sim signoff/lp1m.toml startup --corner
+tt`, 2026-12-25 10:06 UTC) vocm_err_mv lies between 8.70 and 17.29 mV and vod_err_mv between 0.80 and
+8.52 mV. Each sample equals the op bench's vocm_err_mv and vos_abs_mv of the same seed to within 2e-6 mV
+(`signoff sim signoff/lp1m.toml op --corner tt --samples 10`, spec/values.csv of both runs), so the
+block starts into its DC state with its own offsets. The block comes up in one pass. While VDD passes 0.76 to 1.03 V, the
 output common mode leaves VDD/2 by up to +238 mV and −269 mV as the bias and the CMFB loops come up, and
 at every corner it is within 1 mV of its final value when the ramp ends at 10 us. Without mismatch the two
 halves stay equal, so the difference and the swing over the window are at the solver's resolution.
@@ -279,6 +287,6 @@ rows, and a stand-in with an inner node held at 1 V, which the start check refus
 ## What is not characterised yet
 
 The noise, THD and loop benches of lp1m are not built, so noise, distortion and the phase margins in the
-closed filter are not measured on the block. Each is a row of `signoff/pending`. The start-up is not run
-under mismatch, with another ramp time, or with a bias reference or an input stage that comes up apart from
-the supply.
+closed filter are not measured on the block. Each is a row of `signoff/pending`. The start-up is run under mismatch
+only at tt and with 10 samples, and not with another ramp time or with a bias reference or an input stage
+that comes up apart from the supply.
