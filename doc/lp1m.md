@@ -232,7 +232,7 @@ difference and the swing of each output over the same window, and the step must 
 R12/Rin is the ratio of the drawn strings, which `boxbiq build` writes as `dc_gain` into
 `build/netlist/lp1m_bench.spice` (1 for lp1m).
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml -v`, 2026-12-25 09:59 UTC, and the same figures from
+On the extracted lp1m (`signoff run signoff/lp1m.toml -v`, 2026-12-25 10:15 UTC, and the same figures from
 `signoff sim signoff/lp1m.toml startup` at 09:51 UTC):
 
 | corner | VDD (V) | vocm_err_mv | vod_err_mv | outp_pp_mv | outn_pp_mv | settle_err_pct | step gain |
