@@ -32,9 +32,13 @@ Built so far:
 - the loop bench of lp1m (`benches/loop.py`, `doc/lp1m.md`, section Loop gains): Tian probes in the closed
   filter on the extracted block, at each OTA's outputs (DM) and in its sense connections (CMFB). The DM
   loops of both OTAs and OTA1's CMFB loop hold their 55 deg at every corner; OTA2's CMFB loop misses at
-  sf_hot (54.6 deg).
+  sf_hot (54.6 deg);
+- the startup bench of lp1m (`benches/startup.sp`, `doc/lp1m.md`, section Start-up): lp1m from 0 V with a
+  10 us supply ramp, its output common mode, difference and swing over 30 to 40 us and a differential
+  step, with the common mode checked against the op bench's (`make check-startup`). Every row holds at all
+  five corners on the extracted lp1m.
 
-The noise, THD and startup benches of lp1m are not built yet. Each part of the plan that is not
+The noise and THD benches of lp1m are not built yet. Each part of the plan that is not
 built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
 signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
 
@@ -96,7 +100,7 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 ## The two commands
 
     make          # the main job: builds every netlist and layout from source, then `signoff run signoff/lp1m.toml`
-    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota and check-op
+    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-startup and check-wiring
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
@@ -127,4 +131,4 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
-| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op) and the generators of committed files |
+| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-startup) and the generators of committed files |

@@ -274,6 +274,78 @@ The dm1 and cm1 figures equal those of `tests/cases/loop_probe_two_pole.sp` run 
 missing netlist, an ngspice error and a loop that never crosses unity each give no figure and a non-zero exit.
 Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
 
+## Start-up
+
+![lp1m start-up at tt](lp1m_startup.png)
+
+The startup bench (`benches/startup.sp`, post-script `benches/post/startup_figures.py`) starts lp1m from
+0 V. VDD and the 10 uA into IBIAS ramp from zero to their full values in 10 us, and a controlled source
+holds both inputs at half the ramped supply. The outputs carry the loads of the op bench. Every source is
+at zero at t = 0, so the operating point that ngspice solves before the transient is the all-zero state,
+and `uic` is not used. The deck prints that state, every node and branch current of the extracted netlist
+(3013 vectors), and the post-script fails the run when one of them is more than 1 uV or 1 nA off zero. The
+transient runs to 50 us with at most 10 ns between time points and is linearized onto a 10 ns grid, which
+the post-script reads. Missing, garbled, short or NaN data fail the run and print no figure.
+
+A 20 mV differential step is applied to the inputs at 40 us. The figures and their rows:
+
+| figure | what | row | limit |
+|---|---|---|---|
+| vocm_err_mv | largest \|VOCM − VDD/2\| over 30 to 40 us | startup (specification) | 50 mV |
+| vod_err_mv | largest \|OUTP − OUTN\| over 30 to 40 us | startup_vod | 50 mV |
+| outp_pp_mv, outn_pp_mv | peak-to-peak of each output over 30 to 40 us | startup_outp_pp, startup_outn_pp | 50 mV |
+| settle_err_pct | \|change of OUTP − OUTN from 39–40 us to 49–50 us over the step − R12/Rin\| in % of R12/Rin | startup_settle | 1% |
+
+The rows startup_mismatch and startup_vod_mismatch hold vocm_err_mv and vod_err_mv at 50 mV in each of 10
+fixed-seed mismatch samples at tt, because a start-up that latches one half or splits the pair depends on
+the offsets.
+
+A railed pair (OUTP at VDD, OUTN at 0 V) has its common mode at exactly VDD/2, and a ringing common mode
+can pass at a single instant. The common-mode row alone would pass both, so the project's rows hold the
+difference and the swing of each output over the same window, and the step must settle to the DC gain.
+R12/Rin is the ratio of the drawn strings, which `boxbiq build` writes as `dc_gain` into
+`build/netlist/lp1m_bench.spice` (1 for lp1m).
+
+On the extracted lp1m (`signoff run signoff/lp1m.toml -v`, 2026-12-25 10:15 UTC, and the same figures from
+`signoff sim signoff/lp1m.toml startup` at 09:51 UTC):
+
+| corner | VDD (V) | vocm_err_mv | vod_err_mv | outp_pp_mv | outn_pp_mv | settle_err_pct | step gain |
+|---|---|---|---|---|---|---|---|
+| tt | 3.3 | 13.704 | 5.5e-7 | 2.7e-8 | 5.5e-8 | 0.263 | 0.99737 |
+| ss_hot | 3.0 | 17.519 | 4.3e-7 | 1.1e-7 | 1.3e-7 | 0.339 | 0.99662 |
+| ff_cold | 3.6 | 11.062 | 6.1e-7 | 6.1e-8 | 5.9e-8 | 0.224 | 0.99776 |
+| sf_hot | 3.0 | 17.051 | 5.3e-7 | 2.5e-8 | 3.2e-8 | 0.314 | 0.99686 |
+| fs_cold | 3.6 | 11.473 | 5.1e-7 | 1.8e-7 | 2.0e-7 | 0.241 | 0.99759 |
+
+Every row holds at every corner. Under mismatch at tt (`signoff sim signoff/lp1m.toml startup --corner
+tt`, 2026-12-25 10:06 UTC) vocm_err_mv lies between 8.70 and 17.29 mV and vod_err_mv between 0.80 and
+8.52 mV. Each sample equals the op bench's vocm_err_mv and vos_abs_mv of the same seed to within 2e-6 mV
+(`signoff sim signoff/lp1m.toml op --corner tt --samples 10`, spec/values.csv of both runs), so the
+block starts into its DC state with its own offsets. The block comes up in one pass. While VDD passes 0.76 to 1.03 V, the
+output common mode leaves VDD/2 by up to +238 mV and −269 mV as the bias and the CMFB loops come up, and
+at every corner it is within 1 mV of its final value when the ramp ends at 10 us. Without mismatch the two
+halves stay equal, so the difference and the swing over the window are at the solver's resolution.
+
+The common mode at the end of the run is the DC state of the op bench. `make check-startup`
+(`scripts/compare_startup.py`) runs both benches at the five corners and fails when the startup bench's
+vocm_err_mv, or its common mode at 40 us, differs by more than 1 mV from the op bench's figure at the same
+corner. On 2026-12-25 10:03 UTC it found no difference at any corner, to the 0.001 mV of vocm_err_mv and
+the 0.1 mV of the common mode as signoff prints them. The step gain is below 1 by the OTAs' finite gain, not by the bench: the ac bench's |H| at 10 kHz at
+tt is 0.99738 (`signoff sim signoff/lp1m.toml ac --corner tt`, 2026-12-25), against a step gain of 0.99737.
+
+The slow-and-cold crossing is run outside CI with `signoff sim signoff/lp1m.toml startup --corner ss_hot
+--at temp=-40`, which keeps ss_hot's ss models, 3.0 V and bcs passives and sets −40 C (the run's deck reads
+`.temp -40.0`). On 2026-12-25 it gave vocm_err_mv 11.382, vod_err_mv 4.2e-7, outp_pp_mv 6.6e-8, outn_pp_mv
+5.9e-8 and settle_err_pct 0.229, all within the rows.
+
+The picture is drawn by `scripts/plot_startup.py` from the tt run folder (`make doc/lp1m_startup.png`
+after `signoff run signoff/lp1m.toml`, 2026-12-25 10:01 UTC). `tests/test_startup.py` runs the post-script on written data (each
+row just inside and just past its limit, the worst of unequal values in both orders, the window's edges,
+bad files) and the deck itself in ngspice with controlled-source stand-ins for lp1m: a Tow-Thomas with
+one-pole OTAs, which passes, a railed pair, which fails startup_vod while the startup row passes it, a
+±100 mV common-mode limit cycle at 200 kHz, which reads 0 mV at 40 us and fails the common-mode and swing
+rows, and a stand-in with an inner node held at 1 V, which the start check refuses.
+
 ## Planted faults
 
 `signoff run` plants six faults in copies of the project and checks that a row catches each
@@ -307,7 +379,9 @@ misses on the clean block, so it cannot show a catch, and miller_half_dm2 is the
 
 ## What is not characterised yet
 
-The noise, THD and startup benches of lp1m are not built, so noise, distortion and the start-up are not
-measured on the block. Each is a row of `signoff/pending`. The closed loop's stability with OTA1's loop gains
-negative at DC rests on the Nyquist reading in the section Loop gains. No transient of the block has been run
-to show it.
+The noise and THD benches of lp1m are not built, so noise and distortion are not measured on the block.
+Each is a row of `signoff/pending`. The closed loop's stability with OTA1's loop gains negative at DC rests
+on the Nyquist reading in the section Loop gains. The start-up bench's transients settle at every corner,
+which agrees with it, but they were not run to test stability and use a single 20 mV step. The start-up is
+run under mismatch only at tt and with 10 samples, and not with another ramp time or with a bias reference or
+an input stage that comes up apart from the supply.
