@@ -154,11 +154,11 @@ misstates an estimate.
      - high
      - ota_fd has separate sense pins SNSP and SNSN, which the level above joins to OUTP and OUTN.
        The CM probe sits in those sense connections.
-     - ``benches/ota_char.sp`` measures pm_cm_deg in the sense connections, and the project's row
-       ota_fd_pm_cm (≥ 55°) holds it at every corner on the extracted netlist (58.2° at sf_hot,
-       ``doc/ota_fd.md`` section 7). The loop bench of lp1m is to come.
-     - fixed in ota_fd and ota_char; ``boxbiq:bench:loop``, ``lp1m:spec:phase_margin_cm1``,
-       ``lp1m:spec:phase_margin_cm2``
+     - ``benches/ota_char.sp`` and the loop bench of lp1m (``benches/loop.py``) put the CM probe
+       in each OTA's sense connections, on the extracted block at every corner: pm_cm1 60.8 to
+       64.6°, pm_cm2 54.6 to 59.6° (``signoff run signoff/lp1m.toml -v``, 2026-12-25).
+       ``tests/test_loop_bench.py`` reads 74.31° for a stand-in CM loop of known margin 74.32°.
+     - fixed; phase_margin_cm2 misses at sf_hot by 0.4° (``lp1m:spec:phase_margin_cm2``)
    * - case 2
      - The top-level wiring load on the outputs was left out: the plan's loop bench put ideal wires
        between the extracted OTAs. ``signoff sim signoff/lp1m.toml ota_char --schematic --at
@@ -167,14 +167,11 @@ misstates an estimate.
      - medium
      - The loop bench must add lp1m's extracted top-level capacitances, to ground and between nets,
        to the matching nodes at every corner.
-     - The project's row ota_fd_pm_dm_wired (pm_dm ≥ 55° with 0.3 pF on each output) holds 59.8° at
-       ss_hot on the extracted netlist (``doc/ota_fd.md`` section 7). The extracted lp1m puts 433 to
-       527 fF of wiring on each OTA output (``doc/lp1m.md``), so that row and the new row
-       ota_fd_pm_cm_wired also hold ota_fd with 0.53 pF on each output, all to ground: 57.7° DM at
-       ss_hot and 55.5° CM at sf_hot (``signoff sim signoff/lp1m.toml ota_char --at
-       cwire=0.53e-12``, 2026-12-25). The loop bench is to come.
-     - not built: ``boxbiq:bench:loop``, ``lp1m:spec:phase_margin_dm1``,
-       ``lp1m:spec:phase_margin_dm2``
+     - The loop bench keeps every extracted capacitance of lp1m on its own node at every corner, and
+       its check run equals the ac bench's response within 1e-6. The project's rows
+       ota_fd_pm_dm_wired and ota_fd_pm_cm_wired also hold ota_fd with 0.53 pF on each output
+       (57.7° DM at ss_hot, 55.5° CM at sf_hot, 2026-12-25).
+     - covered
    * - R13
      - rppd_drop as one R12 segment cannot break Q. Dropped on one half, it lowers the differential
        R12 by 6.7%, not 12.5%. A closed-loop run with extracted OTAs gave Q 0.7351 at tt, 0.7395 at
@@ -210,9 +207,12 @@ misstates an estimate.
      - high
      - Cc is patched in what build writes (netlist and layout), after sizing and compensation. A
        two-pole estimate gives 65° to 50°.
-     - A test on the patched copy (Cc halved, gm6, currents and compensated R unchanged) and the fault
-       miller_half, which must fail spec:phase_margin_dm1.
-     - not built: ``boxbiq:fault:miller_half``, ``boxbiq:bench:loop``
+     - ``tests/faults/miller_half.patch`` halves Cc in what build draws, after sizing and
+       compensation, and ``tests/test_faults.py`` checks on the patched copy that Cc is half and
+       every MOS size and the compensated resistors are unchanged. signoff catches it on
+       phase_margin_dm2 (entry miller_half_dm2, 45.7 to 49.6°) but not on phase_margin_dm1, where
+       OTA1's DM loop keeps 57.2 to 61.9° (2026-12-25).
+     - partly: ``lp1m:faults:miller_half``
    * - R16
      - The startup bench passes railed or ringing outputs. OUTP at VDD and OUTN at 0 V read
        VOCM = VDD/2 exactly, and a ±100 mV CM limit cycle sampled at one instant passes for about 6%
@@ -246,9 +246,9 @@ misstates an estimate.
      - medium
      - The rows ota_fd_pm_dm_wired and ota_fd_pm_cm_wired also hold ota_fd with 0.53 pF on each output,
        all of it to ground.
-     - ``signoff run``: 57.7° DM at ss_hot and 55.5° CM at sf_hot with 0.53 pF (2026-12-25). The loop
-       bench with the extracted capacitances on their own nodes is to come.
-     - partly: ``boxbiq:bench:loop``
+     - ``signoff run``: 57.7° DM at ss_hot and 55.5° CM at sf_hot with 0.53 pF, and the loop bench
+       with the extracted capacitances on their own nodes (2026-12-25).
+     - covered
    * - B3
      - Found while writing ``rules/wide_space.py``: the kit's deck that signoff applies measures the
        wide-line spaces with shielding on, so it can find no space between two wide lines. A one-off run
