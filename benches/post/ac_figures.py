@@ -1,12 +1,12 @@
 """Figures of the ac bench."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit_pair  # noqa: E402
+from name_values import RawError, read_values  # noqa: E402
 
 RESPONSE = "ac_h.txt"
 RAW = "ac_raw.txt"
@@ -16,38 +16,9 @@ NAMES = ("vdd_v", "r_replica_ohm", "r0c0_s", "f0_design_hz", "c_replica_f", "c_r
 C_SPREAD_MAX = 1e-6
 
 
-class RawError(ValueError):
-    """The deck's replica file is missing, empty, garbled or incomplete."""
-
-
 def read_raw(path):
     """The values of the deck's replica file, by name; every line must be 'name = number'."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise RawError(f"{path}: no such file; the deck did not write it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RawError(f"{path}: unreadable: {error}") from None
-
-    # parse, skipping blank and comment lines
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals or not name.isidentifier() or not value:
-            raise RawError(f"{path}:{number}: not 'name = number': {line!r}")
-        try:
-            parsed = float(value)
-        except ValueError:
-            raise RawError(f"{path}:{number}: {name}: {value!r} is not a number") from None
-        if not math.isfinite(parsed):
-            raise RawError(f"{path}:{number}: {name} is {value}")
-        if name in values:
-            raise RawError(f"{path}:{number}: {name} appears twice")
-        values[name] = parsed
-    if not values:
-        raise RawError(f"{path}: empty")
+    values = read_values(path)
 
     # every name once, each one positive
     missing = [name for name in NAMES if name not in values]

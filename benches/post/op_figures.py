@@ -1,9 +1,11 @@
 """Figures of the op bench."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from name_values import RawError, read_values  # noqa: E402
 
 RAW = "op_raw.txt"
 ALWAYS = ("vdd_v", "idd_a", "voutp_v", "voutn_v", "schematic_probes")
@@ -11,38 +13,9 @@ BRANCHES = ("ibr_ota1_a", "ibr_ota2_a", "ibr_mirror_a", "ibr_ibias_a", "ibr_divi
 PROBES = BRANCHES + ("vcm_v",)
 
 
-class RawError(ValueError):
-    """The deck's raw file is missing, empty, garbled or incomplete."""
-
-
 def read_raw(path):
     """The values of the deck's raw file, by name; every line must be 'name = number'."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise RawError(f"{path}: no such file; the deck did not write it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RawError(f"{path}: unreadable: {error}") from None
-
-    # parse, skipping blank and comment lines
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals or not name.isidentifier() or not value:
-            raise RawError(f"{path}:{number}: not 'name = number': {line!r}")
-        try:
-            parsed = float(value)
-        except ValueError:
-            raise RawError(f"{path}:{number}: {name}: {value!r} is not a number") from None
-        if not math.isfinite(parsed):
-            raise RawError(f"{path}:{number}: {name} is {value}")
-        if name in values:
-            raise RawError(f"{path}:{number}: {name} appears twice")
-        values[name] = parsed
-    if not values:
-        raise RawError(f"{path}: empty")
+    values = read_values(path)
 
     # check the set of names against the probe switch
     missing = [name for name in ALWAYS if name not in values]
