@@ -3,7 +3,7 @@ Design review
 
 Every finding of the design reviews of lp1m and its tool stands here, one row each: the first round
 (R1 to R12), the second round (the two cases on the phase-margin benches) and the third round (R13 to
-R16). The rows B1 to B7 are findings made while the block and its checks were built. A row is covered only when the test or run that it names exists in the project and passes. A
+R16). The rows B1 to B8 are findings made while the block and its checks were built. A row is covered only when the test or run that it names exists in the project and passes. A
 part that is not built yet is named with its row in ``signoff/pending``, which CI prints.
 
 Severity is *high* where the fault would let a broken block pass a binding row or a planted fault go
@@ -288,3 +288,14 @@ misstates an estimate.
      - None yet. A bias whose gm tracks the rppd, or about twice the GB, would close it.
      - The ac bench in ``signoff run``.
      - not met: ``boxbiq:aim:f0_half_percent``
+   * - B8
+     - Found by the loop bench: the CMFB loop of OTA2, which drives the block's outputs with their loads
+       and about 0.53 pF of wiring each, reads 54.58° at sf_hot, below the 55° of phase_margin_cm2.
+       OTA1's CMFB loop keeps 60.8° there.
+     - high
+     - None yet. A study on scratch copies (2026-12-25, not committed) gave 62.2° at sf_hot with the CMFB
+       error pair m910 at half its width, and 60.9° with m910 at 0.75 and m34 and m1112 halved, at the
+       same current, with DRC and LVS clean. The sizing rule in ``boxbiq/ota/size.py`` that would choose
+       it is not written yet.
+     - The loop bench in ``signoff run``.
+     - not met: ``lp1m:spec:phase_margin_cm2``
