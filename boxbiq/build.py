@@ -7,6 +7,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -118,10 +119,15 @@ def _run(words: list[str], what: str, echo) -> None:
     env = dict(os.environ)
     env.setdefault("KLAYOUT_PATH", str(Path(env.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout"))
     env["PYTHONPATH"] = os.pathsep.join(p for p in (str(ROOT), env.get("PYTHONPATH")) if p)
-    try:
-        done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, env=env, timeout=STEP_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BuildError(f"{what} ran past {STEP_TIMEOUT_S} s: {' '.join(words)}") from None
+    # Give each step its own temporary folder. The kit's PCell library writes and deletes a file of a fixed
+    # name there (bondpad_code_pre.py) as KLayout starts, so two builds side by side (signoff's fault runs)
+    # can delete it under each other.
+    with tempfile.TemporaryDirectory(prefix="boxbiq-step-") as temp:
+        env["TMPDIR"] = temp
+        try:
+            done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, env=env, timeout=STEP_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise BuildError(f"{what} ran past {STEP_TIMEOUT_S} s: {' '.join(words)}") from None
     for line in done.stdout.splitlines():
         echo(line)
     if done.returncode != 0:

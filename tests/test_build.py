@@ -129,3 +129,18 @@ def test_bench_include_needs_f0(tmp_path):
     with pytest.raises(builder.BuildError, match="f0_hz: None is not a positive frequency"):
         builder.prepare(path, tmp_path / "out", cells=("lp1m",), stages=("netlist",))
     assert sorted(p.name for p in tmp_path.iterdir()) == ["no_f0.json"]
+
+
+def test_each_step_runs_in_its_own_temporary_folder(monkeypatch):
+    seen = []
+
+    def fake_run(words, **kwargs):
+        seen.append(kwargs["env"]["TMPDIR"])
+        assert Path(kwargs["env"]["TMPDIR"]).is_dir()
+        return subprocess.CompletedProcess(words, 0, stdout="", stderr="")
+
+    monkeypatch.setattr(builder.subprocess, "run", fake_run)
+    builder._run(["true"], "first", print)
+    builder._run(["true"], "second", print)
+    print(f"temporary folders of the steps: {seen}")
+    assert len(set(seen)) == 2 and all(not Path(folder).exists() for folder in seen)
