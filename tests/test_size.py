@@ -318,3 +318,53 @@ def test_mixed_corners_take_each_kind_from_its_table():
     assert (table_process(CORNERS["fs"], "nmos"), table_process(CORNERS["fs"], "pmos")) == ("ff", "ss")
     assert {table_process(CORNERS[c], k) for c in ("tt", "ss", "ff") for k in ("nmos", "pmos")} == {"tt", "ss", "ff"}
     assert (CORNERS["sf"].temp_c, CORNERS["sf"].vdd, CORNERS["fs"].temp_c, CORNERS["fs"].vdd) == (125, 3.0, -40, 3.6)
+
+
+class _Figures:
+    def __init__(self, pm_cm_deg, margin_v=0.3):
+        self.pm_cm_deg = pm_cm_deg
+        self.devices = {d: {"margin_v": margin_v} for d in ("mct", "m910", "m1112")}
+
+
+def _cmfb_table(found):
+    """An evaluate() for _pick_cmfb from {(tail, gm/ID): (pm_cm_deg, margin_v)}; the rest fail the margin."""
+    asked = []
+
+    def evaluate(i_ct, gm_id9):
+        asked.append((i_ct, gm_id9))
+        pm, margin = found.get((i_ct, gm_id9), (sz.PM_CM_MIN_DEG - 10, 0.3))
+        return {"tt": _Figures(pm + 1, margin), "sf": _Figures(pm, margin)}
+    return evaluate, asked
+
+
+def test_cmfb_narrower_only_after_every_wider_pair():
+    print("CMFB choice: gm/ID below 8 is tried after 8 to 16 at the same tail")
+    evaluate, asked = _cmfb_table({(30e-6, 6.0): (sz.PM_CM_MIN_DEG + 1, 0.2), (30e-6, 16.0): (sz.PM_CM_MIN_DEG, 0.2)})
+    choice, _ = sz._pick_cmfb([30e-6, 40e-6], evaluate)
+    assert choice == (30e-6, 16.0)
+    assert [g for _, g in asked] == [8.0 + 0.5 * k for k in range(17)]
+
+
+@pytest.mark.parametrize("pm, margin, taken", [
+    (sz.PM_CM_MIN_DEG, sz.HEADROOM_V, True),
+    (sz.PM_CM_MIN_DEG - 0.01, 0.3, False),
+    (sz.PM_CM_MIN_DEG + 5, sz.HEADROOM_V - 0.001, False),
+])
+def test_cmfb_margin_and_headroom_just_past(pm, margin, taken):
+    print(f"CMFB choice at {pm:.2f} deg and {margin:.3f} V")
+    evaluate, _ = _cmfb_table({(30e-6, 8.0): (pm, margin), (40e-6, 6.0): (sz.PM_CM_MIN_DEG + 2, 0.2)})
+    choice, _ = sz._pick_cmfb([30e-6, 40e-6], evaluate)
+    assert choice == ((30e-6, 8.0) if taken else (40e-6, 6.0))
+
+
+def test_cmfb_takes_the_least_corner():
+    print("CMFB choice: the least corner decides, in both orders")
+    for low, high in (("tt", "sf"), ("sf", "tt")):
+        def evaluate(i_ct, gm_id9, low=low, high=high):
+            return {low: _Figures(sz.PM_CM_MIN_DEG - 0.5), high: _Figures(sz.PM_CM_MIN_DEG + 5)}
+        choice, why = sz._pick_cmfb([30e-6], evaluate)
+        assert choice is None and "pm_cm_deg" in why
+
+
+def test_predicted_cm_margin_reaches_the_rule(sized):
+    assert min(f.pm_cm_deg for f in sized.corners.values()) >= sz.PM_CM_MIN_DEG

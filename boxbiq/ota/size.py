@@ -15,7 +15,7 @@ figures read from the tables in place of the hand's single-device sweeps:
      found by bisection so that the DM phase margin in the filter's loading, at the worst corner, is 62.5 deg
      (60 to 65), and checked so that Cc at half its value takes it below 50 deg.
   CMFB: tail <= 40 uA, PMOS error pair, NMOS diodes mirroring into the first-stage loads; Gcm = gm9 gm3 / (2 gm11).
-     Its loop margin must be >= 60 deg (55 with room for the wiring seen on the extracted netlist).
+     Its predicted loop margin must be >= 69 deg, so that the extracted block keeps 60 (55 in sign-off).
   Headroom at every corner (3.0 V at ss): each device's Vds above 2/(gm/ID), the output devices with 0.25 V of
      swing on top, by at least HEADROOM_V.
   Current: IBIAS + its copy + tail + 2 I2 + CMFB tail per OTA; two OTAs at the corner that draws most, with
@@ -62,7 +62,8 @@ GM_ID_SECOND = 10.0
 L_SECOND = 0.5e-6
 L_CMFB_P = 1e-6
 CMFB_TAILS_A = (30e-6, 20e-6, 40e-6)          # tried in this order
-GM_ID_CMFB = (8.0, 10.0, 12.0, 14.0, 16.0)     # error pair, tried in this order (wider for headroom)
+# error pair, tried in this order: wider for headroom, then narrower for the CM margin
+GM_ID_CMFB = tuple(8.0 + 0.5 * k for k in range(17)) + (7.5, 7.0, 6.5, 6.0)
 RZ_GM6 = 0.65             # rz gm6 at tt: the zero stays in the right half plane but far out
 CS_OVER_CGG9 = 3.0        # cs / (Cgg9/2) of the sense lead-lag, so cs/(cs + Cgg9/2) >= 0.75
 RS_W, RS_L = 1e-6, 120e-6  # CM sense: the most rppd one segment allows, light DM load
@@ -70,7 +71,10 @@ C_DRAIN_W = 0.8e-9        # F/m of drain junction and overlap: the tables carry 
 PM_AIMS_DEG = (62.5, 61.0, 60.0)
 PM_RANGE_DEG = (60.0, 65.0)
 PM_HALF_CC_MAX_DEG = 50.0
-PM_CM_MIN_DEG = 60.0      # 55 in sign-off; the extracted netlist took 2.5 to 4.4 deg more
+# CM margin the prediction must reach, for 60 deg on the extracted block. The CM loop of OTA2 in the extracted
+# lp1m read 6.8 to 9.0 deg below this prediction at tt, ss_hot and sf_hot over two sizings (review B8), so 9 deg
+# are added.
+PM_CM_MIN_DEG = 69.0
 HEADROOM_V = 0.1
 OUT_SWING_V = 0.25        # 1 Vppd at the output, each side
 NOISE_F_HZ = 10e3
