@@ -210,8 +210,9 @@ misstates an estimate.
      - ``tests/faults/miller_half.patch`` halves Cc in what build draws, after sizing and
        compensation, and ``tests/test_faults.py`` checks on the patched copy that Cc is half and
        every MOS size and the compensated resistors are unchanged. signoff catches it on
-       phase_margin_dm2 (entry miller_half_dm2, 45.7 to 49.6°) but not on phase_margin_dm1, where
-       OTA1's DM loop keeps 57.2 to 61.9° (2026-12-25).
+       phase_margin_dm2 (entry miller_half_dm2, 45.7 to 49.8°) but not on phase_margin_dm1, where
+       OTA1's DM loop keeps 57.6 to 62.6° (``signoff run signoff/lp1m.toml``, 2026-12-25 11:48 UTC).
+       OTA1 is not given less margin to make dm1 catch it.
      - partly: ``lp1m:faults:miller_half``
    * - R16
      - The startup bench passes railed or ringing outputs. OUTP at VDD and OUTN at 0 V read
@@ -266,17 +267,18 @@ misstates an estimate.
      - ``tests/test_latchup.py`` and ``make rules``.
      - open: ``boxbiq:rule:kit_deck_lu_b`` (tool)
    * - B5
-     - Found by the op bench: the output common mode sits 11 to 18 mV above VDD/2, because ota_fd's
-       first-stage loads copy the CMFB diodes at 1.255 while the tails are at 1.189.
+     - Found by the op bench: the output common mode sat 11 to 18 mV above VDD/2, because ota_fd's
+       first-stage loads copy the CMFB diodes at 1.255 while the tails are at 1.189. With the narrower
+       CMFB error pair of B8 it sits 14 to 22 mV above.
      - low
      - None yet. A load-to-diode ratio equal to the tail ratio in ``boxbiq/ota/size.py`` would remove
        most of it.
-     - The project's rows output_cm and output_cm_mismatch (50 mV) hold it: 17.5 mV at ss_hot, 20.8 mV
-       in the worst of 40 samples (2026-12-25).
+     - The project's rows output_cm and output_cm_mismatch (50 mV) hold it: 21.8 mV at ss_hot, 26.5 mV
+       in the worst of 40 samples (``signoff run signoff/lp1m.toml``, 2026-12-25 11:48 UTC).
      - open, held by its rows
    * - B6
      - Found by the op bench: the output offset under mismatch misses the 5 mV of the stretch row
-       output_offset in 17 of 40 samples (largest 9.98 mV).
+       output_offset in 16 of 40 samples (largest 14.94 mV, 2026-12-25 11:48 UTC).
      - medium
      - None yet. Each OTA would need well under half its present input offset.
      - The stretch row output_offset in ``signoff run``.
@@ -290,12 +292,15 @@ misstates an estimate.
      - not met: ``boxbiq:aim:f0_half_percent``
    * - B8
      - Found by the loop bench: the CMFB loop of OTA2, which drives the block's outputs with their loads
-       and about 0.53 pF of wiring each, reads 54.58° at sf_hot, below the 55° of phase_margin_cm2.
-       OTA1's CMFB loop keeps 60.8° there.
+       and about 0.53 pF of wiring each, read 54.58° at sf_hot, below the 55° of phase_margin_cm2.
+       The sizing had predicted 61.4° there for the same loop, 6.8 to 6.9° more than the extraction at
+       tt, ss_hot and sf_hot.
      - high
-     - None yet. A study on scratch copies (2026-12-25, not committed) gave 62.2° at sf_hot with the CMFB
-       error pair m910 at half its width, and 60.9° with m910 at 0.75 and m34 and m1112 halved, at the
-       same current, with DRC and LVS clean. The sizing rule in ``boxbiq/ota/size.py`` that would choose
-       it is not written yet.
-     - The loop bench in ``signoff run``.
-     - not met: ``lp1m:spec:phase_margin_cm2``
+     - ``boxbiq/ota/size.py`` asks the predicted CM margin for 69° (60° on the extracted block plus
+       the 9° the prediction has read high) and tries narrower error pairs (gm/ID 7.5 down to 6) after
+       the wider ones. lp1m's error pair went from 25.8 µm at gm/ID 8 to 13.36 µm at gm/ID 6, the tail
+       stays at 40 µA. The output common mode moved from 11 to 18 mV to 14 to 22 mV above VDD/2.
+     - The loop bench in ``signoff run``: phase_margin_cm2 61.36° at sf_hot, every loop above 60° at
+       every corner (``signoff run signoff/lp1m.toml``, 2026-12-25 11:48 UTC).
+       ``tests/test_size.py`` checks the order of the choices and the 69° and headroom limits just past.
+     - covered

@@ -101,13 +101,13 @@ widths, the rings, the port labels and the equality of the laygo2 and klayout.db
 
 ### Sign-off of the layout
 
-`make gds`, then `signoff run signoff/lp1m.toml -v` (2026-12-25 09:35 UTC):
+`make gds`, then `signoff run signoff/lp1m.toml` (from `make`), 2026-12-25 11:48 UTC:
 
 | check | lp1m | ota_fd |
 |---|---|---|
 | drc, the kit's KLayout deck | no violation | no violation |
 | lvs | 161 devices and 7 ports match | 25 devices and 10 ports match |
-| pex ("c") | 4523.2 fF of wiring | 590.4 fF of wiring |
+| pex ("c") | 4490 fF of wiring | 574.9 fF of wiring |
 
 The lp1m netlist instantiates ota_fd and does not carry its subcircuit. signoff takes ota_fd from that
 cell's own schematic, `build/netlist/ota_fd.spice`. signoff does not run the density and antenna rules.
@@ -137,34 +137,36 @@ and pm_cm 55.5 deg at sf_hot, the worst corners.
 ## Operating point
 
 The op bench (`benches/op.sp`, `doc/op.md`) holds both inputs at VDD/2 from one source and feeds IBIAS from
-the VDD source, so that idd_ma is all the current drawn from VDD. On the extracted lp1m (`signoff run
-signoff/lp1m.toml -v`, 2026-12-25 08:01 UTC):
+the VDD source, so that idd_ma is all the current drawn from VDD. On the extracted lp1m (`signoff run signoff/lp1m.toml` (from `make`), 2026-12-25 11:48 UTC):
 
 | corner | VDD (V) | idd_ma | vos_mv | vocm_mv | vocm − VDD/2 (mV) |
 |---|---|---|---|---|---|
-| tt | 3.3 | 0.7370 | 0 | 1663.7 | +13.7 |
-| ss_hot | 3.0 | 0.7146 | 0 | 1517.5 | +17.5 |
-| ff_cold | 3.6 | 0.7666 | 0 | 1811.1 | +11.1 |
-| sf_hot | 3.0 | 0.7174 | 0 | 1517.1 | +17.1 |
-| fs_cold | 3.6 | 0.7616 | 0 | 1811.5 | +11.5 |
+| tt | 3.3 | 0.7154 | 0 | 1667.6 | +17.6 |
+| ss_hot | 3.0 | 0.6935 | 0 | 1521.8 | +21.8 |
+| ff_cold | 3.6 | 0.7444 | 0 | 1814.4 | +14.4 |
+| sf_hot | 3.0 | 0.6964 | 0 | 1521.6 | +21.6 |
+| fs_cold | 3.6 | 0.7394 | 0 | 1814.9 | +14.9 |
 
 The supply_current row (1.5 mA) holds at every corner with half of it to spare. The extraction is "c", so
 the DC solution equals the schematic's, and vos_mv is zero without mismatch. Over 40 fixed-seed mismatch
-samples at tt the output offset is 4.9 mV rms and at most 12.9 mV, and 12 samples miss the 5 mV of the
-output_offset stretch row. The output common mode stays within 22.3 mV of VDD/2 in every sample (project
+samples at tt the output offset is 5.3 mV rms and at most 14.9 mV, and 16 samples miss the 5 mV of the
+output_offset stretch row. The output common mode stays within 26.5 mV of VDD/2 in every sample (project
 row output_cm_mismatch, 50 mV).
 
-The outputs sit 11 to 18 mV above VDD/2. The VCM divider gives VDD/2 to within 5 uV. The error is ota_fd's
-own and is the same in its characterisation with an ideal VCM (1663.4 mV at tt). Its first-stage loads copy
-the CMFB diodes at 1.255 (20.84 um over 16.6 um) while the input tail and the CMFB tail are at 1.189 (MT
-52.86 uA, MCT 44.47 uA). The CMFB pair then runs 2.3 uA out of balance, which needs about 14 mV at its
-input. A load-to-diode ratio equal to the tail ratio would remove most of it. The quick closed-loop run of
-the third design review saw the same 13 mV.
+The outputs sit 14 to 22 mV above VDD/2. The VCM divider gives VDD/2 to within 5 uV. The error is ota_fd's
+own and is the same in its characterisation with an ideal VCM (1667.2 mV at tt in ota_char, same run). Its
+first-stage loads copy the CMFB diodes at 1.255 (20.84 um over 16.6 um). In the earlier sizing the input
+tail and the CMFB tail ran at 1.189 (MT 52.86 uA, MCT 44.47 uA, 2026-12-25 08:01 UTC), so the CMFB pair ran
+2.3 uA out of balance, which needed about 14 mV at its input, and the outputs sat 11 to 18 mV high. The
+error pair is now at gm/ID 6 (13.36 um), which the CMFB loop's margin asked for, and has less gm, so a
+similar imbalance needs more input voltage. The branch currents were not measured again for this sizing.
+A load-to-diode ratio equal to the tail ratio would remove most of the error. The output_cm rows (50 mV)
+hold with more than half to spare.
 
 The bias mirror copies about 6% high, because MBN2 and MBP1, MBP2 work at 2.35 to 2.50 V across their
-channels while their diodes have 0.82 V (all at l = 2 um). Each OTA receives 10.62 uA and draws 0.3426 mA
-against 0.3333 mA in ota_char with exactly 10 uA. This is most of the difference between the block's
-0.737 mA and the 0.70 mA that two OTAs, the mirror and the divider draw at an exact 10 uA.
+channels while their diodes have 0.82 V (all at l = 2 um). This is most of the difference between the
+block's 0.715 mA at tt and the 0.67 mA that two OTAs (0.323 mA each in ota_char with exactly 10 uA, same
+run), the mirror and the divider would draw at an exact 10 uA.
 
 ## Frequency response
 
@@ -176,23 +178,24 @@ around VDD/2 with the same loads and fits the dominant pole pair, K·exp(−sτ)
 f0_pred = 1 MHz × R0·C0/(R·C). R and C are a replica rppd segment at the ideal unit size and a cap_cmim
 unit, simulated in the same run at the corner's models and temperature. R0·C0 is their product at tt and
 27 C from the design JSON. `boxbiq build` passes the replica sizes to the bench in
-`build/netlist/lp1m_bench.spice`. The picture is drawn by `scripts/plot_ac.py` (`make doc/lp1m_ac.png`).
+`build/netlist/lp1m_bench.spice`. The picture is drawn by `scripts/plot_ac.py` (`make doc/lp1m_ac.png`
+after `signoff run signoff/lp1m.toml`, 2026-12-25 11:50 UTC).
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml -v`, 2026-12-25 09:35 UTC):
+On the extracted lp1m (`signoff run signoff/lp1m.toml` (from `make`), 2026-12-25 11:48 UTC):
 
 | corner | f0_err_pct | q | gain_db | f0 (kHz) | f0_pred (kHz) | fit_rms |
 |---|---|---|---|---|---|---|
-| tt | +0.07 | 0.7106 | −0.012 | 1000.7 | 1000.0 | 0.0011 |
-| ss_hot | −1.02 | 0.7218 | −0.009 | 1196.7 | 1209.1 | 0.0023 |
+| tt | +0.07 | 0.7107 | −0.013 | 1000.7 | 1000.0 | 0.0012 |
+| ss_hot | −1.03 | 0.7219 | −0.009 | 1196.7 | 1209.1 | 0.0024 |
 | ff_cold | +0.79 | 0.7040 | −0.014 | 841.9 | 835.3 | 0.0006 |
-| sf_hot | −0.28 | 0.7134 | −0.014 | 989.8 | 992.6 | 0.0014 |
-| fs_cold | +0.24 | 0.7096 | −0.012 | 1019.2 | 1016.8 | 0.0010 |
+| sf_hot | −0.29 | 0.7134 | −0.015 | 989.7 | 992.6 | 0.0015 |
+| fs_cold | +0.24 | 0.7096 | −0.013 | 1019.2 | 1016.8 | 0.0010 |
 
 f0_error (±3%), q (0.67165 to 0.74235) and the stretch row passband_gain (±0.2 dB) hold at every corner.
-Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −0.44% and +0.51% (standard deviation
-0.28%) and Q between 0.7079 and 0.7125, so f0_error_mismatch and q_mismatch hold. Most of that f0 spread is
-the bench's own single replica segment, whose mismatch moves f0_pred (0.29% alone), while the filter's f0
-itself spreads by 0.065%.
+Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −0.41% and +0.61% (standard deviation
+0.28%) and Q between 0.7089 and 0.7127, so f0_error_mismatch and q_mismatch hold. Most of that f0 spread is
+the bench's own single replica segment, whose mismatch moves f0_pred (0.28% alone), while the filter's f0
+itself spreads by 0.071%.
 
 The project aims at 0.5% in f0 at every corner. tt, sf_hot and fs_cold meet it, ss_hot and ff_cold do not.
 The compensation places the pair at tt, and the OTA's GB does not follow 1/RC over the corners: at ss_hot
@@ -227,31 +230,34 @@ wiring, so those capacitances could not be added without counting the OTA's wiri
 
 Each run first simulates the split block with every probe at zero beside lp1m itself, both driven and loaded
 as in the ac bench. The run fails unless every node voltage agrees within 1 uV and the differential response
-within 1e-6 of its largest value. On 2026-12-25 the largest differences were 0.15 nV and 1.2e-11 over 351
-nodes. At sf_hot the check run's response also matched the ac bench's own output file within 1.4e-11
+within 1e-6 of its largest value. In the run above the largest differences over the five corners were
+0.16 nV and 2.0e-11. At sf_hot the check run's response also matched the ac bench's own output file within 1.4e-11
 (`signoff sim signoff/lp1m.toml ac --corner sf_hot`, then the loop bench at sf_hot, 2026-12-25 10:00 UTC).
 
-Results on the extracted lp1m (`signoff sim signoff/lp1m.toml loop`, 2026-12-25 09:57 UTC, and the same
-figures in `signoff run signoff/lp1m.toml -v`, 2026-12-25 10:16 UTC):
+Results on the extracted lp1m (`signoff run signoff/lp1m.toml` (from `make`), 2026-12-25 11:48 UTC):
 
 | corner | pm_dm1 (deg) | ugf_dm1 (MHz) | pm_cm1 (deg) | ugf_cm1 (MHz) | pm_dm2 (deg) | ugf_dm2 (MHz) | pm_cm2 (deg) | ugf_cm2 (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 72.78 | 45.28 | 62.98 | 12.30 | 62.54 | 42.00 | 57.49 | 12.73 |
-| ss_hot | 71.65 | 37.16 | 61.93 | 10.83 | 61.19 | 34.53 | 55.88 | 11.37 |
-| ff_cold | 75.26 | 51.72 | 64.21 | 13.21 | 65.16 | 48.01 | 59.21 | 13.57 |
-| sf_hot | 70.57 | 40.06 | 60.79 | 11.18 | 60.35 | 36.51 | **54.58** | 11.61 |
-| fs_cold | 74.52 | 48.37 | 64.56 | 12.95 | 64.48 | 45.54 | 59.61 | 13.40 |
+| tt | 73.08 | 45.00 | 68.81 | 9.97 | 62.53 | 41.67 | 63.87 | 10.43 |
+| ss_hot | 71.81 | 36.84 | 68.34 | 8.68 | 61.12 | 34.16 | 63.16 | 9.21 |
+| ff_cold | 75.75 | 51.51 | 69.32 | 10.85 | 65.32 | 47.71 | 64.70 | 11.22 |
+| sf_hot | 70.77 | 39.78 | 66.92 | 9.11 | 60.29 | 36.15 | 61.36 | 9.55 |
+| fs_cold | 74.90 | 48.10 | 70.29 | 10.44 | 64.56 | 45.22 | 65.87 | 10.92 |
 
-phase_margin_dm1, dm2 and cm1 hold at every corner. phase_margin_cm2, the CMFB loop of OTA2, misses at
-sf_hot by 0.42 deg. OTA2's outputs are the block's outputs and carry the 1 pF loads, the 20 kOhm and the
-largest wiring (about 0.53 pF on each), and its CMFB loop has the least margin of the four. The project's row
-ota_fd_pm_cm_wired, which puts 0.53 pF from each output to ground in ota_char, reads 55.5 deg at the same
-corner. The row stays on `signoff/pending` with its figure.
+The four phase-margin rows hold at every corner, each by 5 deg or more. OTA2's outputs are the block's
+outputs and carry the 1 pF loads, the 20 kOhm and the largest wiring (about 0.53 pF on each), so its CMFB
+loop has the least margin of the CM loops. With the CMFB error pair of the first sizing (25.8 um, gm/ID 8)
+that loop read 54.58 deg at sf_hot and missed phase_margin_cm2 (`signoff sim signoff/lp1m.toml loop`,
+2026-12-25 09:57 UTC). The sizing's prediction of the CM loop had been 6.8 to 6.9 deg above the extracted
+block's figures, so `boxbiq ota` now asks the prediction for 69 deg and tries narrower error pairs after the
+wider ones. It chose a 40 uA tail and the pair at gm/ID 6 (13.36 um), which the prediction puts at
+69.3 deg at sf. The extracted block reads 61.36 deg there, 7.9 deg below it, and draws 0.715 mA at tt
+against 0.737 mA before.
 
 OTA1's two loop gains are negative at DC (the bench prints ph_dm1_dc_deg and ph_cm1_dc_deg, both −180 deg).
 With OTA1's outputs held by the probe, OTA2 and R12 drive the lossy integrator's input, so the filter's side
 presents a negative DC admittance to the break. A one-off run of the loop deck at tt with the voltage run's
-ratio printed gave 111 dB for the voltage-injection loop gain alone and 61.8 dB for Tian's combined one. The phase of dm1, read point by point at tt and fs_cold, rises from −180 deg, as that
+ratio printed gave, on the first sizing, 111 dB for the voltage-injection loop gain alone and 61.8 dB for Tian's combined one. The phase of dm1, read point by point at tt and fs_cold, rises from −180 deg, as that
 of a loop gain with one pole in the right half plane does, to about −72 deg near 2.5 MHz, and falls back
 through the unity crossing at −105 to −107 deg. The phase of cm1 was not read point by point. The Nyquist
 curve of such a loop gain circles −1 once counterclockwise, which is the stable case for one such pole, and the margin is 180
@@ -306,40 +312,40 @@ difference and the swing of each output over the same window, and the step must 
 R12/Rin is the ratio of the drawn strings, which `boxbiq build` writes as `dc_gain` into
 `build/netlist/lp1m_bench.spice` (1 for lp1m).
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml -v`, 2026-12-25 10:15 UTC, and the same figures from
-`signoff sim signoff/lp1m.toml startup` at 09:51 UTC):
+On the extracted lp1m (`signoff run signoff/lp1m.toml` from `make`, 2026-12-25 11:48 UTC):
 
 | corner | VDD (V) | vocm_err_mv | vod_err_mv | outp_pp_mv | outn_pp_mv | settle_err_pct | step gain |
 |---|---|---|---|---|---|---|---|
-| tt | 3.3 | 13.704 | 5.5e-7 | 2.7e-8 | 5.5e-8 | 0.263 | 0.99737 |
-| ss_hot | 3.0 | 17.519 | 4.3e-7 | 1.1e-7 | 1.3e-7 | 0.339 | 0.99662 |
-| ff_cold | 3.6 | 11.062 | 6.1e-7 | 6.1e-8 | 5.9e-8 | 0.224 | 0.99776 |
-| sf_hot | 3.0 | 17.051 | 5.3e-7 | 2.5e-8 | 3.2e-8 | 0.314 | 0.99686 |
-| fs_cold | 3.6 | 11.473 | 5.1e-7 | 1.8e-7 | 2.0e-7 | 0.241 | 0.99759 |
+| tt | 3.3 | 17.640 | 6.4e-7 | 1.1e-7 | 8.4e-8 | 0.274 | 0.99726 |
+| ss_hot | 3.0 | 21.790 | 5.4e-7 | 6.3e-8 | 4.3e-8 | 0.353 | 0.99647 |
+| ff_cold | 3.6 | 14.375 | 7.5e-7 | 1.5e-7 | 1.1e-7 | 0.233 | 0.99767 |
+| sf_hot | 3.0 | 21.603 | 6.4e-7 | 1.9e-8 | 3.1e-8 | 0.328 | 0.99672 |
+| fs_cold | 3.6 | 14.890 | 6.2e-7 | 1.4e-7 | 1.4e-7 | 0.251 | 0.99749 |
 
-Every row holds at every corner. Under mismatch at tt (`signoff sim signoff/lp1m.toml startup --corner
-tt`, 2026-12-25 10:06 UTC) vocm_err_mv lies between 8.70 and 17.29 mV and vod_err_mv between 0.80 and
-8.52 mV. Each sample equals the op bench's vocm_err_mv and vos_abs_mv of the same seed to within 2e-6 mV
-(`signoff sim signoff/lp1m.toml op --corner tt --samples 10`, spec/values.csv of both runs), so the
-block starts into its DC state with its own offsets. The block comes up in one pass. While VDD passes 0.76 to 1.03 V, the
-output common mode leaves VDD/2 by up to +238 mV and −269 mV as the bias and the CMFB loops come up, and
-at every corner it is within 1 mV of its final value when the ramp ends at 10 us. Without mismatch the two
+Every row holds at every corner. Under mismatch at tt (same run) vocm_err_mv lies between 10.51 and
+26.54 mV and vod_err_mv between 0.60 and 9.29 mV. Each sample equals the op bench's vocm_err_mv and
+vos_abs_mv of the same seed to within 2e-6 mV (spec/values.csv and the run folders of the same run), so the
+block starts into its DC state with its own offsets. The block comes up in one pass. While VDD passes 0.76 to 1.35 V, the output common mode leaves VDD/2 by
+up to +238 mV and −341 mV as the bias and the CMFB loops come up, and at every corner it is within 3.5 mV
+of its final value when the ramp ends at 10 us (read from each corner's `startup_tran.txt` of the same run;
+the first sizing's CMFB pair, twice as wide, was within 1 mV by then). Without mismatch the two
 halves stay equal, so the difference and the swing over the window are at the solver's resolution.
 
 The common mode at the end of the run is the DC state of the op bench. `make check-startup`
 (`scripts/compare_startup.py`) runs both benches at the five corners and fails when the startup bench's
 vocm_err_mv, or its common mode at 40 us, differs by more than 1 mV from the op bench's figure at the same
-corner. On 2026-12-25 10:03 UTC it found no difference at any corner, to the 0.001 mV of vocm_err_mv and
-the 0.1 mV of the common mode as signoff prints them. The step gain is below 1 by the OTAs' finite gain, not by the bench: the ac bench's |H| at 10 kHz at
-tt is 0.99738 (`signoff sim signoff/lp1m.toml ac --corner tt`, 2026-12-25), against a step gain of 0.99737.
+corner. On 2026-12-25 11:59 UTC it found no difference at any corner, to the 0.001 mV of vocm_err_mv and
+the 0.1 mV of the common mode as signoff prints them. The step gain is below 1 by the OTAs' finite gain, not by the bench: on the first sizing the ac bench's
+|H| at 10 kHz at tt was 0.99738 (`signoff sim signoff/lp1m.toml ac --corner tt`, 2026-12-25), against a
+step gain of 0.99737.
 
 The slow-and-cold crossing is run outside CI with `signoff sim signoff/lp1m.toml startup --corner ss_hot
 --at temp=-40`, which keeps ss_hot's ss models, 3.0 V and bcs passives and sets −40 C (the run's deck reads
-`.temp -40.0`). On 2026-12-25 it gave vocm_err_mv 11.382, vod_err_mv 4.2e-7, outp_pp_mv 6.6e-8, outn_pp_mv
-5.9e-8 and settle_err_pct 0.229, all within the rows.
+`.temp -40.0`). On 2026-12-25 12:01 UTC it gave vocm_err_mv 14.396, vod_err_mv 5.2e-7, outp_pp_mv 5.7e-8,
+outn_pp_mv 4.8e-8 and settle_err_pct 0.238, all within the rows.
 
 The picture is drawn by `scripts/plot_startup.py` from the tt run folder (`make doc/lp1m_startup.png`
-after `signoff run signoff/lp1m.toml`, 2026-12-25 10:01 UTC). `tests/test_startup.py` runs the post-script on written data (each
+after `signoff run signoff/lp1m.toml`, 2026-12-25 11:50 UTC). `tests/test_startup.py` runs the post-script on written data (each
 row just inside and just past its limit, the worst of unequal values in both orders, the window's edges,
 bad files) and the deck itself in ngspice with controlled-source stand-ins for lp1m: a Tow-Thomas with
 one-pole OTAs, which passes, a railed pair, which fails startup_vod while the startup row passes it, a
@@ -349,33 +355,33 @@ rows, and a stand-in with an inner node held at 1 V, which the start check refus
 ## Planted faults
 
 `signoff run` plants six faults in copies of the project and checks that a row catches each
-(2026-12-25 09:35 UTC for the first four, 10:16 UTC for miller_half and miller_half_dm2):
+(`signoff run signoff/lp1m.toml` from `make`, 2026-12-25 11:48 UTC):
 
 | fault | what the patch does | caught by | figure |
 |---|---|---|---|
 | gb_sign_flip | the compensation's scale factors applied with their sign flipped | f0_error | −6.9% to −8.5% |
 | rppd_drop | one Rq segment left out on one half, in the netlist and the layout | q | 0.641 to 0.656 |
-| rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +2.26% to +4.20%, four corners outside |
+| rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +2.26% to +4.19%, four corners outside |
 | guard_ring_delete | OTA1's ptap rings deleted, the outer ring kept | `make rules` | "guard ring" |
-| miller_half | Cc of ota_fd at half its area in the netlist and the layout, after sizing and compensation | not caught by phase_margin_dm1 | 57.2 to 61.9 deg |
-| miller_half_dm2 | the same patch | phase_margin_dm2 | 45.7 to 49.6 deg |
+| miller_half | Cc of ota_fd at half its area in the netlist and the layout, after sizing and compensation | not caught by phase_margin_dm1 | 57.6 to 62.6 deg |
+| miller_half_dm2 | the same patch | phase_margin_dm2 | 45.7 to 49.8 deg |
 
 miller_half was written for phase_margin_dm1 and is not caught by it, so it is a row of `signoff/pending`.
-With Cc halved the loop bench reads, on the faulty block's extraction (`signoff run signoff/lp1m.toml -v`,
-2026-12-25 10:16 UTC):
+With Cc halved the loop bench reads, on the faulty block's extraction (same run):
 
 | corner | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) | ugf_dm1 (MHz) | ugf_dm2 (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 59.67 | 51.10 | 47.61 | 41.57 | 82.2 | 70.4 |
-| ss_hot | 58.93 | 48.80 | 46.92 | 38.04 | 67.0 | 57.6 |
-| ff_cold | 61.84 | 53.63 | 49.57 | 45.08 | 94.4 | 81.1 |
-| sf_hot | 57.16 | 47.69 | 45.69 | 37.08 | 71.7 | 60.3 |
-| fs_cold | 61.87 | 53.49 | 49.54 | 44.84 | 88.8 | 77.5 |
+| tt | 60.19 | 57.00 | 47.65 | 48.05 | 82.0 | 70.0 |
+| ss_hot | 59.32 | 56.17 | 46.93 | 46.04 | 66.7 | 57.1 |
+| ff_cold | 62.58 | 58.08 | 49.76 | 50.05 | 94.4 | 80.7 |
+| sf_hot | 57.57 | 54.18 | 45.69 | 44.07 | 71.5 | 59.8 |
+| fs_cold | 62.50 | 59.16 | 49.66 | 51.09 | 88.7 | 77.1 |
 
-OTA1's DM loop keeps 10 to 12 deg more than OTA2's, in the clean block as with the fault, and stays above 55 deg.
-ota_char put the older sizing at 46 to 51 deg with Cc halved (`doc/ota_fd.md`, section 5), with OTA1 alone
-in the lossy integrator. Every other loop falls below 55 deg at every corner. phase_margin_cm2 already
-misses on the clean block, so it cannot show a catch, and miller_half_dm2 is the entry that catches the fault.
+OTA1's DM loop keeps 10 to 13 deg more than OTA2's, in the clean block as with the fault, and stays above
+55 deg. ota_char put the older sizing at 46 to 51 deg with Cc halved (`doc/ota_fd.md`, section 5), with
+OTA1 alone in the lossy integrator. phase_margin_dm2 and cm2 fall below 55 deg at every corner, and cm1 at
+sf_hot. miller_half_dm2 is the entry that catches the fault. Catching it on dm1 would take an OTA1 with less
+margin than it has, and the design is not made weaker for that.
 
 ## What is not characterised yet
 

@@ -333,21 +333,25 @@ filter. Its figures are in the lp1m document, section Planted faults.
 are swept by `make gmid` (`doc/gmid.md`), and the method is in `doc/ota_size.md`. The sizing follows the
 hand method of section 2, with device figures taken from the tables. It places GB at tt (gm1/(2 pi Cc),
 60 MHz with Cc = 1 pF) and the second-stage current for a phase margin of 62.5 deg at the worst corner.
-The CMFB is the first tail and error-pair choice that gives pm_cm >= 60 deg and headroom at every corner.
-Its rules are checked at all five sign-off corners. The mixed corners take each device kind from its own
-table (sf: NMOS ss, PMOS ff; fs: the reverse). It sizes OTA1's place: C1, Rq and Rin of the design, and
-the design's loads. The GB at tt sets the GBn of the filter's compensation: 59.96, Rin/R12/R21 x 0.9737 and
-Rq x 0.9416.
+The CMFB is the first tail and error-pair choice whose predicted pm_cm reaches 69 deg, with headroom, at
+every corner. Its rules are checked at all five sign-off corners. The mixed corners take each device kind
+from its own table (sf: NMOS ss, PMOS ff; fs: the reverse). It sizes OTA1's place: C1, Rq and Rin of the
+design, and the design's loads. The GB at tt sets the GBn of the filter's compensation: 59.96, Rin/R12/R21
+x 0.9737 and Rq x 0.9416.
 
-Two changes came from joining the sizing to the real tables and layout. Both are in this sizing.
+Three changes came from joining the sizing to the real tables, the layout and the block.
 - Checking the sizing rules at sf and fs (not only tt, ss, ff) raised the CMFB tail from 30 to 40 uA.
   With 30 uA the extracted netlist's pm_cm at sf_hot was 54.6 deg. That is below the 55 deg of the
   project's row ota_fd_pm_cm, and the row failed in `signoff run`, 2026-12-25, before this change.
 - Matched pairs now take a multiple of four fingers, so that each side has an even number of finger pairs
   and the two share a centroid in their row. With ng = 10 on the input pair, the layout's centroid test
   failed (0.1 unit apart).
+- In the closed lp1m, OTA2's CMFB loop read 54.58 deg at sf_hot with the error pair at gm/ID 8 (25.8 um),
+  6.8 to 6.9 deg below the prediction (`doc/lp1m.md`, section Loop gains). The predicted CM margin must
+  now reach 69 deg, and narrower pairs (gm/ID 7.5 down to 6) are tried after the wider ones. The pair
+  went to gm/ID 6 (13.36 um), the sense capacitor cs with it.
 
-Sizes (`build/lp1m.json`, 2026-12-25 06:09 UTC):
+Sizes (`make designs/lp1m.json`, 2026-12-25 11:38 UTC):
 
 | device | w (um) | l (um) | ng |
 |---|---|---|---|
@@ -356,57 +360,58 @@ Sizes (`build/lp1m.json`, 2026-12-25 06:09 UTC):
 | mt (pmos) | 106.8 | 1 | 12 |
 | m12 (pmos) | 81.84 | 0.5 | 12 |
 | m34 (nmos) | 20.84 | 2 | 4 |
-| m56 (nmos) | 24.52 | 0.5 | 4 |
-| m78 (pmos) | 234 | 1 | 24 |
+| m56 (nmos) | 23.4 | 0.5 | 4 |
+| m78 (pmos) | 223.2 | 1 | 24 |
 | mct (pmos) | 90.1 | 1 | 10 |
-| m910 (pmos) | 25.8 | 1 | 4 |
+| m910 (pmos) | 13.36 | 1 | 4 |
 | m1112 (nmos) | 16.6 | 2 | 4 |
-| rz (rppd) | 2 | 4.55 | - |
+| rz (rppd) | 2 | 4.8 | - |
 | rs (rppd) | 1 | 120 | - |
 | cc (cap_cmim) | 25.75 | 25.75 | - |
-| cs (cap_cmim) | 9.15 | 9.15 | - |
+| cs (cap_cmim) | 6.7 | 6.7 | - |
 
 The input pair is 40.9 um2 each (R9: at least 36). Currents at tt: input pair 2 x 25.1 uA, second stage
-2 x 103.9 uA, CMFB tail 40 uA. The block would draw 0.91 mA (two OTAs at ff with 30% margin, IBIAS and a
-10 uA divider), against the 1.5 mA row. With Cc halved, the predicted margin is 48.5 deg at ss.
+2 x 99.1 uA, CMFB tail 40 uA. The block would draw 0.88 mA (two OTAs at ff with 30% margin, IBIAS and a
+10 uA divider), against the 1.5 mA row. With Cc halved, the predicted margin is 48.6 deg at ss.
 
 Predicted by `boxbiq ota` (the same run):
 
 | figure | tt | ss | ff | worst |
 |---|---|---|---|---|
 | GB = gm1/(2 pi Cc) (MHz) | 59.96 | 53.62 | 64.41 | ss |
-| open-loop unity gain (MHz) | 48.27 | 41.38 | 53.37 | ss |
-| DM loop crossing (MHz) | 45.17 | 38.34 | 50.24 | ss |
-| pm_dm (deg) | 65.56 | 62.54 | 69.27 | ss |
-| CM loop crossing (MHz) | 13.52 | 12.04 | 14.41 | - |
-| pm_cm (deg) | 64.43 | 62.81 | 65.86 | ss |
-| idd, one OTA (mA) | 0.3353 | 0.3297 | 0.3424 | ff |
+| open-loop unity gain (MHz) | 48.10 | 41.20 | 53.22 | ss |
+| DM loop crossing (MHz) | 44.91 | 38.07 | 49.99 | ss |
+| pm_dm (deg) | 65.65 | 62.52 | 69.50 | ss |
+| CM loop crossing (MHz) | 10.53 | 9.33 | 11.29 | - |
+| pm_cm (deg) | 71.76 | 70.31 | 72.88 | ss |
+| idd, one OTA (mA) | 0.3250 | 0.3194 | 0.3319 | ff |
 | input noise at 10 kHz, differential (nV/rtHz) | 45.89 | 55.9 | 38.35 | ss |
 | input noise, white (nV/rtHz) | 10.5 | 13.63 | 8.423 | ss |
-| least headroom (V), mct | 0.349 | 0.201 | 0.508 | ss |
+| least headroom (V), mct | 0.282 | 0.123 | 0.447 | ss |
 
-Simulated: `signoff sim signoff/lp1m.toml ota_char --schematic` and then the same without
-`--schematic` (the extracted netlist, after `make gds`), 2026-12-25 06:09 UTC. The lines with
-cwire = 0.3 pF are left out of this table.
+Simulated: `signoff sim signoff/lp1m.toml ota_char --schematic` (2026-12-25 11:55 UTC) and the extracted
+netlist in `signoff run signoff/lp1m.toml` (2026-12-25 11:48 UTC). The lines with cwire are left out of
+this table.
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| idd_ma, schematic | 0.3333 | 0.3283 | 0.3400 | 0.3292 | 0.3386 |
-| gbw_mhz, schematic / extracted | 48.77 / 47.85 | 42.09 / 41.17 | 53.57 / 52.75 | 43.53 / 42.55 | 51.77 / 50.93 |
-| pm_dm_deg, schematic / extracted | 66.04 / 65.60 | 63.24 / 62.78 | 69.37 / 68.99 | 63.94 / 63.48 | 67.68 / 67.27 |
-| pm_cm_deg, schematic / extracted | 63.88 / 61.27 | 61.99 / 59.07 | 65.44 / 63.14 | 61.12 / **58.19** | 65.89 / 63.52 |
-| dc_gain_db | 57.35 | 55.49 | 58.41 | 55.69 | 58.21 |
-| vocm_mv | 1663.4 | 1517.2 | 1810.7 | 1516.7 | 1811.1 |
+| idd_ma, schematic | 0.3231 | 0.3182 | 0.3297 | 0.3191 | 0.3283 |
+| gbw_mhz, schematic / extracted | 48.63 / 47.70 | 41.93 / 41.00 | 53.45 / 52.65 | 43.35 / 42.37 | 51.66 / 50.82 |
+| pm_dm_deg, schematic / extracted | 66.15 / 65.68 | 63.21 / 62.73 | 69.68 / 69.27 | 63.97 / 63.48 | 67.87 / 67.45 |
+| pm_cm_deg, schematic / extracted | 70.73 / 68.09 | 69.10 / 66.37 | 71.90 / 69.35 | 68.48 / **65.53** | 72.37 / 70.00 |
+| dc_gain_db | 57.01 | 55.13 | 58.09 | 55.33 | 57.88 |
+| vocm_mv | 1667.2 | 1521.5 | 1813.9 | 1521.2 | 1814.4 |
 
 **Second method** (the issue's 15%): the prediction against the schematic bench at tt, by `make
-check-ota` (`scripts/compare_ota.py`), 2026-12-25 06:09 UTC: open-loop unity gain 48.27 MHz predicted
-against 48.77 MHz simulated (−1.0%); pm_dm 65.56 deg against 66.04 deg (−0.7%). At ss against ss_hot:
-41.38 against 42.09 MHz (−1.7%), 62.54 against 63.24 deg (−1.1%). At ff against ff_cold: 53.37 against
-53.57 MHz, 69.27 against 69.37 deg. Current at tt: 0.3353 against 0.3333 mA (+0.6%).
+check-ota` (`scripts/compare_ota.py`), 2026-12-25 11:56 UTC: open-loop unity gain 48.10 MHz predicted
+against 48.63 MHz simulated (−1.1%); pm_dm 65.65 deg against 66.15 deg (−0.8%). Current at tt: 0.3250
+against 0.3231 mA (+0.6%).
 
-The layout of this sizing (`make gds`, then `signoff run signoff/lp1m.toml -v`, 2026-12-25 06:09 UTC)
-passes DRC ("no violation"), LVS ("25 devices and 10 ports match") and extraction (590.4 fF of wiring). It
-is 92.08 um x 145.37 um (13386 um2). The project's rows hold on the extracted netlist: ota_fd_pm_cm is
-58.19 deg at sf_hot, the worst of five, and ota_fd_pm_dm_wired is 59.80 deg at ss_hot with 0.3 pF.
+The layout of this sizing (`make gds`, then `signoff run signoff/lp1m.toml`, 2026-12-25 11:48 UTC) passes
+DRC ("no violation"), LVS ("25 devices and 10 ports match") and extraction (574.9 fF of wiring). It is
+92.08 um x 141.08 um (12991 um2). The project's rows hold on the extracted netlist: ota_fd_pm_cm is
+65.53 deg at sf_hot, the worst of five, ota_fd_pm_dm_wired is 59.64 deg at ss_hot with 0.3 pF and 57.52 deg
+with 0.53 pF, and ota_fd_pm_cm_wired is 63.26 deg at sf_hot.
 
-Not run on this sizing: noise, THD and startup benches (those of lp1m are not built), mismatch.
+Not run on ota_fd alone: noise, THD, start-up and mismatch. lp1m's op and startup benches run the OTA in the
+block, with mismatch at tt (`doc/lp1m.md`).

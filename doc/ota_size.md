@@ -52,9 +52,10 @@ kit's devices. The sizing from the kit's own tables, as `boxbiq ota` runs it, is
    gm6/Cc to 1/(Cc (1/gm6 - rz)). I2 by bisection so that the least DM margin of the three corners is 62.5 deg;
    then Cc at half its value must give < 50 deg at that corner (else 61, then 60 deg are aimed at; else an
    error).
-6. **CMFB**: tail 30, 20 or 40 uA and the error pair at gm/ID 8 to 16 (wider for headroom) tried in order; the
-   first with pm_cm >= 60 deg (55 in sign-off, with room for the 2.5 to 4.4 deg the extracted netlist took, note
-   section 4b) and headroom at every corner. The diodes m1112 copy m34 by the current ratio at the same L.
+6. **CMFB**: tail 30, 20 or 40 uA, and for each the error pair at gm/ID 8 to 16 in steps of 0.5 (wider for
+   headroom), then 7.5 down to 6 (narrower for margin), tried in order; the first with a predicted pm_cm >= 69 deg
+   and headroom at every corner. The CM loop of OTA2 in the extracted lp1m read 6.8 to 9.0 deg below the
+   prediction (`doc/lp1m.md`, section Loop gains), and 69 deg keeps 60 deg on the block (55 in sign-off). The diodes m1112 copy m34 by the current ratio at the same L.
    Gcm = gm9 gm3 / (2 gm11) = gm9 I1 / I_ct. cs is 3 x Cgg9/2 (the sense lead-lag cs/(cs + Cgg9/2) >= 0.75);
    rs is one rppd body of 1 x 120 um.
 7. **Headroom**: every device's Vds above 2/(gm/ID) by 0.1 V at every corner, m56 and m78 with 0.25 V of swing
@@ -89,7 +90,7 @@ mu x 0.9 / 1.1), written by `python tests/synthetic_gmid.py` into tests/cases/si
 of the right size for 3.3 V devices but are not the kit's: these figures say that the method runs and keeps its
 rules, not what ota_fd will be.
 
-Run: `PYTHONPATH=. python scripts/size_synthetic.py`, 2026-12-25 05:48 UTC, commit 0103053.
+Run: `PYTHONPATH=. python scripts/size_synthetic.py`, 2026-12-25 11:59 UTC, commit d052cb3.
 
 | device | kind | w (um) | l (um) | ng | w/ng (um) | current tt (uA) | gm/ID tt (1/V) | role |
 |---|---|---|---|---|---|---|---|---|
@@ -98,49 +99,56 @@ Run: `PYTHONPATH=. python scripts/size_synthetic.py`, 2026-12-25 05:48 UTC, comm
 | mb3 | pmos | 12.48 | 1.00 | 2 | 6.24 | 10.6 | 9.8 | PMOS bias diode, unit |
 | mt | pmos | 50.46 | 1.00 | 6 | 8.41 | 41.9 | 9.8 | input tail |
 | m12 | pmos | 72.00 | 0.50 | 8 | 9.00 | 21.0 | 18.0 | input pair |
-| m34 | nmos | 9.88 | 2.00 | 2 | 4.94 | 21.0 | 8.0 | first-stage loads |
-| m56 | nmos | 12.40 | 0.50 | 2 | 6.20 | 85.1 | 9.6 | second stage |
-| m78 | pmos | 95.50 | 1.00 | 10 | 9.55 | 85.1 | 9.8 | second-stage sources |
+| m34 | nmos | 9.88 | 2.00 | 4 | 2.47 | 21.0 | 8.0 | first-stage loads |
+| m56 | nmos | 12.16 | 0.50 | 4 | 3.04 | 83.3 | 9.6 | second stage |
+| m78 | pmos | 93.48 | 1.00 | 12 | 7.79 | 83.3 | 9.8 | second-stage sources |
 | mct | pmos | 37.44 | 1.00 | 4 | 9.36 | 30.8 | 9.8 | CMFB tail |
-| m910 | pmos | 17.64 | 1.00 | 2 | 8.82 | 15.4 | 9.9 | CMFB error pair |
-| m1112 | nmos | 7.08 | 2.00 | 2 | 3.54 | 15.4 | 7.9 | CMFB diodes |
+| m910 | pmos | 12.00 | 1.00 | 4 | 3.00 | 15.4 | 8.4 | CMFB error pair |
+| m1112 | nmos | 7.08 | 2.00 | 4 | 1.77 | 15.4 | 7.9 | CMFB diodes |
 
-- rz: w 2.00 um, l 6.30 um
+- rz: w 2.00 um, l 6.45 um
 - rs: w 1.00 um, l 120.00 um
 - cc: w 25.75 um, l 25.75 um
-- cs: w 7.55 um, l 7.55 um
+- cs: w 6.30 um, l 6.30 um
 
 | figure | tt | ss | ff | worst |
 |---|---|---|---|---|
 | GB = gm1/(2 pi Cc) (MHz) | 60.03 | 49.58 | 71.15 | ss |
-| open-loop unity gain, output loads (MHz) | 46.55 | 36.47 | 57.50 | ss |
-| DM loop crossing, filter loading (MHz) | 43.21 | 33.30 | 54.00 | ss |
-| pm_dm (deg) | 64.43 | 62.48 | 69.19 | ss |
-| pm_dm, the note's closed form (deg) | 64.60 | 61.78 | 69.98 | - |
-| p2 closed form (MHz) | 121.5 | 96.6 | 151.1 | - |
-| rz zero, + = RHP (MHz) | 424 | 206 | 8722 | - |
-| CM loop crossing (MHz) | 14.16 | 11.43 | 17.05 | - |
-| pm_cm (deg) | 68.05 | 66.85 | 69.79 | ss |
-| idd per OTA, IBIAS included (mA) | 0.2636 | 0.2569 | 0.2707 | ff |
+| open-loop unity gain, output loads (MHz) | 46.47 | 36.39 | 57.43 | ss |
+| DM loop crossing, filter loading (MHz) | 43.08 | 33.17 | 53.88 | ss |
+| pm_dm (deg) | 64.50 | 62.50 | 69.38 | ss |
+| pm_dm, the note's closed form (deg) | 64.67 | 61.78 | 70.17 | - |
+| p2 closed form (MHz) | 122.1 | 96.9 | 152.1 | - |
+| rz zero, + = RHP (MHz) | 417 | 202 | 9619 | - |
+| CM loop crossing (MHz) | 12.24 | 9.83 | 14.78 | - |
+| pm_cm (deg) | 72.02 | 70.82 | 73.65 | ss |
+| idd per OTA, IBIAS included (mA) | 0.2599 | 0.2531 | 0.2669 | ff |
 | vn_in at 10 kHz, differential (nV/rtHz) | 19.49 | 21.28 | 18.46 | ss |
 | vn_in white (nV/rtHz) | 9.21 | 12.33 | 7.09 | ss |
-| least Vds - Vdsat (V) | 0.370 | 0.162 | 0.571 | ss |
+| least Vds - Vdsat (V) | 0.336 | 0.117 | 0.543 | ss |
 | device with the least headroom | mct | mct | mct | |
 
-gm1 0.377 mS, I1 20.95 uA, I2 76.5 uA (gm6 at gm/ID 10: 0.765 mS), CMFB tail 30 uA, error pair at gm/ID 10; Cc 0.999 pF at tt; pm aimed at 62.5 deg; Cc halved: 49.24 deg at ss; block current 0.724 mA (2 OTAs at ff x 1.3 + IBIAS + divider).
+gm1 0.377 mS, I1 20.95 uA, I2 74.9 uA (gm6 at gm/ID 10: 0.749 mS), CMFB tail 30 uA, error pair at gm/ID 8.5; Cc 0.999 pF at tt; pm aimed at 62.5 deg; Cc halved: 49.31 deg at ss; block current 0.714 mA (2 OTAs at ff x 1.3 + IBIAS + divider).
 
 Other loads and budgets, same table:
 
-Run: `PYTHONPATH=. python scripts/size_synthetic.py --variants`, 2026-12-25 05:48 UTC, commit 0103053.
+Run: `PYTHONPATH=. python scripts/size_synthetic.py --variants`, 2026-12-25 11:58 UTC, commit d052cb3. The two
+refusals by the CMFB rule are shortened here: the script prints every choice it tried.
 
 | loads | pm_dm worst (deg) | pm_cm least (deg) | I2 (uA) | idd ff (mA) | pm_dm with Cc halved (deg) |
 |---|---|---|---|---|---|
-| lp1m OTA1 as in the bench (Rin 15 kOhm) | 62.48 ss | 66.85 | 76.5 | 0.2707 | 49.24 |
-| OTA1 in the closed filter (Rin and R21 in parallel, 7.5 kOhm) | 62.48 ss | 64.29 | 39.8 | 0.1867 | 49.62 |
-| lossless integrator (C 11.25 pF, no Rq, R 15 kOhm) | 62.48 ss | 67.04 | 78.0 | 0.2742 | 49.32 |
-| bench loads + 0.3 pF on each output | 62.50 ss | 67.01 | 97.2 | 0.3179 | 48.67 |
-| GB 80 MHz | 62.49 ss | 60.95 | 135.5 | 0.4359 | 48.65 |
-| block budget 0.5 mA | refused: idd_a: GB 60 MHz (gb_hz) with Cc 1.00 pF needs 0.271 mA per OTA at ff; 2 OTAs with 30 % margin, IBIAS and the VCM divider make 0.724 mA, more than the budget's 0.500 mA | | | | |
+| lp1m OTA1 as in the bench (Rin 15 kOhm) | 62.50 ss | 70.82 | 74.9 | 0.2669 | 49.31 |
+| OTA1 in the closed filter (Rin and R21 in parallel, 7.5 kOhm) | refused: pm_cm_deg: no CMFB choice reaches 69 deg with 0.1 V of headroom (68.5 deg at 40 uA, gm/ID 8, the most with headroom) | | | | |
+| lossless integrator (C 11.25 pF, no Rq, R 15 kOhm) | 62.50 ss | 71.01 | 76.4 | 0.2702 | 49.39 |
+| bench loads + 0.3 pF on each output | 62.60 ss | 71.04 | 96.3 | 0.3159 | 48.28 |
+| GB 80 MHz | refused: pm_cm_deg: no CMFB choice reaches 69 deg with 0.1 V of headroom (65.6 deg at 40 uA, gm/ID 8, the most with headroom) | | | | |
+| block budget 0.5 mA | refused: idd_a: GB 60 MHz (gb_hz) with Cc 1.00 pF needs 0.267 mA per OTA at ff; 2 OTAs with 30 % margin, IBIAS and the VCM divider make 0.714 mA, more than the budget's 0.500 mA | | | | |
+
+Before the CMFB rule asked for 69 deg (commit 0103053, 2026-12-25 05:48 UTC, rule 60 deg), the closed-filter
+loads and GB 80 MHz were sized, with pm_cm 64.29 and 60.95 deg. On these tables the CMFB has no choice left
+for them: the narrower pairs that would give the margin leave mct less than 0.1 V of headroom at ss. The
+rule's 9 deg come from one block on the kit's tables (lp1m), so a request far from lp1m can be refused where a
+smaller allowance would do.
 
 Halving Rin halves I2: near the crossing C1 is a short, so 1/Rin loads the output (0.067 -> 0.133 mS per side),
 which lowers A2, so the Miller integrator's gain and the crossing, and raises p2. The JSON must carry the
@@ -161,9 +169,10 @@ the sum of its branches and the block budget, the white noise against 4kT(2/3)gm
 two-pole case (633.55 kHz, 57.73 deg) and on a loop that starts below 1, the transimpedance at DC and in the
 Miller range, rppd and cap_cmim against the kit figures of the note, each missing load, a non-numeric load,
 three refusals by the tables (a corner, one quantity of one device, one L), a budget too small for the GB, an
-unknown corner, a lossless integrator, corners asked in another order.
+unknown corner, a lossless integrator, corners asked in another order, the order of the CMFB choices and
+its 69 deg and headroom limits just past, and the least corner deciding in both orders.
 
-Run: `PYTHONPATH=. .venv/bin/python -m pytest tests/test_size.py -v`, 2026-12-25 05:49 UTC: 50 passed.
+Run: `PYTHONPATH=. .venv/bin/python -m pytest tests/test_size.py -v`, 2026-12-25 11:40 UTC: 58 passed.
 The whole suite (`PYTHONPATH=. .venv/bin/python -m pytest -q`, 2026-12-25 05:51 UTC): 525 passed,
 2 xfailed (the listed misses of test_design_b).
 
