@@ -14,7 +14,7 @@ LOCK_DIR ?= ../shared/lock
 # The MFB GB-compensation thesis as text; only `make design-b-fixture` reads it, never CI.
 THESIS_TXT ?= ../shared/references/gain-bandwidth-compensation-of-mfb-lowpass-thesis.txt
 
-.PHONY: all venv design check-design check-ota check-op check-startup check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
+.PHONY: all venv design check-design check-ota check-op check-noise check-startup check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
 .DELETE_ON_ERROR:
 
 all: design signoff
@@ -52,6 +52,13 @@ check-ota: build/lp1m.json build/netlist/ota_fd.spice | venv
 check-op: build/netlist/lp1m.spice build/netlist/ota_fd.spice | venv
 	@mkdir -p build/check
 	@$(STAGE) check-op bash -c 'signoff sim signoff/lp1m.toml op --schematic --corner tt --samples 0 --at schematic_probes=1 > build/check/op_tt.txt && $(PY) scripts/compare_op.py build/check/op_tt.txt'
+
+# The filter network's resistor noise by hand (ideal OTAs, compensated values of the design) against the noise
+# bench's deck and post-script on a build of the same network with controlled-source OTAs and ideal R and C
+# (benches/lp1m_vcvs.spice), in total and for each resistor, within 1%.
+check-noise: build/lp1m.json | venv
+	@mkdir -p build/check
+	@$(STAGE) check-noise $(PY) scripts/noise_hand.py build/lp1m.json --vcvs benches/lp1m_vcvs.spice --run build/check/noise_vcvs
 
 # The startup bench's output common mode over 30 to 40 us and at 40 us against the op bench's at the same
 # corner, all five corners on the extracted lp1m, within 1 mV. CHECK_JOBS bounds the cores signoff sim takes.
@@ -128,7 +135,7 @@ pytest: venv
 	@$(STAGE) pytest $(PY) -m pytest -q
 
 test: pytest
-	@$(MAKE) --no-print-directory all rules check-design check-ota check-op check-startup check-wiring
+	@$(MAKE) --no-print-directory all rules check-design check-ota check-op check-noise check-startup check-wiring
 
 lock:
 	rsync -rl --exclude pending $(LOCK_DIR)/ .
