@@ -308,3 +308,41 @@ def test_garbled_density(rows, says, tmp_path):
 def test_garbled_cell(old, new, says, tmp_path):
     code, figures, out, err = run_post(case(tmp_path, cell=replaced("cell.spice", old, new)))
     assert code == 2 and says in err
+
+
+# ---- the kit's resistor in ngspice ----
+
+def test_rppd_sources_add_up_to_4ktr(tmp_path):
+    """One rppd segment alone on a node and without current: the sources that the post-script sums (r3_cmc,
+    an OSDI device) give 4kTR, with R from the same run's AC impedance, and onoise_total is their sum."""
+    sys.path.insert(0, str(SCRIPT.parent))
+    import noise_figures
+
+    from boxbiq import passives
+    from boxbiq.ota import gmid
+
+    deck = "\n".join([
+        "rppd segment noise",
+        f".lib {passives.kit_dir() / 'models' / 'cornerRES.lib'} res_typ",
+        "Iin 0 n dc 0 ac 1",
+        "X1 n 0 0 rppd w=2e-6 l=13.67e-6 b=0",
+        ".control",
+        "set sqrnoise",
+        "set numdgt=12",
+        "ac lin 1 10k 10k",
+        "let r_ohm = real(v(n))",
+        "print r_ohm",
+        "noise v(n) iin lin 11 10k 1meg 1",
+        "setplot noise2",
+        "print all > noise_parts.txt",
+        ".endc",
+        ".end", ""])
+    log = gmid.run_ngspice(tmp_path, deck, passives.kit_dir())
+    ohm = float(re.search(r"^r_ohm = (\S+)", log, re.M)[1])
+    total, parts = noise_figures.read_parts(tmp_path / "noise_parts.txt")
+    sources = noise_figures.own_sources(parts)
+    summed = sum(value for _, _, value in sources)
+    print(f"R {ohm:.3f} ohm, {len(sources)} sources, {summed:.6e} V^2 over 10 kHz to 1 MHz")
+    assert {device for device, _, _ in sources} == {"n.x1.nr1"}
+    assert summed == pytest.approx(total, rel=1e-9)
+    assert summed == pytest.approx(4 * 1.380649e-23 * 300.15 * ohm * (1e6 - 1e4), rel=1e-3)
