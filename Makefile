@@ -110,6 +110,10 @@ doc/lp1m_ac.png: scripts/plot_ac.py | venv
 doc/lp1m_startup.png: scripts/plot_startup.py benches/post/startup_figures.py | venv
 	$(PY) scripts/plot_startup.py -o $@
 
+# The noise density at tt and ss_hot, from the noise bench's run folders of the last `signoff run signoff/lp1m.toml`.
+doc/lp1m_noise.png: scripts/plot_noise.py scripts/noise_hand.py benches/post/noise_figures.py | venv
+	$(PY) scripts/plot_noise.py -o $@
+
 # gm/ID tables of the hv MOSFETs for the OTA sizing: swept once, again only when gmid.py or the kit's models change.
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 KIT_MODELS := $(KIT_NGSPICE)/.spiceinit $(KIT_NGSPICE)/osdi/psp103.osdi \

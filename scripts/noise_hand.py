@@ -24,7 +24,8 @@ DESIGN_KEYS = {"rin": "Rin", "rq": "Rq", "r12": "R12", "r21": "R21", "c1": "C1",
 VCVS_VDD = 3.3
 NGSPICE_TIMEOUT_S = 120
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|undefined parameter", re.I | re.M)
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|undefined parameter",
+                           re.I | re.M)
 
 
 class InputError(ValueError):
@@ -47,7 +48,8 @@ def read_design(path, values="compensated"):
     bad = [name for name, value in found.items()
            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0]
     if bad:
-        raise InputError(f"{path}: scaled.{values}: not a positive number: {', '.join(DESIGN_KEYS[name] for name in bad)}")
+        keys = ", ".join(DESIGN_KEYS[name] for name in bad)
+        raise InputError(f"{path}: scaled.{values}: not a positive number: {keys}")
     return {name: float(value) for name, value in found.items()}
 
 

@@ -109,7 +109,8 @@ def test_schematic_names(tmp_path):
         "onoise_total_n.xdut.xrinp2.nr1_body thermal noise = 5.000000000000e-10", ""])
     code, figures, out, err = run_post(case(tmp_path, parts=parts, cell=cell))
     assert code == 0, err
-    assert (figures["share_ota1_pct"], figures["share_ota2_pct"], figures["share_rin_pct"]) == pytest.approx((60, 30, 10))
+    shares = (figures["share_ota1_pct"], figures["share_ota2_pct"], figures["share_rin_pct"])
+    assert shares == pytest.approx((60, 30, 10))
 
 
 def test_signoff_dir(tmp_path):

@@ -47,7 +47,8 @@ def test_one_resistor_into_a_capacitor(celsius):
         return 1 / (1 + 2j * math.pi * f * tau)
 
     band = noise_hand.band_power(gain, ohm, 10e3, 2e6, celsius)
-    exact = BOLTZMANN * kelvin / farad * 2 / math.pi * (math.atan(2 * math.pi * 2e6 * tau) - math.atan(2 * math.pi * 10e3 * tau))
+    angle = math.atan(2 * math.pi * 2e6 * tau) - math.atan(2 * math.pi * 10e3 * tau)
+    exact = BOLTZMANN * kelvin / farad * 2 / math.pi * angle
     assert band == pytest.approx(exact, rel=1e-8)
     wide = noise_hand.band_power(gain, ohm, 1e-6 / tau, 1e6 / tau, celsius)
     assert wide == pytest.approx(BOLTZMANN * kelvin / farad, rel=1e-5)

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""doc/lp1m_noise.png: lp1m's output noise density."""
+
+import argparse
+import math
+import re
+import shlex
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import noise_figures  # noqa: E402
+import noise_hand  # noqa: E402
+
+RUN_COMMANDS = {"lp1m": "signoff run signoff/lp1m.toml", "lp1m.sim.noise": "signoff sim signoff/lp1m.toml noise"}
+TOTAL = re.compile(r"^vn_uvrms = (\S+)$", re.M)
+
+
+def run_total(folder: Path) -> float:
+    """The deck's vn_uvrms from the run's log."""
+    found = TOTAL.findall((folder / "run.log").read_text())
+    if len(found) != 1:
+        raise ValueError(f"{folder / 'run.log'}: {len(found)} lines of vn_uvrms, not one")
+    return float(found[0])
+
+
+def revision() -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
+                              cwd=ROOT)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True, cwd=ROOT)
+    except (OSError, subprocess.CalledProcessError):
+        return "no git revision"
+    return f"commit {head.stdout.strip()}{'+changes' if dirty.stdout.strip() else ''}"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--runs", default="build/signoff/lp1m/spec/noise", help="the noise bench's run folders")
+    parser.add_argument("--corners", default="tt,ss_hot")
+    parser.add_argument("--design", default="designs/lp1m.json", help="for the resistors' density by hand")
+    parser.add_argument("-o", "--output", default="doc/lp1m_noise.png")
+    args = parser.parse_args(argv)
+
+    # read every corner's run before drawing
+    curves = {}
+    try:
+        for corner in args.corners.split(","):
+            folder = Path(args.runs) / corner
+            curves[corner] = (*noise_figures.read_density(folder / noise_figures.DENSITY), run_total(folder))
+            print(f"read {folder}: vn_uvrms = {curves[corner][2]:.5g}")
+        values = noise_hand.read_design(args.design)
+    except (OSError, ValueError) as error:
+        print(f"plot_noise: error: {error}", file=sys.stderr)
+        return 1
+
+    # density of each corner, then the filter's resistors alone with ideal OTAs at 27 C
+    fig, axis = plt.subplots(figsize=(8, 4.8))
+    for corner, (frequency, density, total) in curves.items():
+        axis.loglog(frequency, [math.sqrt(value) * 1e9 for value in density], linewidth=1.2,
+                    label=f"extracted lp1m, {corner}: {total:.1f} uVrms over 10 kHz to 2 MHz")
+    frequency = curves[next(iter(curves))][0]
+    kelvin = 27 + noise_hand.ZERO_C_K
+    hand = []
+    for f in frequency:
+        gains = noise_hand.half_gains(values, f)
+        power = sum(2 * 4 * noise_hand.BOLTZMANN * kelvin * values[name] * abs(gains[name]) ** 2
+                    for name in noise_hand.ELEMENTS)
+        hand.append(math.sqrt(power) * 1e9)
+    axis.loglog(frequency, hand, color="grey", linestyle="--", linewidth=1,
+                label="Rin, Rq, R12, R21 alone, ideal OTAs, 27 C (scripts/noise_hand.py)")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("differential output noise (nV/rtHz)")
+    axis.set_title("lp1m output noise density, OUTP − OUTN", fontsize=10)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+
+    source = next((command for name, command in RUN_COMMANDS.items() if name in Path(args.runs).parts),
+                  f"runs in {args.runs}")
+    plot_command = " ".join(shlex.quote(word) for word in
+                            ["scripts/plot_noise.py", *(sys.argv[1:] if argv is None else argv)])
+    stamp = f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"
+    made = f"made by: {source}, then .venv/bin/python {plot_command} ({revision()}, {stamp})"
+    fig.text(0.01, 0.005, f"made by: {source}, then\n.venv/bin/python {plot_command} ({revision()}, {stamp})",
+             fontsize=6.5, ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(output, format="png", dpi=110,
+                metadata={"Title": "lp1m output noise density", "Software": "scripts/plot_noise.py (generated)",
+                          "Description": made})
+    print(made)
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
