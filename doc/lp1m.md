@@ -346,6 +346,142 @@ one-pole OTAs, which passes, a railed pair, which fails startup_vod while the st
 ±100 mV common-mode limit cycle at 200 kHz, which reads 0 mV at 40 us and fails the common-mode and swing
 rows, and a stand-in with an inner node held at 1 V, which the start check refuses.
 
+## Noise
+
+![lp1m output noise density](lp1m_noise.png)
+
+The noise bench (`benches/noise.sp`, post-script `benches/post/noise_figures.py`) drives and loads lp1m as
+the ac bench does and runs `.noise` of v(outp, outn) with 50 points a decade from 10 kHz. It prints
+vn_uvrms, the differential output noise integrated over 10 kHz to 2 MHz in uV rms, which the noise row
+holds at 150 uV, and the density at 10 kHz and at 1 MHz (vn_10khz_nv_rthz, vn_1mhz_nv_rthz). A decade
+sweep from 10 kHz has no point at 2 MHz and ends at 1.99526 MHz. The deck therefore runs a second `.noise`
+of two points over the rest of the band and adds the two integrated totals of ngspice's noise2 plots. The
+input source of both runs is Vinp. It sets only the input-referred noise, which the bench does not print.
+
+The deck writes the density, both totals and the integrated contribution of every noise source of the
+main sweep into its run folder. The post-script reads them with signoff's netlist of the run
+(`$SIGNOFF_NETLIST`), prints the share of each part of the block, and fails the run, and with it the row,
+when a file is missing or garbled or when
+
+- the sweeps do not start at 10 kHz and end at 2 MHz within 1e-9, or have fewer than 50 points a decade,
+- a noise source or a point of the density is negative,
+- the sources do not add up to ngspice's total within 1e-6, or the density does not integrate to it
+  within 0.5%,
+- devices that no rule of the table below places carry more than 0.1% of the noise power.
+
+A negative source is how a fully-on MOS switch shows in some kits, whose thermal noise then reads
+negative and pulls the total down. lp1m has no switch, and no source is negative at any corner.
+
+On the extracted lp1m (`signoff sim signoff/lp1m.toml noise`, 2026-12-25 12:05 UTC):
+
+| corner | VDD (V) | temp (C) | vn_uvrms | 10 kHz (nV/rtHz) | 1 MHz (nV/rtHz) | OTA1 (uVrms) | OTA2 (uVrms) | filter resistors (uVrms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.3 | 27 | 75.58 | 159.4 | 50.93 | 45.58 | 26.02 | 54.37 |
+| ss_hot | 3.0 | 125 | **96.06** | 192.6 | 68.73 | 61.83 | 34.21 | 65.03 |
+| ff_cold | 3.6 | −40 | 61.39 | 134.4 | 37.53 | 34.89 | 20.48 | 46.15 |
+| sf_hot | 3.0 | 125 | 92.52 | 186.3 | 62.61 | 56.05 | 32.45 | 66.04 |
+| fs_cold | 3.6 | −40 | 63.52 | 138.9 | 42.82 | 38.47 | 21.68 | 45.64 |
+
+The noise row holds at every corner, with 54 uV to spare at ss_hot. The figures of the parts are taken
+over the main sweep (10 kHz to 1.995 MHz), which holds 99.95% of the noise power at tt. At the hot corners
+kT is a third higher, and at ss_hot the bcs passives also move f0 up to 1.2 MHz, so that more of the band
+lies in the passband. On the schematic at tt the bench reads 75.97 uVrms (`signoff sim signoff/lp1m.toml
+noise --corner tt --schematic`, 2026-12-25).
+
+The shares at tt, of the noise power over the main sweep:
+
+| part | uVrms | share (%) |
+|---|---|---|
+| OTA1, with its own Rz, RS, Cc and CS | 45.58 | 36.38 |
+| OTA2, likewise | 26.02 | 11.85 |
+| Rin | 22.53 | 8.89 |
+| Rq | 26.50 | 12.30 |
+| R12 | 22.50 | 8.86 |
+| R21 | 35.21 | 21.71 |
+| the four filter strings together | 54.37 | 51.76 |
+| VCM divider | 0.030 | 1.6e-5 |
+| bias mirror (MBN1, MBN2, MBP0 to MBP2) | 0.020 | 6.8e-6 |
+| the bench's 20 kOhm load | 0.087 | 1.3e-4 |
+| other: dummies, filter capacitors, signoff's ties | 0.023 | 9.5e-6 |
+
+Half of the power comes from the filter's resistors, and OTA1 gives three times the power of OTA2. In OTA1
+the input pair carries 22.0% of the block's power and the first-stage NMOS loads (M3, M4) 14.3%. The
+flicker noise of OTA1 is 12.4% of the block's power and sets the rise of the density below 100 kHz (159
+nV/rtHz at 10 kHz against 76 at 100 kHz). The divider and the bias mirror reach the outputs only in
+common mode, which the differential output rejects except for the small asymmetry of the extracted wiring.
+
+### How the sources are grouped
+
+ngspice names each noise source by its device and a suffix. Inside the bench's lp1m a device's name is a
+letter, the instance path and the element's own name. On signoff's flat extraction these are, for example,
+`n.xdut.x0.nsg13_hv_pmos` with the PSP sources `_idid`, `_flicker` and `_igig`, `n.xdut.x12.nr1` with
+`_body thermal noise` (rppd, the r3_cmc model), `r.xdut.x3.r1` (the 55 mOhm series resistor of cap_cmim)
+and `r.xdut.rfloat0` (signoff's 1e15 ohm tie on floating metal). PSP gives two sources the name
+`_flicker`, so both are kept. On the schematic the OTA's devices keep their path, as in
+`n.xdut.xota1.xm1.nsg13_hv_pmos`. The bench's own load is `rld`. Magic numbers the extracted devices
+afresh, so the post-script places each device by its nets in the lp1m of the run's netlist:
+
+| part | rule |
+|---|---|
+| OTA1, OTA2 | an ota_fd instance (schematic), a device on a net of the OTA's own (`xota1_*`, `xota2_*` in the flat extraction), or a MOSFET whose gate is the OTA's bias input ib1 or ib2 |
+| Rin, Rq, R12, R21 | a string of rppd joined through its inner nets whose ends are INP or INN and an input of OTA1 (Rin), an output and an input of OTA1 (Rq), OUTP or OUTN and an input of OTA1 (R12), or an output of OTA1 and an input of OTA2 (R21) |
+| VCM divider | a string from VDD to vcm or from vcm to VSS |
+| bias mirror | any other MOSFET on IBIAS, pbias, ib1 or ib2 |
+| load | the bench's own elements |
+| other | MOSFETs with every terminal on one net or on the supplies, strings with fewer than two named ends, filter capacitors and signoff's ties |
+
+On the extracted lp1m these rules place 146 devices in each OTA, 16 in Rin, R12 and R21 each, 12 in Rq, 12
+in the divider and 16 in the bias mirror, which are the fingers and segments of the schematic, plus the
+dummies inside each OTA's rows.
+
+ngspice-45 also prints an integrated total for each device. For the kit's OSDI devices (PSP and r3_cmc)
+in the extracted lp1m at tt these totals add up to 2.8 times onoise_total, while the sources add up to it
+within 1e-12. The post-script therefore sums the sources and leaves the device totals out.
+`tests/test_noise_figures.py` runs one rppd segment alone in ngspice. Its sources give 4kTR within 0.1%,
+with R from the same run's AC impedance (1801.50 ohm, the segment of the Elements table).
+
+### Second method: the resistors by hand
+
+`scripts/noise_hand.py` computes the output noise of the filter's resistors with ideal OTAs. In the half
+circuit, Rin, R12 and Rq inject their noise current into OTA1's virtual ground as the input does, so each
+reaches the output with the lowpass response H times Rin/R. The noise of R21 adds to OTA1's output as
+OTA2 sees it, with the gain H·Rin·(1 + s·Rq·C1)/Rq. Each of the eight resistors contributes 4kTR|G|²,
+integrated over 10 kHz to 2 MHz with scipy's quad at T = 300.15 K. `tests/test_noise_hand.py` checks the
+integration against kT/C for one resistor into a capacitor.
+
+| values of the design JSON | Rin | Rq | R12 | R21 | total (uVrms) |
+|---|---|---|---|---|---|
+| compensated (`.venv/bin/python scripts/noise_hand.py build/lp1m.json`) | 22.39 | 26.30 | 22.39 | 34.71 | 53.84 |
+| ideal (`.venv/bin/python scripts/noise_hand.py designs/lp1m.json --values ideal`) | 22.96 | 26.52 | 22.96 | 34.79 | 54.48 |
+
+The issue's 54.5 uVrms at 27 C is the second line, all four resistors of both halves at the values before
+the GB compensation. Neither figure counts the VCM divider, the OTAs' own Rz and RS, or the load. On the
+extracted lp1m at tt the four strings give 54.37 uVrms, 1.0% above the compensated hand figure. Rin, Rq
+and R12 lie 0.5% to 0.8% above their own figures and R21 1.5% above.
+
+`make check-noise` runs the noise bench's deck and post-script in ngspice on `benches/lp1m_vcvs.spice`, a
+bench-only lp1m with the same nets. Each OTA there is a pair of controlled sources of gain 1e6 about VCM,
+and the resistors and capacitors are ideal at the compensated values of `build/lp1m.json`. The check
+fails when the total or the figure of any resistor differs from the hand figure by more than 1%. A factor
+of 2 in power is 41% in rms, so it also fails a resistor counted on one half only. On 2026-12-25 12:06 UTC:
+
+| figure | by hand | controlled-source build | difference |
+|---|---|---|---|
+| vn_rin_uvrms | 22.3875 | 22.3813 | −0.028% |
+| vn_rq_uvrms | 26.2975 | 26.2902 | −0.028% |
+| vn_r12_uvrms | 22.3875 | 22.3813 | −0.028% |
+| vn_r21_uvrms | 34.7076 | 34.6931 | −0.042% |
+| vn_uvrms | 53.8384 | 53.8319 | −0.012% |
+
+The figures of each resistor end at 1.995 MHz on the build and at 2 MHz by hand, which accounts for most
+of their −0.03%. The hand figure covers the resistors only. The OTAs' noise rests on the kit's PSP models,
+and no second method checks it.
+
+The picture is drawn by `scripts/plot_noise.py` from the run folders of tt and ss_hot
+(`.venv/bin/python scripts/plot_noise.py --runs build/signoff/lp1m.sim.noise/spec/noise` after `signoff sim
+signoff/lp1m.toml noise`, 2026-12-25 12:04 UTC; `make doc/lp1m_noise.png` after `signoff run
+signoff/lp1m.toml`). The dashed line is the hand density of the four strings at the compensated values.
+
 ## Planted faults
 
 `signoff run` plants six faults in copies of the project and checks that a row catches each
@@ -379,8 +515,9 @@ misses on the clean block, so it cannot show a catch, and miller_half_dm2 is the
 
 ## What is not characterised yet
 
-The noise and THD benches of lp1m are not built, so noise and distortion are not measured on the block.
-Each is a row of `signoff/pending`. The closed loop's stability with OTA1's loop gains negative at DC rests
+The THD bench of lp1m is not built, so distortion is not measured on the block. It is a row of
+`signoff/pending`. The noise bench runs without mismatch, and its second method covers the filter's
+resistors only. The closed loop's stability with OTA1's loop gains negative at DC rests
 on the Nyquist reading in the section Loop gains. The start-up bench's transients settle at every corner,
 which agrees with it, but they were not run to test stability and use a single 20 mV step. The start-up is
 run under mismatch only at tt and with 10 samples, and not with another ramp time or with a bias reference or
