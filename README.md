@@ -36,9 +36,13 @@ Built so far:
 - the startup bench of lp1m (`benches/startup.sp`, `doc/lp1m.md`, section Start-up): lp1m from 0 V with a
   10 us supply ramp, its output common mode, difference and swing over 30 to 40 us and a differential
   step, with the common mode checked against the op bench's (`make check-startup`). Every row holds at all
-  five corners on the extracted lp1m.
+  five corners on the extracted lp1m;
+- the noise bench of lp1m (`benches/noise.sp`, `doc/lp1m.md`, section Noise): the differential output
+  noise over 10 kHz to 2 MHz and the shares of OTA1, OTA2 and the resistors, with the filter's resistors
+  checked against a hand figure on a controlled-source build (`make check-noise`). The noise row holds at
+  all five corners on the extracted lp1m (96.1 uV at ss_hot, the worst).
 
-The noise and THD benches of lp1m are not built yet. Each part of the plan that is not
+The THD bench of lp1m is not built yet. Each part of the plan that is not
 built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
 signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
 
@@ -100,7 +104,7 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 ## The two commands
 
     make          # the main job: builds every netlist and layout from source, then `signoff run signoff/lp1m.toml`
-    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-startup and check-wiring
+    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-noise, check-startup and check-wiring
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
@@ -131,4 +135,4 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
-| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-startup, check-wiring) and the generators of committed files |
+| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring) and the generators of committed files |
