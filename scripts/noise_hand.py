@@ -22,6 +22,8 @@ F_HIGH_HZ = 2e6
 ELEMENTS = ("rin", "rq", "r12", "r21")
 DESIGN_KEYS = {"rin": "Rin", "rq": "Rq", "r12": "R12", "r21": "R21", "c1": "C1", "c2": "C2"}
 VCVS_VDD = 3.3
+# A factor of 2 in power is 41% in rms; a looser check would not see it.
+TOLERANCE_MAX = 0.05
 NGSPICE_TIMEOUT_S = 120
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|undefined parameter",
@@ -106,8 +108,11 @@ def vcvs_deck(values, netlist, deck, celsius):
 
 def run_vcvs(values, netlist, deck, folder, celsius):
     """(the deck's vn_uvrms, the post-script's figures) of the noise deck on the controlled-source build."""
+    # empty only a folder of an earlier check
     folder = Path(folder)
     if folder.exists():
+        if any(folder.iterdir()) and not (folder / "noise_vcvs.sp").is_file():
+            raise InputError(f"{folder}: not empty and not a run folder of this check; give another --run")
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -147,9 +152,11 @@ def run_vcvs(values, netlist, deck, folder, celsius):
 
 
 def compare(hand, simulated, tolerance):
-    """[(figure, hand, simulated, relative difference)] and the worst of them, by its size."""
+    """[(figure, hand, simulated, relative difference)], the worst of them by its size, and whether it is
+    within the tolerance."""
     rows = [(name, hand[name], simulated[name], simulated[name] / hand[name] - 1) for name in hand]
-    return rows, max(rows, key=lambda row: abs(row[3]))
+    worst = max(rows, key=lambda row: abs(row[3]))
+    return rows, worst, abs(worst[3]) <= tolerance
 
 
 def main(argv=None):
@@ -162,6 +169,9 @@ def main(argv=None):
     parser.add_argument("--run", default="build/check/noise_vcvs", help="the run folder, emptied first")
     parser.add_argument("--tolerance", type=float, default=0.01, help="relative, on each rms figure")
     args = parser.parse_args(argv)
+    if not 0 < args.tolerance <= TOLERANCE_MAX:
+        print(f"noise_hand: error: --tolerance {args.tolerance:g} is not in (0, {TOLERANCE_MAX:g}]", file=sys.stderr)
+        return 2
 
     # by hand
     try:
@@ -189,10 +199,9 @@ def main(argv=None):
     except KeyError as error:
         print(f"noise_hand: error: the post-script printed no {error.args[0]}", file=sys.stderr)
         return 2
-    rows, worst = compare(hand, simulated, args.tolerance)
+    rows, worst, ok = compare(hand, simulated, args.tolerance)
     for name, by_hand, by_deck, off in rows:
         print(f"{name}: {by_hand:.6g} by hand, {by_deck:.6g} from the deck ({100 * off:+.3f}%)")
-    ok = abs(worst[3]) <= args.tolerance
     print(f"largest difference {100 * worst[3]:+.3f}% in {worst[0]}, {'within' if ok else 'outside'} "
           f"{100 * args.tolerance:g}%")
     return 0 if ok else 1

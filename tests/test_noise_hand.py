@@ -83,16 +83,17 @@ def test_gains_at_dc():
 @pytest.mark.parametrize("off, ok", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
 def test_tolerance(off, ok):
     hand = {"vn_rin_uvrms": 22.0, "vn_uvrms": 54.0}
-    rows, worst = noise_hand.compare(hand, {"vn_rin_uvrms": 22.0 * (1 + off), "vn_uvrms": 54.0}, 0.01)
+    rows, worst, within = noise_hand.compare(hand, {"vn_rin_uvrms": 22.0 * (1 + off), "vn_uvrms": 54.0}, 0.01)
     assert worst[0] == "vn_rin_uvrms"
-    assert (abs(worst[3]) <= 0.01) == ok
+    assert within == ok
 
 
 @pytest.mark.parametrize("first, second", [(0.004, -0.02), (-0.02, 0.004)])
 def test_worst_of_two_in_both_orders(first, second):
     hand = {"vn_rin_uvrms": 22.0, "vn_rq_uvrms": 26.0}
     simulated = {"vn_rin_uvrms": 22.0 * (1 + first), "vn_rq_uvrms": 26.0 * (1 + second)}
-    rows, worst = noise_hand.compare(hand, simulated, 0.01)
+    rows, worst, within = noise_hand.compare(hand, simulated, 0.01)
+    assert not within
     assert worst[3] == pytest.approx(-0.02)
     assert worst[0] == ("vn_rq_uvrms" if second == -0.02 else "vn_rin_uvrms")
 
@@ -136,6 +137,11 @@ def test_ngspice_error_fails(tmp_path):
 
 # ---- missing and garbled inputs ----
 
+@pytest.mark.parametrize("tolerance, code", [("0.05", 0), ("0.0501", 2), ("0", 2), ("-0.01", 2)])
+def test_tolerance_bounds(tolerance, code):
+    assert run(DESIGN, "--tolerance", tolerance).returncode == code
+
+
 def test_missing_design(tmp_path):
     done = run(tmp_path / "none.json")
     assert done.returncode == 2 and "no such file" in done.stderr
@@ -165,3 +171,10 @@ def test_garbled_design(change, says, tmp_path):
     path.write_text(changed if isinstance(changed, str) else json.dumps(changed))
     done = run(path)
     assert done.returncode == 2 and says in done.stderr
+
+
+def test_keeps_a_folder_of_something_else(tmp_path):
+    (tmp_path / "notes.txt").write_text("kept")
+    done = run(DESIGN, "--vcvs", VCVS, "--run", tmp_path)
+    assert done.returncode == 2 and "not a run folder" in done.stderr
+    assert (tmp_path / "notes.txt").read_text() == "kept"
