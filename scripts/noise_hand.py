@@ -22,7 +22,7 @@ F_HIGH_HZ = 2e6
 ELEMENTS = ("rin", "rq", "r12", "r21")
 DESIGN_KEYS = {"rin": "Rin", "rq": "Rq", "r12": "R12", "r21": "R21", "c1": "C1", "c2": "C2"}
 VCVS_VDD = 3.3
-# A factor of 2 in power is 41% in rms; a looser check would not see it.
+# A factor of 2 in power moves the rms by 29% down or 41% up; a much looser check would not see it.
 TOLERANCE_MAX = 0.05
 NGSPICE_TIMEOUT_S = 120
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
