@@ -463,7 +463,8 @@ and R12 lie 0.5% to 0.8% above their own figures and R21 1.5% above.
 bench-only lp1m with the same nets. Each OTA there is a pair of controlled sources of gain 1e6 about VCM,
 and the resistors and capacitors are ideal at the compensated values of `build/lp1m.json`. The check
 fails when the total or the figure of any resistor differs from the hand figure by more than 1%. A factor
-of 2 in power moves the rms by 29% or 41%, so the check fails a resistor counted on one half only. On 2026-12-25 12:06 UTC:
+of 2 in power moves the rms by 29% or 41%, so the check fails a resistor counted on one half only.
+On 2026-12-25 12:06 UTC:
 
 | figure | by hand | controlled-source build | difference |
 |---|---|---|---|
