@@ -1,0 +1,77 @@
+# lp1m at the crossings of the specification's ranges
+
+The five corners of the specification pair each process extreme with the supply, temperature and passives
+that hurt it most. The ranges allow other crossings too: a slow process at −40 C, a fast process at 125 C and
+the low supply, and the passives at one extreme against the transistors at the other. This note runs lp1m's
+shortest benches once at those crossings, outside CI, on the extracted block. A crossing uses a locked
+corner's models and changes only the temperature and, where named, the supply with `--at`.
+
+| crossing | command | process | res, cap | VDD (V) | temp (C) |
+|---|---|---|---|---|---|
+| slow_cold: slow and cold, and passives bcs against a slow, cold OTA | `signoff sim signoff/lp1m.toml op ac loop --samples 0 --corner ss_hot --at temp=-40` | ss | bcs | 3.0 | −40 |
+| fast_hot_low: fast and hot at the low supply | `signoff sim signoff/lp1m.toml op ac loop --samples 0 --corner ff_cold --at temp=125 --at vdd=3.0` | ff | wcs | 3.0 | 125 |
+| fast_hot: passives wcs against a fast, hot OTA | `signoff sim signoff/lp1m.toml op ac loop --samples 0 --corner ff_cold --at temp=125` | ff | wcs | 3.6 | 125 |
+| sf_cold: the CMFB's corner, cold | `signoff sim signoff/lp1m.toml op ac loop --samples 0 --corner sf_hot --at temp=-40` | sf | wcs, bcs | 3.0 | −40 |
+| fs_hot_low: fs, hot at the low supply | `signoff sim signoff/lp1m.toml op ac loop --samples 0 --corner fs_cold --at temp=125 --at vdd=3.0` | fs | bcs, wcs | 3.0 | 125 |
+
+The issue asked for the first three. sf_cold and fs_hot_low turn the two mixed corners round in the same way.
+The loop bench was added to op and ac because its margins move most with temperature.
+
+## Results
+
+All runs on 2026-12-25 between 12:02 and 12:14 UTC, on the extracted lp1m of the sizing in `designs/lp1m.json`
+at that time (commit 8b7e905), each with `-j 2`:
+
+| crossing | idd_ma | vocm − VDD/2 (mV) | f0_err_pct | f0 (kHz) | q | gain_db | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.6977 | +14.4 | −0.12 | 1240.4 | 0.7121 | −0.009 | 71.93 | 67.17 | 60.51 | 61.74 |
+| fast_hot_low | 0.7035 | +21.2 | −0.01 | 812.7 | 0.7118 | −0.017 | 73.42 | 69.89 | 63.97 | 65.32 |
+| fast_hot | 0.7304 | +22.0 | +0.08 | 813.4 | 0.7107 | −0.018 | 73.31 | 69.86 | 63.74 | 65.28 |
+| sf_cold | 0.7016 | +14.2 | +0.44 | 1024.7 | 0.7061 | −0.012 | 72.23 | 66.08 | 60.77 | 60.45 |
+| fs_hot_low | 0.7002 | +21.5 | −0.75 | 982.5 | 0.7202 | −0.012 | 74.11 | 71.16 | 64.49 | 67.02 |
+
+Every row of the specification that these benches measure holds at every crossing: f0_error (±3%), q (0.67165 to
+0.74235), supply_current (1.5 mA), the four phase margins (55 deg), and the project's rows passband_gain
+(±0.2 dB) and output_cm (50 mV). Three figures are worse than at any locked corner, each with room in its
+row: pm_cm2 and pm_cm1 at sf_cold (60.45 and 66.08 deg, against 61.36 and 66.92 deg at sf_hot), and the output
+common mode at fast_hot (+22.0 mV, against +21.8 mV at ss_hot). The f0 aim of 0.5% is missed
+at fs_hot_low (−0.75%), as at ss_hot and ff_cold: the OTA's GB falls with temperature while the passives
+move f0 the other way.
+
+## A finding at fast_hot
+
+At fast_hot the loop bench printed lg_cm1_dc_db 115.8 and ph_cm1_dc_deg −137.7, where every other run prints
+58 to 73 dB and −180 deg. The same loop deck, copied and run from 0.01 Hz (2026-12-25 12:10 UTC, not
+committed), shows why: OTA1's CM loop gain starts at −180 deg with 118 dB and has its right-half-plane pole
+at about 5 Hz, so at the bench's first point (10 Hz) the phase has already turned to −138 deg. Its shape
+above the pole is that of the other corners, with the crossing at 7.87 MHz and 69.86 deg of margin, and the
+Nyquist reading of `doc/lp1m.md` (section Loop gains) holds. The bench refuses a loop whose phase at its first
+point lies more than 45 deg from both 0 and −180 deg, and this run came within 2.3 deg of that limit. A
+refusal there would fail the row, not pass it. The start-up bench was run at this crossing to see the block
+settle (below).
+
+## Start-up and noise at the crossings
+
+After the runs above, the startup bench was run at both fast and hot crossings (`signoff sim
+signoff/lp1m.toml startup --samples 0 --corner ff_cold --at temp=125`, and the same with `--at vdd=3.0`,
+2026-12-25 12:14 UTC), and the noise bench at all five (`signoff sim signoff/lp1m.toml noise --samples 0`
+with each crossing's options, 12:14 to 12:16 UTC):
+
+| crossing | vocm_err_mv | vod_err_mv | settle_err_pct | vn_uvrms | 10 kHz (nV/rtHz) |
+|---|---|---|---|---|---|
+| slow_cold | - | - | - | 68.70 | 141.6 |
+| fast_hot_low | 21.153 | 6.6e-7 | 0.334 | 85.46 | 182.2 |
+| fast_hot | 21.999 | 7.8e-7 | 0.347 | 84.75 | 181.9 |
+| sf_cold | - | - | - | 66.76 | 137.0 |
+| fs_hot_low | - | - | - | 89.24 | 188.4 |
+
+Every startup row holds, and the block settles into the op bench's DC state at both fast and hot
+crossings, where the loop bench saw OTA1's CM loop pole move to 5 Hz. The startup bench at slow_cold is in
+`doc/lp1m.md` (section Start-up). The noise row (150 uV) holds at every crossing, and none is worse than
+ss_hot (96.06 uV).
+
+## Not run
+
+THD at the crossings, mismatch at any crossing, the other supply at slow_cold (3.6 V), and temperatures
+between the extremes. The crossings are not in CI and are not rows of `signoff/lp1m.toml`: no row missed, so
+none had to be kept as a project row.
