@@ -30,9 +30,8 @@ Built so far:
   the supply current checked against the sum of the branch currents at VDD (`make check-op`). The
   supply_current row holds at all five corners on the extracted lp1m;
 - the loop bench of lp1m (`benches/loop.py`, `doc/lp1m.md`, section Loop gains): Tian probes in the closed
-  filter on the extracted block, at each OTA's outputs (DM) and in its sense connections (CMFB). The DM
-  loops of both OTAs and OTA1's CMFB loop hold their 55 deg at every corner; OTA2's CMFB loop misses at
-  sf_hot (54.6 deg);
+  filter on the extracted block, at each OTA's outputs (DM) and in its sense connections (CMFB). All four
+  loops hold their 55 deg at every corner (60.3 deg at worst, OTA2's DM loop at sf_hot);
 - the startup bench of lp1m (`benches/startup.sp`, `doc/lp1m.md`, section Start-up): lp1m from 0 V with a
   10 us supply ramp, its output common mode, difference and swing over 30 to 40 us and a differential
   step, with the common mode checked against the op bench's (`make check-startup`). Every row holds at all
@@ -40,7 +39,10 @@ Built so far:
 - the noise bench of lp1m (`benches/noise.sp`, `doc/lp1m.md`, section Noise): the differential output
   noise over 10 kHz to 2 MHz and the shares of OTA1, OTA2 and the resistors, with the filter's resistors
   checked against a hand figure on a controlled-source build (`make check-noise`). The noise row holds at
-  all five corners on the extracted lp1m (96.1 uV at ss_hot, the worst).
+  all five corners on the extracted lp1m (96.1 uV at ss_hot, the worst);
+- the crossings study (`doc/crossings.md`): op, ac and loop of the extracted lp1m, run once outside CI at
+  the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, the passives
+  against the transistors), with start-up and noise beside them.
 
 The THD bench of lp1m is not built yet. Each part of the plan that is not
 built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
