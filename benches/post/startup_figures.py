@@ -1,9 +1,12 @@
 """Figures of the startup bench."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tran_record  # noqa: E402
+from tran_record import DataError, number, read_text  # noqa: E402
 
 TRAN = "startup_tran.txt"
 START = "startup_start.txt"
@@ -28,32 +31,6 @@ INPUT_TRACK_V = 1e-6
 STEP_MIN_V = 1e-3
 
 
-class DataError(ValueError):
-    """A file of the deck is missing, empty, garbled, short or not what the deck writes."""
-
-
-def read_text(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise DataError(f"{path}: no such file; the deck did not write it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DataError(f"{path}: unreadable: {error}") from None
-    if not text.strip():
-        raise DataError(f"{path}: empty")
-    return text
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DataError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DataError(f"{where}: {text}")
-    return value
-
-
 def read_values(path):
     """'name = number' lines, by name; the names are ngspice's vector names."""
     values = {}
@@ -71,29 +48,7 @@ def read_values(path):
 
 def read_tran(path):
     """The columns of the linearized transient, by name, each on the deck's fixed grid up to END_S."""
-    lines = read_text(path).splitlines()
-    header = tuple(lines[0].split())
-    if header != COLUMNS:
-        raise DataError(f"{path}:1: columns {' '.join(header) or 'none'}, not {' '.join(COLUMNS)}")
-
-    # parse every row
-    rows = []
-    for count, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise DataError(f"{path}:{count}: {len(words)} values, not {len(COLUMNS)}")
-        rows.append([number(word, f"{path}:{count}") for word in words])
-
-    # the grid, from 0 to the end of the run
-    expected = round(END_S / GRID_S) + 1
-    if len(rows) != expected:
-        raise DataError(f"{path}: {len(rows)} rows, not {expected} ({GRID_S:g} s steps to {END_S:g} s)")
-    for index, row in enumerate(rows):
-        if abs(row[0] - index * GRID_S) > 1e-3 * GRID_S:
-            raise DataError(f"{path}:{index + 2}: time {row[0]!r}, not {index * GRID_S:g} on the fixed grid")
-    return {name: [row[column] for row in rows] for column, name in enumerate(COLUMNS)}
+    return tran_record.read_tran(path, COLUMNS, GRID_S, END_S)
 
 
 def check_start(start, tran):
