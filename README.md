@@ -36,9 +36,13 @@ Built so far:
 - the startup bench of lp1m (`benches/startup.sp`, `doc/lp1m.md`, section Start-up): lp1m from 0 V with a
   10 us supply ramp, its output common mode, difference and swing over 30 to 40 us and a differential
   step, with the common mode checked against the op bench's (`make check-startup`). Every row holds at all
-  five corners on the extracted lp1m.
+  five corners on the extracted lp1m;
+- the thd bench of lp1m (`benches/thd.sp`, `doc/lp1m.md`, section Distortion): a 1 Vppd differential sine
+  at 100 kHz, with harmonics 2 to 9 of the differential output from a DFT over two whole periods, checked
+  against a behavioural cubic of known HD3 (`tests/test_thd_deck.py`). The thd row holds at all five
+  corners on the extracted lp1m.
 
-The noise and THD benches of lp1m are not built yet. Each part of the plan that is not
+The noise bench of lp1m is not built yet. Each part of the plan that is not
 built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
 signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
 

@@ -346,6 +346,94 @@ one-pole OTAs, which passes, a railed pair, which fails startup_vod while the st
 ±100 mV common-mode limit cycle at 200 kHz, which reads 0 mV at 40 us and fails the common-mode and swing
 rows, and a stand-in with an inner node held at 1 V, which the start check refuses.
 
+## Distortion
+
+The thd bench (`benches/thd.sp`, post-script `benches/post/thd_figures.py`) drives INP and INN with a
+100 kHz sine of 0.25 V on each side around VDD/2, 1 Vppd differential, and loads the outputs as the ac
+bench does. The run starts from the operating point and lasts 40 us, four periods, with at most 10 ns
+between time points. `linearize` puts the record on a 10 ns grid, 1000 samples a period. The post-script
+takes v(OUTP) − v(OUTN) over the last two periods (20 to 40 us) and computes the DFT at the fundamental and
+at harmonics 2 to 9 on exactly those 2000 samples. No window is applied, because the record holds a whole
+number of periods and every harmonic falls on a bin of its own. thd_dbc is 10 log10 of the summed power
+of harmonics 2 to 9 over the power of the fundamental.
+
+| figure | what |
+|---|---|
+| thd_dbc | THD over harmonics 2 to 9 (specification row thd, at most −60 dBc) |
+| hd2_dbc to hd9_dbc | each harmonic against the fundamental |
+| fund_vpk | amplitude of the fundamental of the differential output, V peak |
+| in_vpk, gain_db | the fundamental of the differential input, and the output's against it |
+| repeat_ppm | largest change of the differential output from one period to the next over 10 to 40 us, in ppm of fund_vpk |
+| source_thd_dbc | the differential input through the same DFT |
+
+The post-script prints no figure, and exits non-zero, when the record is missing, empty, garbled or NaN,
+or is not 4001 rows on the 10 ns grid. It does the same when the input reads above −100 dBc through the
+DFT (the record is not two whole periods of a 100 kHz sine), when the input amplitude is off 0.5 V by more
+than 0.01%, when the output's fundamental is below a tenth of the input's, and when the output changes by
+more than 10 ppm of its amplitude from one period to the next. The last check keeps a run that has not
+settled from passing, and 10 ppm keeps the leakage of a slow drift below −100 dBc in every harmonic.
+
+The filter's poles settle within the first period, and the CMFB and bias start from their operating point,
+so two periods of settling are enough. repeat_ppm is 0.46 to 0.67 ppm at every corner, which comes from the
+interpolation onto the grid (0.03 ppm with a 2 ns step). A one-off run of the same deck lengthened
+to 200 us at every corner (2026-12-25) read the same THD to 0.001 dB in every period from the second to the
+twentieth.
+
+On the extracted lp1m (`signoff sim signoff/lp1m.toml thd`, 2026-12-25 12:26 UTC):
+
+| corner | VDD (V) | thd_dbc | hd2_dbc | hd3_dbc | hd5_dbc | fund_vpk (V) | gain_db |
+|---|---|---|---|---|---|---|---|
+| tt | 3.3 | −89.55 | −145.2 | −89.56 | −117.9 | 0.49865 | −0.023 |
+| ss_hot | 3.0 | −85.09 | −140.7 | −85.10 | −111.6 | 0.49835 | −0.029 |
+| ff_cold | 3.6 | −92.99 | −148.9 | −92.99 | −123.3 | 0.49872 | −0.022 |
+| sf_hot | 3.0 | −87.83 | −142.4 | −87.83 | −116.4 | 0.49842 | −0.027 |
+| fs_cold | 3.6 | −90.23 | −147.3 | −90.23 | −118.4 | 0.49875 | −0.022 |
+
+The thd row holds at every corner, by 25 dB at ss_hot, the worst. HD3 makes up the THD. The two halves are
+identical without mismatch, so HD2 cancels to the solver's resolution. Each run takes 41 to 46 s on one
+core, and the five corners took 119 s on two, extraction included. The row has no mismatch samples. A one-off run with four
+fixed-seed samples at tt (2026-12-25, a scratch configuration that adds a thd row with `samples = 4`) gave
+thd_dbc −88.13 to −90.50 and hd2_dbc −114.4 to −130.6.
+
+### Floor of the measurement
+
+Through the same deck and post-script, a resistor divider in lp1m's place reads thd_dbc −249.1 and the
+Tow-Thomas with one-pole OTAs of the ac tests −248.8 (`.venv/bin/python -m pytest tests/test_thd_deck.py
+-v -s`, 2026-12-25 12:27 UTC). The input itself reads −244.7 to −250.7 dBc (source_thd_dbc) in every run.
+On a linear stage the integration and `linearize` have no nonlinearity to act on, so these figures are
+the rounding of the 12-digit record and of the DFT.
+
+On the block, the time step and the Newton tolerance set the floor. The bench's settings give −89.5487 dBc
+at tt. With a 5 times smaller step the figure moved by 0.0006 dB (`signoff sim signoff/lp1m.toml thd
+--corner tt --at tran_tmax=2e-9`, −89.5493 dBc), and with reltol at 1e-5 in place of 1e-3 by 0.0008 dB
+(`--at tran_reltol=1e-5`, −89.5495 dBc, both 2026-12-25). Note that the time points fall off the 10 ns grid, so `linearize` interpolates. It
+lowers the sine by 4 ppm at 10 ns (in_vpk 0.499998 V), which moves no harmonic ratio by more than 0.001 dB.
+
+### Second method
+
+`tests/test_thd_deck.py` also runs the deck with a behavioural stand-in for lp1m, a B source with
+vod = a·vid + c·vid² + b·vid³ around VDD/2 (`tests/cases/thd/cubic.sp`, a test case and never part of the
+block). For vid = A sin(ωt) with A = 0.5 V, HD3 is b·A³/4 against the fundamental a·A + 3·b·A³/4, and HD2 is
+c·A²/2 against the same. The test takes these exact ratios and requires agreement within 0.5 dB. The usual
+b·A²/(4·a) differs from them by 0.008 dB at −70 dBc and by 0.08 dB at −50 dBc.
+
+| a | b (1/V²) | c (1/V) | exact (dBc) | measured (dBc) |
+|---|---|---|---|---|
+| 1 | 5e-3 | 0 | HD3 −70.1111 | hd3_dbc −70.1104 |
+| 1 | 0.05 | 0 | HD3 −50.1841 | hd3_dbc −50.1833 |
+| 0.8 | −4e-3 | 0 | HD3 −70.0949 | hd3_dbc −70.0941 |
+| 1 | 5e-3 | 1e-3 | HD2 −72.0493, HD3 −70.1111 | hd2_dbc −72.0491, hd3_dbc −70.1104 |
+
+Every case agrees within 0.001 dB (same run as the floor). The stand-in has no dynamics, so the 0.0007 dB
+that remains comes from the interpolation between time points. With tran_tmax at 2 ns the first case reads
+−70.11111 dBc against −70.11114 (same test file). `tests/test_thd_figures.py`
+runs the post-script on written records: two harmonics in both orders of size, harmonics 2 to 9 with a
+large 10th and 11th that must not count, THD at −60.1 and −59.9 dBc against the row, a drift just inside
+and just past 10 ppm a period, a decaying tail, a record at 99 and 100.5 kHz, records one row short or
+long or one or three periods short, another input amplitude, a dead output, and missing, empty and garbled files.
+`tests/test_thd_deck.py` also runs a first-order stage of 5 us, which has not settled by 10 us and gives
+no figure.
+
 ## Planted faults
 
 `signoff run` plants six faults in copies of the project and checks that a row catches each
@@ -379,8 +467,8 @@ misses on the clean block, so it cannot show a catch, and miller_half_dm2 is the
 
 ## What is not characterised yet
 
-The noise and THD benches of lp1m are not built, so noise and distortion are not measured on the block.
-Each is a row of `signoff/pending`. The closed loop's stability with OTA1's loop gains negative at DC rests
+The noise bench of lp1m is not built, so noise is not measured on the block. It is a row of
+`signoff/pending`. The thd row is measured without mismatch, and at a single amplitude and frequency. The closed loop's stability with OTA1's loop gains negative at DC rests
 on the Nyquist reading in the section Loop gains. The start-up bench's transients settle at every corner,
 which agrees with it, but they were not run to test stability and use a single 20 mV step. The start-up is
 run under mismatch only at tt and with 10 samples, and not with another ramp time or with a bias reference or
