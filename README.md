@@ -40,13 +40,16 @@ Built so far:
   noise over 10 kHz to 2 MHz and the shares of OTA1, OTA2 and the resistors, with the filter's resistors
   checked against a hand figure on a controlled-source build (`make check-noise`). The noise row holds at
   all five corners on the extracted lp1m (96.1 uV at ss_hot, the worst);
+- the thd bench of lp1m (`benches/thd.sp`, `doc/lp1m.md`, section Distortion): a 1 Vppd differential sine
+  at 100 kHz, with harmonics 2 to 9 of the differential output from a DFT over two whole periods, checked
+  against a behavioural cubic of known HD3 (`tests/test_thd_deck.py`). The thd row holds at all five
+  corners on the extracted lp1m (−85.1 dBc at ss_hot, the worst);
 - the crossings study (`doc/crossings.md`): op, ac and loop of the extracted lp1m, run once outside CI at
   the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, the passives
   against the transistors), with start-up and noise beside them.
 
-The THD bench of lp1m is not built yet. Each part of the plan that is not
-built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
-signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
+Each part of the plan that is not built, and every figure not yet met, is a row of `signoff/pending`,
+which CI prints. `signoff run signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
 
 ## boxbiq synth
 
