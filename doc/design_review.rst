@@ -3,7 +3,8 @@ Design review
 
 Every finding of the design reviews of lp1m and its tool stands here, one row each: the first round
 (R1 to R12), the second round (the two cases on the phase-margin benches) and the third round (R13 to
-R16). The rows B1 to B8 are findings made while the block and its checks were built. A row is covered only when the test or run that it names exists in the project and passes. A
+R16). The rows B1 to B10 are findings made while the block and its checks were built. A row is covered
+only when the test or run that it names exists in the project and passes. A
 part that is not built yet is named with its row in ``signoff/pending``, which CI prints.
 
 Severity is *high* where the fault would let a broken block pass a binding row or a planted fault go
@@ -303,4 +304,23 @@ misstates an estimate.
      - The loop bench in ``signoff run``: phase_margin_cm2 61.36° at sf_hot, every loop above 60° at
        every corner (``signoff run signoff/lp1m.toml``, 2026-12-25 11:48 UTC).
        ``tests/test_size.py`` checks the order of the choices and the 69° and headroom limits just past.
+     - covered
+   * - B9
+     - Found by the crossings study: at ff, 125 °C, 3.6 V the right-half-plane pole of OTA1's CM loop
+       gain lies near 5 Hz, so the loop bench's first point (10 Hz) reads −137.7° and 115.8 dB. The bench
+       refuses a phase more than 45° from 0 and −180° there, and this run came within 2.3° of it.
+     - low
+     - None. A refusal fails the row, so the weakness can only cost a false failure. The margin at the
+       crossing (69.9°) and the start-up bench at the same crossing, which settles, are in
+       ``doc/crossings.md``.
+     - ``doc/crossings.md`` (runs of 2026-12-25, outside CI).
+     - open
+   * - B10
+     - Found while building the noise bench: ngspice-45 prints an integrated total for each OSDI device
+       (PSP, r3_cmc) that, summed over the extracted lp1m, is 2.8 times the output total at tt, while the
+       device's individual sources add up to it.
+     - medium
+     - The post-script sums the sources and leaves the device totals out.
+     - ``tests/test_noise_figures.py``: one rppd segment's sources give 4kTR within 0.1%; every run
+       fails unless the sources add up to ngspice's total within 1e-6.
      - covered
