@@ -50,28 +50,31 @@ point lies more than 45 deg from both 0 and −180 deg, and this run came within
 refusal there would fail the row, not pass it. The start-up bench was run at this crossing to see the block
 settle (below).
 
-## Start-up and noise at the crossings
+## Start-up, noise and distortion at the crossings
 
 After the runs above, the startup bench was run at both fast and hot crossings (`signoff sim
 signoff/lp1m.toml startup --samples 0 --corner ff_cold --at temp=125`, and the same with `--at vdd=3.0`,
-2026-12-25 12:14 UTC), and the noise bench at all five (`signoff sim signoff/lp1m.toml noise --samples 0`
-with each crossing's options, 12:14 to 12:16 UTC):
+2026-12-25 12:14 UTC), the noise bench at all five (`signoff sim signoff/lp1m.toml noise --samples 0` with
+each crossing's options, 12:14 to 12:16 UTC) and the thd bench at all five (`signoff sim signoff/lp1m.toml
+thd --samples 0` with each crossing's options, 12:47 to 12:55 UTC):
 
-| crossing | vocm_err_mv | vod_err_mv | settle_err_pct | vn_uvrms | 10 kHz (nV/rtHz) |
-|---|---|---|---|---|---|
-| slow_cold | - | - | - | 68.70 | 141.6 |
-| fast_hot_low | 21.153 | 6.6e-7 | 0.334 | 85.46 | 182.2 |
-| fast_hot | 21.999 | 7.8e-7 | 0.347 | 84.75 | 181.9 |
-| sf_cold | - | - | - | 66.76 | 137.0 |
-| fs_hot_low | - | - | - | 89.24 | 188.4 |
+| crossing | vocm_err_mv | vod_err_mv | settle_err_pct | vn_uvrms | 10 kHz (nV/rtHz) | thd_dbc |
+|---|---|---|---|---|---|---|
+| slow_cold | - | - | - | 68.70 | 141.6 | −89.77 |
+| fast_hot_low | 21.153 | 6.6e-7 | 0.334 | 85.46 | 182.2 | −87.00 |
+| fast_hot | 21.999 | 7.8e-7 | 0.347 | 84.75 | 181.9 | −87.71 |
+| sf_cold | - | - | - | 66.76 | 137.0 | −92.58 |
+| fs_hot_low | - | - | - | 89.24 | 188.4 | −84.34 |
 
 Every startup row holds, and the block settles into the op bench's DC state at both fast and hot
 crossings, where the loop bench saw OTA1's CM loop pole move to 5 Hz. The startup bench at slow_cold is in
 `doc/lp1m.md` (section Start-up). The noise row (150 uV) holds at every crossing, and none is worse than
-ss_hot (96.06 uV).
+ss_hot (96.06 uV). The thd row (−60 dBc) holds at every crossing. fs_hot_low reads 0.75 dB more than
+ss_hot (−85.09 dBc), the worst locked corner. It also has the least DC loop gain of OTA2 of any run
+(lg_dm2_dc_db 48.86 dB, against 49.01 dB at ss_hot); the cause was not studied further.
 
 ## Not run
 
-THD at the crossings, mismatch at any crossing, the other supply at slow_cold (3.6 V), and temperatures
-between the extremes. The crossings are not in CI and are not rows of `signoff/lp1m.toml`: no row missed, so
+Mismatch at any crossing, the other supply at slow_cold (3.6 V), and temperatures between the extremes. The
+crossings are not in CI and are not rows of `signoff/lp1m.toml`: no row missed, so
 none had to be kept as a project row.
