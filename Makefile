@@ -1,4 +1,4 @@
-# boxbiq: `make` builds every netlist and layout from source and runs the sign-off;
+# boxbiq: `make` builds every netlist, layout and view from source and runs the sign-off;
 # `make test` runs the tests, then the same.
 SHELL := /bin/bash
 VENV := .venv
@@ -14,10 +14,10 @@ LOCK_DIR ?= ../shared/lock
 # The MFB GB-compensation thesis as text; only `make design-b-fixture` reads it, never CI.
 THESIS_TXT ?= ../shared/references/gain-bandwidth-compensation-of-mfb-lowpass-thesis.txt
 
-.PHONY: all venv design check-design check-ota check-op check-noise check-startup check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
+.PHONY: all venv design check-design check-ota check-op check-noise check-startup check-wiring netlists gds views rules signoff test pytest lock design-b-fixture gmid clean
 .DELETE_ON_ERROR:
 
-all: design signoff
+all: design views signoff
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml constraints.txt
@@ -85,6 +85,16 @@ build/netlist/%.spice: build/lp1m.json $(NETLIST_SRC) boxbiq/netlist/templates/%
 # The ac bench's replica sizes and R0 C0 (signoff/lp1m.toml, [spice] include), written with lp1m's netlist.
 build/netlist/lp1m_bench.spice: build/lp1m.json $(NETLIST_SRC) boxbiq/netlist/templates/lp1m_bench.spice.j2 | venv
 	@$(STAGE) netlists $(BOXBIQ) build $< --cell lp1m --stage netlist
+
+# Views of lp1m: each is written into build/views and must equal its committed copy in views/, which
+# `make views/NAME` renews. A view is one entry of VIEWS and its rule.
+VIEWS := lp1m.sym
+views: $(VIEWS:%=build/views/%)
+	@$(STAGE) views bash -c 'status=0; for view in $(VIEWS); do diff -u views/$$view build/views/$$view || status=1; done; exit $$status'
+build/views/lp1m.sym: build/netlist/lp1m.spice boxbiq/views/xschem_symbol.py scripts/xschem_symbol.py | venv
+	@$(STAGE) xschem-sym $(PY) scripts/xschem_symbol.py $< -o $@
+views/%: build/views/%
+	cp $< $@
 
 # Layout in two steps: the KLayout binary draws the templates from the kit's PCells (only it loads them),
 # then laygo2 in the venv places and routes them and writes the cell through klayout.db.
