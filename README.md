@@ -40,7 +40,9 @@ Built so far:
 - the noise bench of lp1m (`benches/noise.sp`, `doc/lp1m.md`, section Noise): the differential output
   noise over 10 kHz to 2 MHz and the shares of OTA1, OTA2 and the resistors, with the filter's resistors
   checked against a hand figure on a controlled-source build (`make check-noise`). The noise row holds at
-  all five corners on the extracted lp1m (96.1 uV at ss_hot, the worst).
+  all five corners on the extracted lp1m (96.1 uV at ss_hot, the worst);
+- the xschem symbol of lp1m (`views/lp1m.sym`, `doc/lp1m.md`, section Views), written from the netlist's
+  port list by `make views`, which `make` runs.
 
 The THD bench of lp1m is not built yet. Each part of the plan that is not
 built, and every figure not yet met, is a row of `signoff/pending`, which CI prints. `signoff run
@@ -103,13 +105,14 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 
 ## The two commands
 
-    make          # the main job: builds every netlist and layout from source, then `signoff run signoff/lp1m.toml`
+    make          # the main job: builds every netlist, layout and view from source, then `signoff run signoff/lp1m.toml`
     make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-noise, check-startup and check-wiring
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
 
-Other targets: `make netlists`, `make gds`, `make rules` (the project's own layout rules of doc/layout_rules.md on both
+Other targets: `make netlists`, `make gds`, `make views` (the xschem symbol of lp1m, `doc/lp1m.md`, section
+Views), `make rules` (the project's own layout rules of doc/layout_rules.md on both
 cells), `make lock` (refreshes the locked copy of the specification
 from the project's lock folder; CI never runs it), `make clean`.
 
@@ -122,6 +125,7 @@ from the project's lock folder; CI never runs it), `make clean`.
   it is not a sign-off.
 - ngspice, KLayout (with the kit's PCells), Magic and Netgen (through `signoff`), and the IHP SG13G2 kit
   under `$PDK_ROOT` (`/opt/pdk`).
+- xschem, which reads the symbol of lp1m back in `make views` and the tests.
 - Python 3.11 for the virtual environment.
 
 ## Layout of the repository
@@ -133,6 +137,7 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `designs/` | sizing and design files the build reads |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
+| `views/` | views of lp1m for other tools, generated and compared by `make views` |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
 | `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring) and the generators of committed files |

@@ -520,6 +520,41 @@ OTA1 alone in the lossy integrator. phase_margin_dm2 and cm2 fall below 55 deg a
 sf_hot. miller_half_dm2 is the entry that catches the fault. Catching it on dm1 would take an OTA1 with less
 margin than it has, and the design is not made weaker for that.
 
+## Views
+
+| view | file | written by |
+|---|---|---|
+| xschem symbol | `views/lp1m.sym` | `scripts/xschem_symbol.py` from `build/netlist/lp1m.spice` |
+
+The symbol is a box with the inputs on the left, the outputs on the right, VDD on top and VSS below. Its
+pins are the ports of the `.subckt lp1m` line in their order, with the directions of the section Ports
+(the supplies as inout). It is a primitive symbol with no schematic behind it, so xschem writes one line
+for each instance and never descends into it. An instance on nets named like its pins is netlisted as
+
+    X1 VDD VSS INP INN OUTP OUTN IBIAS lp1m
+
+The subcircuit comes from the netlists that `boxbiq build` writes. You include both in your testbench,
+beside the kit's models of the hv MOSFETs, rppd and cap_cmim:
+
+    .include /path/to/boxbiq/build/netlist/ota_fd.spice
+    .include /path/to/boxbiq/build/netlist/lp1m.spice
+
+To place the symbol, you add the folder `views` of the project to xschem's search path in your xschemrc,
+after the kit's settings, and insert `lp1m.sym`:
+
+    append XSCHEM_LIBRARY_PATH :/path/to/boxbiq/views
+
+With the kit's xschemrc left as it is, you can set XSCHEM_USER_LIBRARY_PATH to the same folder instead,
+because the kit's file appends it. `tests/cases/xschem_symbol/lp1m_tb.sch` is a small testbench that places
+the symbol with its sources.
+
+`make views` writes `build/views/lp1m.sym` from the netlist and fails when it differs from `views/lp1m.sym`.
+Before the file is written, xschem opens it in batch mode, and the script fails unless xschem reads the
+pins in the netlist's order with their directions, the symbol's properties, and every line as written in
+the copy that xschem saves. No schematic `views/lp1m.sch` is kept, because the schematic of lp1m is its
+netlist template, and a drawn copy would be a second source of the same circuit. The committed symbol was
+written by `make views/lp1m.sym` (2026-12-25 12:37 UTC, xschem 3.4.7).
+
 ## What is not characterised yet
 
 The THD bench of lp1m is not built, so distortion is not measured on the block. It is a row of
