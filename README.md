@@ -46,7 +46,9 @@ Built so far:
   corners on the extracted lp1m (−85.1 dBc at ss_hot, the worst);
 - the crossings study (`doc/crossings.md`): op, ac and loop of the extracted lp1m, run once outside CI at
   the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, the passives
-  against the transistors), with start-up and noise beside them.
+  against the transistors), with start-up, noise and THD beside them;
+- the xschem symbol of lp1m (`views/lp1m.sym`, `doc/lp1m.md`, section Views), written from the netlist's
+  port list by `make views`, which `make` runs.
 
 Each part of the plan that is not built, and every figure not yet met, is a row of `signoff/pending`,
 which CI prints. `signoff run signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
@@ -108,13 +110,14 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 
 ## The two commands
 
-    make          # the main job: builds every netlist and layout from source, then `signoff run signoff/lp1m.toml`
+    make          # the main job: builds every netlist, layout and view from source, then `signoff run signoff/lp1m.toml`
     make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-noise, check-startup and check-wiring
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
 
-Other targets: `make netlists`, `make gds`, `make rules` (the project's own layout rules of doc/layout_rules.md on both
+Other targets: `make netlists`, `make gds`, `make views` (the xschem symbol of lp1m, `doc/lp1m.md`, section
+Views), `make rules` (the project's own layout rules of doc/layout_rules.md on both
 cells), `make lock` (refreshes the locked copy of the specification
 from the project's lock folder; CI never runs it), `make clean`.
 
@@ -127,6 +130,7 @@ from the project's lock folder; CI never runs it), `make clean`.
   it is not a sign-off.
 - ngspice, KLayout (with the kit's PCells), Magic and Netgen (through `signoff`), and the IHP SG13G2 kit
   under `$PDK_ROOT` (`/opt/pdk`).
+- xschem, which reads the symbol of lp1m back in `make views` and the tests.
 - Python 3.11 for the virtual environment.
 
 ## Layout of the repository
@@ -138,6 +142,7 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `designs/` | sizing and design files the build reads |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
+| `views/` | views of lp1m for other tools, generated and compared by `make views` |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
 | `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring) and the generators of committed files |
