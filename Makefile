@@ -14,7 +14,7 @@ LOCK_DIR ?= ../shared/lock
 # The MFB GB-compensation thesis as text; only `make design-b-fixture` reads it, never CI.
 THESIS_TXT ?= ../shared/references/gain-bandwidth-compensation-of-mfb-lowpass-thesis.txt
 
-.PHONY: all venv design check-design check-ota check-op check-noise check-startup check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
+.PHONY: all venv design lef check-design check-ota check-op check-noise check-startup check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
 .DELETE_ON_ERROR:
 
 all: design signoff
@@ -113,6 +113,20 @@ doc/lp1m_startup.png: scripts/plot_startup.py benches/post/startup_figures.py | 
 # The noise density at tt and ss_hot, from the noise bench's run folders of the last `signoff run signoff/lp1m.toml`.
 doc/lp1m_noise.png: scripts/plot_noise.py scripts/noise_hand.py benches/post/noise_figures.py | venv
 	$(PY) scripts/plot_noise.py -o $@
+
+# The LEF abstract of lp1m, written by Magic from the GDS in its own folder (scripts/lef.tcl). views/lp1m.lef is
+# its committed copy, which signoff's rebuilt check compares with the built one: `make views/lp1m.lef` renews it.
+MAGIC := magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+lef: build/lef/lp1m.lef
+build/lef/lp1m.lef: build/gds/lp1m.gds scripts/lef.tcl
+	@mkdir -p build/lef/magic
+	@$(STAGE) lef bash -c 'cd build/lef/magic && LEF_GDS=../../gds/lp1m.gds LEF_OUT=../lp1m.lef \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/lef.tcl < /dev/null > magic.log 2>&1; \
+		status=$$?; grep "^lef.tcl" magic.log; [ $$status = 0 ] || tail -n 3 magic.log; exit $$status'
+views/lp1m.lef: build/lef/lp1m.lef
+	cp $< $@
+signoff: lef
 
 # gm/ID tables of the hv MOSFETs for the OTA sizing: swept once, again only when gmid.py or the kit's models change.
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
