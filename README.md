@@ -110,7 +110,8 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
 
 Other targets: `make netlists`, `make gds`, `make rules` (the project's own layout rules of doc/layout_rules.md on both
-cells), `make lock` (refreshes the locked copy of the specification
+cells), `make lef` (lp1m's LEF abstract, written by Magic into build/lef; `make views/lp1m.lef` renews the
+committed copy), `make lock` (refreshes the locked copy of the specification
 from the project's lock folder; CI never runs it), `make clean`.
 
 ## Tools the project needs
@@ -120,7 +121,7 @@ from the project's lock folder; CI never runs it), `make clean`.
   extracted netlists. The project never edits or wraps it. Its last line is the verdict: only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`;
   it is not a sign-off.
-- ngspice, KLayout (with the kit's PCells), Magic and Netgen (through `signoff`), and the IHP SG13G2 kit
+- ngspice, KLayout (with the kit's PCells), Magic (for the LEF, and through `signoff`), Netgen (through `signoff`), and the IHP SG13G2 kit
   under `$PDK_ROOT` (`/opt/pdk`).
 - Python 3.11 for the virtual environment.
 
@@ -135,4 +136,5 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
+| `views/` | views of lp1m for the level above, generated (the LEF abstract) |
 | `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring) and the generators of committed files |
