@@ -116,8 +116,9 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
 
-Other targets: `make netlists`, `make gds`, `make views` (the xschem symbol of lp1m, `doc/lp1m.md`, section
-Views), `make rules` (the project's own layout rules of doc/layout_rules.md on both
+Other targets: `make netlists`, `make gds`, `make views` (the xschem symbol and the LEF abstract of lp1m,
+`doc/lp1m.md`, section Views; `make views/NAME` renews a committed copy), `make lef` (the LEF alone, written
+by Magic into build/lef), `make rules` (the project's own layout rules of doc/layout_rules.md on both
 cells), `make lock` (refreshes the locked copy of the specification
 from the project's lock folder; CI never runs it), `make clean`.
 
@@ -128,8 +129,8 @@ from the project's lock folder; CI never runs it), `make clean`.
   extracted netlists. The project never edits or wraps it. Its last line is the verdict: only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`;
   it is not a sign-off.
-- ngspice, KLayout (with the kit's PCells), Magic and Netgen (through `signoff`), and the IHP SG13G2 kit
-  under `$PDK_ROOT` (`/opt/pdk`).
+- ngspice, KLayout (with the kit's PCells), Magic (for the LEF, and through `signoff`), Netgen (through
+  `signoff`), and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`).
 - xschem, which reads the symbol of lp1m back in `make views` and the tests.
 - Python 3.11 for the virtual environment.
 
@@ -142,7 +143,7 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `designs/` | sizing and design files the build reads |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
-| `views/` | views of lp1m for other tools, generated and compared by `make views` |
+| `views/` | views of lp1m for the level above (xschem symbol, LEF), generated and compared by `make views` |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
 | `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring) and the generators of committed files |
