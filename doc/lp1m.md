@@ -134,54 +134,6 @@ of it to ground, until the loop bench puts the extracted capacitances on their o
 `signoff sim signoff/lp1m.toml ota_char --at cwire=0.53e-12` (2026-12-25) gives pm_dm 57.7 deg at ss_hot
 and pm_cm 55.5 deg at sf_hot, the worst corners.
 
-## Views
-
-### LEF
-
-`views/lp1m.lef` is the abstract that a place-and-route tool uses to put lp1m into a larger layout. Magic
-writes it from `build/gds/lp1m.gds` with the kit's technology file. `make lef` runs `scripts/lef.tcl` in
-`build/lef/magic` and writes `build/lef/lp1m.lef`, and `make views/lp1m.lef` copies it into the repository.
-The committed copy is generated and is not edited, and signoff's rebuilt check fails when it differs from the
-one just built.
-
-The macro is CLASS BLOCK, 521.32 um x 260.94 um with ORIGIN 0.13 0.13. That is 0.03 um more on each side
-than the GDS (521.26 um x 260.88 um), because Magic counts the p-well that it derives 0.13 um round the
-diffusion of the outer ptap ring, while the GDS ends at the ring's pSD edge 0.1 um out. The pins are in the
-order of the .subckt line:
-
-| pin | direction | use | Metal3 shape (um) |
-|---|---|---|---|
-| VDD | INOUT | POWER | (286.88, 206.87) to (287.18, 207.52) |
-| VSS | INOUT | GROUND | (282.08, 242.17) to (282.38, 242.82) |
-| INP | INPUT | SIGNAL | (286.28, 34.09) to (286.58, 34.74) |
-| INN | INPUT | SIGNAL | (285.68, 34.69) to (285.98, 35.34) |
-| OUTP | OUTPUT | SIGNAL | (280.88, 207.96) to (281.18, 208.61) |
-| OUTN | OUTPUT | SIGNAL | (283.28, 212.76) to (283.58, 213.41) |
-| IBIAS | INPUT | SIGNAL | (285.08, 35.29) to (285.38, 35.94) |
-
-Each pin is exactly the pin shape (Metal3.pin) under its label at the end of its net's trunk. All other
-metal, the rest of the pins' own nets included, lies under one obstruction a layer from Metal1 to TopMetal1
-(`lef write -hide -pinonly`), and Magic leaves one spacing of the layer free round each pin. The script
-fails and writes nothing when the GDS is missing or unreadable, or when a pin's label is missing, appears
-twice or has no pin shape at least 0.16 um wide under it. Any other label in the top cell is left out of the
-pins. `tests/test_lef.py` runs the script on a drawn block of 20 um x 10 um and compares the size, the pins
-and the obstructions with the drawn shapes.
-
-Note that no router can reach the pins yet. They lie inside the block under the Metal4 obstruction, and the
-Metal3 obstruction keeps only 0.21 um free round them. A test keeps this as a listed miss, and
-`signoff/pending` holds it until the layout brings the pins to the block's edge.
-
-`make lef`, then `signoff run signoff/lp1m.toml --only lef,rebuilt -v`, 2026-12-25 12:42 UTC:
-
-| check | item | result |
-|---|---|---|
-| lef | lp1m/size | 521.32 by 260.94 um |
-| lef | lp1m/pins | 7 pins |
-| lef | lp1m/cover | 0 pieces of metal under no PIN or OBS |
-| rebuilt | views/lp1m.lef | equals build/lef/lp1m.lef |
-
-No LEF is named for ota_fd, which is placed only inside lp1m.
-
 ## Operating point
 
 The op bench (`benches/op.sp`, `doc/op.md`) holds both inputs at VDD/2 from one source and feeds IBIAS from
@@ -662,6 +614,9 @@ margin than it has, and the design is not made weaker for that.
 | view | file | written by |
 |---|---|---|
 | xschem symbol | `views/lp1m.sym` | `scripts/xschem_symbol.py` from `build/netlist/lp1m.spice` |
+| LEF abstract | `views/lp1m.lef` | `scripts/lef.tcl` (Magic) from `build/gds/lp1m.gds` |
+
+### xschem symbol
 
 The symbol is a box with the inputs on the left, the outputs on the right, VDD on top and VSS below. Its
 pins are the ports of the `.subckt lp1m` line in their order, with the directions of the section Ports
@@ -691,6 +646,52 @@ pins in the netlist's order with their directions, the symbol's properties, and 
 the copy that xschem saves. No schematic `views/lp1m.sch` is kept, because the schematic of lp1m is its
 netlist template, and a drawn copy would be a second source of the same circuit. The committed symbol was
 written by `make views/lp1m.sym` (2026-12-25 12:37 UTC, xschem 3.4.7).
+
+### LEF
+
+`views/lp1m.lef` is the abstract that a place-and-route tool uses to put lp1m into a larger layout. Magic
+writes it from `build/gds/lp1m.gds` with the kit's technology file. `make lef` runs `scripts/lef.tcl` in
+`build/lef/magic` and writes `build/lef/lp1m.lef`, and `make views/lp1m.lef` copies it into the repository.
+The committed copy is generated and is not edited, and signoff's rebuilt check fails when it differs from the
+one just built.
+
+The macro is CLASS BLOCK, 521.32 um x 260.94 um with ORIGIN 0.13 0.13. That is 0.03 um more on each side
+than the GDS (521.26 um x 260.88 um), because Magic counts the p-well that it derives 0.13 um round the
+diffusion of the outer ptap ring, while the GDS ends at the ring's pSD edge 0.1 um out. The pins are in the
+order of the .subckt line:
+
+| pin | direction | use | Metal3 shape (um) |
+|---|---|---|---|
+| VDD | INOUT | POWER | (286.88, 206.87) to (287.18, 207.52) |
+| VSS | INOUT | GROUND | (282.08, 242.17) to (282.38, 242.82) |
+| INP | INPUT | SIGNAL | (286.28, 34.09) to (286.58, 34.74) |
+| INN | INPUT | SIGNAL | (285.68, 34.69) to (285.98, 35.34) |
+| OUTP | OUTPUT | SIGNAL | (280.88, 207.96) to (281.18, 208.61) |
+| OUTN | OUTPUT | SIGNAL | (283.28, 212.76) to (283.58, 213.41) |
+| IBIAS | INPUT | SIGNAL | (285.08, 35.29) to (285.38, 35.94) |
+
+Each pin is exactly the pin shape (Metal3.pin) under its label at the end of its net's trunk. All other
+metal, the rest of the pins' own nets included, lies under one obstruction a layer from Metal1 to TopMetal1
+(`lef write -hide -pinonly`), and Magic leaves one spacing of the layer free round each pin. The script
+fails and writes nothing when the GDS is missing or unreadable, or when a pin's label is missing, appears
+twice or has no pin shape at least 0.16 um wide under it. Any other label in the top cell is left out of the
+pins. `tests/test_lef.py` runs the script on a drawn block of 20 um x 10 um and compares the size, the pins
+and the obstructions with the drawn shapes.
+
+Note that no router can reach the pins yet. They lie inside the block under the Metal4 obstruction, and the
+Metal3 obstruction keeps only 0.21 um free round them. A test keeps this as a listed miss, and
+`signoff/pending` holds it until the layout brings the pins to the block's edge.
+
+`make lef`, then `signoff run signoff/lp1m.toml --only lef,rebuilt -v`, 2026-12-25 12:42 UTC:
+
+| check | item | result |
+|---|---|---|
+| lef | lp1m/size | 521.32 by 260.94 um |
+| lef | lp1m/pins | 7 pins |
+| lef | lp1m/cover | 0 pieces of metal under no PIN or OBS |
+| rebuilt | views/lp1m.lef | equals build/lef/lp1m.lef |
+
+No LEF is named for ota_fd, which is placed only inside lp1m.
 
 ## What is not characterised yet
 
