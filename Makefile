@@ -53,7 +53,7 @@ check-op: build/netlist/lp1m.spice build/netlist/ota_fd.spice | venv
 	@mkdir -p build/check
 	@$(STAGE) check-op bash -c 'signoff sim signoff/lp1m.toml op --schematic --corner tt --samples 0 --at schematic_probes=1 > build/check/op_tt.txt && $(PY) scripts/compare_op.py build/check/op_tt.txt'
 
-# The filter network's resistor noise by hand (ideal OTAs, compensated values of the design) against the noise
+# The filter network's resistor noise in closed form (ideal OTAs, compensated values of the design) against the noise
 # bench's deck and post-script on a build of the same network with controlled-source OTAs and ideal R and C
 # (benches/lp1m_vcvs.spice), in total and for each resistor, within 1%.
 check-noise: build/lp1m.json | venv

@@ -1,4 +1,4 @@
-"""Resistor noise of lp1m by hand."""
+"""Resistor noise of lp1m in closed form."""
 
 import argparse
 import json
@@ -173,7 +173,7 @@ def main(argv=None):
         print(f"noise_hand: error: --tolerance {args.tolerance:g} is not in (0, {TOLERANCE_MAX:g}]", file=sys.stderr)
         return 2
 
-    # by hand
+    # closed form
     try:
         values = read_design(args.design, args.values)
     except InputError as error:
@@ -201,7 +201,7 @@ def main(argv=None):
         return 2
     rows, worst, ok = compare(hand, simulated, args.tolerance)
     for name, by_hand, by_deck, off in rows:
-        print(f"{name}: {by_hand:.6g} by hand, {by_deck:.6g} from the deck ({100 * off:+.3f}%)")
+        print(f"{name}: {by_hand:.6g} in closed form, {by_deck:.6g} from the deck ({100 * off:+.3f}%)")
     print(f"largest difference {100 * worst[3]:+.3f}% in {worst[0]}, {'within' if ok else 'outside'} "
           f"{100 * args.tolerance:g}%")
     return 0 if ok else 1

@@ -48,7 +48,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--runs", default="build/signoff/lp1m/spec/noise", help="the noise bench's run folders")
     parser.add_argument("--corners", default="tt,ss_hot")
-    parser.add_argument("--design", default="designs/lp1m.json", help="for the resistors' density by hand")
+    parser.add_argument("--design", default="designs/lp1m.json", help="for the resistors' density in closed form")
     parser.add_argument("-o", "--output", default="doc/lp1m_noise.png")
     args = parser.parse_args(argv)
 

@@ -446,7 +446,7 @@ within 1e-12. The post-script therefore sums the sources and leaves the device t
 `tests/test_noise_figures.py` runs one rppd segment alone in ngspice. Its sources give 4kTR within 0.1%,
 with R from the same run's AC impedance (1801.50 ohm, the segment of the Elements table).
 
-### Second method: the resistors by hand
+### Second method: the resistors in closed form
 
 `scripts/noise_hand.py` computes the output noise of the filter's resistors with ideal OTAs. In the half
 circuit, Rin, R12 and Rq inject their noise current into OTA1's virtual ground as the input does, so each
@@ -472,7 +472,7 @@ fails when the total or the figure of any resistor differs from the hand figure 
 of 2 in power moves the rms by 29% or 41%, so the check fails a resistor counted on one half only.
 On 2026-12-25 12:06 UTC:
 
-| figure | by hand | controlled-source build | difference |
+| figure | closed form | controlled-source build | difference |
 |---|---|---|---|
 | vn_rin_uvrms | 22.3875 | 22.3813 | −0.028% |
 | vn_rq_uvrms | 26.2975 | 26.2902 | −0.028% |
@@ -480,7 +480,7 @@ On 2026-12-25 12:06 UTC:
 | vn_r21_uvrms | 34.7076 | 34.6931 | −0.042% |
 | vn_uvrms | 53.8384 | 53.8319 | −0.012% |
 
-The figures of each resistor end at 1.995 MHz on the build and at 2 MHz by hand, which accounts for most
+The figures of each resistor end at 1.995 MHz on the build and at 2 MHz in the closed form, which accounts for most
 of their −0.03%. The hand figure covers the resistors only. The OTAs' noise rests on the kit's PSP models,
 and no second method checks it.
 
