@@ -10,7 +10,6 @@ as a table, and writes the command and the date (UTC) into the figure's caption 
 
 import argparse
 import shlex
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -23,6 +22,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+from run_record import post_figures, revision  # noqa: E402
 import fit_pair  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold")
@@ -31,28 +31,7 @@ RUN_COMMANDS = {"lp1m": "signoff run signoff/lp1m.toml", "lp1m.sim.ac": "signoff
 
 
 def figures(path: Path) -> dict:
-    """The post-script's 'name = number' lines of one run."""
-    out = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals:
-            raise ValueError(f"{path}:{number}: not 'name = number': {line!r}")
-        out[name] = float(value)
-    missing = [name for name in COLUMNS if name not in out]
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}; did the post-script pass?")
-    return out
-
-
-def revision() -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
-                              cwd=ROOT)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True, cwd=ROOT)
-    except (OSError, subprocess.CalledProcessError):
-        return "no git revision"
-    return f"commit {head.stdout.strip()}{'+changes' if dirty.stdout.strip() else ''}"
+    return post_figures(path, COLUMNS)
 
 
 def main(argv=None) -> int:

@@ -5,7 +5,6 @@ import argparse
 import math
 import re
 import shlex
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -17,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+from run_record import revision  # noqa: E402
 sys.path.insert(0, str(ROOT / "scripts"))
 import noise_figures  # noqa: E402
 import noise_hand  # noqa: E402
@@ -31,17 +31,6 @@ def run_total(folder: Path) -> float:
     if len(found) != 1:
         raise ValueError(f"{folder / 'run.log'}: {len(found)} lines of vn_uvrms, not one")
     return float(found[0])
-
-
-def revision() -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
-                              cwd=ROOT)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True, cwd=ROOT)
-    except (OSError, subprocess.CalledProcessError):
-        return "no git revision"
-    return f"commit {head.stdout.strip()}{'+changes' if dirty.stdout.strip() else ''}"
 
 
 def main(argv=None) -> int:

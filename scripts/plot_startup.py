@@ -11,7 +11,6 @@ caption and the PNG's metadata.
 
 import argparse
 import shlex
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -23,6 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+from run_record import post_figures, revision  # noqa: E402
 import startup_figures  # noqa: E402
 
 GATED = ("vocm_err_mv", "vod_err_mv", "outp_pp_mv", "outn_pp_mv", "settle_err_pct")
@@ -30,28 +30,7 @@ RUN_COMMANDS = {"lp1m": "signoff run signoff/lp1m.toml", "lp1m.sim.startup": "si
 
 
 def figures(path: Path) -> dict:
-    """The post-script's 'name = number' lines of one run."""
-    out = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals:
-            raise ValueError(f"{path}:{number}: not 'name = number': {line!r}")
-        out[name] = float(value)
-    missing = [name for name in GATED if name not in out]
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}; did the post-script pass?")
-    return out
-
-
-def revision() -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
-                              cwd=ROOT)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True, cwd=ROOT)
-    except (OSError, subprocess.CalledProcessError):
-        return "no git revision"
-    return f"commit {head.stdout.strip()}{'+changes' if dirty.stdout.strip() else ''}"
+    return post_figures(path, GATED)
 
 
 def main(argv=None) -> int:
