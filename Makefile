@@ -14,7 +14,7 @@ LOCK_DIR ?= ../shared/lock
 # The MFB GB-compensation thesis as text; only `make design-b-fixture` reads it, never CI.
 THESIS_TXT ?= ../shared/references/gain-bandwidth-compensation-of-mfb-lowpass-thesis.txt
 
-.PHONY: all venv design check-design check-ota check-op check-noise check-startup check-wiring netlists gds rules signoff test pytest lock design-b-fixture gmid clean
+.PHONY: all venv design check-design check-ota check-op check-noise check-startup check-wiring check-va va va-params netlists gds rules signoff test pytest lock design-b-fixture gmid clean
 .DELETE_ON_ERROR:
 
 all: design signoff
@@ -123,6 +123,23 @@ gmid: build/gmid/manifest.json
 build/gmid/manifest.json: boxbiq/ota/gmid.py $(KIT_MODELS) | venv
 	@$(STAGE) gmid $(PY) -m boxbiq.ota.gmid $(@D) --jobs $(GMID_JOBS)
 
+# The Verilog-A model of lp1m for system simulation. views/lp1m.va is committed: `make va-params` writes it anew
+# from the last `signoff run signoff/lp1m.toml`, and check-va compares it with that run.
+# openvaf compiles for the host's CPU by default, so the target CPU is set to generic.
+OPENVAF ?= openvaf
+va: build/views/lp1m.osdi
+build/views/lp1m.osdi: views/lp1m.va
+	@mkdir -p $(@D)
+	@$(STAGE) va $(OPENVAF) --target_cpu generic -o $@ $<
+va-params: | venv
+	$(PY) scripts/va_params.py
+
+# The model in the ac, op and noise benches' own decks at tt against the extracted lp1m's figures of the last
+# `signoff run signoff/lp1m.toml`: f0, Q, gain and supply current within 0.5%, noise within 1%, output common
+# mode within 5 mV.
+check-va: build/views/lp1m.osdi build/netlist/lp1m_bench.spice | venv
+	@$(STAGE) check-va $(PY) scripts/compare_va.py --run build/check/va
+
 # The project's own layout rules (rules/*.py) on both cells; each exits non-zero on a violation or on an input
 # it can't read. They add to the kit's deck, which signoff runs. The whole target has 2 minutes.
 RULES := guard_ring latchup wide_space
@@ -139,7 +156,7 @@ pytest: venv
 	@$(STAGE) pytest $(PY) -m pytest -q
 
 test: pytest
-	@$(MAKE) --no-print-directory all rules check-design check-ota check-op check-noise check-startup check-wiring
+	@$(MAKE) --no-print-directory all rules check-design check-ota check-op check-noise check-startup check-wiring check-va
 
 lock:
 	rsync -rl --exclude pending $(LOCK_DIR)/ .
