@@ -44,6 +44,11 @@ Built so far:
   at 100 kHz, with harmonics 2 to 9 of the differential output from a DFT over two whole periods, checked
   against a behavioural cubic of known HD3 (`tests/test_thd_deck.py`). The thd row holds at all five
   corners on the extracted lp1m (−85.1 dBc at ss_hot, the worst);
+- the Verilog-A model of lp1m (`views/lp1m.va`, `doc/lp1m.md`, section Views): a behavioural lowpass with
+  the extracted block's f0, Q, gain, output common mode, supply current and noise at tt, written by
+  `scripts/va_params.py` from the last `signoff run` and compiled by openvaf (`make va`). `make check-va`
+  runs the ac, op and noise benches' decks on it and holds it to the same run's figures within 0.5% (noise
+  1%, common mode 5 mV);
 - the crossings study (`doc/crossings.md`): op, ac and loop of the extracted lp1m, run once outside CI at
   the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, the passives
   against the transistors), with start-up and noise beside them.
@@ -109,13 +114,14 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 ## The two commands
 
     make          # the main job: builds every netlist and layout from source, then `signoff run signoff/lp1m.toml`
-    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-noise, check-startup and check-wiring
+    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-noise, check-startup, check-wiring and check-va
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
 
 Other targets: `make netlists`, `make gds`, `make rules` (the project's own layout rules of doc/layout_rules.md on both
-cells), `make lock` (refreshes the locked copy of the specification
+cells), `make va` (the Verilog-A model into `build/views/lp1m.osdi`), `make va-params` (`views/lp1m.va` anew
+from the last `signoff run`), `make lock` (refreshes the locked copy of the specification
 from the project's lock folder; CI never runs it), `make clean`.
 
 ## Tools the project needs
@@ -127,6 +133,7 @@ from the project's lock folder; CI never runs it), `make clean`.
   it is not a sign-off.
 - ngspice, KLayout (with the kit's PCells), Magic and Netgen (through `signoff`), and the IHP SG13G2 kit
   under `$PDK_ROOT` (`/opt/pdk`).
+- openvaf, which compiles the Verilog-A model for ngspice.
 - Python 3.11 for the virtual environment.
 
 ## Layout of the repository
@@ -140,4 +147,5 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
-| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring) and the generators of committed files |
+| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring, check-va) and the generators of committed files |
+| `views/` | views of lp1m for other tools: the Verilog-A model |

@@ -578,6 +578,80 @@ long or one or three periods short, another input amplitude, a dead output, and 
 `tests/test_thd_deck.py` also runs a first-order stage of 5 us, which has not settled by 10 us and gives
 no figure.
 
+## Views
+
+### Verilog-A model
+
+`views/lp1m.va` is a behavioural model of lp1m for system simulation. It is never a signed-off view. The
+module lp1m has the block's pins in the netlist's order (VDD VSS INP INN OUTP OUTN IBIAS). Two integrators
+in a loop give the differential output the second-order lowpass response of the extracted lp1m at tt.
+Each output is driven through 1 ohm from VDD/2 + vocm_offset_v, plus or minus half the differential
+output. Into the bench's loads the 1 ohm lowers the gain by 0.01% and adds a pole at 159 GHz, so f0 and Q
+do not move measurably. VDD draws idd_a into VSS, and IBIAS is 82 kOhm to VSS, which sinks the benches'
+10 uA at the 0.82 V of the block's bias diode. IBIAS must sink the current, because an ideal current source
+into an open pin leaves ngspice without a DC solution. idd_a is the supply_current row less these 10 uA,
+so a bench that feeds IBIAS from VDD, as the op bench does, reads the block's figure. The inputs draw no
+current, while the block's inputs each see Rin (14.4 kOhm) into OTA1's virtual ground.
+
+The noise is a flat input-referred density, noise_in_v_rthz, ahead of the filter. It is chosen so that the
+output noise integrated over 10 kHz to 2 MHz equals the noise row at tt. The block's flicker noise is not
+modelled. At 10 kHz the model gives 73 nV/rtHz at the output where the block gives 159 nV/rtHz, and at
+1 MHz 52 nV/rtHz where the block gives 51.
+
+`scripts/va_params.py` writes the model from the figures of the extracted lp1m at tt that `signoff run
+signoff/lp1m.toml` leaves in `build/signoff/lp1m/spec/values.csv`. The output_cm row holds only the size
+of the offset, so the sign is taken from the op bench's outputs in the same run
+(`build/signoff/lp1m/spec/op/tt/op_raw.txt`). The script fails when a row or its tt entry is missing, when
+a value is not a number or has another unit, or when the two files disagree. `make va-params` runs it, and
+the model's first lines name the run. The present model comes from the run of 2026-12-25 12:38 UTC:
+
+| parameter | value | from |
+|---|---|---|
+| f0_hz | 1000661.569 | 1 MHz × (1 + f0_error/100), f0_error +0.0662% |
+| q | 0.710656762 | q |
+| gain_db | −0.01285 | passband_gain |
+| vocm_offset_v | +0.01764 | output_cm (17.64 mV), outputs above VDD/2 |
+| idd_a | 705.45e-6 | supply_current (0.7154 mA) less 10 uA |
+| noise_in_v_rthz | 73.31e-9 | noise (75.58 uVrms) |
+| rout_ohm | 1 | fixed |
+| rbias_ohm | 82e3 | fixed |
+
+f0_hz is not exactly the block's fitted f0. At tt the ac bench predicts 999994.87 Hz rather than 1 MHz,
+because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 1000656.43
+Hz.
+
+You compile the model with `make va`, which writes `build/views/lp1m.osdi` with openvaf. ngspice must load
+the library before it reads the netlist, either with `pre_osdi` in a `.control` block of the deck (a
+relative path is taken from the deck's folder) or with an `osdi` line in `.spiceinit`, as the kit loads its
+PSP and r3_cmc models. `benches/lp1m_va.spice` wraps the model in a subcircuit lp1m with the block's pins,
+so a deck in the project's root takes the model in place of the block with
+
+    .control
+    pre_osdi build/views/lp1m.osdi
+    .endc
+    .include benches/lp1m_va.spice
+    Xfilter vdd 0 inp inn outp outn ib lp1m
+
+Other values go on the wrapper's `.model lp1m_va lp1m` line (for example `f0_hz=1.02e6`).
+
+`make check-va`, part of `make test`, runs the ac, op and noise benches' own decks and post-scripts at tt
+with the model in lp1m's place (`scripts/compare_va.py`) and compares the figures with those of the same
+run. f0, Q, |H(0)| and the supply current must agree within 0.5%, the noise within 1%, and the output
+common mode within 5 mV (`make va check-va` after that run, 2026-12-25 12:50 UTC):
+
+| figure | model | extracted lp1m | difference |
+|---|---|---|---|
+| f0 (Hz) | 1000661.57 | 1000656.43 | +0.0005% |
+| Q | 0.710657 | 0.710657 | 0.0000% |
+| gain (dB) | −0.01372 | −0.01285 | −0.0100% in \|H(0)\| |
+| output common mode − VDD/2 (mV) | +17.640 | +17.640 | 0.000 mV |
+| supply current (mA) | 0.71545 | 0.71545 | 0.0000% |
+| noise, 10 kHz to 2 MHz (uVrms) | 75.565 | 75.583 | −0.024% |
+
+The gain and the noise differ by the 1 ohm into 20 kOhm. `tests/test_va.py` builds the model from the same
+template with f0 off by 2%, by 0.6% either way and by 0.4%, and with the offset on the other side of
+VDD/2. All but the 0.4% case fail the comparison.
+
 ## Planted faults
 
 `signoff run` plants six faults in copies of the project and checks that a row catches each
