@@ -47,8 +47,15 @@ Built so far:
 - the crossings study (`doc/crossings.md`): op, ac and loop of the extracted lp1m, run once outside CI at
   the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, the passives
   against the transistors), with start-up, noise and THD beside them;
-- the xschem symbol of lp1m (`views/lp1m.sym`, `doc/lp1m.md`, section Views), written from the netlist's
-  port list by `make views`, which `make` runs.
+- the views of lp1m (`doc/lp1m.md`, section Views), which `make views` writes and `make` runs:
+  - the xschem symbol (`views/lp1m.sym`), written from the netlist's port list;
+  - the LEF abstract (`views/lp1m.lef`), written by Magic from the GDS, which signoff's lef and rebuilt
+    checks hold;
+  - the Verilog-A model (`views/lp1m.va`), a behavioural lowpass with
+    the extracted block's f0, Q, gain, output common mode, supply current and noise at tt, written by
+    `scripts/va_params.py` from the last `signoff run` and compiled by openvaf (`make va`). `make check-va`
+    runs the ac, op and noise benches' decks on it and holds it to the same run's figures within 0.5% (noise
+    1%, common mode 5 mV).
 
 Each part of the plan that is not built, and every figure not yet met, is a row of `signoff/pending`,
 which CI prints. `signoff run signoff/lp1m.toml` ends SIGNOFF OPEN: nothing is signed off yet.
@@ -111,14 +118,15 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 ## The two commands
 
     make          # the main job: builds every netlist, layout and view from source, then `signoff run signoff/lp1m.toml`
-    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-noise, check-startup and check-wiring
+    make test     # the tests (pytest), the same chain and `signoff run`, then the layout rules, check-design, check-ota, check-op, check-noise, check-startup, check-wiring and check-va
 
 `make` sets up everything it needs itself: a virtual environment in `.venv` with the pinned packages of
 `pyproject.toml`. Each stage prints its wall time, kept in `build/stage-times.txt`.
 
 Other targets: `make netlists`, `make gds`, `make views` (the xschem symbol and the LEF abstract of lp1m,
 `doc/lp1m.md`, section Views; `make views/NAME` renews a committed copy), `make lef` (the LEF alone, written
-by Magic into build/lef), `make rules` (the project's own layout rules of doc/layout_rules.md on both
+by Magic into build/lef), `make va` (the Verilog-A model into `build/views/lp1m.osdi`), `make va-params`
+(`views/lp1m.va` anew from the last `signoff run`), `make rules` (the project's own layout rules of doc/layout_rules.md on both
 cells), `make lock` (refreshes the locked copy of the specification
 from the project's lock folder; CI never runs it), `make clean`.
 
@@ -132,6 +140,7 @@ from the project's lock folder; CI never runs it), `make clean`.
 - ngspice, KLayout (with the kit's PCells), Magic (for the LEF, and through `signoff`), Netgen (through
   `signoff`), and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`).
 - xschem, which reads the symbol of lp1m back in `make views` and the tests.
+- openvaf, which compiles the Verilog-A model for ngspice.
 - Python 3.11 for the virtual environment.
 
 ## Layout of the repository
@@ -143,7 +152,7 @@ from the project's lock folder; CI never runs it), `make clean`.
 | `designs/` | sizing and design files the build reads |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification, the pending list |
-| `views/` | views of lp1m for the level above (xschem symbol, LEF), generated and compared by `make views` |
+| `views/` | views of lp1m for the level above (xschem symbol, LEF, Verilog-A model), generated from the build |
 | `doc/` | characterisation reports and the design review |
 | `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
-| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring) and the generators of committed files |
+| `scripts/` | the Makefile's helpers, its checks (check-design, check-ota, check-op, check-noise, check-startup, check-wiring, check-va) and the generators of committed files |
