@@ -22,6 +22,8 @@ CASES = ROOT / "tests" / "cases" / "layout_lp1m"
 BLOCK = CASES / "block.json"                         # the block section the layout is drawn from here
 PDK_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 RES_MARKER = (128, 0)                                # the rppd PCell's body marker: w x l
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS"]
+MAGIC_WELL = 130                                     # nm of p-well that Magic derives round diffusion
 
 
 def klayout_binary() -> str:
@@ -172,17 +174,47 @@ def test_laygo2_and_klayout_engines_draw_the_same_gds(built):
     assert a_texts == b_texts
 
 
-def test_ports_are_labelled_on_metal_in_the_top_cell(built):
-    ly, top = _top(built["gds"]["laygo2"])
-    texts = [s.text for s in top.shapes(ly.find_layer(30, 25)).each() if s.is_text()]
+def _pins(gds: Path) -> dict[str, list[kdb.Box]]:
+    """Each top-cell text on Metal3 (30/25) with the pin shapes (30/2) under it; the text must sit on metal."""
+    ly, top = _top(gds)
     metal = kdb.Region(top.begin_shapes_rec(ly.find_layer(30, 0)))
-    pins = kdb.Region(top.shapes(ly.find_layer(30, 2)))
-    names = []
-    for t in texts:
-        p = kdb.Box(t.trans.disp.x - 1, t.trans.disp.y - 1, t.trans.disp.x + 1, t.trans.disp.y + 1)
-        assert not metal.interacting(kdb.Region(p)).is_empty() and not pins.interacting(kdb.Region(p)).is_empty()
-        names.append(t.string)
-    assert sorted(names) == sorted(["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS"])
+    shapes = kdb.Region(top.shapes(ly.find_layer(30, 2)))
+    found: dict[str, list[kdb.Box]] = {}
+    for shape in top.shapes(ly.find_layer(30, 25)).each():
+        if not shape.is_text():
+            continue
+        p = shape.text.trans.disp
+        spot = kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+        assert not metal.interacting(spot).is_empty(), shape.text.string
+        found.setdefault(shape.text.string, []).extend(b.bbox() for b in shapes.interacting(spot).each())
+    return found
+
+
+def test_each_port_is_labelled_once_on_its_pin_shape(built):
+    ly, top = _top(built["gds"]["laygo2"])
+    pins = _pins(built["gds"]["laygo2"])
+    assert sorted(pins) == sorted(PORTS)
+    assert all(len(boxes) == 1 for boxes in pins.values()), pins
+    texts = [s.text.string for s in top.shapes(ly.find_layer(30, 25)).each() if s.is_text()]
+    assert sorted(texts) == sorted(PORTS)
+    assert top.shapes(ly.find_layer(30, 2)).size() == len(PORTS)
+
+
+def test_each_port_pin_reaches_the_outline(built):
+    """Magic's LEF outline is the p-well it derives 0.13 um round the ring's diffusion; every pin shape
+    must touch its top or bottom edge from inside, on the port's own trunk."""
+    ly, top = _top(built["gds"]["laygo2"])
+    ring = kdb.Region(top.shapes(ly.find_layer(1, 0))).bbox()
+    outline = ring.enlarged(MAGIC_WELL, MAGIC_WELL)
+    trunks = kdb.Region(top.shapes(ly.find_layer(30, 0)))
+    edges = {}
+    for name, (box,) in _pins(built["gds"]["laygo2"]).items():
+        assert outline.contains(box.p1) and outline.contains(box.p2), (name, box)
+        assert box.bottom == outline.bottom or box.top == outline.top, (name, box, outline)
+        assert (kdb.Region(box) - trunks).is_empty(), name
+        edges[name] = "bottom" if box.bottom == outline.bottom else "top"
+    assert edges == {label["net"]: label["edge"] for label in built["placement"]["labels"]}
+    assert edges["INP"] == edges["INN"] and edges["OUTP"] == edges["OUTN"]
 
 
 def test_outer_ring_is_closed_round_everything(built):
@@ -191,7 +223,8 @@ def test_outer_ring_is_closed_round_everything(built):
     rings = [p for p in activ.each() if p.holes() == 1]
     assert len(rings) == 1
     hole = kdb.Polygon(list(rings[0].each_point_hole(0))).bbox()
-    assert rings[0].bbox().enlarged(100, 100) == top.bbox()          # pSD over the ring's Activ
+    pins = kdb.Region(top.shapes(ly.find_layer(30, 2))).bbox()
+    assert rings[0].bbox().enlarged(100, 100) + pins == top.bbox()   # pSD over the ring's Activ, pins past it
     for inst in top.each_inst():
         if inst.cell.name.startswith("lp1m_via"):
             continue                                                 # the VSS trunk's vias down to the ring
@@ -322,3 +355,48 @@ def test_bias_rows_sit_in_closed_rings_of_their_own_kind(built):
         assert hole.contains(box.p1) and hole.contains(box.p2), cell.name
         gaps = (box.left - hole.left, hole.right - box.right, box.bottom - hole.bottom, hole.top - box.top)
         assert max(gaps) <= 10_000, (cell.name, gaps)
+
+
+@pytest.mark.parametrize("top, edge", [(29_990, "top"), (30_010, "bottom")])
+def test_a_port_takes_the_shorter_way_to_the_edge(top, edge):
+    from boxbiq.layout import lp1m_plan
+    ways = lp1m_plan.edge_ways(["A"], {"A": 0}, {"A": (10_000, 20_000)}, 0, top)
+    assert ways == {"A": edge}
+
+
+@pytest.mark.parametrize("top, edge", [(39_990, "top"), (40_010, "bottom")])
+def test_a_run_beside_another_trunk_counts_twice(top, edge):
+    from boxbiq.layout import lp1m_plan
+    trunk_x = {"A": 0, "B": lp1m_plan.TRACK_P, "C": -2 * lp1m_plan.TRACK_P}
+    spans = {"A": (10_000, 20_000), "B": (0, 10_000), "C": (0, 10_000)}
+    assert lp1m_plan.edge_ways(["A"], trunk_x, spans, 0, top) == {"A": edge}
+
+
+@pytest.mark.parametrize("spans, edge", [({"INP": (10_000, 10_000), "INN": (29_000, 29_000)}, "bottom"),
+                                         ({"INP": (30_000, 30_000), "INN": (11_000, 11_000)}, "top")])
+def test_the_ports_of_a_pair_go_the_same_way(spans, edge):
+    from boxbiq.layout import lp1m_plan
+    ways = lp1m_plan.edge_ways(["INP", "INN"], {"INP": 0, "INN": 10_000}, spans, 0, 40_000)
+    assert ways == {"INP": edge, "INN": edge}
+
+
+@pytest.mark.parametrize("edge, box, end", [("bottom", [-150, -130, 150, 520], 20),
+                                            ("top", [-150, 29_480, 150, 30_130], 29_980)])
+def test_a_pin_lies_at_the_edge_on_its_trunk(edge, box, end):
+    from boxbiq.layout import lp1m_plan
+    pin = lp1m_plan.edge_pin("A", edge, {"A": 0}, {"A": (10_000, 20_000)}, [0, 0, 50_000, 30_000], [], {})
+    assert pin["label"]["box"] == box and pin["end"] == end
+    assert box[1] < pin["label"]["y"] - lp1m_plan.TRACK_W // 2 < box[3]
+
+
+@pytest.mark.parametrize("x, fails", [(350, True), (360, False), (-1350, True), (-1360, False)])
+def test_an_instance_in_the_way_of_a_trunk_is_refused(x, fails):
+    from boxbiq.layout import lp1m_plan
+    tinfo = {"block": {"bbox": [0, 0, 1000, 1000], "pins": []}}
+    instances = [dict(name="I_BLOCK", template="block", x=x, y=5_000, mirror=False)]
+    args = ("A", "bottom", {"A": 0}, {"A": (10_000, 20_000)}, [0, 0, 50_000, 30_000], instances, tinfo)
+    if fails:
+        with pytest.raises(lp1m_plan.PlanError, match="the trunk of A can't reach the bottom edge: I_BLOCK"):
+            lp1m_plan.edge_pin(*args)
+    else:
+        assert lp1m_plan.edge_pin(*args)["end"] == 20

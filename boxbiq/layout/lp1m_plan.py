@@ -7,6 +7,7 @@ Lengths are integer nm; the block's outer ptap ring starts at (0, 0).
 from __future__ import annotations
 
 import hashlib
+import itertools
 import json
 import math
 import random
@@ -32,6 +33,10 @@ CH_MARGIN = 900        # a channel's first track to the blocks it serves
 PACK_GAP = 900         # two wires on one track: ends this far apart (600 space after the 150 ends)
 STUB_PITCH = 700       # stubs leaving one device row
 VSS_VIAS = 5           # Via1 cuts from the VSS trunk down to the outer ring
+PIN_LENGTH = 650       # a port's Metal3 pin shape along its trunk: 0.3 x 0.65 um
+# Magic's LEF outline is the p-well it derives 0.13 um round diffusion (grow 130 in the kit's cifinput), so
+# the pins go this far past the ring's Activ to touch the macro's edge.
+PIN_OUT = 130
 
 _STRING = re.compile(r'string\("(\w+)",\s*"(\w+)",\s*"(\w+)",\s*(res\.(\w+)|vcm)\)')
 _BANK = re.compile(r'bank\("(\w+)",\s*"(\w+)",\s*"(\w+)",\s*cap\.(\w+)\.units\)')
@@ -566,8 +571,6 @@ def place(design: dict, tinfo: dict, ckt: dict | None = None) -> dict:
 
     # the outer ring and the cell's size
     top = max(y_cap + uy0 + (side - 1) * py + uh, right_top)
-    label_top = max(max(y for y, _ in s) for s in stops.values() if s) + 2 * plan.LABEL_RUN
-    top = max(top, label_top)
     right = max(b.x + b.width for blocks, _, _ in placed_tiers for b in blocks)
     inner = [RING_W, RING_W, right + RING_GAP, top + RING_GAP]
     inner = [v + (-v) % 10 for v in inner]
@@ -579,17 +582,18 @@ def place(design: dict, tinfo: dict, ckt: dict | None = None) -> dict:
     ring_xs = [tx + (k - VSS_VIAS // 2) * 600 for k in range(VSS_VIAS)]
     routes.append(dict(net="VSS", grid="m12", points=[[x, y_ring] for x in ring_xs], vias=[True] * VSS_VIAS))
 
-    # trunks, and the port labels on them
+    # trunks, and the port pins at the block's edge
+    spans = {net: (min(y for y, _ in stops[net]), max(y for y, _ in stops[net])) for net in trunk_nets}
+    ports = [net for net in trunk_nets if net in ckt["ports"]]
+    ways = edge_ways(ports, trunk_x, spans, outer[1] - PIN_OUT, outer[3] + PIN_OUT)
     labels = []
     for net in trunk_nets:
         ys = sorted({y for y, _ in stops[net]})
         via_at = {y for y, g in stops[net] if g == "m23"}
         if net in ckt["ports"]:
-            ys.append(ys[-1] + plan.LABEL_RUN)
-            t = ys[-1]
-            labels.append(dict(net=net, layer="Metal3", x=trunk_x[net], y=t,
-                               box=[trunk_x[net] - TRACK_W // 2, t - plan.LABEL_RUN // 2, trunk_x[net] + TRACK_W // 2,
-                                    t + plan.WIRE_EXT]))
+            pin = edge_pin(net, ways[net], trunk_x, spans, outer, instances, tinfo)
+            ys = sorted(ys + [pin["end"]])
+            labels.append(pin["label"])
         if len(ys) == 1:
             ys = [ys[0], ys[0]]
         routes.append(dict(net=net, grid="m23", points=[[trunk_x[net], y] for y in ys], vias=[y in via_at for y in ys]))
@@ -616,6 +620,58 @@ def place(design: dict, tinfo: dict, ckt: dict | None = None) -> dict:
     )
     plan.check_shorts(placement, tinfo)
     return placement
+
+
+def _beside(x: int, low: int, high: int, trunk_x: dict, spans: dict) -> int:
+    """Length of the column x from low to high that runs next to another net's trunk."""
+    length = 0
+    for net, tx in trunk_x.items():
+        if abs(tx - x) == TRACK_P:
+            length += max(0, min(high, spans[net][1]) - max(low, spans[net][0]))
+    return length
+
+
+def edge_ways(ports: list[str], trunk_x: dict, spans: dict, bottom: int, top: int) -> dict[str, str]:
+    """Top or bottom edge for each port's trunk. The choice adds the least new trunk, where a run beside
+    another trunk (the ports' new runs included) counts twice, so that the ports get little wiring and
+    coupling. The two ports of a differential pair go the same way, to load them alike."""
+    groups = []
+    for net in ports:
+        pair = net[:-1] + {"P": "N", "N": "P"}.get(net[-1], "")
+        if pair in ports and pair < net:
+            continue
+        groups.append([net, pair] if pair in ports else [net])
+    best = None
+    for ways in itertools.product(("bottom", "top"), repeat=len(groups)):
+        runs = {net: (bottom, spans[net][0]) if way == "bottom" else (spans[net][1], top)
+                for group, way in zip(groups, ways) for net in group}
+        reach = dict(spans, **{net: (min(run[0], spans[net][0]), max(run[1], spans[net][1])) for net, run in runs.items()})
+        cost = sum(high - low + _beside(trunk_x[net], low, high, trunk_x, reach) for net, (low, high) in runs.items())
+        if best is None or cost < best[0]:
+            best = (cost, {net: way for group, way in zip(groups, ways) for net in group})
+    return best[1]
+
+
+def edge_pin(net: str, edge: str, trunk_x: dict, spans: dict, outer: list, instances: list, tinfo: dict) -> dict:
+    """The end of a port's trunk on the top or bottom edge, and its pin shape and label there."""
+    x = trunk_x[net]
+    if edge == "bottom":
+        y = outer[1] - PIN_OUT
+        run, box, end = (y, spans[net][0]), [x - TRACK_W // 2, y, x + TRACK_W // 2, y + PIN_LENGTH], y + plan.WIRE_EXT
+    else:
+        y = outer[3] + PIN_OUT
+        run, box, end = (spans[net][1], y), [x - TRACK_W // 2, y - PIN_LENGTH, x + TRACK_W // 2, y], y - plan.WIRE_EXT
+
+    # check that no instance stands in the column
+    column = (x - TRACK_W // 2 - 210, run[0], x + TRACK_W // 2 + 210, run[1])
+    for inst in instances:
+        w, h = _size(tinfo, inst["template"])
+        if inst["x"] < column[2] and column[0] < inst["x"] + w and inst["y"] < column[3] and column[1] < inst["y"] + h:
+            raise PlanError(f"the trunk of {net} can't reach the {edge} edge: {inst['name']} is in its way")
+
+    # the engines put the text TRACK_W / 2 below y: at the pin shape's centre
+    label = dict(net=net, layer="Metal3", x=x, y=(box[1] + box[3]) // 2 + TRACK_W // 2, box=box, edge=edge)
+    return dict(end=end, label=label)
 
 
 def ring_shapes(outer, inner) -> list[dict]:
