@@ -240,10 +240,19 @@ def test_pins_at_the_edge_are_open(clean):
     assert closed_pins(read_lef(clean)) == []
 
 
-@pytest.mark.xfail(strict=True, reason="lp1m's pins are 0.3 x 0.65 um Metal3 shapes at its trunk ends, inside the "
-                   "block: the abstract keeps one Metal3 spacing free round each and lays one Metal4 obstruction "
-                   "over the whole block, so a router reaches none of them; pins at the block's edge are a layout "
-                   "change")
+@pytest.mark.parametrize("inset_um, closed", [(0.0, []), (0.01, ["INP"])])
+def test_a_pin_just_inside_the_edge_under_the_next_metal_is_closed(tmp_path, inset_um, closed):
+    pins = []
+    for pin in PINS:
+        if pin[0] == "INP":
+            (x1, y1, x2, y2), (s1, t1, s2, t2) = pin[4], pin[5]
+            pin = (*pin[:4], (x1 + inset_um, y1, x2, y2), (s1 + inset_um, t1, s2 + inset_um, t2))
+        pins.append(pin)
+    result = run_script(write_block(tmp_path / "lp1m.gds", pins=pins), tmp_path / "lp1m.lef")
+    assert result.returncode == 0
+    assert closed_pins(read_lef(tmp_path / "lp1m.lef")) == closed
+
+
 def test_every_pin_of_lp1m_is_at_the_edge_or_open_from_above():
     closed = closed_pins(read_lef(ROOT / "views" / "lp1m.lef"))
     assert not closed, f"pins under the next metal's obstruction and away from the edge: {closed}"
