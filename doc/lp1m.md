@@ -62,17 +62,18 @@ plate on its output.
 ![lp1m layout](lp1m_layout.png)
 
 The picture is generated from `build/gds/lp1m.gds` by `scripts/render_layout.py` (`make
-doc/lp1m_layout.png`, 2026-12-25).
+doc/lp1m_layout.png`, 2026-12-25 12:56 UTC).
 
-The block is 521.26 um x 260.88 um, 0.136 mm2, within the 0.15 mm2 of the area row. The cap array sets its
-height. Positions are from `build/gds/lp1m.placement.json` after `make gds` (2026-12-25), in um from the
-lower left corner.
+The block is 521.26 um x 260.94 um, 0.136 mm2, within the 0.15 mm2 of the area row. The cap array sets its
+height. Positions are from `build/gds/lp1m.placement.json` after `make gds` (2026-12-25 12:52 UTC), in um
+from the lower left corner.
 
 | part | x | y | notes |
 |---|---|---|---|
 | outer ptap ring on VSS | 0 to 521.1 | 0 to 260.7 | 1 um band round the whole block |
 | cap array | 4.0 to 276.7 | 4.0 to 256.7 | 8 x 8 units, a ring of dummies round a 6 x 6 core |
-| trunks | 279.6 to 288.3 | full height | one vertical Metal3 trunk a net, P nets mirrored by N nets about VSS, port labels on the trunks |
+| trunks | 279.6 to 288.3 | full height | one vertical Metal3 trunk a net, P nets mirrored by N nets about VSS |
+| port pins | 280.9 to 287.2 | −0.13 to 0.52, 260.16 to 260.81 | on the port's trunk at the bottom edge (VSS, INP, INN, IBIAS) or the top edge (VDD, OUTP, OUTN) |
 | OTA1, OTA2 | 291.7 to 383.8, 386.8 to 478.9 | 59.4 to 204.7 | two ota_fd instances, Metal4 channel above them |
 | VCM divider | 481.9 to 517.1 | 96.8 to 204.7 | RVH and RVL interdigitated, a dummy at each end |
 | Rin, R12 | 291.7 to 355.3, 358.3 to 421.9 | 38.9 to 54.0 | P and N halves interdigitated, a dummy at each end |
@@ -97,7 +98,12 @@ row that holds filter units carries all eight signal nets across its full width,
 the pairs. The wiring runs over the array on Metal1 to Metal4. Every resistor string has all its segments
 at one length and one width, and each string's two halves are interdigitated in one row.
 `tests/test_layout_lp1m.py` checks the centroids within a tenth of a pitch, every dummy, the lengths and
-widths, the rings, the port labels and the equality of the laygo2 and klayout.db engines' GDS (XOR).
+widths, the rings, the port pins at the edge and the equality of the laygo2 and klayout.db engines' GDS (XOR).
+
+Each port's trunk runs on past its last connection to the top or bottom edge of the block, where its
+label and its 0.3 um x 0.65 um pin shape (Metal3.pin) sit. The pin shape goes 0.13 um past the ring's
+Activ, so that it touches the outline of the LEF. The plan takes the edge that adds the least trunk, where
+a run beside another net's trunk counts twice, and sends INP and INN, and OUTP and OUTN, the same way.
 
 ### Sign-off of the layout
 
@@ -144,34 +150,38 @@ writes it from `build/gds/lp1m.gds` with the kit's technology file. `make lef` r
 The committed copy is generated and is not edited, and signoff's rebuilt check fails when it differs from the
 one just built.
 
-The macro is CLASS BLOCK, 521.32 um x 260.94 um with ORIGIN 0.13 0.13. That is 0.03 um more on each side
-than the GDS (521.26 um x 260.88 um), because Magic counts the p-well that it derives 0.13 um round the
-diffusion of the outer ptap ring, while the GDS ends at the ring's pSD edge 0.1 um out. The pins are in the
-order of the .subckt line:
+The macro is CLASS BLOCK, 521.32 um x 260.94 um with ORIGIN 0.13 0.13. Its outline is the p-well that Magic
+derives 0.13 um round the diffusion of the outer ptap ring. The GDS (521.26 um x 260.94 um) ends 0.03 um
+inside it on the left and right, at the ring's pSD edge, and reaches it at the top and bottom, where the pins
+go 0.13 um past the ring. The pins are in the order of the .subckt line:
 
-| pin | direction | use | Metal3 shape (um) |
-|---|---|---|---|
-| VDD | INOUT | POWER | (286.88, 206.87) to (287.18, 207.52) |
-| VSS | INOUT | GROUND | (282.08, 242.17) to (282.38, 242.82) |
-| INP | INPUT | SIGNAL | (286.28, 34.09) to (286.58, 34.74) |
-| INN | INPUT | SIGNAL | (285.68, 34.69) to (285.98, 35.34) |
-| OUTP | OUTPUT | SIGNAL | (280.88, 207.96) to (281.18, 208.61) |
-| OUTN | OUTPUT | SIGNAL | (283.28, 212.76) to (283.58, 213.41) |
-| IBIAS | INPUT | SIGNAL | (285.08, 35.29) to (285.38, 35.94) |
+| pin | direction | use | edge | Metal3 shape (um) |
+|---|---|---|---|---|
+| VDD | INOUT | POWER | top | (286.88, 260.16) to (287.18, 260.81) |
+| VSS | INOUT | GROUND | bottom | (282.08, −0.13) to (282.38, 0.52) |
+| INP | INPUT | SIGNAL | bottom | (286.28, −0.13) to (286.58, 0.52) |
+| INN | INPUT | SIGNAL | bottom | (285.68, −0.13) to (285.98, 0.52) |
+| OUTP | OUTPUT | SIGNAL | top | (280.88, 260.16) to (281.18, 260.81) |
+| OUTN | OUTPUT | SIGNAL | top | (283.28, 260.16) to (283.58, 260.81) |
+| IBIAS | INPUT | SIGNAL | bottom | (285.08, −0.13) to (285.38, 0.52) |
 
-Each pin is exactly the pin shape (Metal3.pin) under its label at the end of its net's trunk. All other
-metal, the rest of the pins' own nets included, lies under one obstruction a layer from Metal1 to TopMetal1
-(`lef write -hide -pinonly`), and Magic leaves one spacing of the layer free round each pin. The script
-fails and writes nothing when the GDS is missing or unreadable, or when a pin's label is missing, appears
-twice or has no pin shape at least 0.16 um wide under it. Any other label in the top cell is left out of the
-pins. `tests/test_lef.py` runs the script on a drawn block of 20 um x 10 um and compares the size, the pins
-and the obstructions with the drawn shapes.
+Each pin is exactly the pin shape (Metal3.pin) under its label at the end of its net's trunk, and touches the
+macro's top or bottom edge (section Layout). All other metal, the rest of the pins' own nets included, lies
+under one obstruction a layer from Metal1 to TopMetal1 (`lef write -hide -pinonly`), and Magic leaves one
+spacing of the layer free round each pin. The script fails and writes nothing when the GDS is missing or
+unreadable, or when a pin's label is missing, appears twice or has no pin shape at least 0.16 um wide under
+it. Any other label in the top cell is left out of the pins. `tests/test_lef.py` runs the script on a drawn
+block of 20 um x 10 um and compares the size, the pins and the obstructions with the drawn shapes.
 
-Note that no router can reach the pins yet. They lie inside the block under the Metal4 obstruction, and the
-Metal3 obstruction keeps only 0.21 um free round them. A test keeps this as a listed miss, and
-`signoff/pending` holds it until the layout brings the pins to the block's edge.
+Each pin is open to a router from outside the block on Metal3, because no obstruction lies between the pin
+and the edge, and the Metal3 obstruction keeps 0.21 um free on its other sides. The Metal4 obstruction
+(4.16 um to 254.78 um in y) covers none of the pins. `tests/test_lef.py` fails when a pin of
+`views/lp1m.lef` lies away from the outline under the next metal's obstruction. Note that the pins lie on
+the trunks' 0.6 um pitch, with 0.3 um between neighbours, and that Metal3 runs horizontally in the kit's
+technology LEF, so a router enters them against its preferred direction or through a via.
 
-`make lef`, then `signoff run signoff/lp1m.toml --only lef,rebuilt -v`, 2026-12-25 12:42 UTC:
+`make gds` and `make views/lp1m.lef`, then `signoff run signoff/lp1m.toml --only drc,lvs,pex,lef,rebuilt -v`,
+2026-12-25 12:53 UTC:
 
 | check | item | result |
 |---|---|---|
