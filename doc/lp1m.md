@@ -107,13 +107,20 @@ a run beside another net's trunk counts twice, and sends INP and INN, and OUTP a
 
 ### Sign-off of the layout
 
-`make gds`, then `signoff run signoff/lp1m.toml` (from `make`), 2026-12-25 11:48 UTC:
+`make gds`, then `signoff run signoff/lp1m.toml` (from `make`), 2026-12-25 13:01 UTC, with the port pins at
+the edge:
 
 | check | lp1m | ota_fd |
 |---|---|---|
 | drc, the kit's KLayout deck | no violation | no violation |
 | lvs | 161 devices and 7 ports match | 25 devices and 10 ports match |
-| pex ("c") | 4490 fF of wiring | 574.9 fF of wiring |
+| pex ("c") | 4514.5 fF of wiring | 574.9 fF of wiring |
+| lef, rebuilt | 521.32 by 260.94 um, 7 pins, no metal outside a PIN or OBS; views/lp1m.lef equals the built one | - |
+
+The tables of the following sections come from the run of 11:48 UTC, before the pins were brought to the
+edge. The run of 13:01 UTC reads the same figures to their printed digits, except the loop margins, which
+moved by 0.06 deg at most (pm_cm1 66.86 deg and pm_dm2 60.26 deg at sf_hot, pm_cm2 61.34 deg), and the
+area, 136018 um2. The pins add 6 fF to INP, 10 fF to INN and 3 to 4 fF to OUTP and OUTN.
 
 The lp1m netlist instantiates ota_fd and does not carry its subcircuit. signoff takes ota_fd from that
 cell's own schematic, `build/netlist/ota_fd.spice`. signoff does not run the density and antenna rules.
@@ -727,12 +734,12 @@ signoff/lp1m.toml` leaves in `build/signoff/lp1m/spec/values.csv`. The output_cm
 of the offset, so the sign is taken from the op bench's outputs in the same run
 (`build/signoff/lp1m/spec/op/tt/op_raw.txt`). The script fails when a row or its tt entry is missing, when
 a value is not a number or has another unit, or when the two files disagree. `make va-params` runs it, and
-the model's first lines name the run. The present model comes from the run of 2026-12-25 12:38 UTC:
+the model's first lines name the run. The present model comes from the run of 2026-12-25 13:01 UTC:
 
 | parameter | value | from |
 |---|---|---|
-| f0_hz | 1000661.569 | 1 MHz × (1 + f0_error/100), f0_error +0.0662% |
-| q | 0.710656762 | q |
+| f0_hz | 1000662.094 | 1 MHz × (1 + f0_error/100), f0_error +0.0662% |
+| q | 0.710661356 | q |
 | gain_db | −0.01285 | passband_gain |
 | vocm_offset_v | +0.01764 | output_cm (17.64 mV), outputs above VDD/2 |
 | idd_a | 705.45e-6 | supply_current (0.7154 mA) less 10 uA |
@@ -741,7 +748,7 @@ the model's first lines name the run. The present model comes from the run of 20
 | rbias_ohm | 82e3 | fixed |
 
 f0_hz is not exactly the block's fitted f0. At tt the ac bench predicts 999994.87 Hz rather than 1 MHz,
-because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 1000656.43
+because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 1000656.96
 Hz.
 
 You compile the model with `make va`, which writes `build/views/lp1m.osdi` with openvaf. ngspice must load
@@ -761,12 +768,12 @@ Other values go on the wrapper's `.model lp1m_va lp1m` line (for example `f0_hz=
 `make check-va`, part of `make test`, runs the ac, op and noise benches' own decks and post-scripts at tt
 with the model in lp1m's place (`scripts/compare_va.py`) and compares the figures with those of the same
 run. f0, Q, |H(0)| and the supply current must agree within 0.5%, the noise within 1%, and the output
-common mode within 5 mV (`make va check-va` after that run, 2026-12-25 12:50 UTC):
+common mode within 5 mV (`make va-params`, then `make va check-va`, after that run, 2026-12-25 13:05 UTC):
 
 | figure | model | extracted lp1m | difference |
 |---|---|---|---|
-| f0 (Hz) | 1000661.57 | 1000656.43 | +0.0005% |
-| Q | 0.710657 | 0.710657 | 0.0000% |
+| f0 (Hz) | 1000662.09 | 1000656.96 | +0.0005% |
+| Q | 0.710661 | 0.710661 | 0.0000% |
 | gain (dB) | −0.01372 | −0.01285 | −0.0100% in \|H(0)\| |
 | output common mode − VDD/2 (mV) | +17.640 | +17.640 | 0.000 mV |
 | supply current (mA) | 0.71545 | 0.71545 | 0.0000% |
