@@ -126,26 +126,28 @@ The lp1m netlist instantiates ota_fd and does not carry its subcircuit. signoff 
 cell's own schematic, `build/netlist/ota_fd.spice`. signoff does not run the density and antenna rules.
 The block has no metal fill, so the kit's density rules would fail on it.
 
-The extracted wiring on the filter's nets, in fF (from signoff's extracted lp1m netlist of the run of
-2026-12-25 08:01 UTC, before the compensation counted the bank wiring):
+The extracted wiring on the filter's nets, in fF (summed over the capacitor lines of signoff's extracted
+lp1m netlist of the run of 2026-12-25 13:01 UTC, with `scripts/compare_wiring.py`'s reader):
 
 | net | total | to VSS |
 |---|---|---|
-| a1n, a1p (OTA1 inputs) | 412.8, 437.3 | 140.2, 139.5 |
-| o1p, o1n (OTA1 outputs) | 433.5, 451.4 | 176.7, 172.2 |
-| a2n, a2p (OTA2 inputs) | 413.0, 423.9 | 201.1, 200.0 |
-| OUTP, OUTN | 525.4, 526.6 | 219.3, 217.7 |
+| INP, INN | 10.9, 15.8 | 1.8, 0.9 |
+| a1n, a1p (OTA1 inputs) | 412.3, 437.4 | 140.2, 139.5 |
+| o1p, o1n (OTA1 outputs) | 431.7, 453.3 | 176.4, 171.2 |
+| a2n, a2p (OTA2 inputs) | 413.0, 423.8 | 201.0, 200.0 |
+| OUTP, OUTN | 527.9, 528.8 | 222.6, 219.8 |
 
 About 145 fF of each virtual ground's wiring is to its own bank's bottom plate, in parallel with C1 or C2
 (144.4 and 146.6 fF for C1's halves, 146.2 and 147.1 fF for C2's). It raises both by about 1.4% and pulled
 f0 down by 1.24% at tt. `boxbiq ota` therefore compensates C1 and C2 as drawn, whole units plus 145.5 and
 146.7 fF (`boxbiq/block.py`), and `make check-wiring` (`scripts/compare_wiring.py`) fails when signoff's
-extraction moves more than 10% from those figures. On 2026-12-25 it read −0.7%, +0.8%, −0.3% and +0.3%.
-Each OTA output carries 433 to 527 fF, more than the 0.3 pF of the second design review. The project's
+extraction moves more than 10% from those figures. On 2026-12-25 13:05 UTC it read −0.9%, +0.8%, −0.3% and
++0.3%.
+Each OTA output carries 432 to 529 fF, more than the 0.3 pF of the second design review. The project's
 rows ota_fd_pm_dm_wired and ota_fd_pm_cm_wired therefore also hold ota_fd with 0.53 pF on each output, all
 of it to ground, until the loop bench puts the extracted capacitances on their own nodes:
-`signoff sim signoff/lp1m.toml ota_char --at cwire=0.53e-12` (2026-12-25) gives pm_dm 57.7 deg at ss_hot
-and pm_cm 55.5 deg at sf_hot, the worst corners.
+in the run of 13:01 UTC they read pm_dm 57.52 deg at ss_hot and pm_cm 63.26 deg at sf_hot, the worst
+corners.
 
 ## Operating point
 
