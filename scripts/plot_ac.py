@@ -9,9 +9,7 @@ as a table, and writes the command and the date (UTC) into the figure's caption 
 """
 
 import argparse
-import shlex
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -22,7 +20,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
-from run_record import post_figures, revision  # noqa: E402
+from run_record import made_by, post_figures, save  # noqa: E402
 import fit_pair  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold")
@@ -74,19 +72,8 @@ def main(argv=None) -> int:
     phase.set_xlabel("frequency (Hz)")
     phase.grid(True, which="both", alpha=0.3)
 
-    source = next((command for name, command in RUN_COMMANDS.items() if name in runs.parts), f"runs in {runs}")
-    plot_command = " ".join(shlex.quote(word) for word in ["scripts/plot_ac.py", *(sys.argv[1:] if argv is None else argv)])
-    stamp = f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"
-    made = f"made by: {source}, then .venv/bin/python {plot_command} ({revision()}, {stamp})"
-    fig.text(0.01, 0.005, made, fontsize=6.5, ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.02, 1, 1))
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(output, format="png", dpi=110,
-                metadata={"Title": "lp1m ac response, five corners", "Software": "scripts/plot_ac.py (generated)",
-                          "Description": made})
-    print(made)
-    print(f"wrote {output}")
+    made = made_by("scripts/plot_ac.py", runs, RUN_COMMANDS, argv)
+    save(fig, args.output, "lp1m ac response, five corners", "scripts/plot_ac.py", made, 0.02)
     return 0
 
 

@@ -4,9 +4,7 @@
 import argparse
 import math
 import re
-import shlex
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -16,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
-from run_record import revision  # noqa: E402
+from run_record import made_by, save  # noqa: E402
 sys.path.insert(0, str(ROOT / "scripts"))
 import noise_figures  # noqa: E402
 import noise_hand  # noqa: E402
@@ -74,22 +72,8 @@ def main(argv=None) -> int:
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
 
-    source = next((command for name, command in RUN_COMMANDS.items() if name in Path(args.runs).parts),
-                  f"runs in {args.runs}")
-    plot_command = " ".join(shlex.quote(word) for word in
-                            ["scripts/plot_noise.py", *(sys.argv[1:] if argv is None else argv)])
-    stamp = f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"
-    made = f"made by: {source}, then .venv/bin/python {plot_command} ({revision()}, {stamp})"
-    fig.text(0.01, 0.005, f"made by: {source}, then\n.venv/bin/python {plot_command} ({revision()}, {stamp})",
-             fontsize=6.5, ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(output, format="png", dpi=110,
-                metadata={"Title": "lp1m output noise density", "Software": "scripts/plot_noise.py (generated)",
-                          "Description": made})
-    print(made)
-    print(f"wrote {output}")
+    made = made_by("scripts/plot_noise.py", args.runs, RUN_COMMANDS, argv)
+    save(fig, args.output, "lp1m output noise density", "scripts/plot_noise.py", made, 0.05, wrap=True)
     return 0
 
 

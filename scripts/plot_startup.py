@@ -10,9 +10,7 @@ caption and the PNG's metadata.
 """
 
 import argparse
-import shlex
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -22,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
-from run_record import post_figures, revision  # noqa: E402
+from run_record import made_by, post_figures, save  # noqa: E402
 import startup_figures  # noqa: E402
 
 GATED = ("vocm_err_mv", "vod_err_mv", "outp_pp_mv", "outn_pp_mv", "settle_err_pct")
@@ -82,22 +80,8 @@ def main(argv=None) -> int:
     errors.grid(True, alpha=0.3)
     errors.legend(fontsize=7, loc="lower right")
 
-    source = next((command for name, command in RUN_COMMANDS.items() if name in Path(args.runs).parts),
-                  f"runs in {args.runs}")
-    plot_command = " ".join(shlex.quote(word) for word in
-                            ["scripts/plot_startup.py", *(sys.argv[1:] if argv is None else argv)])
-    stamp = f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"
-    made = f"made by: {source}, then .venv/bin/python {plot_command} ({revision()}, {stamp})"
-    fig.text(0.01, 0.005, f"made by: {source}, then\n.venv/bin/python {plot_command} ({revision()}, {stamp})",
-             fontsize=6.5, ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.035, 1, 1))
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(output, format="png", dpi=110,
-                metadata={"Title": f"lp1m start-up at {args.corner}", "Software": "scripts/plot_startup.py (generated)",
-                          "Description": made})
-    print(made)
-    print(f"wrote {output}")
+    made = made_by("scripts/plot_startup.py", args.runs, RUN_COMMANDS, argv)
+    save(fig, args.output, f"lp1m start-up at {args.corner}", "scripts/plot_startup.py", made, 0.035, wrap=True)
     return 0
 
 

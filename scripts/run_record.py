@@ -1,6 +1,9 @@
 """Run folders and revisions for the plot scripts"""
 
+import shlex
 import subprocess
+import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,3 +33,25 @@ def revision() -> str:
     except (OSError, subprocess.CalledProcessError):
         return "no git revision"
     return f"commit {head.stdout.strip()}{'+changes' if dirty.stdout.strip() else ''}"
+
+
+def made_by(script: str, runs, run_commands: dict, argv) -> str:
+    """The footer of a picture: the run that made its data, the plot command, the revision and the time."""
+    source = next((command for name, command in run_commands.items() if name in Path(runs).parts),
+                  f"runs in {runs}")
+    plot_command = " ".join(shlex.quote(word) for word in [script, *(sys.argv[1:] if argv is None else argv)])
+    stamp = f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"
+    return f"made by: {source}, then .venv/bin/python {plot_command} ({revision()}, {stamp})"
+
+
+def save(fig, output, title: str, script: str, made: str, bottom: float, wrap: bool = False) -> None:
+    """The picture with its footer, its provenance in the PNG's metadata, and a line saying where it went."""
+    footer = made.replace(", then ", ", then\n", 1) if wrap else made
+    fig.text(0.01, 0.005, footer, fontsize=6.5, ha="left", va="bottom")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(output, format="png", dpi=110,
+                metadata={"Title": title, "Software": f"{script} (generated)", "Description": made})
+    print(made)
+    print(f"wrote {output}")
