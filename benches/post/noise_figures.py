@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from name_values import RawError, read_values  # noqa: E402
+from name_values import RawError, number, read_text, read_values  # noqa: E402
 
 RAW = "noise_raw.txt"
 DENSITY = "noise_density.txt"
@@ -53,28 +53,6 @@ SUPPLIES = {"vdd", "vss", "0", "gnd"}
 
 class CheckError(ValueError):
     """The files are readable but do not add up, or a noise source is negative or in no group."""
-
-
-def read_text(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise RawError(f"{path}: no such file; the deck did not write it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RawError(f"{path}: unreadable: {error}") from None
-    if not text.strip():
-        raise RawError(f"{path}: empty")
-    return text
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RawError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise RawError(f"{where}: {text}")
-    return value
 
 
 def read_raw(path):

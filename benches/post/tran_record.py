@@ -1,33 +1,14 @@
 """Linearized transient records of the benches"""
 
-import math
+import sys
 from pathlib import Path
 
-
-class DataError(ValueError):
-    """A file of the deck is missing, empty, garbled, short or not what the deck writes."""
-
-
-def read_text(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise DataError(f"{path}: no such file; the deck did not write it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DataError(f"{path}: unreadable: {error}") from None
-    if not text.strip():
-        raise DataError(f"{path}: empty")
-    return text
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from name_values import RawError, number, read_text  # noqa: E402
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DataError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DataError(f"{where}: {text}")
-    return value
+# the transient benches' name for the shared error
+DataError = RawError
 
 
 def read_tran(path, columns, grid_s, end_s):
