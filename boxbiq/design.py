@@ -1,9 +1,4 @@
-"""The design JSON: the interface between boxbiq's commands.
-
-Every key is required (a value may be null where it says so; block may also be absent), an unknown key
-is an error, and every element value is finite and positive. Errors name the key. A save goes to a temporary file in the same
-folder and is renamed into place, so a crash leaves the old file.
-"""
+"""The design JSON model and its atomic save."""
 
 from __future__ import annotations
 
@@ -15,6 +10,8 @@ from pathlib import Path
 from typing import Annotated, Literal, Optional
 
 from pydantic import AfterValidator, BaseModel, ConfigDict, Field, ValidationError, model_validator
+
+from boxbiq.sizing import SizingError, check_sizing
 
 SCHEMA_VERSION = 1
 
@@ -95,7 +92,6 @@ class Ota(Strict):
 
     @model_validator(mode="after")
     def _sizing_is_drawable(self):
-        from boxbiq.netlist import SizingError, check_sizing
         try:
             check_sizing(dict(self.sizing), "ota.sizing")
         except SizingError as error:

@@ -124,3 +124,20 @@ def test_block_without_units_is_refused():
     data = lp1m() | {"units": None}
     with pytest.raises(dj.DesignError, match="block: the design has no units"):
         dj.parse(json.dumps(data))
+
+
+
+@pytest.mark.parametrize("module, use, not_loaded", [
+    ("boxbiq.design", "boxbiq.design.load('designs/lp1m.json')", "boxbiq.netlist"),
+    ("boxbiq.sizing", "None", "boxbiq.design"),
+    ("boxbiq.sizing", "None", "boxbiq.netlist"),
+])
+def test_imports_run_one_way(module, use, not_loaded):
+    # netlist reads the design and the design the sizing checks, never the other way round
+    import subprocess
+    import sys
+    probe = f"import sys, {module}; {use}; print({not_loaded!r} in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True,
+                          cwd=Path(__file__).resolve().parent.parent)
+    print(f"{module} loads {not_loaded}: {done.stdout.strip()}")
+    assert done.stdout.strip() == "False"

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from boxbiq.layout import plan
 from boxbiq.layout.plan import PlanError, TRACK_P, TRACK_W, nm
-from boxbiq.netlist import CMIM_MIN, L_MIN_HV, RPPD_W_MIN, W_FINGER_MIN, SizingError, checked_number, check_sizing
+from boxbiq.sizing import CMIM_MIN, L_MIN_HV, RPPD_W_MIN, W_FINGER_MIN, SizingError, checked_number, check_sizing
 
 TEMPLATE_J2 = Path(__file__).resolve().parent.parent / "netlist" / "templates" / "lp1m.spice.j2"
 CELL = "lp1m"
