@@ -338,6 +338,8 @@ def show_ota(made_ota, asked) -> None:
         table.add_row(f"{label} ({unit})", *[f"{getattr(made_ota.corners[c], key) * factor:.4g}" for c in asked],
                       made_ota.worst.get(key, "-"))
     out.print(table)
+    out.print(f"DM phase margin with Cc halved (the fault miller_half, no limit): "
+              f"{made_ota.design['pm_half_cc_deg']:.1f} deg at {made_ota.design['pm_half_cc_corner']}")
     sizes = Table(title="ota_fd sizes")
     for column in ("device", "kind", "w (um)", "l (um)", "ng"):
         sizes.add_column(column, justify="right" if column not in ("device", "kind") else "left")

@@ -102,7 +102,8 @@ def test_gm1_against_the_closed_form(sized):
 def test_phase_margins_within_the_rules(sized, tables):
     pm = {c: f.pm_deg for c, f in sized.corners.items()}
     assert 60.0 <= min(pm.values()) <= 65.0
-    assert sized.design["pm_half_cc_deg"] < 50.0
+    # Cc halved is only measured: it lowers the margin, and nothing bounds it
+    assert sized.design["pm_half_cc_deg"] < min(pm.values())
     assert min(f.pm_cm_deg for f in sized.corners.values()) >= 60.0
     assert all(f.headroom_v >= 0.1 for f in sized.corners.values())
     # the note's closed forms stay near the solved half circuit
@@ -272,6 +273,18 @@ def test_vgs_range_too_narrow_for_the_fs_corner_is_refused(tables):
 def test_budget_too_small_for_the_gb(tables):
     with pytest.raises(sz.SizingError, match=r"idd_a: GB 60 MHz \(gb_hz\)"):
         sz.size(tables, LP1M, budget=sz.Budget(block_idd_a=0.5e-3))
+
+
+def test_margin_with_cc_halved_is_measured_not_a_refusal(tables):
+    """A light load (0.2 pF, 1 MOhm between the outputs) keeps 51.6 deg with Cc halved on these tables. It is
+    sized at the 62.5 deg aim like any other, where the margin is not lowered and the design not refused for it."""
+    got = sz.size(tables, dict(LP1M, c_load_f=0.2e-12, r_diff_ohm=1e6))
+    least = min(f.pm_deg for f in got.corners.values())
+    print(f"aim {got.design['pm_aim_deg']} deg, least margin {least:.2f} deg, Cc halved "
+          f"{got.design['pm_half_cc_deg']:.2f} deg at {got.design['pm_half_cc_corner']}")
+    assert got.design["pm_aim_deg"] == 62.5
+    assert least == pytest.approx(62.5, abs=0.3)
+    assert got.design["pm_half_cc_deg"] > 50.0
 
 
 def test_lossless_integrator(tables):

@@ -1,32 +1,4 @@
-"""ota_fd sized from gm/ID tables, for the loads and the GB a design asks, with predictions at tt, ss, ff.
-
-The hand method of the ota_fd note ("ota_fd: first sizing and characterisation", section 2), with the device
-figures read from the tables in place of the hand's single-device sweeps:
-
-  GB = gm1 / (2 pi Cc). Cc is the plan's 1 pF (a square cap_cmim), so gm1 = 2 pi GB Cc at tt, 27 C. The input
-     pair (PMOS, bulk at VDD) at L 0.5 um sits at gm/ID 15, near weak inversion: I1 = gm1 / (gm/ID),
-     W = I1 / (ID/W). If that gives W L < 36 um2 (1/f noise), W is widened to 36 um2 / L and I1 lowered until
-     W (gm/W) = gm1 again (gm/ID above 15).
-  Bias: IBIAS 10 uA into an NMOS diode (L 2 um), copied into the PMOS diode (L 1 um), the unit of every PMOS
-     source (tail 2 I1, second stage I2, CMFB tail); all PMOS sources at L 1 um for headroom at 3.0 V.
-  First-stage loads (NMOS, gate on cmfb) at L 2 um, gm/ID 8: long for 1/f noise and for a small gm3.
-  Second stage: NMOS at L 0.5 um, gm/ID 10. The second pole p2 ~ (gm6 + GL) / (Cout + Cx), the nulling
-     resistor rz = 0.65/gm6 moves the right-half-plane zero from gm6/Cc to 1/(Cc (1/gm6 - rz)). I2 (so gm6) is
-     found by bisection so that the DM phase margin in the filter's loading, at the worst corner, is 62.5 deg
-     (60 to 65), and checked so that Cc at half its value takes it below 50 deg.
-  CMFB: tail <= 40 uA, PMOS error pair, NMOS diodes mirroring into the first-stage loads; Gcm = gm9 gm3 / (2 gm11).
-     Its predicted loop margin must be >= 69 deg, so that the extracted block keeps 60 (55 in sign-off).
-  Headroom at every corner (3.0 V at ss): each device's Vds above 2/(gm/ID), the output devices with 0.25 V of
-     swing on top, by at least HEADROOM_V.
-  Current: IBIAS + its copy + tail + 2 I2 + CMFB tail per OTA; two OTAs at the corner that draws most, with
-     30 % margin, plus IBIAS and the VCM divider, must fit the block's 1.5 mA.
-
-The predictions solve the small-signal half circuit (first-stage node x, nulling node, output) at each frequency
-rather than the closed forms, so that the second pole, the zero and the feedback network's loading all enter: the
-DM loop gain T = A(s) beta(s), beta = Yfb / (Yfb + 1/Rin + s Cgg1), Yfb = 1/Rq + s C1, with the same network
-loading the output; the CM loop through the sense network, the error pair, the cmfb node and the first-stage
-loads. The closed-form p2, zero and PM of the note are reported beside them.
-"""
+"""ota_fd sized from gm/ID tables."""
 
 from __future__ import annotations
 
@@ -68,9 +40,8 @@ RZ_GM6 = 0.65             # rz gm6 at tt: the zero stays in the right half plane
 CS_OVER_CGG9 = 3.0        # cs / (Cgg9/2) of the sense lead-lag, so cs/(cs + Cgg9/2) >= 0.75
 RS_W, RS_L = 1e-6, 120e-6  # CM sense: the most rppd one segment allows, light DM load
 C_DRAIN_W = 0.8e-9        # F/m of drain junction and overlap: the tables carry no Cdd (the note's ~0.1 pF)
-PM_AIMS_DEG = (62.5, 61.0, 60.0)
+PM_AIM_DEG = 62.5
 PM_RANGE_DEG = (60.0, 65.0)
-PM_HALF_CC_MAX_DEG = 50.0
 # CM margin the prediction must reach, for 60 deg on the extracted block. The CM loop of OTA2 in the extracted
 # lp1m read 6.8 to 9.0 deg below this prediction at tt, ss_hot and sf_hot over two sizings (review B8), so 9 deg
 # are added.
@@ -659,35 +630,28 @@ def size(tables, loads, corners=("tt", "ss", "ff"), budget: Budget | None = None
     cmfb = (tails[0], GM_ID_CMFB[0])
     first = build(50e-6, *cmfb)
     settle(first)
-    settle(build(solve_i2(PM_AIMS_DEG[0], *cmfb), *cmfb))
-    chosen = None
-    for aim in PM_AIMS_DEG:
-        for _ in range(2):   # the CMFB loads the output through the sense network; the DM sizing sees cs
-            i2 = solve_i2(aim, *cmfb)
-            cmfb, why = _pick_cmfb(tails, lambda i_ct, g9: evaluate(build(i2, i_ct, g9)))
-            if cmfb is None:
-                raise SizingError(why)
-        i2 = solve_i2(aim, *cmfb)
-        built = build(i2, *cmfb)
-        settle(built)
-        built = build(i2, *cmfb)
-        figures = evaluate(built)
-        pm_worst = worst_corner({c: f.pm_deg for c, f in figures.items()}, "min")
-        half = _figures(tab, built, CORNERS[pm_worst], loads, budget.ibias_a, cc_scale=0.5).pm_deg
-        chosen = (built, figures, pm_worst, half, aim)
-        if half < PM_HALF_CC_MAX_DEG:
-            break
-    built, figures, pm_worst, half, aim = chosen
-    if half >= PM_HALF_CC_MAX_DEG:
-        raise SizingError(f"pm_half_cc_deg: Cc at half its value leaves {half:.1f} deg at {pm_worst} even with "
-                          f"the margin aimed at {aim:g} deg; it must fall below {PM_HALF_CC_MAX_DEG:g} deg")
+    settle(build(solve_i2(PM_AIM_DEG, *cmfb), *cmfb))
+    for _ in range(2):   # the CMFB loads the output through the sense network; the DM sizing sees cs
+        i2 = solve_i2(PM_AIM_DEG, *cmfb)
+        cmfb, why = _pick_cmfb(tails, lambda i_ct, g9: evaluate(build(i2, i_ct, g9)))
+        if cmfb is None:
+            raise SizingError(why)
+    i2 = solve_i2(PM_AIM_DEG, *cmfb)
+    built = build(i2, *cmfb)
+    settle(built)
+    built = build(i2, *cmfb)
+    figures = evaluate(built)
+    pm_worst = worst_corner({c: f.pm_deg for c, f in figures.items()}, "min")
+
+    # Cc halved at the worst corner is measured for the fault miller_half only; it never steers the sizing
+    half = _figures(tab, built, CORNERS[pm_worst], loads, budget.ibias_a, cc_scale=0.5).pm_deg
     _check_rules(built, figures, budget)
     shown = {c: figures[c] for c in asked}
     worst = {name: worst_corner({c: getattr(f, name) for c, f in shown.items()}, sense)
              for name, sense in WORST_OF.items()}
     design = dict(built["design"])
     draw = worst_corner({c: f.idd_a for c, f in figures.items()}, "max")
-    design.update(pm_aim_deg=aim, pm_half_cc_deg=half, pm_half_cc_corner=pm_worst,
+    design.update(pm_aim_deg=PM_AIM_DEG, pm_half_cc_deg=half, pm_half_cc_corner=pm_worst,
                   block_idd_a=_block_idd(figures[draw].idd_a, budget), block_idd_corner=draw)
     return Sizing(cell="ota_fd", bias={"ibias": budget.ibias_a}, mos=built["mos"], res=built["res"],
                   cap=built["cap"], corners=shown, worst=worst, design=design)

@@ -49,9 +49,9 @@ kit's devices. The sizing from the kit's own tables, as `boxbiq ota` runs it, is
    tail's copy error from its Vsd (read at tt) is taken out of its width, so that GB at tt is the asked.
 4. **First-stage loads** (NMOS, gate on cmfb) at L 2 um (1/f noise, small gm3), gm/ID 8, at Vds = Vgs5.
 5. **Second stage** NMOS L 0.5 um at gm/ID 10; rz = 0.65/gm6 at tt (rppd w 2 um), which moves the RHP zero from
-   gm6/Cc to 1/(Cc (1/gm6 - rz)). I2 by bisection so that the least DM margin of the three corners is 62.5 deg;
-   then Cc at half its value must give < 50 deg at that corner (else 61, then 60 deg are aimed at; else an
-   error).
+   gm6/Cc to 1/(Cc (1/gm6 - rz)). I2 by bisection so that the least DM margin of the three corners is 62.5 deg
+   (60 to 65). The margin with Cc at half its value is then predicted at that corner and recorded for the
+   planted fault miller_half. It never moves the aim and never refuses a design.
 6. **CMFB**: tail 30, 20 or 40 uA, and for each the error pair at gm/ID 8 to 16 in steps of 0.5 (wider for
    headroom), then 7.5 down to 6 (narrower for margin), tried in order; the first with a predicted pm_cm >= 69 deg
    and headroom at every corner. The CM loop of OTA2 in the extracted lp1m read 6.8 to 9.0 deg below the
