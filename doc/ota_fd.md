@@ -100,10 +100,11 @@ The worst corner is ss_hot. At 125 C gm1 drops to 0.34 mS and gm6 to 0.90 mS, rz
 fu ~ 49 MHz, and PM ~ 90 - 19 - 9 = 62 deg by this estimate. The simulation gives 61 deg (section 4):
 the estimate leaves out the pole at the input node (Rin || Rq || C1 series path) and the
 cmim's own parasitics.
-m56 was chosen at 24 um (not 40) to keep PM in 60 to 65 deg at the worst corner: in an earlier
-variant with 40 um the margin was 65 deg at ss_hot and halving Cc left it at 51 deg, above the 50 deg that a planted
-Miller-cap fault must reach. Halving Cc doubles fu while p2 hardly moves (Cc >> Cx):
-90 - atan(1.8 fu/p2) - 10 = 45 to 50 deg, which section 5 confirms.
+m56 was chosen at 24 um (not 40) to keep PM in 60 to 65 deg at the worst corner: an earlier variant with
+40 um had 65 deg at ss_hot, at the top of the range, with more second-stage width than the margin needs.
+Halving Cc (the planted fault miller_half) doubles fu while p2 hardly moves (Cc >> Cx):
+90 - atan(1.8 fu/p2) - 10 = 45 to 50 deg, which section 5 confirms. That figure is a consequence of the
+placement and never a reason for it.
 
 **CMFB.** A CM step v at the sense node moves m9's current by gm9 v/2, the cmfb node by
 gm9 v/(2 gm11), and each first-stage load by gm3 gm9 v/(2 gm11). So Gcm = gm9 gm3/(2 gm11) =
