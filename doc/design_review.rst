@@ -2,10 +2,15 @@ Design review
 =============
 
 Every finding of the design reviews of lp1m and its tool stands here, one row each: the first round
-(R1 to R12), the second round (the two cases on the phase-margin benches) and the third round (R13 to
-R16). The rows B1 to B10 are findings made while the block and its checks were built. A row is covered
-only when the test or run that it names exists in the project and passes. A
-part that is not built yet is named with its row in ``signoff/pending``, which CI prints.
+(R1 to R12), the second round (the two cases on the phase-margin benches), the third round (R13 to R16),
+the fourth round on the per-position OTAs, the GB choice, the tracking bias and verify (R17 to R21), the
+fifth round on chan4 (R22 to R26) and the sixth on gmc1m (R27 to R31). The rows B1 to B11 are findings
+made while the block and its checks were built or at the review of a landing, and D1 to D3 are the
+survivors of a random fault draw. A row is covered only when the test or run that it names exists in the
+project and passes. A part that is not built yet is named with its row in ``signoff/pending``, which CI
+prints.
+
+Unless a row says otherwise, its figures come from the extracted lp1m in one run: ``signoff run signoff/lp1m.toml`` (by ``make``), 2026-12-25 16:25 UTC, commit 61d25b1.
 
 Severity is *high* where the fault would let a broken block pass a binding row or a planted fault go
 unseen, *medium* where it breaks a stretch row, a command or the CI budget, and *low* where it only
@@ -28,10 +33,9 @@ misstates an estimate.
      - high
      - f0_pred = 1 MHz × R0·C0/(R·C), from unit replicas at the corner and R0·C0 at tt, 27 °C,
        kept in the design JSON.
-     - The ac bench on the extracted lp1m: f0_err_pct +0.07% at tt, −1.02% to +0.79% over the
-       corners, and the fault gb_sign_flip, which signoff catches on f0_error at every corner: −7.51%
-       tt, −8.47% ss_hot, −6.88% ff_cold, −7.85% sf_hot, −7.33% fs_cold, with Q 0.754 to 0.772
-       (``signoff run signoff/lp1m.toml -v``, 2026-12-25 09:35 UTC).
+     - The ac bench on the extracted lp1m: f0_err_pct +0.07% at tt, −1.03% to +0.79% over the
+       corners, and the fault gb_sign_flip, which signoff catches on f0_error at every corner, −6.88%
+       to −8.47% (ss_hot the farthest).
      - covered
    * - R2
      - The compensation places the pole pair, while the bench read the −90° point, which lies 2.2%
@@ -61,9 +65,8 @@ misstates an estimate.
      - high
      - The drop is planted after compensation, in build's netlist and layout alike.
      - The fault rppd_drop, planted in build's netlist and layout after the compensation (RQP keeps
-       five segments, the sixth strapped out in the layout), which signoff catches on q at every corner:
-       0.6467 tt, 0.6558 ss_hot, 0.6413 ff_cold, 0.6489 sf_hot, 0.6459 fs_cold (the same run), and
-       ``tests/test_faults.py`` on the patched copy.
+       five segments, the sixth strapped out in the layout), which signoff catches on q at every corner
+       (0.6413 at ff_cold to 0.6559), and ``tests/test_faults.py`` on the patched copy.
      - covered
    * - R5
      - The guard-ring rule passed with the OTA's ring deleted. With ota_fd's ptap ring removed, every
@@ -103,7 +106,7 @@ misstates an estimate.
      - Rin scales with R12.
      - ``tests/test_cli.py::test_lp1m_units_and_values`` (R12/Rin = 1 after compensation),
        ``tests/test_confirm_compensated.py::test_dc_gain_is_r12_over_rin`` and the ac bench on the
-       extracted lp1m: gain_db −0.009 to −0.014 dB over the corners (stretch row passband_gain,
+       extracted lp1m: gain_db −0.009 to −0.015 dB over the corners (stretch row passband_gain,
        ±0.2 dB), and ``tests/test_ac_figures.py::test_gain_against_the_resistor_ratio``.
      - covered
    * - R9
@@ -115,8 +118,10 @@ misstates an estimate.
        ``boxbiq/ota/size.py``.
      - ``tests/test_size.py::test_input_pair_area`` and
        ``tests/test_cli.py::test_committed_design_was_sized_by_boxbiq_ota`` (40.9 µm² in
-       ``designs/lp1m.json``). The noise bench at every corner is to come.
-     - partly: ``boxbiq:bench:noise``
+       ``designs/lp1m.json``). The noise bench on the extracted lp1m reads 61.4 to 96.1 µVrms over the
+       corners (ss_hot the worst) against the 150 µVrms row, and ``make check-noise`` holds the bench's
+       deck and post-script to the resistor noise in closed form on a controlled-source build, within 1%.
+     - covered
    * - R10
      - The CI fault stage costs three times its budget: three rebuild faults and the guard ring come
        to about 25 min, and a patched ``compensate.py`` that re-runs the gm/ID sweep in every copy
@@ -126,8 +131,10 @@ misstates an estimate.
        models. Every stage prints its wall time, and extraction is "c" unless a bench shows that
        wiring resistance matters.
      - ``scripts/stage`` and ``build/stage-times.txt``, printed by ``.ci/run``. ``make gmid`` depends
-       only on ``boxbiq/ota/gmid.py`` and the kit's model files.
-     - partly: the faults are not built, so the budget is not measured (``boxbiq:ci:budget``)
+       only on ``boxbiq/ota/gmid.py`` and the kit's model files. The six faults take 220 s of the run,
+       and ``.ci/run`` on a fresh clone took 12.5 min on 8 cores (2026-12-25, commit 89dfb7d), against
+       the 60 min limit.
+     - partly: not measured on 2 cores (``boxbiq:ci:budget``)
    * - R11
      - Frequencies parse wrongly. quantiphy reads "1meg" as 0.001 with unit "eg", and "1mhz",
        "−1MHz", "nan" and "inf" are accepted.
@@ -142,8 +149,8 @@ misstates an estimate.
      - low
      - Route over the array on Metal1 to Metal4. The row is a stretch row, so it is measured and
        printed.
-     - lp1m.area_um2 from ``signoff run signoff/lp1m.toml``: 135986 µm² (521.26 × 260.88 µm, the
-       8 × 8 array routed over on Metal1 to Metal4, no TopMetal channels), 2026-12-25.
+     - lp1m.area_um2 from ``signoff run``: 136018 µm² (the 8 × 8 array routed over on Metal1 to Metal4,
+       no TopMetal channels, the pins at the block's edge).
      - covered: the stretch row area is met
    * - case 1
      - The common-mode probe must break the CMFB loop. A probe between the output pins and the
@@ -156,10 +163,10 @@ misstates an estimate.
      - ota_fd has separate sense pins SNSP and SNSN, which the level above joins to OUTP and OUTN.
        The CM probe sits in those sense connections.
      - ``benches/ota_char.sp`` and the loop bench of lp1m (``benches/loop.py``) put the CM probe
-       in each OTA's sense connections, on the extracted block at every corner: pm_cm1 60.8 to
-       64.6°, pm_cm2 54.6 to 59.6° (``signoff run signoff/lp1m.toml -v``, 2026-12-25).
-       ``tests/test_loop_bench.py`` reads 74.31° for a stand-in CM loop of known margin 74.32°.
-     - fixed; phase_margin_cm2 misses at sf_hot by 0.4° (``lp1m:spec:phase_margin_cm2``)
+       in each OTA's sense connections, on the extracted block at every corner: pm_cm1 66.9 to
+       70.3°, pm_cm2 61.3 to 65.9° (sf_hot the least of both). ``tests/test_loop_bench.py`` reads
+       74.31° for a stand-in CM loop of known margin 74.32°.
+     - covered
    * - case 2
      - The top-level wiring load on the outputs was left out: the plan's loop bench put ideal wires
        between the extracted OTAs. ``signoff sim signoff/lp1m.toml ota_char --schematic --at
@@ -171,7 +178,7 @@ misstates an estimate.
      - The loop bench keeps every extracted capacitance of lp1m on its own node at every corner, and
        its check run equals the ac bench's response within 1e-6. The project's rows
        ota_fd_pm_dm_wired and ota_fd_pm_cm_wired also hold ota_fd with 0.53 pF on each output
-       (57.7° DM at ss_hot, 55.5° CM at sf_hot, 2026-12-25).
+       (57.5° DM at ss_hot, 63.3° CM at sf_hot).
      - covered
    * - R13
      - rppd_drop as one R12 segment cannot break Q. Dropped on one half, it lowers the differential
@@ -182,8 +189,8 @@ misstates an estimate.
      - The fault rppd_drop drops one segment of Rq on one half (Q about 0.645 at tt). The R12 reading
        stays as a second fault, rppd_drop_r12, which must fail f0_error. This table will give its
        measured Q.
-     - The faults rppd_drop (spec:q, caught at every corner) and rppd_drop_r12 (spec:f0_error, caught
-       at four corners: +3.43% tt, +2.26% ss_hot, +4.20% ff_cold, +3.06% sf_hot, +3.61% fs_cold). The
+     - The faults rppd_drop (spec:q, caught at every corner) and rppd_drop_r12 (spec:f0_error, +2.26% to
+       +4.19%, outside at four corners, ss_hot the one inside). The
        R12 reading's Q on the extracted block is 0.7371 tt, 0.7499 ss_hot, 0.7296 ff_cold, 0.7402 sf_hot
        and 0.7359 fs_cold (``signoff sim signoff/lp1m.toml ac`` on the patched copy, 2026-12-25), so it
        leaves the q row at ss_hot only. Before the compensation counted the cap array's wiring, the
@@ -211,9 +218,10 @@ misstates an estimate.
      - ``tests/faults/miller_half.patch`` halves Cc in what build draws, after sizing and
        compensation, and ``tests/test_faults.py`` checks on the patched copy that Cc is half and
        every MOS size and the compensated resistors are unchanged. signoff catches it on
-       phase_margin_dm2 (entry miller_half_dm2, 45.7 to 49.8°) but not on phase_margin_dm1, where
-       OTA1's DM loop keeps 57.6 to 62.6° (``signoff run signoff/lp1m.toml``, 2026-12-25 11:48 UTC).
-       OTA1 is not given less margin to make dm1 catch it.
+       phase_margin_dm2 (entry miller_half_dm2, 45.7 to 49.7°) but not on phase_margin_dm1, where
+       OTA1's DM loop keeps 57.6 to 62.6°. OTA1 is not given less margin to make dm1 catch it. The
+       per-position sizing (``boxbiq:ota:per_position``) will place OTA1 at 60 to 65° for its own loads,
+       and the dm1 entry is judged again then.
      - partly: ``lp1m:faults:miller_half``
    * - R16
      - The startup bench passes railed or ringing outputs. OUTP at VDD and OUTN at 0 V read
@@ -248,8 +256,8 @@ misstates an estimate.
      - medium
      - The rows ota_fd_pm_dm_wired and ota_fd_pm_cm_wired also hold ota_fd with 0.53 pF on each output,
        all of it to ground.
-     - ``signoff run``: 57.7° DM at ss_hot and 55.5° CM at sf_hot with 0.53 pF, and the loop bench
-       with the extracted capacitances on their own nodes (2026-12-25).
+     - ``signoff run``: 57.5° DM at ss_hot and 63.3° CM at sf_hot with 0.53 pF, and the loop bench
+       with the extracted capacitances on their own nodes.
      - covered
    * - B3
      - Found while writing ``rules/wide_space.py``: the kit's deck that signoff applies measures the
@@ -274,21 +282,22 @@ misstates an estimate.
      - low
      - None yet. A load-to-diode ratio equal to the tail ratio in ``boxbiq/ota/size.py`` would remove
        most of it.
-     - The project's rows output_cm and output_cm_mismatch (50 mV) hold it: 21.8 mV at ss_hot, 26.5 mV
-       in the worst of 40 samples (``signoff run signoff/lp1m.toml``, 2026-12-25 11:48 UTC).
+     - The project's rows output_cm and output_cm_mismatch (50 mV) hold it: 14.4 to 21.8 mV over the
+       corners (ss_hot the worst), 26.5 mV in the worst of 40 samples.
      - open, held by its rows
    * - B6
      - Found by the op bench: the output offset under mismatch misses the 5 mV of the stretch row
-       output_offset in 16 of 40 samples (largest 14.94 mV, 2026-12-25 11:48 UTC).
+       output_offset in 16 of 40 samples (largest 14.94 mV).
      - medium
      - None yet. Each OTA would need well under half its present input offset.
      - The stretch row output_offset in ``signoff run``.
      - not met: ``boxbiq:stretch:output_offset``
    * - B7
-     - Found by the ac bench: the project's aim of 0.5% in f0 is missed at ss_hot (−1.02%) and ff_cold
+     - Found by the ac bench: the project's aim of 0.5% in f0 is missed at ss_hot (−1.03%) and ff_cold
        (+0.79%), because the OTA's GB does not follow 1/RC over the corners.
      - low
-     - None yet. A bias whose gm tracks the rppd, or about twice the GB, would close it.
+     - None yet. The constant-gm bias of R18 (``boxbiq:bias:tracking``) is to close it. GB is not raised
+       for the aim (R17).
      - The ac bench in ``signoff run``.
      - not met: ``boxbiq:aim:f0_half_percent``
    * - B8
@@ -301,8 +310,8 @@ misstates an estimate.
        the 9° the prediction has read high) and tries narrower error pairs (gm/ID 7.5 down to 6) after
        the wider ones. lp1m's error pair went from 25.8 µm at gm/ID 8 to 13.36 µm at gm/ID 6, the tail
        stays at 40 µA. The output common mode moved from 11 to 18 mV to 14 to 22 mV above VDD/2.
-     - The loop bench in ``signoff run``: phase_margin_cm2 61.36° at sf_hot, every loop above 60° at
-       every corner (``signoff run signoff/lp1m.toml``, 2026-12-25 11:48 UTC).
+     - The loop bench in ``signoff run``: phase_margin_cm2 61.34° at sf_hot, every loop above 60° at
+       every corner.
        ``tests/test_size.py`` checks the order of the choices and the 69° and headroom limits just past.
      - covered
    * - B9
@@ -324,3 +333,183 @@ misstates an estimate.
      - ``tests/test_noise_figures.py``: one rppd segment's sources give 4kTR within 0.1%; every run
        fails unless the sources add up to ngspice's total within 1e-6.
      - covered
+   * - B11
+     - Found at the review of the second landing: the sizing refused a design that keeps its margin with
+       Cc halved. It lowered its aim from 62.5 to 61 and 60° until Cc at half its value gave less than
+       50°, and refused the design otherwise (``boxbiq ota`` on a 5 MHz, Q 0.707 lowpass: "Cc at half
+       its value leaves 75.5 deg at ss"). A sizing rule that exists to keep a planted fault visible makes
+       the design weaker.
+     - high
+     - The check and the fallback are gone. The margin is aimed at 62.5° (60 to 65) for the design's own
+       reasons, and the margin with Cc halved is only predicted, recorded in the design JSON and printed
+       by ``boxbiq ota`` (48.6° at ss for lp1m). lp1m's sizing does not move: ``boxbiq ota`` on
+       ``build/lp1m.synth.json`` writes a file byte for byte equal to ``designs/lp1m.json``
+       (``.venv/bin/boxbiq ota build/lp1m.synth.json --corners tt,ss,ff --tables build/gmid -o
+       /tmp/lp1m_check.json``, then ``cmp``, 2026-12-25 16:31 UTC).
+     - ``tests/test_size.py::test_margin_with_cc_halved_is_measured_not_a_refusal`` (a light load on the
+       synthetic tables: sized at 62.5°, 51.6° with Cc halved, where the old rule sized it at 60°)
+     - covered
+   * - D1
+     - Random draw, seed 20261228 (a score, not a gate): block.bias.mp at half its width (8 µm) survived
+       every row, supply 0.7411 against 0.7444 mA (figures of the draw, which ran outside the project).
+     - low
+     - None needed. MBP0, MBP1 and MBP2 all take block.bias.mp, so the PMOS mirror keeps its 1:1 ratio
+       and the mutant is equivalent up to the diode's Vgs.
+     - The draw's run; repeated on the extracted block as listed in the closing note of issue 19.
+     - harmless
+   * - D2
+     - Random draw, seed 20261228: the CMFB sense capacitor cs at half its area survived, no loop margin
+       moving by more than 0.4° (figures of the draw).
+     - low
+     - None needed. cs is sized at three times Cgg9/2, so that cs/(cs + Cgg9/2) stays at 0.75 or above.
+       At half its area the lead-lag still passes 0.6 of the sense signal at high frequency, and the
+       CM loops keep 61° or more.
+     - The draw's run; repeated on the extracted block as listed in the closing note of issue 19.
+     - harmless
+   * - D3
+     - Random draw, seed 20261228: the nulling resistor rz at twice its length survived, and every margin
+       rose (OTA2's DM loop 67.23° against 60.26°, cm2 63.95° against 61.34°), while f0_error moved from
+       −1.025% to −1.090% at ss_hot (figures of the draw).
+     - medium
+     - Not a defect of the block: the rows hold either way. It shows that rz = 0.65/gm6 leaves margin
+       unused, which the sizing could spend on second-stage current. The finding goes to the
+       per-position sizing (``boxbiq:draw:rz_double``).
+     - The draw's run; repeated on the extracted block as listed in the closing note of issue 19.
+     - open: ``boxbiq:draw:rz_double``
+   * - R17
+     - Raising GB to meet the 0.5% drift aim hides gb_sign_flip. The residual at ss_hot is about
+       −62/GBn %, so 0.5% needs GBn of 124 or more, and there a flipped sign gives −2.42% at tt, −2.92%
+       at ss_hot and −2.04% at ff_cold, with Q +3.1% to +3.7%: every row passes.
+     - high
+     - GB comes from the binding rows and the budget (the least current), never from the aim. The aim is
+       left to the tracking bias. Were GB raised for a binding row, gb_sign_flip would become a listed
+       miss, never a reason for a lower GB. ``boxbiq ota`` prints the predicted flip shift at the worst
+       corner.
+     - To build: the fault gb_sign_flip on every re-sized design, and the printed flip shift against the
+       fault's measured f0 at one corner.
+     - open: ``boxbiq:ota:gb_from_budget``
+   * - R18
+     - The tracking bias's current spread breaks the supply budget. A beta multiplier's current goes as
+       1/(µ·Rb²), 1.53 to 1.72 times its tt value at ss_hot, so 0.68 mA of OTA current at tt becomes
+       about 1.13 mA, and a sizing that spends its budget at tt reaches 1.57 to 1.76 mA against the
+       1.5 mA row.
+     - high
+     - The sizing counts the bias's own worst-to-tt ratio (about 1.7, so about 0.62 mA of OTA current at
+       tt at most). The study compares both biases at equal worst-corner current.
+     - To build: supply_current at five corners with the bias cell, and the study's table at equal
+       worst-corner current.
+     - open: ``boxbiq:bias:tracking``
+   * - R19
+     - verify deletes the sign-off run that datasheet reads. ``signoff extract`` and ``signoff sim``
+       empty their ``--out`` folder, whose default is build/signoff/NAME, so run, verify, datasheet in
+       that order finds no report.json.
+     - medium
+     - Every extract and sim call of verify has its own ``--out`` under build/verify/NAME/. datasheet
+       refuses a report older than the GDS.
+     - To build: a test that runs ``signoff run``, verify and datasheet in that order and finds the
+       datasheet whole.
+     - open: ``boxbiq:cli:verify``, ``boxbiq:cli:datasheet``
+   * - R20
+     - The guard-ring rule checks nothing once the OTA cell is renamed. build will draw lp1m_ota1,
+       lp1m_ota2 and lp1m_bias and no ota_fd, so a rule keyed to ota_fd checks zero devices or fails
+       the clean block, and the bias cell has no ring in the plan.
+     - high
+     - The rule walks every MOS device of the flattened tree of the configuration's cells, prints the
+       count and fails on zero. The bias cell is drawn with the ring composites.
+     - To build: rule tests with a renamed cell and with zero devices, and guard_ring_delete on the
+       re-drawn block. ``rules/guard_ring.py`` already fails on zero devices
+       (``tests/test_guard_ring.py``); the renamed cells are not drawn yet.
+     - open: ``boxbiq:build:design_names``
+   * - R21
+     - "Least current" has no noise or linearity floor. With GBn equal at every corner the drift
+       criterion holds at any GB. At GBn 10 with Cc kept, gm1 falls six times and the OTA noise grows to
+       about 178 µVrms, about 189 µVrms in total against 150.
+     - high
+     - Floors from the binding rows: gm1 from the noise budget with the in-band gains 3.3 and 1.3, the
+       loop gain at 100 kHz from the THD row.
+     - To build: sizing tests with a noise budget and a THD floor just past, and the noise row on the
+       re-sized block.
+     - open: ``boxbiq:ota:gb_from_budget``
+   * - R22
+     - section_q_swap can never fail shape. \|H_A·H_B\| does not depend on the order, so two sections
+       whose Q's trade are still an exact Butterworth (shape 0.000 dB, f−3dB 1.000 MHz).
+     - high
+     - The fault becomes section_a_rq: section A drawn with section B's Rq, so that both sections peak
+       (shape about 6.2 dB).
+     - To build: [[fault]] section_a_rq, which must fail chan4's shape row.
+     - open: ``boxbiq:release2:chan4``
+   * - R23
+     - trim_bit_stuck passes every row. The MSB is 24.8% of C, and f3db_error re-centres on the remaining
+       codes: tt, sf_hot and ff_cold pick codes 14, 13 and 4, fs_cold moves from 16 to 15 (+1.14%), and
+       ss_hot picks 26 to 27 with shape 0.42 dB.
+     - high
+     - Binding rows from the every-code sweep: the largest and smallest relative step between adjacent
+       codes within 1.4 and 0.6 of the mean (good steps 0.79 to 1.26, the stuck MSB 1.75). One fault
+       entry, on trim_step_max.
+     - To build: [[fault]] trim_bit_stuck, which must fail chan4's trim_step_max row.
+     - open: ``boxbiq:release2:chan4``
+   * - R24
+     - A shape limit of 0.5 dB passes broken sections. Q_B ±10% reads 0.37 to 0.42 dB, and lp1m's own
+       rppd_drop (Q −9%) in section B reads 0.34 dB.
+     - high
+     - The shape row is 0.25 dB. Q_A ±1%, Q_B ±2% and a section f0 ratio of ±1% give at most 0.19 dB.
+     - To build: chan4's shape and shape_mismatch rows at 0.25 dB (locked).
+     - open: ``boxbiq:release2:chan4``
+   * - R25
+     - The room-trim search runs at the corner's temperature. ``option temp=27``, then alterparam and
+       ``reset``, brings the deck's ``.temp 125`` back, so the room code equals the corner's and a 6%
+       temperature drift passes ±4%.
+     - high
+     - The bench steps the code with ``alter`` on its T0 to T4 sources (no reset), issues ``option
+       temp`` again after anything that resets, and prints the replica rppd at both searches (ratio
+       1.0205 from 27 to 125 °C).
+     - To build: the room bench's printed ratio at ss_hot, and a bench test with a deck whose search
+       temperature is wrong, which must fail.
+     - open: ``boxbiq:release2:chan4``
+   * - R26
+     - chan4 breaks the 60 min CI budget. At about 10 s a solve with reset, 65 solves a run and 40 runs
+       come to about 26,000 s of CPU, 54 min on 8 cores before lp1m's 13 min.
+     - medium
+     - ``alter`` with no reset, a coarse search sweep (0.5 to 2 MHz, 20 points a decade) and one full
+       sweep at the picked code, the room search in its own bench at the five corners only, one entry
+       a fault.
+     - To build: CI stage times with chan4, where over 50 min is a finding.
+     - open: ``boxbiq:release2:chan4``
+   * - R27
+     - lp1m's bench load kills a gm-C output. 20 kΩ between the outputs is 1.6 times Gm on the
+       integrating node Y, which takes the pair to 1.72 MHz, Q 0.601, −10.2 dB.
+     - high
+     - gmc1m's table states its load: 0.5 pF on each output to VSS and nothing else. The datasheet and
+       the comparison with lp1m say so.
+     - To build: every gmc1m bench with that load, and the datasheet's conditions.
+     - open: ``boxbiq:release2:gmc``
+   * - R28
+     - The parasitic compensation cannot work in whole units, so parasitic_comp_flip is unseen. 0.2 to
+       0.5 pF out of 10 pF is 0.16 to 0.40 of a 1.25 pF unit, which rounds to zero.
+     - high
+     - Each capacitor's unit size is set continuously, the replica stays at the ideal unit size, both in
+       the design JSON, and the design step prints the flip's predicted shift −2Cp/(C + 2Cp).
+     - To build: [[fault]] parasitic_comp_flip on gmc1m's f0_error, and the printed shift against the
+       fault's measured f0 at tt.
+     - open: ``boxbiq:release2:gmc``
+   * - R29
+     - The f0 row cannot see an error in Gm itself. Sizing by 2/(Rs + 2/gm) gives 47.3 µS where 62.8 µS
+       was meant (body effect of the degenerated sources), f0 753 kHz, while f0_err stays near 0.
+     - high
+     - A binding row f0_typical holds f0 against 1 MHz at tt (±3%). The stretch row f0_absolute is ±15%.
+     - To build: gmc1m's f0_typical at tt.
+     - open: ``boxbiq:release2:gmc``
+   * - R30
+     - Gm3's distortion reaches the output as fully as Gm1's. At 100 kHz X is 0.1·Y, so Gm3(Y) ≈
+       Gm1(Vin), and Gm1 alone at the lower gm/ID leaves −54.3 dBc at ss_hot, 4 dB from the −50 dBc row.
+     - high
+     - Gm1 and Gm3 are one cell, interleaved, at the lowest gm/ID (−67.6 dBc at ss_hot in the model).
+     - To build: gmc1m's thd row at five corners.
+     - open: ``boxbiq:release2:gmc``
+   * - R31
+     - The startup row watches only Y, so a latched X passes. With X held near 0 V, Gm2's tails still
+       deliver into Y, whose CMFB holds it at VDD/2, and the row reads about 0 mV on a dead block.
+     - high
+     - A binding row startup_x holds X's common mode from the same bench to 50 mV.
+     - To build: gmc1m's startup_x at five corners and under mismatch.
+     - open: ``boxbiq:release2:gmc``
