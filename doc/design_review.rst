@@ -351,30 +351,36 @@ misstates an estimate.
      - covered
    * - D1
      - Random draw, seed 20261228 (a score, not a gate): block.bias.mp at half its width (8 µm) survived
-       every row, supply 0.7411 against 0.7444 mA (figures of the draw, which ran outside the project).
+       every row, supply 0.7411 against 0.7444 mA.
      - low
-     - None needed. MBP0, MBP1 and MBP2 all take block.bias.mp, so the PMOS mirror keeps its 1:1 ratio
-       and the mutant is equivalent up to the diode's Vgs.
-     - The draw's run; repeated on the extracted block as listed in the closing note of issue 19.
+     - None needed. MBP0, MBP1 and MBP2 all take block.bias.mp (one bias row, each keeping four
+       fingers), so the drawn mirror ratio stays 1:1. The mutant is not strictly equivalent: the diode's
+       Vsd moves with its Vsg, so the supply falls 3.0 to 3.3 µA and OTA1's branch current 0.45% at every
+       corner, while the margins move by 0.05° at most and f0_error by 0.012 points at most.
+     - The rerun on the extracted block (the one value changed in ``build/lp1m.json``, ``make netlists
+       gds``, ``signoff sim signoff/lp1m.toml loop ac op --samples 0 --out build/draw/mp_w_half``, and
+       the op bench on the schematic with ``--at schematic_probes=1``, 2026-12-25 16:35 UTC)
      - harmless
    * - D2
      - Random draw, seed 20261228: the CMFB sense capacitor cs at half its area survived, no loop margin
-       moving by more than 0.4° (figures of the draw).
+       moving by more than 0.4°.
      - low
-     - None needed. cs is sized at three times Cgg9/2, so that cs/(cs + Cgg9/2) stays at 0.75 or above.
-       At half its area the lead-lag still passes 0.6 of the sense signal at high frequency, and the
-       CM loops keep 61° or more.
-     - The draw's run; repeated on the extracted block as listed in the closing note of issue 19.
+     - None needed. cs is sized at three times Cgg9/2 for the sense lead-lag, and halving it moves the
+       DM margins up by 0.24 to 0.44° and the CM margins down by 0.16° at most (the side over √2 on the
+       10 nm grid). f0_error and Q move by 0.003 or less.
+     - The rerun as in D1 (``--out build/draw/cs_half``, 2026-12-25 16:37 UTC)
      - harmless
    * - D3
      - Random draw, seed 20261228: the nulling resistor rz at twice its length survived, and every margin
-       rose (OTA2's DM loop 67.23° against 60.26°, cm2 63.95° against 61.34°), while f0_error moved from
-       −1.025% to −1.090% at ss_hot (figures of the draw).
+       rose (OTA2's DM loop 67.23° against 60.26°, least over the corners, cm2 63.95° against 61.34° at
+       sf_hot), while f0_error moved from −1.025% to −1.090% at ss_hot.
      - medium
-     - Not a defect of the block: the rows hold either way. It shows that rz = 0.65/gm6 leaves margin
-       unused, which the sizing could spend on second-stage current. The finding goes to the
-       per-position sizing (``boxbiq:draw:rz_double``).
-     - The draw's run; repeated on the extracted block as listed in the closing note of issue 19.
+     - Not a defect of the block, because every row holds either way. The rerun confirms it: all 20
+       margins rise, by 2.0 to 13.2° (OTA2's DM loop 60.26° to 68.10° at sf_hot and 61.09° to 67.23° at
+       ss_hot, where the draw compared two corners), and f0_error moves by 0.04 to 0.07 points. It shows
+       that rz = 0.65/gm6 leaves margin unused, which the sizing could spend on second-stage current.
+       The finding goes to the per-position sizing.
+     - The rerun as in D1 (``--out build/draw/rz_double``, 2026-12-25 16:39 UTC)
      - open: ``boxbiq:draw:rz_double``
    * - R17
      - Raising GB to meet the 0.5% drift aim hides gb_sign_flip. The residual at ss_hot is about
