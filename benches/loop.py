@@ -12,8 +12,16 @@ PROBE_INCLUDE = ROOT / "benches" / "loop_probe.inc"
 CELL = "lp1m"
 SPLIT_CELL = "lp1m_loop"
 
-# each OTA: its number, the prefix of its own nets in the flat extraction, its outputs (P, N)
-OTAS = (("1", "xota1_", ("o1p", "o1n")), ("2", "xota2_", ("OUTP", "OUTN")))
+# each OTA: its number, the prefix of its own nets in the flat extraction, its outputs (P, N), and the phase in
+# deg at which both its loop gains must start.
+# OTA1's loops start at -180 deg. With OTA1's outputs held by the probe, R21 feeds OTA2, whose gain at 10 Hz
+# is its open-loop gain because C2 is open there, and OTA2 drives OTA1's inputs back through the crossed R12.
+# The filter's side then draws current out of the break where a resistor would sink it, a negative admittance
+# larger than the OTA's own output conductance, so the loop gain is negative with one pole in the right half
+# plane. The DM loop was worked out this way; the CM loop reads -180 deg too at every corner on the extracted
+# block (-179.8 to -179.9 deg), which is taken from those runs.
+# OTA2's outputs see C2, R12 and the loads, a positive admittance, so its loops start at 0 deg.
+OTAS = (("1", "xota1_", ("o1p", "o1n"), -180.0), ("2", "xota2_", ("OUTP", "OUTN"), 0.0))
 SENSE_NET = "cms"
 SUPPLIES = {"vdd", "vss", "0"}
 SWEEP = "dec 40 10 3g"
@@ -23,11 +31,12 @@ CHECK_SWEEP = "dec 100 10k 100meg"
 # difference and the largest difference of the differential response over its own largest value.
 CHECK_OP_MAX_V = 1e-6
 CHECK_AC_MAX = 1e-6
-# The loop gain must be real at the sweep's start, within this angle of 0 or of -180 deg. OTA1's loops start
-# at -180 deg, because with OTA1's outputs held OTA2 and R12 give the filter's side a negative DC admittance.
-# Such a loop gain rises from -180 deg as one with a pole in the right half plane does, and its margin is
-# read at the unity crossing the same way, from a phase that starts at -180 deg.
+# The loop gain must start within this angle of its OTA's start phase (OTAS). A loop that starts at -180 deg
+# rises from there as one with a pole in the right half plane does, and its margin is read at the unity
+# crossing as 180 deg plus the phase there, as for a loop that starts at 0 deg. A sign-reversed loop starts
+# 180 deg away from its own phase and is refused, and so is a margin outside PM_RANGE_DEG.
 DC_PHASE_MAX_DEG = 45
+PM_RANGE_DEG = (0.0, 180.0)
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|interrupted due to error|timestep too small|no such command|"
@@ -100,7 +109,7 @@ def split(ports, body):
     """The lp1m_loop subcircuit text and the count of elements on each piece of each split net."""
     nets = {node.lower() for line in body for node in nodes_of(line)[1]} | {port.lower() for port in ports}
     outputs = {}
-    for number, prefix, pair in OTAS:
+    for number, prefix, pair, _ in OTAS:
         for net in pair:
             if net.lower() not in nets:
                 raise LoopError(f"net {net} (OTA{number}'s output) is not in the netlist")
@@ -138,7 +147,7 @@ def split(ports, body):
 def split_ports():
     """The pieces of every output: OTA side, sense side, filter side."""
     names = []
-    for _, _, pair in OTAS:
+    for _, _, pair, _ in OTAS:
         names += [f"{net}_ota" for net in pair] + [f"{net}_sns" for net in pair] + list(pair)
     return names
 
@@ -146,10 +155,15 @@ def split_ports():
 def probes():
     """(name, mode, driving side P N, driven side P N) of each probe."""
     rows = []
-    for number, _, (p, n) in OTAS:
+    for number, _, (p, n), _ in OTAS:
         rows.append((f"dm{number}", "dm", (f"{p}_ota", f"{n}_ota"), (p, n)))
         rows.append((f"cm{number}", "cm", (f"{p}_ota", f"{n}_ota"), (f"{p}_sns", f"{n}_sns")))
     return rows
+
+
+def start_phases():
+    """The phase in deg at which each probe's loop gain must start, by probe name."""
+    return {f"{mode}{number}": phase for number, _, _, phase in OTAS for mode in ("dm", "cm")}
 
 
 def bench_lines(extra, drive):
@@ -229,7 +243,8 @@ def judge_check(op_v, ac):
 
 
 def judge_loops(values):
-    """The figures to print, by name; a loop without a crossing or with positive feedback raises."""
+    """The figures to print, by name. A loop without a crossing, one that starts away from its own phase
+    (a reversed sign) and a margin outside PM_RANGE_DEG raise."""
     names = [f"{kind}_{name}_{unit}" for name, *_ in probes()
              for kind, unit in (("pm", "deg"), ("ugf", "mhz"), ("lg", "dc_db"))]
     missing = [name for name in names + [f"ph_{name}_dc_deg" for name, *_ in probes()]
@@ -237,11 +252,22 @@ def judge_loops(values):
     if missing:
         raise LoopError(f"not measured: {', '.join(missing)} (a loop that never crosses unity has no margin)")
     start = {name: values[f"ph_{name}_dc_deg"] for name, *_ in probes()}
-    complex_start = [name for name, phase in start.items()
-                     if abs(phase) > DC_PHASE_MAX_DEG and abs(phase + 180) > DC_PHASE_MAX_DEG]
-    if complex_start:
-        raise LoopError("loop gain not real at the sweep's start: " + ", ".join(
-            f"{name} {start[name]:.1f} deg" for name in complex_start))
+    expected = start_phases()
+
+    # start phase against the probe's own, modulo 360 deg
+    astray = [name for name, phase in start.items()
+              if abs((phase - expected[name] + 180) % 360 - 180) > DC_PHASE_MAX_DEG]
+    if astray:
+        raise LoopError("loop gain not at its own phase at the sweep's start (a reversed loop starts 180 deg "
+                        "away): " + ", ".join(f"{name} {start[name]:.1f} deg, expected {expected[name]:g} deg"
+                                                 for name in astray))
+
+    # margins inside (0, 180) deg
+    low, high = PM_RANGE_DEG
+    outside = [name for name, *_ in probes() if not low < values[f"pm_{name}_deg"] < high]
+    if outside:
+        raise LoopError(f"phase margin outside {low:g} to {high:g} deg: " + ", ".join(
+            f"{name} {values[f'pm_{name}_deg']:.1f} deg" for name in outside))
     result = {name: values[name] for name in names}
     result.update({f"ph_{name}_dc_deg": phase for name, phase in start.items()})
     return result
@@ -260,7 +286,7 @@ def op_error(text, ports):
         dut = {"ibias": "ib"}.get(port.lower(), port.lower())
         if ref not in ("vdd", "0", "inp", "inn"):
             pairs.append((ref, dut))
-    splits = {net.lower() for _, _, pair in OTAS for net in pair}
+    splits = {net.lower() for _, _, pair, _ in OTAS for net in pair}
     for name in values:
         if name.startswith("xref."):
             net = name[len("xref."):]

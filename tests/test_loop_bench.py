@@ -109,12 +109,21 @@ def test_check_limits():
             loop.judge_check(op_v, ac)
 
 
+# the start phases of lp1m's loops as the extracted block reads them at every corner
+LP1M_START_DEG = {"dm1": -180.0, "cm1": -180.0, "dm2": 0.0, "cm2": 0.0}
+
+
 def good_values():
     values = {}
     for name, *_ in loop.probes():
         values.update({f"pm_{name}_deg": 60.0, f"ugf_{name}_mhz": 40.0, f"lg_{name}_dc_db": 50.0,
-                       f"ph_{name}_dc_deg": -1.0})
+                       f"ph_{name}_dc_deg": LP1M_START_DEG[name] - 0.2})
     return values
+
+
+def test_start_phases_are_lp1m_s():
+    print(f"start phases {loop.start_phases()}")
+    assert loop.start_phases() == LP1M_START_DEG
 
 
 def test_loop_judgement():
@@ -125,14 +134,39 @@ def test_loop_judgement():
         del values[name]
         with pytest.raises(loop.LoopError, match=name):
             loop.judge_loops(values)
-    for phase in (45.1, -45.1, -134.9, -225.1):
+
+
+@pytest.mark.parametrize("name, phases_in, phases_out", [
+    ("cm1", (-135.1, -224.9, 135.1, 179.9), (-134.9, -225.1, 134.9, 0.0, 45.1, -45.1)),
+    ("dm1", (-179.0, 180.0), (0.0, -90.0)),
+    ("dm2", (44.9, -44.9, 359.0), (45.1, -45.1, -180.0, 180.0, -134.9)),
+    ("cm2", (0.0,), (-180.0, 90.0)),
+])
+def test_start_phase_against_the_probe_s_own(name, phases_in, phases_out):
+    print(f"{name}: starts within 45 deg of {LP1M_START_DEG[name]:g} deg pass, others (a reversed loop) fail")
+    for phase in phases_in:
         values = good_values()
-        values["ph_cm1_dc_deg"] = phase
-        with pytest.raises(loop.LoopError, match="cm1"):
+        values[f"ph_{name}_dc_deg"] = phase
+        assert loop.judge_loops(values)[f"ph_{name}_dc_deg"] == phase
+    for phase in phases_out:
+        values = good_values()
+        values[f"ph_{name}_dc_deg"] = phase
+        with pytest.raises(loop.LoopError, match=f"{name} {phase:.1f} deg, expected"):
             loop.judge_loops(values)
-    for phase in (44.9, -44.9, -135.1, -224.9):
-        values["ph_cm1_dc_deg"] = phase
-        assert loop.judge_loops(values)["ph_cm1_dc_deg"] == phase
+
+
+@pytest.mark.parametrize("name", ["dm1", "cm2"])
+def test_margin_inside_0_to_180(name):
+    print(f"{name}: margins just inside 0 and 180 deg pass, on and past them fail")
+    for margin in (0.1, 179.9):
+        values = good_values()
+        values[f"pm_{name}_deg"] = margin
+        assert loop.judge_loops(values)[f"pm_{name}_deg"] == margin
+    for margin in (-0.1, 0.0, 180.0, 180.1, 254.0):
+        values = good_values()
+        values[f"pm_{name}_deg"] = margin
+        with pytest.raises(loop.LoopError, match=f"outside 0 to 180 deg: {name}"):
+            loop.judge_loops(values)
 
 
 def run_command(tmp_path, netlist, header_text="* test header\n.param vdd=3.3\n"):
@@ -173,19 +207,29 @@ def parallel(*impedances):
     return 1 / sum(1 / z for z in impedances)
 
 
+def negative_load(f):
+    """OTA1's load in the stand-in: -500 ohm in parallel with 300 ohm and 100 nF in series."""
+    return parallel(-500.0, 300.0 + 1 / (2j * math.pi * f * 100e-9))
+
+
 def test_two_pole_through_command(tmp_path):
     print("the two-pole stand-in of each OTA through the whole command")
     code, figures, log = run_command(tmp_path, CASE)
     assert code == 0, log
-    # OTA1: the probe case itself; OTA2: the same with the bench's 1 pF and 20 kOhm on its outputs
+    # OTA1: the probe case with the negative load; OTA2: the probe case with the bench's 1 pF and 20 kOhm
     cap = lambda f: 1 / (2j * math.pi * f * 1e-12)
     expected = {
-        "dm1": hand_loop(1000, 1e3, 1e6, lambda f: 3e3),
-        "cm1": hand_loop(200, 1e4, 5e6, lambda f: 3e3),
+        "dm1": hand_loop(1000, 1e3, 1e6, negative_load),
+        "cm1": hand_loop(200, 1e4, 5e6, negative_load),
         "dm2": hand_loop(1000, 1e3, 1e6, lambda f: parallel(3e3, 10e3, cap(f))),
         "cm2": hand_loop(200, 1e4, 5e6, lambda f: parallel(3e3, cap(f))),
     }
-    assert abs(expected["dm1"][1] - 57.73) < 0.01 and abs(expected["cm1"][1] - 74.32) < 0.01
+    # hand_loop against the probe case's own hand figures (tests/cases/loop_probe.toml)
+    assert abs(hand_loop(1000, 1e3, 1e6, lambda f: 3e3)[1] - 57.73) < 0.01
+    assert abs(hand_loop(200, 1e4, 5e6, lambda f: 3e3)[1] - 74.32) < 0.01
+    for name, phase in LP1M_START_DEG.items():
+        print(f"{name}: starts at {figures[f'ph_{name}_dc_deg']:.2f} deg, expected {phase:g}")
+        assert abs(figures[f"ph_{name}_dc_deg"] - phase) < 1
     for name, (ugf_hz, pm_deg) in expected.items():
         print(f"{name}: pm {figures[f'pm_{name}_deg']:.3f} deg, hand {pm_deg:.3f}; "
               f"ugf {figures[f'ugf_{name}_mhz']:.5f} MHz, hand {ugf_hz / 1e6:.5f}")
@@ -195,18 +239,25 @@ def test_two_pole_through_command(tmp_path):
 
 
 def test_two_pole_matches_probe_case(tmp_path):
-    print("OTA1's loops through the command against tests/cases/loop_probe_two_pole.sp run alone")
+    print("OTA1's loops through the command against tests/cases/loop_probe_two_pole.sp run alone, "
+          "with the stand-in's negative load in place of RL")
     folder = tmp_path / "probe"
     folder.mkdir()
-    shutil.copy(ROOT / "tests" / "cases" / "loop_probe_two_pole.sp", folder / "deck.sp")
-    (folder / "deck.sp").write_text((folder / "deck.sp").read_text().replace(
-        ".include benches/loop_probe.inc", f".include {ROOT / 'benches' / 'loop_probe.inc'}"))
+    deck = (ROOT / "tests" / "cases" / "loop_probe_two_pole.sp").read_text()
+    deck = deck.replace(".include benches/loop_probe.inc", f".include {ROOT / 'benches' / 'loop_probe.inc'}")
+    load = "RLp bp 0 3k\nRLn bn 0 3k\n"
+    assert load in deck
+    deck = deck.replace(load, "G1p bp 0 bp 0 -2m\nR1p bp x1p 300\nC1p x1p 0 100n\n"
+                              "G1n bn 0 bn 0 -2m\nR1n bn x1n 300\nC1n x1n 0 100n\n")
+    (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     alone = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, done.stdout.splitlines()) if m}
     code, figures, log = run_command(tmp_path, CASE)
     assert code == 0, log
-    assert abs(figures["pm_dm1_deg"] - alone["pm_dm_deg"]) < 0.01
-    assert abs(figures["pm_cm1_deg"] - alone["pm_cm_deg"]) < 0.01
+    # the deck alone reads its phase from +180 deg at the start, 360 deg from the bench's -180
+    for name, alone_name in (("pm_dm1_deg", "pm_dm_deg"), ("pm_cm1_deg", "pm_cm_deg")):
+        print(f"{name} {figures[name]:.3f}, deck alone {alone[alone_name]:.3f}")
+        assert abs((figures[name] - alone[alone_name] + 180) % 360 - 180) < 0.01
 
 
 def test_no_crossing_fails(tmp_path):
@@ -218,17 +269,21 @@ def test_no_crossing_fails(tmp_path):
     assert "ugf_dm2_hz" in log
 
 
-def test_positive_feedback_reads_negative(tmp_path):
-    print("OTA1's CM gain turned round: the loop starts at -180 deg and its margin is negative")
+@pytest.mark.parametrize("name, line", [
+    ("dm1", "E11d xota1_xd 0 a1p a1n -1000"),
+    ("cm1", "E11c xota1_xc 0 xota1_cms 0 -200"),
+    ("dm2", "E21d xota2_xd 0 a2p a2n -1000"),
+    ("cm2", "E21c xota2_xc 0 xota2_cms 0 -200"),
+])
+def test_reversed_loop_fails(tmp_path, name, line):
+    print(f"{name}'s gain turned round: its loop starts 180 deg from its own phase, no figure and a non-zero exit")
+    text = CASE.read_text()
+    assert line in text
     netlist = tmp_path / "lp1m.spice"
-    netlist.write_text(CASE.read_text().replace("E11c xota1_xc 0 xota1_cms 0 -200", "E11c xota1_xc 0 xota1_cms 0 200"))
+    netlist.write_text(text.replace(line, line.replace(" -", " ")))
     code, figures, log = run_command(tmp_path, netlist)
-    assert code == 0, log
-    # T = -150/((1 + jf/10k)(1 + jf/5M)): hand figure from the same crossing, 180 deg less phase
-    ugf_hz, pm_deg = hand_loop(200, 1e4, 5e6, lambda f: 3e3)
-    print(f"pm_cm1_deg {figures['pm_cm1_deg']:.3f}, hand {pm_deg - 180:.3f}")
-    assert abs(figures["ph_cm1_dc_deg"] + 180) < 1
-    assert abs(figures["pm_cm1_deg"] - (pm_deg - 180)) < 0.05
+    assert code != 0 and not figures
+    assert f"{name} " in log and "expected" in log
 
 
 def test_missing_netlist_fails(tmp_path):

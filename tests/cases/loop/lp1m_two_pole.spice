@@ -1,6 +1,7 @@
 * lp1m stand-in for tests/test_loop_bench.py: each OTA is the two-pole amplifier of
 * tests/cases/loop_probe_two_pole.sp (DM kA 1000, poles 1 kHz and 1 MHz; CM kA 200, poles 10 kHz and 5 MHz,
-* Ro 1k, RL 3k), named as in signoff's flat extraction of lp1m. OTA2 also carries the bench's loads.
+* Ro 1k, RL 3k), named as in signoff's flat extraction of lp1m. OTA2 also carries the bench's loads. OTA1's
+* load is a negative admittance at low frequency in place of RL, so that its loops start at -180 deg as lp1m's.
 .subckt lp1m VDD VSS INP INN OUTP OUTN IBIAS
 Rinp INP VSS 1meg
 Rinn INN VSS 1meg
@@ -28,9 +29,15 @@ R1op xota1_op1 o1p 1k
 R1on xota1_on1 o1n 1k
 R1s1 o1p xota1_cms 1g
 R1s2 o1n xota1_cms 1g
-* filter stand-in: 3k from each output to VSS, the outputs fed back to OTA1's inputs
-R1lp o1p VSS 3k
-R1ln o1n VSS 3k
+* filter stand-in: on each output -500 ohm in parallel with 300 ohm and 100n in series, a negative admittance
+* below about 8 kHz as OTA2 and R12 give lp1m's first integrator, so both loops start at -180 deg with a pole
+* in the right half plane; the outputs fed back to OTA1's inputs
+G1lp o1p VSS o1p VSS -2m
+R1lp o1p x1lp 300
+C1lp x1lp VSS 100n
+G1ln o1n VSS o1n VSS -2m
+R1ln o1n x1ln 300
+C1ln x1ln VSS 100n
 E1fp a1p 0 o1p 0 1
 E1fn a1n 0 o1n 0 1
 * OTA2 stand-in: DM from a2p - a2n, CM from the sense midpoint xota2_cms

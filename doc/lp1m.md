@@ -276,24 +276,30 @@ ratio printed gave, on the first sizing, 111 dB for the voltage-injection loop g
 of a loop gain with one pole in the right half plane does, to about −72 deg near 2.5 MHz, and falls back
 through the unity crossing at −105 to −107 deg. The phase of cm1 was not read point by point. The Nyquist
 curve of such a loop gain circles −1 once counterclockwise, which is the stable case for one such pole, and the margin is 180
-deg plus the phase at the crossing as for a loop that starts at 0 deg. The bench reads it that way. It
-refuses a loop gain whose phase at 10 Hz lies more than 45 deg from both 0 and −180 deg, and it gives no
-figure, and exits non-zero, when a loop never crosses unity, so a missing crossing fails the row.
+deg plus the phase at the crossing as for a loop that starts at 0 deg. The bench reads it that way.
+Each probe has its own start phase in `benches/loop.py`: −180 deg for OTA1's two loops and 0 deg for OTA2's.
+The bench gives no figure, and exits non-zero, when a loop's phase at 10 Hz lies more than 45 deg from its
+own start phase, when a margin lies outside 0 to 180 deg, or when a loop never crosses unity. A loop whose
+sign is reversed starts 180 deg away from its own phase, so it fails the row. Before this check a reversed
+OTA1 loop that starts at 0 deg would have read about 254 deg and passed.
 
 The script is checked against known loops (`tests/test_loop_bench.py`). A stand-in lp1m, named as signoff's
-extraction names lp1m, puts the two-pole amplifier of the probe's own check in each OTA's place. With the
-bench's loads on OTA2, the command reads, against the closed form:
+extraction names lp1m, puts the two-pole amplifier of the probe's own check in each OTA's place. OTA2 carries
+the bench's loads. OTA1's load is −500 ohm in parallel with 300 ohm and 100 nF in series, a negative
+admittance at low frequency, so that OTA1's loops start at −180 deg with a pole in the right half plane as
+lp1m's do. The command reads, against the closed form:
 
-| loop | pm (deg) | closed form | ugf (MHz) | closed form |
-|---|---|---|---|---|
-| dm1 | 57.733 | 57.734 | 0.63360 | 0.63355 |
-| cm1 | 74.308 | 74.318 | 1.44225 | 1.44128 |
-| dm2 | 59.038 | 59.040 | 0.59869 | 0.59861 |
-| cm2 | 73.919 | 73.929 | 1.44223 | 1.44125 |
+| loop | start (deg) | pm (deg) | closed form | ugf (MHz) | closed form |
+|---|---|---|---|---|---|
+| dm1 | −180.21 | 67.339 | 67.341 | 0.39824 | 0.39819 |
+| cm1 | −179.70 | 80.570 | 80.571 | 0.84518 | 0.84511 |
+| dm2 | −0.57 | 59.038 | 59.040 | 0.59869 | 0.59861 |
+| cm2 | −0.06 | 73.919 | 73.929 | 1.44223 | 1.44125 |
 
-The dm1 and cm1 figures equal those of `tests/cases/loop_probe_two_pole.sp` run alone within 0.01 deg. A
-missing netlist, an ngspice error and a loop that never crosses unity each give no figure and a non-zero exit.
-Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25.
+The dm1 and cm1 figures equal those of `tests/cases/loop_probe_two_pole.sp` run alone with the same load,
+within 0.01 deg (modulo 360 deg). A missing netlist, an ngspice error, a loop that never crosses unity and
+each of the four loops with its gain turned round give no figure and a non-zero exit.
+Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v`, 2026-12-25 17:10 UTC.
 
 ## Start-up
 
