@@ -73,6 +73,12 @@ def measure(path: str | Path) -> Finding:
     layers = resolve(LAYERS)
     layout, cell = read_gds(path)
     dbu = layout.dbu
+
+    # refuse a layout without Activ, as an empty cell or a wrong layer map would otherwise hold
+    if drawn(layout, cell, layers["Activ"]).is_empty():
+        number, datatype = layers["Activ"]
+        raise RuleInputError(f"{path}: no Activ ({number}/{datatype}) in {cell.name}, so no N+ area or tie to check")
+
     nplus, ties = substrate_areas(layout, cell, layers)
     finding = Finding(cell.name, nplus.count(), ties.count())
     if nplus.is_empty():

@@ -94,6 +94,13 @@ def measure(path: str | Path) -> list[Finding]:
     names = sorted({c.layer for c in CLASSES} | {c.exclude for c in CLASSES if c.exclude})
     layers = resolve(names)
     layout, cell = read_gds(path)
+
+    # refuse a layout without metal, as an empty cell or a wrong layer map would otherwise hold
+    metals = sorted({c.layer for c in CLASSES})
+    if all(drawn(layout, cell, layers[metal]).is_empty() for metal in metals):
+        listed = ", ".join(f"{metal} ({layers[metal][0]}/{layers[metal][1]})" for metal in metals)
+        raise RuleInputError(f"{path}: no shape on any checked metal in {cell.name} ({listed})")
+
     return [measure_class(layout, cell, layers, space_class) for space_class in CLASSES]
 
 

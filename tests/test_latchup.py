@@ -74,6 +74,23 @@ def test_nplus_without_any_tie_fails(tmp_path):
     assert "no substrate tie: fails" in result.stdout
 
 
+def test_an_empty_layout_fails(tmp_path):
+    path = write_gds(tmp_path / "empty.gds", {})
+    result = run_rule("latchup.py", path)
+    assert result.returncode == 2
+    assert "holds" not in result.stdout
+    assert f"{path}: no Activ (1/0) in empty" in result.stderr
+
+
+def test_a_layout_with_metal1_alone_fails(tmp_path):
+    # Metal1 stands for shapes that a wrong layer map put on a layer the rule does not read.
+    path = write_gds(tmp_path / "metal.gds", {"Metal1": [TIE, (18.9, 2.0, 19.9, 8.0)]})
+    result = run_rule("latchup.py", path)
+    assert result.returncode == 2
+    assert "holds" not in result.stdout
+    assert f"{path}: no Activ (1/0) in metal" in result.stderr
+
+
 def test_missing_gds_fails(tmp_path):
     result = run_rule("latchup.py", tmp_path / "lp1m.gds")
     assert result.returncode == 2

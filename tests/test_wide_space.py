@@ -115,6 +115,28 @@ def test_an_empty_class_is_printed_and_holds(tmp_path):
     assert "Metal3 wider than 0.39 um, run above 1 um, limit 0.24 um: no Metal3 line that wide" in result.stdout
 
 
+@pytest.mark.parametrize("name, shapes", [
+    ("empty", {}),
+    ("activ", {"Activ": [(0.0, 0.0, 10.01, 10.01)]}),
+    ("ind", {"IND": [(0.0, 0.0, 50.01, 50.01)]}),
+])
+def test_a_layout_without_checked_metal_fails(tmp_path, name, shapes):
+    # Activ and IND stand for shapes that a wrong layer map put on a layer the rule does not measure.
+    path = write_gds(tmp_path / f"{name}.gds", shapes)
+    result = run_rule("wide_space.py", path)
+    assert result.returncode == 2
+    assert "holds" not in result.stdout
+    assert f"{path}: no shape on any checked metal in {name} (Metal1 (8/0), " in result.stderr
+    assert "TopMetal2 (134/0))" in result.stderr
+
+
+def test_one_checked_metal_is_enough(tmp_path):
+    result = run_rule("wide_space.py", two_lines(tmp_path / "tm2.gds", "TopMetal2", 5.01, 5.01, 50.01))
+    assert result.returncode == 0
+    assert printed_space(result.stdout, "TopMetal2", 5)[1].endswith("holds")
+    assert "Metal1 wider than 0.3 um, run above 1 um, limit 0.22 um: no Metal1 line that wide" in result.stdout
+
+
 def test_missing_gds_fails(tmp_path):
     result = run_rule("wide_space.py", tmp_path / "lp1m.gds")
     assert result.returncode == 2
