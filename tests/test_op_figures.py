@@ -92,6 +92,7 @@ def test_system_python3(tmp_path):
     ("missing_value.txt", "missing voutn_v"),
     ("probes_missing.txt", "missing ibr_ota1_a"),
     ("duplicate.txt", "voutp_v appears twice"),
+    ("idd_reversed.txt", "idd_a is -0.000760929 A, not a positive supply current"),
 ])
 def test_bad_file_fails(case, message):
     code, figures, err = run(CASES / case)
@@ -116,3 +117,26 @@ def test_inconsistent_file_fails(text, message, tmp_path):
     raw.write_text(text)
     code, figures, err = run(raw)
     assert code == 2 and figures == {} and message in err, err
+
+
+@pytest.mark.parametrize("idd, message", [
+    ("-7e-4", "idd_a is -0.0007 A, not a positive supply current"),
+    ("-1e-12", "idd_a is -1e-12 A, not a positive supply current"),
+    ("0", "idd_a is 0 A, not a positive supply current"),
+    ("-0.0", "idd_a is -0 A, not a positive supply current"),
+    ("nan", "idd_a is nan"),
+])
+def test_supply_current_not_positive_fails(idd, message, tmp_path):
+    raw = tmp_path / "op_raw.txt"
+    raw.write_text(f"vdd_v = 3.3\nidd_a = {idd}\nvoutp_v = 1.6\nvoutn_v = 1.6\nschematic_probes = 0\n")
+    code, figures, err = run(raw)
+    assert code == 2 and figures == {} and message in err, err
+
+
+@pytest.mark.parametrize("idd, idd_ma", [("1e-6", 0.001), ("1e-12", 1e-9)])
+def test_small_positive_supply_current_passes(idd, idd_ma, tmp_path):
+    raw = tmp_path / "op_raw.txt"
+    raw.write_text(f"vdd_v = 3.3\nidd_a = {idd}\nvoutp_v = 1.6\nvoutn_v = 1.6\nschematic_probes = 0\n")
+    code, figures, err = run(raw)
+    assert code == 0 and err == "", err
+    assert figures["idd_ma"] == pytest.approx(idd_ma, rel=1e-9)

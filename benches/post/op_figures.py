@@ -30,6 +30,13 @@ def read_raw(path):
     if missing or unknown:
         raise RawError(f"{path}: " + "; ".join(part for part in (
             missing and f"missing {', '.join(missing)}", unknown and f"unknown {', '.join(unknown)}") if part))
+
+    # refuse a supply current that is not positive
+    # The deck prints -i(vdd), so a working block draws a positive current. A dead block or a flipped sign
+    # would otherwise pass the upper limit of supply_current.
+    idd = values["idd_a"]
+    if not idd > 0:
+        raise RawError(f"{path}: idd_a is {idd:g} A, not a positive supply current")
     return values
 
 
