@@ -5,8 +5,8 @@ Every finding of the design reviews of lp1m and its tool stands here, one row ea
 (R1 to R12), the second round (the two cases on the phase-margin benches), the third round (R13 to R16),
 the fourth round on the per-position OTAs, the GB choice, the tracking bias and verify (R17 to R21), the
 fifth round on chan4 (R22 to R26) and the sixth on gmc1m (R27 to R31). The rows B1 to B11 are findings
-made while the block and its checks were built or at the review of a landing, and D1 to D3 are the
-survivors of a random fault draw. A row is covered only when the test or run that it names exists in the
+made while the block and its checks were built or at the review of a landing, M1 to M4 come from a read of
+the measurement code at commit 61d25b1, and D1 to D3 are the survivors of a random fault draw. A row is covered only when the test or run that it names exists in the
 project and passes. A part that is not built yet is named with its row in ``signoff/pending``, which CI
 prints.
 
@@ -348,6 +348,40 @@ misstates an estimate.
        /tmp/lp1m_check.json``, then ``cmp``, 2026-12-25 16:31 UTC).
      - ``tests/test_size.py::test_margin_with_cc_halved_is_measured_not_a_refusal`` (a light load on the
        synthetic tables: sized at 62.5°, 51.6° with Cc halved, where the old rule sized it at 60°)
+     - covered
+   * - M1
+     - The loop bench passed a sign-reversed OTA1 loop. Every probe could start at 0 or −180°, and the
+       margin had no upper bound, so a reversed OTA1 loop that starts at 0° read about 254° and passed the
+       55° rows.
+     - high
+     - Each probe has its own start phase in ``benches/loop.py``, worked out from the circuit for the DM
+       loop of OTA1 (−180°: with OTA1's outputs held, OTA2 at its open-loop gain drives OTA1's inputs back
+       through the crossed R12, a negative admittance at the break) and taken from the runs for its CM loop
+       (−179.8 to −179.9° at every corner), 0° for OTA2's. A start more than 45° from it and a margin
+       outside 0 to 180° give no figure and a non-zero exit.
+     - ``tests/test_loop_bench.py``: each of the four loops reversed in the stand-in lp1m fails, whose
+       OTA1 load is now a negative admittance so that its loops start at −180° (hand figures 67.34° and
+       80.57°); start phases just inside and past 45° of each probe's own; margins 0.1, 179.9 pass and
+       0, 180, 254° fail. The loop figures of the run in the header pass the new judgement.
+     - covered
+   * - M2
+     - ``rules/latchup.py`` and ``rules/wide_space.py`` passed an empty layout. A GDS whose top cell holds
+       no shape, or shapes only on a layer the rule does not read, printed "holds" and exited 0.
+     - high
+     - latchup.py refuses a layout with no Activ, and wide_space.py one with no shape on Metal1 to Metal5
+       or TopMetal2, each with exit 2 and one line naming the layout and the missing layers.
+     - ``tests/test_latchup.py`` (an empty layout, Metal1 alone) and ``tests/test_wide_space.py`` (empty,
+       Activ alone, IND alone, which fail, and TopMetal2 alone, which passes), and ``make rules`` on lp1m
+       and ota_fd.
+     - covered
+   * - M3
+     - The op bench's post-script passed a supply current of the wrong sign: ``idd_a = -7e-4`` gave
+       ``idd_ma = -0.7`` and exit 0, which passes supply_current at every corner.
+     - high
+     - ``benches/post/op_figures.py`` refuses a supply current that is not positive (the deck prints
+       −i(vdd), so a real block reads positive). Note that the bias source's 10 µA is counted, so a block
+       that draws nothing else still reads 0.01 mA, and the locked row has no lower limit.
+     - ``tests/test_op_figures.py``: −7e-4, −1e-12, 0, −0.0 and NaN fail, 1e-6 and 1e-12 pass.
      - covered
    * - D1
      - Random draw, seed 20261228 (a score, not a gate): block.bias.mp at half its width (8 µm) survived
