@@ -3,12 +3,12 @@ stand-ins for lp1m: healthy, railed, in a common-mode limit cycle, and off zero 
 
 from __future__ import annotations
 
+import importlib.util
 import os
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -29,19 +29,30 @@ GATED = ("vocm_err_mv", "vod_err_mv", "outp_pp_mv", "outn_pp_mv", "settle_err_pc
 GRID_S = 10e-9
 ROWS = 5001
 
-
-def limit(figure: str) -> float:
-    """The max of the one corner row on startup.FIGURE, from the locked file or the project's rows."""
-    rows = []
-    for name in ("lp1m.limits.toml", "lp1m.toml"):
-        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
-    found = [row["max"] for row in rows if row["figure"] == f"startup.{figure}" and "samples" not in row]
-    assert len(found) == 1, f"{len(found)} rows on startup.{figure}"
-    return found[0]
+# the post-script's limits on the deck's sources and start, repeated here so that a change to one fails a case
+SUPPLY_MIN_V = 0.5
+SUPPLY_FLAT_V = 1e-3
+INPUT_TRACK_V = 1e-6
+STEP_MIN_V = 1e-3
+START_MAX_V = 1e-6
+START_MAX_A = 1e-9
 
 
-def failed(figures: dict) -> set:
-    return {name for name in GATED if figures[name] > limit(name)}
+def load_script():
+    spec = importlib.util.spec_from_file_location("startup_figures", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+POST = load_script()
+
+
+def expect(figures: dict, abs_tolerance=1e-6, **values):
+    """Every gated figure at its hand value, zero unless given."""
+    print({name: figures[name] for name in GATED})
+    for name in GATED:
+        assert figures[name] == pytest.approx(values.get(name, 0.0), abs=abs_tolerance), name
 
 
 def run_post(folder: Path, python=sys.executable, args=None):
@@ -60,9 +71,11 @@ def run_post(folder: Path, python=sys.executable, args=None):
 
 # ---- the post-script on written data ----
 
-def write_run(folder: Path, vdd=3.3, cm=0.0, vod=0.0, gain=1.0, step=0.02, edit=None, start=None, raw="dc_gain = 1"):
+def write_run(folder: Path, vdd=3.3, cm=0.0, vod=0.0, gain=1.0, step=0.02, edit=None, start=None, raw="dc_gain = 1",
+              row=None):
     """A run folder as the deck leaves it: supply ramp to 10 us, inputs at VDD/2, a differential step at 40 us,
-    outputs at VDD/2 + cm with vod between them; edit(index, time, outp, outn) may move a sample."""
+    outputs at VDD/2 + cm with vod between them; edit(index, time, outp, outn) may move a sample, and
+    row(index, values) may move any column of it."""
     folder.mkdir(parents=True, exist_ok=True)
     lines = [" time v(vdd) v(inp) v(inn) v(outp) v(outn)"]
     for index in range(ROWS):
@@ -76,6 +89,8 @@ def write_run(folder: Path, vdd=3.3, cm=0.0, vod=0.0, gain=1.0, step=0.02, edit=
         if edit:
             outp, outn = edit(index, time, outp, outn)
         values = (time, supply, supply / 2 + vid / 2, supply / 2 - vid / 2, outp, outn)
+        if row:
+            values = row(index, values)
         lines.append(" " + " ".join(f"{value:.12e}" for value in values))
     (folder / "startup_tran.txt").write_text("\n".join(lines) + "\n")
     if start is None:
@@ -94,7 +109,8 @@ def test_healthy(tmp_path):
     assert figures["settle_err_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["step_mv"] == pytest.approx(20.0, abs=1e-6)
     assert figures["vocm_off_end_mv"] == pytest.approx(13.0, abs=1e-6)
-    assert failed(figures) == set()
+    assert figures["start_nodes"] == 5 and figures["start_max_uv"] == 0
+    expect(figures, vocm_err_mv=13.0, vod_err_mv=4.0)
 
 
 def test_system_python3(tmp_path):
@@ -115,23 +131,26 @@ def test_file_arguments(tmp_path):
     assert figures["vocm_off_end_mv"] == pytest.approx(-20.0, abs=1e-6)
 
 
-# each gated figure just inside and just past its row
-@pytest.mark.parametrize("figure, inside, past", [
-    ("vocm_err_mv", dict(cm=0.0495), dict(cm=0.0505)),
-    ("vocm_err_mv", dict(cm=-0.0495), dict(cm=-0.0505)),
-    ("vod_err_mv", dict(vod=0.0495), dict(vod=0.0505)),
-    ("vod_err_mv", dict(vod=-0.0495), dict(vod=-0.0505)),
-    ("settle_err_pct", dict(gain=1.0099), dict(gain=1.0101)),
-    ("settle_err_pct", dict(gain=0.9901), dict(gain=0.9899)),
+# each gated figure either side of its row's 50 mV or 1 %, against the written offset or gain
+@pytest.mark.parametrize("figure, kwargs, value", [
+    ("vocm_err_mv", dict(cm=0.0495), 49.5),
+    ("vocm_err_mv", dict(cm=0.0505), 50.5),
+    ("vocm_err_mv", dict(cm=-0.0495), 49.5),
+    ("vocm_err_mv", dict(cm=-0.0505), 50.5),
+    ("vod_err_mv", dict(vod=0.0495), 49.5),
+    ("vod_err_mv", dict(vod=0.0505), 50.5),
+    ("vod_err_mv", dict(vod=-0.0495), 49.5),
+    ("vod_err_mv", dict(vod=-0.0505), 50.5),
+    ("settle_err_pct", dict(gain=1.0099), 0.99),
+    ("settle_err_pct", dict(gain=1.0101), 1.01),
+    ("settle_err_pct", dict(gain=0.9901), 0.99),
+    ("settle_err_pct", dict(gain=0.9899), 1.01),
 ])
-def test_just_inside_and_just_past(figure, inside, past, tmp_path):
-    code, good, err = run_post(write_run(tmp_path / "inside", **inside))
+def test_figures_either_side_of_the_rows(figure, kwargs, value, tmp_path):
+    code, figures, err = run_post(write_run(tmp_path / "run", **kwargs))
     assert code == 0, err
-    code, bad, err = run_post(write_run(tmp_path / "past", **past))
-    assert code == 0, err
-    print(f"{figure}: {good[figure]:.6g} inside, {bad[figure]:.6g} past, limit {limit(figure):g}")
-    assert failed(good) == set()
-    assert failed(bad) == {figure}
+    print(f"{figure} = {figures[figure]:.9g}, written {value:g}")
+    expect(figures, **{figure: value})
 
 
 def spike(at_index, outp_v=0.0, outn_v=0.0):
@@ -141,7 +160,7 @@ def spike(at_index, outp_v=0.0, outn_v=0.0):
 
 
 @pytest.mark.parametrize("side", ["outp", "outn"])
-def test_peak_to_peak_just_past(side, tmp_path):
+def test_peak_to_peak_either_side(side, tmp_path):
     # one output half the swing up at 34 us and half down at 36 us, so the difference and the common mode stay
     # inside their rows
     figure = f"{side}_pp_mv"
@@ -152,13 +171,11 @@ def test_peak_to_peak_just_past(side, tmp_path):
             return (outp + move, outn) if side == "outp" else (outp, outn + move)
         return edit
 
-    code, good, err = run_post(write_run(tmp_path / "inside", edit=swing(0.0495)))
-    assert code == 0, err
-    code, bad, err = run_post(write_run(tmp_path / "past", edit=swing(0.0505)))
-    assert code == 0, err
-    assert good[figure] == pytest.approx(49.5, abs=1e-6) and bad[figure] == pytest.approx(50.5, abs=1e-6)
-    assert failed(good) == set()
-    assert failed(bad) == {figure}
+    # the common mode moves by a quarter of the swing, the difference by half of it
+    for size in (0.0495, 0.0505):
+        code, figures, err = run_post(write_run(tmp_path / f"swing_{size * 1e4:.0f}", edit=swing(size)))
+        assert code == 0, err
+        expect(figures, vocm_err_mv=size / 4 * 1e3, vod_err_mv=size / 2 * 1e3, **{figure: size * 1e3})
 
 
 @pytest.mark.parametrize("first, second", [(0.030, -0.045), (-0.045, 0.030), (0.045, -0.030), (-0.030, 0.045)])
@@ -197,9 +214,9 @@ def test_railed_pair_data(tmp_path):
         return (outp + outn, 0.0) if time > 10e-6 else (outp, outn)
     code, figures, err = run_post(write_run(tmp_path / "run", edit=railed))
     assert code == 0, err
-    assert figures["vocm_err_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["vod_err_mv"] == pytest.approx(3300.0, abs=1e-6)
-    assert failed(figures) == {"vod_err_mv", "settle_err_pct"}
+    # the difference does not follow the step, so the step gain is zero
+    expect(figures, vod_err_mv=3300.0, settle_err_pct=100.0)
+    assert figures["step_gain"] == pytest.approx(0.0, abs=1e-9)
 
 
 # ---- missing, garbled and short data, and data that are not the deck's ----
@@ -246,6 +263,13 @@ BAD = {
     "no gain": (lambda f: (f / "startup_raw.txt").write_text("r12 = 1\n"), "not exactly dc_gain"),
     "zero gain": (lambda f: (f / "startup_raw.txt").write_text("dc_gain = 0\n"), "not above zero"),
     "garbled gain": (lambda f: (f / "startup_raw.txt").write_text("dc_gain = one\n"), "not a number"),
+    "negative gain": (lambda f: (f / "startup_raw.txt").write_text("dc_gain = -1\n"), "not above zero"),
+    "gain and another value": (lambda f: (f / "startup_raw.txt").write_text("dc_gain = 1\nr12 = 1\n"),
+                               "not exactly dc_gain"),
+    "gain twice": (lambda f: (f / "startup_raw.txt").write_text("dc_gain = 1\ndc_gain = 1\n"), "twice"),
+    "start name twice": (lambda f: (f / "startup_start.txt").write_text("ngain = 1\nx = 0\nx = 0\n"), "twice"),
+    "start with no node voltage": (lambda f: (f / "startup_start.txt").write_text("ngain = 1\nvdd#branch = 0\n"),
+                                   "any node voltage"),
 }
 
 
@@ -272,6 +296,186 @@ def test_not_the_decks_sources(case, kwargs, says, tmp_path):
     assert says in err
 
 
+def test_usage(tmp_path):
+    code, figures, err = run_post(tmp_path, args=["a", "b"])
+    assert code == 2 and figures == {}
+    assert "usage" in err
+
+
+# ---- the deck's sources and start, each check either side of its limit ----
+
+def shift_supply(at_index, volts):
+    """The supply, the inputs and the outputs moved together at one sample, so only the supply check sees it."""
+    def row(index, values):
+        if index != at_index:
+            return values
+        time, supply, inp, inn, outp, outn = values
+        half = volts / 2
+        return (time, supply + volts, inp + half, inn + half, outp + half, outn + half)
+    return row
+
+
+def shift_inputs(at_index, common_v=0.0, differential_v=0.0):
+    def row(index, values):
+        if index != at_index:
+            return values
+        time, supply, inp, inn, outp, outn = values
+        return (time, supply, inp + common_v + differential_v / 2, inn + common_v - differential_v / 2, outp, outn)
+    return row
+
+
+@pytest.mark.parametrize("scale", [1.1, 0.9])
+def test_supply_end(scale, tmp_path):
+    vdd = scale * SUPPLY_MIN_V
+    code, figures, err = run_post(write_run(tmp_path / "run", vdd=vdd))
+    if scale > 1:
+        assert code == 0, err
+        assert figures["vdd_v"] == pytest.approx(vdd, abs=1e-9)
+        expect(figures)
+    else:
+        assert code == 2 and figures == {}
+        assert "supply ends at" in err
+
+
+# a sample at 45 us off the last one, and the last one off every other, each way
+@pytest.mark.parametrize("at_index", [4500, ROWS - 1])
+@pytest.mark.parametrize("scale", [0.9, -0.9, 1.1, -1.1])
+def test_supply_flat(at_index, scale, tmp_path):
+    volts = scale * SUPPLY_FLAT_V
+    code, figures, err = run_post(write_run(tmp_path / "run", row=shift_supply(at_index, volts)))
+    if abs(scale) < 1:
+        assert code == 0, err
+        assert figures["vdd_v"] == pytest.approx(3.3 + (volts if at_index == ROWS - 1 else 0.0), abs=1e-9)
+        expect(figures)
+    else:
+        assert code == 2 and figures == {}
+        assert "supply is not flat" in err
+
+
+@pytest.mark.parametrize("at_index", [4500, 3500])
+@pytest.mark.parametrize("scale", [0.9, -0.9, 1.1, -1.1])
+def test_input_common_mode(at_index, scale, tmp_path):
+    volts = scale * INPUT_TRACK_V
+    code, figures, err = run_post(write_run(tmp_path / "run", row=shift_inputs(at_index, common_v=volts)))
+    if abs(scale) < 1:
+        assert code == 0, err
+        expect(figures)
+    else:
+        assert code == 2 and figures == {}
+        assert "common mode is not half the supply" in err
+
+
+@pytest.mark.parametrize("scale", [0.9, -0.9, 1.1, -1.1])
+def test_differential_input_before_the_step(scale, tmp_path):
+    volts = scale * INPUT_TRACK_V
+    code, figures, err = run_post(write_run(tmp_path / "run", row=shift_inputs(3500, differential_v=volts)))
+    if abs(scale) < 1:
+        assert code == 0, err
+        expect(figures)
+    else:
+        assert code == 2 and figures == {}
+        assert "differential input moves" in err
+
+
+# the supply and the inputs are held from 30 us on, the differential input up to 40 us only
+@pytest.mark.parametrize("check, at_index, held", [
+    ("supply", 2999, False), ("supply", 3000, True),
+    ("common", 2999, False), ("common", 3000, True), ("common", ROWS - 2, True),
+    ("differential", 2999, False), ("differential", 3000, True), ("differential", 4000, True),
+])
+def test_source_window_edges(check, at_index, held, tmp_path):
+    row = {"supply": shift_supply(at_index, 0.01),
+           "common": shift_inputs(at_index, common_v=1e-5),
+           "differential": shift_inputs(at_index, differential_v=1e-5)}[check]
+    code, figures, err = run_post(write_run(tmp_path / "run", row=row))
+    print(f"{check} moved at {at_index * GRID_S:g} s: exit {code}")
+    assert (code == 2) == held, err
+
+
+@pytest.mark.parametrize("scale", [1.1, -1.1, 0.9, -0.9])
+def test_step_size(scale, tmp_path):
+    step = scale * STEP_MIN_V
+    code, figures, err = run_post(write_run(tmp_path / "run", step=step))
+    if abs(scale) > 1:
+        assert code == 0, err
+        assert figures["step_mv"] == pytest.approx(step * 1e3, abs=1e-6)
+        assert figures["step_gain"] == pytest.approx(1.0, abs=1e-6)
+        expect(figures)
+    else:
+        assert code == 2 and figures == {}
+        assert "differential input step" in err
+
+
+@pytest.mark.parametrize("dc_gain", [1e-9, -1e-9])
+def test_gain_either_side_of_zero(dc_gain, tmp_path):
+    code, figures, err = run_post(write_run(tmp_path / "run", raw=f"dc_gain = {dc_gain:g}"))
+    if dc_gain > 0:
+        assert code == 0, err
+        assert figures["settle_err_pct"] == pytest.approx((1 - dc_gain) / dc_gain * 100, rel=1e-6)
+    else:
+        assert code == 2 and figures == {}
+        assert "not above zero" in err
+
+
+@pytest.mark.parametrize("name, limit", [("xdut.a1p", START_MAX_V), ("vdd#branch", START_MAX_A)])
+@pytest.mark.parametrize("scale", [0.9, -0.9, 1.1, -1.1])
+def test_start_state_limits(name, limit, scale, tmp_path):
+    value = scale * limit
+    start = f"ngain = 1\ncm = 0\n{name} = {value:.6e}\n"
+    code, figures, err = run_post(write_run(tmp_path / "run", start=start))
+    if abs(scale) < 1:
+        assert code == 0, err
+        assert figures["start_max_uv"] == pytest.approx(0.0 if "#branch" in name else abs(value) * 1e6, abs=1e-9)
+    else:
+        assert code == 2 and figures == {}
+        assert "does not start from 0" in err and name in err
+
+
+@pytest.mark.parametrize("column, name", list(enumerate(("v(vdd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"), 1)))
+@pytest.mark.parametrize("scale", [0.9, -0.9, 1.1, -1.1])
+def test_record_at_zero_limits(column, name, scale, tmp_path):
+    value = scale * START_MAX_V
+
+    def row(index, values):
+        return values if index else tuple(value if position == column else v for position, v in enumerate(values))
+
+    code, figures, err = run_post(write_run(tmp_path / "run", row=row))
+    if abs(scale) < 1:
+        assert code == 0, err
+        assert figures["start_max_uv"] == 0
+    else:
+        assert code == 2 and figures == {}
+        assert f"{name} off zero" in err
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-6, -0.8e-6), (-0.8e-6, 0.3e-6)])
+def test_start_greatest_in_both_orders(first, second, tmp_path):
+    start = f"ngain = 1\nxdut.a1p = {first:g}\nxdut.o1n = {second:g}\n"
+    code, figures, err = run_post(write_run(tmp_path / "run", start=start))
+    assert code == 0, err
+    assert figures["start_max_uv"] == pytest.approx(0.8, abs=1e-9)
+    assert figures["start_nodes"] == 3
+
+
+def test_gain_node_may_start_off_zero(tmp_path):
+    code, figures, err = run_post(write_run(tmp_path / "run", start="ngain = 5\nxdut.a1p = 0\n",
+                                            raw="dc_gain = 5"))
+    assert code == 0, err
+    assert figures["start_max_uv"] == 0
+    assert figures["settle_err_pct"] == pytest.approx(80.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("drop, says", [(None, None), (3500, "1000 samples"), (3000, "1000 samples")])
+def test_window_sample_count(drop, says):
+    # read_tran refuses a record off the grid, so the count is checked on the module itself
+    times = [index * GRID_S for index in range(ROWS) if index != drop]
+    if says:
+        with pytest.raises(POST.DataError, match=says):
+            POST.indices({"time": times}, (30e-6, 40e-6))
+    else:
+        assert len(POST.indices({"time": times}, (30e-6, 40e-6))) == 1001
+
+
 # ---- the deck in ngspice with controlled-source stand-ins ----
 
 def run_deck(folder: Path, subcircuit: str, vdd=3.3):
@@ -295,7 +499,7 @@ def test_deck_healthy_tow_thomas(tmp_path):
     assert figures["step_mv"] == pytest.approx(20.0, abs=1e-6)
     assert figures["settle_err_pct"] == pytest.approx(100 * abs(values["R12"] / values["Rin"] - 1), abs=0.01)
     assert figures["vocm_err_mv"] < 1e-3 and figures["vod_err_mv"] < 1e-3
-    assert failed(figures) == set()
+    assert figures["outp_pp_mv"] < 1e-3 and figures["outn_pp_mv"] < 1e-3
 
 
 @pytest.mark.parametrize("vdd", [3.0, 3.6])
@@ -304,18 +508,15 @@ def test_deck_first_order(vdd, tmp_path):
     assert code == 0, err
     assert figures["vdd_v"] == pytest.approx(vdd)
     assert figures["vocm_end_mv"] == pytest.approx(vdd / 2 * 1e3, abs=1e-6)
-    assert figures["settle_err_pct"] == pytest.approx(0.0, abs=1e-4)
-    assert failed(figures) == set()
+    # the 100 ns pole has settled to e^-100 by 50 us
+    expect(figures, abs_tolerance=1e-4)
 
 
 def test_deck_railed_pair(tmp_path):
-    """A railed pair reads VDD/2 in its common mode: the startup row alone passes it, startup_vod does not."""
+    """A railed pair reads VDD/2 in its common mode, so only the difference and the step show it."""
     code, figures, err = run_deck(tmp_path / "run", (CASES / "railed.sp").read_text())
     assert code == 0, err
-    assert figures["vocm_err_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["vocm_err_mv"] <= limit("vocm_err_mv")
-    assert figures["vod_err_mv"] == pytest.approx(3300.0, abs=1e-3)
-    assert failed(figures) == {"vod_err_mv", "settle_err_pct"}
+    expect(figures, abs_tolerance=1e-3, vod_err_mv=3300.0, settle_err_pct=100.0)
 
 
 def test_deck_common_mode_limit_cycle(tmp_path):
@@ -326,7 +527,8 @@ def test_deck_common_mode_limit_cycle(tmp_path):
     assert figures["vocm_err_mv"] == pytest.approx(100.0, abs=0.5)
     assert figures["outp_pp_mv"] == pytest.approx(200.0, abs=1.0)
     assert figures["outn_pp_mv"] == pytest.approx(200.0, abs=1.0)
-    assert failed(figures) == {"vocm_err_mv", "outp_pp_mv", "outn_pp_mv"}
+    assert figures["vod_err_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settle_err_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_deck_not_from_zero(tmp_path):

@@ -26,6 +26,7 @@ START_MAX_V = 1e-6
 START_MAX_A = 1e-9
 
 # the deck's sources, which the data must show
+SUPPLY_MIN_V = 0.5
 SUPPLY_FLAT_V = 1e-3
 INPUT_TRACK_V = 1e-6
 STEP_MIN_V = 1e-3
@@ -93,7 +94,9 @@ def figures(tran, start, dc_gain):
     window = indices(tran, WINDOW_S)
     settled = indices(tran, (WINDOW_S[0], END_S))
     vdd_end = vdd[-1]
-    if not vdd_end > 0.5 or max(abs(vdd[index] - vdd_end) for index in settled) > SUPPLY_FLAT_V:
+    if not vdd_end > SUPPLY_MIN_V:
+        raise DataError(f"the supply ends at {vdd_end!r} V, not above {SUPPLY_MIN_V:g} V")
+    if max(abs(vdd[index] - vdd_end) for index in settled) > SUPPLY_FLAT_V:
         raise DataError(f"the supply is not flat at {vdd_end!r} V from {WINDOW_S[0]:g} s on")
     if max(abs((inp[index] + inn[index]) / 2 - vdd[index] / 2) for index in settled) > INPUT_TRACK_V:
         raise DataError("the inputs' common mode is not half the supply")
