@@ -1,15 +1,16 @@
-"""benches/post/thd_figures.py on written records: harmonic mixes, the row's limit, records that are short,
-off the period, unsettled, missing or garbled."""
+"""benches/post/thd_figures.py on written records: harmonic mixes, levels near the row, the checks on the drive
+and the output either side of their limits, records that are short, off the period, unsettled, missing or
+garbled."""
 
 from __future__ import annotations
 
+import importlib.util
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -23,29 +24,39 @@ ROWS = 4001
 SIGNAL_HZ = 100e3
 OUTPUT_VPK = 0.4985
 
+# the post-script's limits on the drive and the output, repeated here so that a change to one fails a case
+INPUT_VPK = 0.5
+INPUT_VPK_TOLERANCE = 1e-4
+SOURCE_THD_MAX_DBC = -100
+GAIN_MIN = 0.1
 
-def limit() -> float:
-    rows = tomllib.loads((ROOT / "signoff" / "lp1m.limits.toml").read_text())["spec"]
-    found = [row["max"] for row in rows if row["figure"] == "thd.thd_dbc"]
-    assert len(found) == 1, f"{len(found)} rows on thd.thd_dbc"
-    return found[0]
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("thd_figures", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def amplitude(level_dbc: float) -> float:
     return OUTPUT_VPK * 10 ** (level_dbc / 20)
 
 
-def write_run(folder: Path, harmonics=None, signal_hz=SIGNAL_HZ, input_vpk=0.5, output_vpk=OUTPUT_VPK, rows=ROWS,
-              extra=None):
+def write_run(folder: Path, harmonics=None, signal_hz=SIGNAL_HZ, input_vpk=INPUT_VPK, output_vpk=OUTPUT_VPK,
+              rows=ROWS, extra=None, input_harmonics=None):
     """A run folder as the deck leaves it: a sine around 1.65 V at the inputs, and at the outputs its
-    fundamental plus harmonics {k: dBc}, each at its own phase; extra(time) adds to the differential output."""
+    fundamental plus harmonics {k: dBc}, each at its own phase; extra(time) adds to the differential output,
+    and input_harmonics {k: dBc} to the differential input."""
     folder.mkdir(parents=True, exist_ok=True)
     harmonics = harmonics or {}
+    input_harmonics = input_harmonics or {}
     lines = [" time v(inp) v(inn) v(outp) v(outn)"]
     for index in range(rows):
         time = index * GRID_S
         phase = 2 * math.pi * signal_hz * time
         vid = input_vpk * math.sin(phase)
+        for k, level in input_harmonics.items():
+            vid += input_vpk * 10 ** (level / 20) * math.sin(k * phase + 0.4 * k)
         vod = output_vpk * math.sin(phase - 0.3)
         for k, level in harmonics.items():
             vod += amplitude(level) * math.sin(k * phase + 0.7 * k)
@@ -108,13 +119,15 @@ def test_harmonics_two_to_nine_only(tmp_path):
     assert figures["thd_dbc"] == pytest.approx(thd_of(levels.values()), abs=1e-6)
 
 
-@pytest.mark.parametrize("level, fails", [(-60.1, False), (-59.9, True)])
-def test_row_limit(level, fails, tmp_path):
+# the row's -60 dBc either side, read back as the written HD3
+@pytest.mark.parametrize("level", [-60.1, -59.9])
+def test_level_near_the_row(level, tmp_path):
     code, figures, err = run_post(write_run(tmp_path / "run", {3: level}))
     assert code == 0, err
-    print(f"thd_dbc {figures['thd_dbc']:.6g} against at most {limit():g}")
+    print(f"thd_dbc = {figures['thd_dbc']:.9g}, written {level:g}")
     assert figures["thd_dbc"] == pytest.approx(level, abs=1e-6)
-    assert (figures["thd_dbc"] > limit()) == fails
+    assert figures["hd3_dbc"] == pytest.approx(level, abs=1e-6)
+    assert figures["hd2_dbc"] < -200
 
 
 def test_file_argument_and_system_python3(tmp_path):
@@ -142,6 +155,24 @@ def test_drift_just_inside_and_past(change, settled, tmp_path):
         assert "not settled" in err
 
 
+# one sample off by 1 mV: the last three periods are compared, from 10 us to the end
+@pytest.mark.parametrize("at_index, volts, settled", [
+    (999, 1e-3, True), (1000, 1e-3, False), (1000, -1e-3, False), (4000, 1e-3, False), (4000, -1e-3, False),
+])
+def test_repeat_span_edges(at_index, volts, settled, tmp_path):
+    def extra(time):
+        return volts if round(time / GRID_S) == at_index else 0.0
+
+    code, figures, err = run_post(write_run(tmp_path / "run", extra=extra))
+    print(f"{volts:g} V at {at_index * GRID_S:g} s: exit {code}")
+    if settled:
+        assert code == 0, err
+        assert figures["repeat_ppm"] < 1e-3
+    else:
+        assert code == 2 and figures == {}
+        assert "not settled" in err
+
+
 def test_decaying_transient_fails(tmp_path):
     # a 5 us tail of 50 mV that would otherwise leak into every harmonic
     code, figures, err = run_post(write_run(tmp_path / "run", extra=lambda time: 0.05 * math.exp(-time / 5e-6)))
@@ -155,6 +186,89 @@ def test_transient_in_the_first_period_passes(tmp_path):
                                             extra=lambda time: 0.1 * math.exp(-time / 200e-9)))
     assert code == 0, err
     assert figures["hd3_dbc"] == pytest.approx(-85.0, abs=1e-6)
+
+
+# ---- the drive and the output, each check either side of its limit ----
+
+@pytest.mark.parametrize("scale", [0.9, -0.9, 1.1, -1.1])
+def test_input_amplitude_tolerance(scale, tmp_path):
+    input_vpk = INPUT_VPK * (1 + scale * INPUT_VPK_TOLERANCE)
+    code, figures, err = run_post(write_run(tmp_path / "run", input_vpk=input_vpk))
+    if abs(scale) < 1:
+        assert code == 0, err
+        print(f"in_vpk = {figures['in_vpk']:.9g}, written {input_vpk:.9g}")
+        assert figures["in_vpk"] == pytest.approx(input_vpk, rel=1e-9)
+        assert figures["gain_db"] == pytest.approx(20 * math.log10(OUTPUT_VPK / input_vpk), abs=1e-6)
+    else:
+        assert code == 2 and figures == {}
+        assert "not the deck's" in err
+
+
+# a harmonic of the drive at 0.9 and 1.1 times the limit's amplitude, then two that pass alone but not together
+@pytest.mark.parametrize("levels, passes", [
+    ({3: SOURCE_THD_MAX_DBC + 20 * math.log10(0.9)}, True),
+    ({3: SOURCE_THD_MAX_DBC + 20 * math.log10(1.1)}, False),
+    ({9: SOURCE_THD_MAX_DBC + 20 * math.log10(0.9)}, True),
+    ({9: SOURCE_THD_MAX_DBC + 20 * math.log10(1.1)}, False),
+    ({2: SOURCE_THD_MAX_DBC + 10 * math.log10(0.45), 5: SOURCE_THD_MAX_DBC + 10 * math.log10(0.45)}, True),
+    ({2: SOURCE_THD_MAX_DBC + 10 * math.log10(0.55), 5: SOURCE_THD_MAX_DBC + 10 * math.log10(0.55)}, False),
+])
+def test_source_distortion(levels, passes, tmp_path):
+    code, figures, err = run_post(write_run(tmp_path / "run", input_harmonics=levels))
+    if passes:
+        assert code == 0, err
+        print(f"source_thd_dbc = {figures['source_thd_dbc']:.9g}, written {thd_of(levels.values()):.9g}")
+        assert figures["source_thd_dbc"] == pytest.approx(thd_of(levels.values()), abs=1e-3)
+        assert figures["thd_dbc"] < -200
+    else:
+        assert code == 2 and figures == {}
+        assert "whole periods of one sine" in err
+
+
+# below a tenth of the deck's drive the input reads as missing, above it the tolerance refuses it
+@pytest.mark.parametrize("input_vpk, says", [
+    (0.0, "no differential input"),
+    (0.9 * GAIN_MIN * INPUT_VPK, "no differential input"),
+    (1.1 * GAIN_MIN * INPUT_VPK, "not the deck's"),
+])
+def test_input_floor(input_vpk, says, tmp_path):
+    code, figures, err = run_post(write_run(tmp_path / "run", input_vpk=input_vpk))
+    assert code == 2 and figures == {}
+    assert says in err
+
+
+@pytest.mark.parametrize("scale", [1.1, 0.9])
+def test_output_floor(scale, tmp_path):
+    output_vpk = scale * GAIN_MIN * INPUT_VPK
+    code, figures, err = run_post(write_run(tmp_path / "run", output_vpk=output_vpk))
+    if scale > 1:
+        assert code == 0, err
+        print(f"fund_vpk = {figures['fund_vpk']:.9g}, written {output_vpk:.9g}")
+        assert figures["fund_vpk"] == pytest.approx(output_vpk, rel=1e-9)
+        assert figures["gain_db"] == pytest.approx(20 * math.log10(scale * GAIN_MIN), abs=1e-6)
+    else:
+        assert code == 2 and figures == {}
+        assert "output fundamental" in err
+
+
+def test_zero_harmonic_reads_the_floor():
+    # a harmonic of exactly zero has no logarithm, so it reads as -300 dBc
+    module = load_script()
+    result = module.distortion({1: 1.0, **{k: 0.0 for k in range(2, 10)}})
+    assert result["thd_dbc"] == -300 and result["hd2_dbc"] == -300 and result["hd9_dbc"] == -300
+    result = module.distortion({1: 1.0, 2: 1e-3, **{k: 0.0 for k in range(3, 10)}})
+    assert result["thd_dbc"] == pytest.approx(-60.0, abs=1e-9) and result["hd3_dbc"] == -300
+
+
+@pytest.mark.parametrize("signal_hz, divides", [(100e3, True), (99e3, False), (100e3 * (1 + 1e-8), False)])
+def test_grid_divides_the_period(signal_hz, divides):
+    module = load_script()
+    module.SIGNAL_HZ = signal_hz
+    if divides:
+        assert module.samples_per_period() == 1000
+    else:
+        with pytest.raises(module.DataError, match="do not divide"):
+            module.samples_per_period()
 
 
 # ---- records that are not the deck's ----
