@@ -4,6 +4,8 @@ ac: lp1m differential response, f0 and Q of the dominant pole pair against the r
 * {replica_...} below is undefined and ngspice stops.
 * The deck writes the response to ac_h.txt and the replica values to ac_raw.txt in its run folder;
 * benches/post/ac_figures.py fits the pair and prints the figures.
+* gain_db is |H| at the sweep's lowest point (10 kHz, 0.01 f0), where it equals |H(0)| within 0.0001 dB.
+* ac_figures.py refuses a sweep that starts above 0.02 f0_pred.
 
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd/2}

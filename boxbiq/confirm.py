@@ -137,7 +137,7 @@ def figures_of(log: str) -> dict[str, float]:
 
 def confirm(topology: str, shape: str, values: dict, gbn: float, diff: bool = False,
             folder: str | Path | None = None) -> dict[str, float]:
-    """{"f0": w0 normalised, "q", "gain_db", "fit_rms", "f0_90" (normalised), "q_peak"} of the design's
+    """{"f0": w0 normalised, "q", "gain_fit_db", "fit_rms", "f0_90" (normalised), "q_peak"} of the design's
     dominant pair in ngspice. folder keeps the run's deck, log and response there (it must not exist)."""
     if shape not in LOWPASS:
         raise ConfirmError(f"shape {shape!r}: only the lowpass is built ({', '.join(LOWPASS)})")
@@ -156,5 +156,5 @@ def confirm(topology: str, shape: str, values: dict, gbn: float, diff: bool = Fa
             got = fit_pair.fit(freq, h, F0_HZ)
         except (fit_pair.FileError, fit_pair.FitError) as error:
             raise ConfirmError(f"{topology} at GBn {gbn:g}: {error}") from None
-    return {"f0": got["f0_hz"] / F0_HZ, "q": got["q"], "gain_db": got["gain_db"], "fit_rms": got["fit_rms"],
+    return {"f0": got["f0_hz"] / F0_HZ, "q": got["q"], "gain_fit_db": got["gain_fit_db"], "fit_rms": got["fit_rms"],
             "f0_90": got["f0_90_hz"] / F0_HZ, "q_peak": got["q_peak"]}

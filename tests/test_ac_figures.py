@@ -1,5 +1,6 @@
 """benches/post/ac_figures.py and benches/ac.sp: the post-script's refusals, the fit against a known pole pair
-through the deck, f0_pred against the kit's sheet values, gain_db against the block's resistor ratio."""
+through the deck, f0_pred against the kit's sheet values, gain_db against the lowest point and the block's
+resistor ratio."""
 
 from __future__ import annotations
 
@@ -10,6 +11,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -27,9 +29,13 @@ CASES = ROOT / "tests" / "cases" / "ac"
 FIT_CASES = ROOT / "tests" / "cases" / "fit"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)$")
-PRINTED = ("f0_err_pct", "q", "gain_db", "f0_hz", "f0_pred_hz", "fit_rms", "f0_90_hz", "q_peak", "tau_ns",
+PRINTED = ("f0_err_pct", "q", "gain_db", "gain_fit_db", "f0_hz", "f0_pred_hz", "fit_rms", "f0_90_hz", "q_peak", "tau_ns",
            "r_replica_ohm", "c_replica_pf")
 RAW_NAMES = ("vdd_v", "r_replica_ohm", "r0c0_s", "f0_design_hz", "c_replica_f", "c_replica_top_f")
+FIT_TABLE = {case["file"]: case for case in tomllib.loads((FIT_CASES / "cases.toml").read_text())["case"]}
+# ac_figures.py's bounds, written out: the sweep's start against f0_pred, the replica's C over the sweep
+LOWEST_MAX = 0.02
+C_SPREAD_MAX = 1e-6
 
 
 def run_post(response, raw, python=sys.executable, env=None):
@@ -60,6 +66,33 @@ def raw_without(tmp_path, name=None, replace=None):
     return path
 
 
+def raw_with(tmp_path, **values):
+    """The 1 MHz replica file with some values replaced."""
+    lines = []
+    for line in (CASES / "raw_1mhz.txt").read_text().splitlines():
+        key = line.partition("=")[0].strip()
+        lines.append(f"{key} = {values[key]}" if key in values else line)
+    path = tmp_path / "ac_raw.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def data_rows(path):
+    """(frequency, real, imaginary) of each data row, read as plain text."""
+    return [tuple(float(word) for word in line.split()) for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
+def response_from(tmp_path, source, lowest_hz):
+    """A response file with the rows of source from lowest_hz up."""
+    head = [line for line in source.read_text().splitlines() if line.startswith("#")]
+    kept = [line for line in source.read_text().splitlines()
+            if line.strip() and not line.startswith("#") and float(line.split()[0]) >= lowest_hz]
+    path = tmp_path / "ac_h.txt"
+    path.write_text("\n".join(head + kept) + "\n")
+    return path
+
+
 # ---- the post-script on files ----
 
 def test_extracted_tt_run():
@@ -77,7 +110,7 @@ def test_fit_is_fit_pairs():
                            "--f0-pred", repr(figures["f0_pred_hz"])], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     direct = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, done.stdout.splitlines())}
-    for name in ("f0_hz", "q", "gain_db", "fit_rms", "f0_90_hz", "q_peak"):
+    for name in ("f0_hz", "q", "gain_fit_db", "fit_rms", "f0_90_hz", "q_peak"):
         assert figures[name] == pytest.approx(direct[name], rel=1e-8), name
 
 
@@ -93,11 +126,60 @@ def test_system_python3():
 
 def test_signoff_dir(tmp_path):
     """Without arguments both files are read from $SIGNOFF_DIR, where the deck wrote them."""
-    shutil.copy(CASES / "lp1m_tt_h.txt", tmp_path / "ac_h.txt")
-    shutil.copy(CASES / "lp1m_tt_raw.txt", tmp_path / "ac_raw.txt")
+    case = FIT_TABLE["tt_gbn60.txt"]
+    shutil.copy(FIT_CASES / "tt_gbn60.txt", tmp_path / "ac_h.txt")
+    shutil.copy(CASES / "raw_1mhz.txt", tmp_path / "ac_raw.txt")
     code, figures, out, err = run_post(None, None, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert code == 0, err
-    assert figures["f0_hz"] == pytest.approx(987594.133, rel=1e-7)
+    assert figures["f0_hz"] == pytest.approx(case["f0_true_hz"], rel=case["tol_pct"] / 100)
+    assert figures["q"] == pytest.approx(case["q_true"], rel=case["tol_pct"] / 100)
+
+
+def test_gain_is_the_lowest_point():
+    """gain_db is 20 log10 |h| at the file's own lowest point; the fit's K goes to gain_fit_db."""
+    freq, real, imag = data_rows(CASES / "lp1m_tt_h.txt")[0]
+    lowest_db = 20 * math.log10(math.hypot(real, imag))
+    code, figures, out, err = run_post(CASES / "lp1m_tt_h.txt", CASES / "lp1m_tt_raw.txt")
+    assert code == 0, err
+    print(f"gain_db {figures['gain_db']:.5f} dB, |h| at {freq:g} Hz {lowest_db:.5f} dB, "
+          f"gain_fit_db {figures['gain_fit_db']:.5f} dB")
+    assert figures["gain_db"] == pytest.approx(lowest_db, abs=1e-8)
+
+
+@pytest.mark.parametrize("factor", [0.9, 1.1])
+def test_sweep_start_against_its_bound(factor, tmp_path):
+    """The GBn 60 case from the first sweep point at or above factor x 0.02 f0_pred (20 kHz): inside, gain_db is
+    its own lowest point and |H(0)| = 1 of the hand quartic within 0.001 dB; past, no figure at all."""
+    response = response_from(tmp_path, FIT_CASES / "tt_gbn60.txt", factor * LOWEST_MAX * 1e6)
+    freq, real, imag = data_rows(response)[0]
+    print(f"sweep from {freq:.6g} Hz, {freq / (LOWEST_MAX * 1e6):.3f} times the bound")
+    code, figures, out, err = run_post(response, CASES / "raw_1mhz.txt")
+    if factor < 1:
+        assert code == 0, err
+        assert figures["gain_db"] == pytest.approx(20 * math.log10(math.hypot(real, imag)), abs=1e-8)
+        assert figures["gain_db"] == pytest.approx(0.0, abs=1e-3)
+    else:
+        assert code == 2 and out == ""
+        assert err.startswith("ac_figures: error: ") and "above 0.02 x f0_pred = 20000 Hz" in err
+
+
+@pytest.mark.parametrize("low, top, passes", [
+    ("1e-12", "1.0000009e-12", True),
+    ("1.0000009e-12", "1e-12", True),
+    ("1e-12", "1.0000011e-12", False),
+    ("1.0000011e-12", "1e-12", False),
+])
+def test_replica_spread_against_its_bound(low, top, passes, tmp_path):
+    """c_replica_f and c_replica_top_f apart by 0.9 and 1.1 times C_SPREAD_MAX, either one the larger."""
+    print(f"c_replica_f {low}, c_replica_top_f {top}: spread {float(top) / float(low) - 1:+.3g}")
+    code, figures, out, err = run_post(FIT_CASES / "tt_gbn60.txt", raw_with(tmp_path, c_replica_f=low,
+                                                                            c_replica_top_f=top))
+    if passes:
+        assert code == 0, err
+        assert figures["f0_pred_hz"] == pytest.approx(1e6 * 2e-9 / (2000 * float(low)), rel=1e-9)
+    else:
+        assert code == 2 and out == ""
+        assert "not one capacitance" in err
 
 
 def test_fit_rms_just_inside():
@@ -223,8 +305,11 @@ def test_fit_against_the_exact_pair_through_the_deck(tmp_path):
     print(f"fitted f0 {figures['f0_hz']:.7g} Hz Q {figures['q']:.6g}, pair {w0 * F_REF_HZ:.7g} Hz Q {q:.6g}")
     assert figures["f0_hz"] == pytest.approx(w0 * F_REF_HZ, rel=1e-3)
     assert figures["q"] == pytest.approx(q, rel=1e-3)
+    dc_db = 20 * math.log10(abs(num(0) / den(0)))
+    print(f"gain_db {figures['gain_db']:.5f} dB, gain_fit_db {figures['gain_fit_db']:.5f} dB, |H(0)| {dc_db:.5f} dB")
+    assert figures["gain_db"] == pytest.approx(dc_db, abs=1e-3)
     # the fitted K is the model's, over 0.2 to 2 f0: 0.0012 dB from |H(0)| here
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(values["R12"] / values["Rin"]), abs=5e-3)
+    assert figures["gain_fit_db"] == pytest.approx(dc_db, abs=5e-3)
     assert figures["f0_err_pct"] == pytest.approx(100 * (figures["f0_hz"] / figures["f0_pred_hz"] - 1), abs=1e-6)
 
 

@@ -57,12 +57,12 @@ def test_ideal_op_amp(topology, diff, values, q):
     assert got["f0"] == pytest.approx(1.0, rel=TOL_IDEAL), got
     assert got["q"] == pytest.approx(q, rel=TOL_IDEAL), got
     assert got["fit_rms"] < 1e-4
-    assert abs(got["gain_db"]) < 1e-3     # |H(0)| = 1 for each of these
+    assert abs(got["gain_fit_db"]) < 1e-3     # |H(0)| = 1 for each of these
 
 
 def test_tow_thomas_gain():
     got = confirm("tow-thomas", "lowpass", tt_values(1 / math.sqrt(2), gain=2.0), GBN_IDEAL, diff=True)
-    assert got["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert got["gain_fit_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
 
 
 @pytest.mark.parametrize("topology,diff,values", IDEAL, ids=["tt_diff", "tt_se", "mfb", "sallen_key"])

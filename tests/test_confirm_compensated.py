@@ -42,4 +42,4 @@ def test_dc_gain_is_r12_over_rin():
     """|H(0)| = R12/Rin: Rin at twice R12 reads -6.02 dB, which catches R12 and R21 swapped in the deck."""
     values = dict(LP1M_START, Rin=2 * LP1M_START["R12"])
     got = confirm("tow-thomas", "lp", values, 1e6, diff=True)
-    assert got["gain_db"] == pytest.approx(-6.0206, abs=0.01)
+    assert got["gain_fit_db"] == pytest.approx(-6.0206, abs=0.01)

@@ -39,6 +39,10 @@ def run_fit(path, *extra, python=sys.executable, env=None):
     return done.returncode, figures, done.stdout, done.stderr
 
 
+def by_file(name):
+    return next(case for case in TABLE if case["file"] == name)
+
+
 def load_module():
     spec = importlib.util.spec_from_file_location("fit_pair", SCRIPT)
     module = importlib.util.module_from_spec(spec)
@@ -50,6 +54,7 @@ def load_module():
 def test_case(case):
     extra = ["--f0-pred", repr(case["f0_pred_hz"])] if "f0_pred_hz" in case else []
     code, figures, out, err = run_fit(CASES / case["file"], *extra)
+    print(f"{case['file']}: exit {code}, {out.strip() or err.strip()}".replace("\n", ", "))
     assert code == case["exit"], f"exit {code}, expected {case['exit']} ({case['about']}):\n{out}{err}"
     if case["exit"]:
         assert out == "", f"a failed fit printed figures:\n{out}"
@@ -65,11 +70,13 @@ def test_case(case):
     assert figures["fit_rms"] <= 0.01
     if "fit_rms" in case:
         assert figures["fit_rms"] == pytest.approx(case["fit_rms"], rel=0.01)
+    if "window_points" in case:
+        assert figures["window_points"] == case["window_points"]
     if "f0_pred_hz" in case:
         assert figures["f0_err_pct"] == pytest.approx(100 * (figures["f0_hz"] / case["f0_pred_hz"] - 1), abs=1e-6)
     else:
         assert "f0_err_pct" not in figures
-    assert {"gain_db", "f0_90_hz", "q_peak", "tau_s", "window_points"} <= set(figures)
+    assert {"gain_fit_db", "f0_90_hz", "q_peak", "tau_s", "window_points"} <= set(figures)
 
 
 def test_missing_file(tmp_path):
@@ -115,7 +122,10 @@ def test_signoff_dir(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     code, figures, out, err = run_fit("ac.txt", "--f0-pred", "1e6", env=env)
     assert code == 0, err
-    assert figures["f0_hz"] == pytest.approx(974555.7, rel=1e-5)
+    case = by_file("tt_gbn60.txt")
+    print(f"f0 {figures['f0_hz']:.7g} Hz from $SIGNOFF_DIR, pair {case['f0_true_hz']:.7g} Hz")
+    assert figures["f0_hz"] == pytest.approx(case["f0_true_hz"], rel=case["tol_pct"] / 100)
+    assert figures["q"] == pytest.approx(case["q_true"], rel=case["tol_pct"] / 100)
 
 
 def test_against_scipy():

@@ -1,5 +1,6 @@
 """Figures of the ac bench."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -14,6 +15,14 @@ NAMES = ("vdd_v", "r_replica_ohm", "r0c0_s", "f0_design_hz", "c_replica_f", "c_r
 # cap_cmim is a capacitor behind 55 mOhm, so its AC current gives C at any frequency of the sweep; a
 # larger spread means the deck measured something else
 C_SPREAD_MAX = 1e-6
+# gain_db is |H| at the sweep's lowest point. The pair alone gives |H(0)/H(ju)|^2 = 1 + u^2 (1/Q^2 - 2) + u^4
+# at u = f/f0, so up to 0.02 f0_pred and with Q anywhere in the q row the two differ by less than 0.0004 dB.
+# A sweep that starts higher is refused rather than read as |H(0)|.
+LOWEST_MAX = 0.02
+
+
+class SweepError(ValueError):
+    """The response does not reach low enough to give |H(0)|."""
 
 
 def read_raw(path):
@@ -41,14 +50,24 @@ def f0_pred(values):
     return values["f0_design_hz"] * values["r0c0_s"] / (values["r_replica_ohm"] * low)
 
 
+def lowest_gain_db(freq, h, predicted):
+    """20 log10 |h| at the sweep's lowest point, which must lie at or below LOWEST_MAX x f0_pred."""
+    if not freq[0] <= LOWEST_MAX * predicted:
+        raise SweepError(f"the sweep starts at {freq[0]:.6g} Hz, above {LOWEST_MAX:g} x f0_pred = "
+                         f"{LOWEST_MAX * predicted:.6g} Hz, so its lowest point does not give |H(0)|")
+    return 20 * math.log10(abs(h[0]))
+
+
 def figures(freq, h, values):
-    """The bench's figures; raises RawError or fit_pair.FitError."""
+    """The bench's figures; raises RawError, SweepError or fit_pair.FitError."""
     predicted = f0_pred(values)
+    gain_db = lowest_gain_db(freq, h, predicted)
     fitted = fit_pair.fit(freq, h, predicted)
     return {
         "f0_err_pct": fitted["f0_err_pct"],
         "q": fitted["q"],
-        "gain_db": fitted["gain_db"],
+        "gain_db": gain_db,
+        "gain_fit_db": fitted["gain_fit_db"],
         "f0_hz": fitted["f0_hz"],
         "f0_pred_hz": predicted,
         "fit_rms": fitted["fit_rms"],
@@ -83,6 +102,9 @@ def main(argv=None):
         result = figures(freq, h, values)
     except RawError as error:
         print(f"ac_figures: error: {error}", file=sys.stderr)
+        return 2
+    except SweepError as error:
+        print(f"ac_figures: error: {paths[0]}: {error}", file=sys.stderr)
         return 2
     except fit_pair.FitError as error:
         print(f"ac_figures: error: {paths[0]}: {error}", file=sys.stderr)

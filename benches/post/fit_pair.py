@@ -25,7 +25,8 @@ so that the system python3 (no scipy) can run it as signoff's post-script.
 Printed, one "name = number" line each, SI:
     f0_hz          the fitted pair's f0
     q              the fitted pair's Q
-    gain_db        20 log10 |K|: |H(0)| of the fitted model (not the lowest frequency point)
+    gain_fit_db    20 log10 |K|: |H(0)| of the fitted model, extrapolated from the window, so it is not
+                   the response's own gain at a low frequency (ac_figures.py prints that as gain_db)
     fit_rms        relative rms residual over the window, a fraction (0.01 is 1 %)
     tau_s          the fitted delay
     window_points  points in the fit's window
@@ -234,7 +235,7 @@ def fit(freq: np.ndarray, h: np.ndarray, f0_pred: float | None = None) -> dict[s
     figures = {name: float(value) for name, value in {
         "f0_hz": f0,
         "q": math.exp(b),
-        "gain_db": 20 * math.log10(abs(k)) if k != 0 else -math.inf,
+        "gain_fit_db": 20 * math.log10(abs(k)) if k != 0 else -math.inf,
         "fit_rms": math.sqrt(cost / count),
         "tau_s": theta / (2 * math.pi * ref),
         "window_points": float(count),

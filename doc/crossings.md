@@ -30,6 +30,10 @@ at that time (commit 8b7e905), each with `-j 2`:
 | sf_cold | 0.7016 | +14.2 | +0.44 | 1024.7 | 0.7061 | −0.012 | 72.23 | 66.08 | 60.77 | 60.45 |
 | fs_hot_low | 0.7002 | +21.5 | −0.75 | 982.5 | 0.7202 | −0.012 | 74.11 | 71.16 | 64.49 | 67.02 |
 
+The gain_db column is the fit's K, which the ac post-script printed under that name at the time. It now
+prints |H| at the sweep's lowest point, 10 kHz, as gain_db and K as gain_fit_db (lp1m: fully differential
+Tow-Thomas lowpass, section Frequency response).
+
 Every row of the specification that these benches measure holds at every crossing: f0_error (±3%), q (0.67165 to
 0.74235), supply_current (1.5 mA), the four phase margins (55 deg), and the project's rows passband_gain
 (±0.2 dB) and output_cm (50 mV). Three figures are worse than at any locked corner, each with room in its

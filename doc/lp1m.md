@@ -196,6 +196,14 @@ unit, simulated in the same run at the corner's models and temperature. R0·C0 i
 `build/netlist/lp1m_bench.spice`. The picture is drawn by `scripts/plot_ac.py` (`make doc/lp1m_ac.png`
 after `signoff run signoff/lp1m.toml`, 2026-12-25 11:50 UTC).
 
+gain_db is |H| at the sweep's lowest point, 10 kHz. A pole pair gives |H(0)/H(ju)|² = 1 + u²(1/Q² − 2) + u⁴
+at u = f/f0, so at u = 0.01 and any Q of the q row the two differ by less than 0.0001 dB. The post-script
+refuses a sweep that starts above 0.02 f0_pred, where the difference could reach 0.0004 dB. The fit's K is
+printed beside it as gain_fit_db. K is extrapolated to DC from the window, so it is not used for the
+passband_gain row. On the extracted lp1m at tt, gain_db reads −0.02378 dB and gain_fit_db −0.01285 dB
+(`make netlists gds`, then `signoff sim signoff/lp1m.toml ac --corner tt --samples 0 --out build/acx`,
+2026-12-25 17:08 UTC).
+
 On the extracted lp1m (`signoff run signoff/lp1m.toml` (from `make`), 2026-12-25 11:48 UTC):
 
 | corner | f0_err_pct | q | gain_db | f0 (kHz) | f0_pred (kHz) | fit_rms |
@@ -206,7 +214,9 @@ On the extracted lp1m (`signoff run signoff/lp1m.toml` (from `make`), 2026-12-25
 | sf_hot | −0.29 | 0.7134 | −0.015 | 989.7 | 992.6 | 0.0015 |
 | fs_cold | +0.24 | 0.7096 | −0.013 | 1019.2 | 1016.8 | 0.0010 |
 
-f0_error (±3%), q (0.67165 to 0.74235) and the stretch row passband_gain (±0.2 dB) hold at every corner.
+In this run the post-script still printed the fit's K as gain_db, so the gain_db column holds what is now
+gain_fit_db. f0_error (±3%), q (0.67165 to 0.74235) and the stretch row passband_gain (±0.2 dB) hold at
+every corner.
 Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −0.41% and +0.61% (standard deviation
 0.28%) and Q between 0.7089 and 0.7127, so f0_error_mismatch and q_mismatch hold. Most of that f0 spread is
 the bench's own single replica segment, whose mismatch moves f0_pred (0.28% alone), while the filter's f0
@@ -749,6 +759,9 @@ the model's first lines name the run. The present model comes from the run of 20
 | rout_ohm | 1 | fixed |
 | rbias_ohm | 82e3 | fixed |
 
+passband_gain of that run is the fit's K (section Frequency response), so this gain_db is K rather than |H|
+at 10 kHz. The next `make va-params` after a new run takes |H| at 10 kHz.
+
 f0_hz is not exactly the block's fitted f0. At tt the ac bench predicts 999994.87 Hz rather than 1 MHz,
 because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 1000656.96
 Hz.
@@ -781,7 +794,8 @@ common mode within 5 mV (`make va-params`, then `make va check-va`, after that r
 | supply current (mA) | 0.71545 | 0.71545 | 0.0000% |
 | noise, 10 kHz to 2 MHz (uVrms) | 75.565 | 75.583 | −0.024% |
 
-The gain and the noise differ by the 1 ohm into 20 kOhm. `tests/test_va.py` builds the model from the same
+Both gains of this table are the fit's K, which the ac post-script printed as gain_db at the time. The gain
+and the noise differ by the 1 ohm into 20 kOhm. `tests/test_va.py` builds the model from the same
 template with f0 off by 2%, by 0.6% either way and by 0.4%, and with the offset on the other side of
 VDD/2. All but the 0.4% case fail the comparison.
 
