@@ -10,7 +10,8 @@ the measurement code at commit 61d25b1, and D1 to D3 are the survivors of a rand
 project and passes. A part that is not built yet is named with its row in ``signoff/pending``, which CI
 prints.
 
-Unless a row says otherwise, its figures come from the extracted lp1m in one run: ``signoff run signoff/lp1m.toml`` (by ``make``), 2026-12-25 16:25 UTC, commit 61d25b1.
+Unless a row says otherwise, its figures come from the extracted lp1m in one run: ``signoff run signoff/lp1m.toml`` (by ``make test``), 2026-12-25 17:14 UTC, commit cefe4d0. An earlier
+run at 16:25 UTC (commit 61d25b1) gave the same figures, except that its gain_db was the fit's K (row M4).
 
 Severity is *high* where the fault would let a broken block pass a binding row or a planted fault go
 unseen, *medium* where it breaks a stretch row, a command or the CI budget, and *low* where it only
@@ -106,8 +107,8 @@ misstates an estimate.
      - Rin scales with R12.
      - ``tests/test_cli.py::test_lp1m_units_and_values`` (R12/Rin = 1 after compensation),
        ``tests/test_confirm_compensated.py::test_dc_gain_is_r12_over_rin`` and the ac bench on the
-       extracted lp1m: gain_db −0.009 to −0.015 dB over the corners (stretch row passband_gain,
-       ±0.2 dB), and ``tests/test_ac_figures.py::test_gain_against_the_resistor_ratio``.
+       extracted lp1m: gain_db (\|H\| at 10 kHz) −0.020 to −0.031 dB over the corners (stretch row
+       passband_gain, ±0.2 dB), and ``tests/test_ac_figures.py::test_gain_against_the_resistor_ratio``.
      - covered
    * - R9
      - The OTA noise is about twice the plan's figure. A PMOS of 80 µm at 25 µA gives 24.5 nV/√Hz at
@@ -362,7 +363,7 @@ misstates an estimate.
      - ``tests/test_loop_bench.py``: each of the four loops reversed in the stand-in lp1m fails, whose
        OTA1 load is now a negative admittance so that its loops start at −180° (hand figures 67.34° and
        80.57°); start phases just inside and past 45° of each probe's own; margins 0.1, 179.9 pass and
-       0, 180, 254° fail. The loop figures of the run in the header pass the new judgement.
+       0, 180, 254° fail. The run in the header reads lp1m's loops with the new judgement at every corner.
      - covered
    * - M2
      - ``rules/latchup.py`` and ``rules/wide_space.py`` passed an empty layout. A GDS whose top cell holds
@@ -382,6 +383,18 @@ misstates an estimate.
        −i(vdd), so a real block reads positive). Note that the bias source's 10 µA is counted, so a block
        that draws nothing else still reads 0.01 mA, and the locked row has no lower limit.
      - ``tests/test_op_figures.py``: −7e-4, −1e-12, 0, −0.0 and NaN fail, 1e-6 and 1e-12 pass.
+     - covered
+   * - M4
+     - The stretch row passband_gain names \|H(0)\|, while the ac post-script printed the fitted model's K,
+       extrapolated to DC from 0.2 to 2 f0: −0.0121 dB against −0.0227 dB at 10 kHz on
+       ``tests/cases/ac/lp1m_tt_h.txt``, and −0.0128 against −0.0238 dB on the extracted block at tt.
+     - medium
+     - gain_db is 20·log10 \|H\| at the sweep's lowest point (10 kHz, within 0.0001 dB of \|H(0)\| for any Q of
+       the q row), and the run is refused when that point lies above 0.02 f0_pred. K is printed as
+       gain_fit_db.
+     - ``tests/test_ac_figures.py``: ``test_gain_is_the_lowest_point`` (against 20·log10 of the file's own
+       first row), ``test_sweep_start_against_its_bound`` (0.91 and 1.12 times the bound), and the
+       controlled-source build through the deck, within 0.001 dB of the hand \|H(0)\|.
      - covered
    * - D1
      - Random draw, seed 20261228 (a score, not a gate): block.bias.mp at half its width (8 µm) survived

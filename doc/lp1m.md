@@ -204,18 +204,17 @@ passband_gain row. On the extracted lp1m at tt, gain_db reads −0.02378 dB and 
 (`make netlists gds`, then `signoff sim signoff/lp1m.toml ac --corner tt --samples 0 --out build/acx`,
 2026-12-25 17:08 UTC).
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml` (from `make`), 2026-12-25 11:48 UTC):
+On the extracted lp1m (`make test`, whose `signoff run signoff/lp1m.toml` ran at 2026-12-25 17:14 UTC):
 
-| corner | f0_err_pct | q | gain_db | f0 (kHz) | f0_pred (kHz) | fit_rms |
-|---|---|---|---|---|---|---|
-| tt | +0.07 | 0.7107 | −0.013 | 1000.7 | 1000.0 | 0.0012 |
-| ss_hot | −1.03 | 0.7219 | −0.009 | 1196.7 | 1209.1 | 0.0024 |
-| ff_cold | +0.79 | 0.7040 | −0.014 | 841.9 | 835.3 | 0.0006 |
-| sf_hot | −0.29 | 0.7134 | −0.015 | 989.7 | 992.6 | 0.0015 |
-| fs_cold | +0.24 | 0.7096 | −0.013 | 1019.2 | 1016.8 | 0.0010 |
+| corner | f0_err_pct | q | gain_db | gain_fit_db | f0 (kHz) | f0_pred (kHz) | fit_rms |
+|---|---|---|---|---|---|---|---|
+| tt | +0.07 | 0.7107 | −0.024 | −0.013 | 1000.7 | 1000.0 | 0.0012 |
+| ss_hot | −1.03 | 0.7219 | −0.031 | −0.009 | 1196.7 | 1209.1 | 0.0024 |
+| ff_cold | +0.79 | 0.7040 | −0.020 | −0.014 | 841.9 | 835.3 | 0.0006 |
+| sf_hot | −0.29 | 0.7134 | −0.028 | −0.015 | 989.7 | 992.6 | 0.0015 |
+| fs_cold | +0.24 | 0.7096 | −0.022 | −0.013 | 1019.2 | 1016.8 | 0.0010 |
 
-In this run the post-script still printed the fit's K as gain_db, so the gain_db column holds what is now
-gain_fit_db. f0_error (±3%), q (0.67165 to 0.74235) and the stretch row passband_gain (±0.2 dB) hold at
+f0_error (±3%), q (0.67165 to 0.74235) and the stretch row passband_gain (±0.2 dB, on gain_db) hold at
 every corner.
 Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −0.41% and +0.61% (standard deviation
 0.28%) and Q between 0.7089 and 0.7127, so f0_error_mismatch and q_mismatch hold. Most of that f0 spread is
@@ -752,21 +751,18 @@ signoff/lp1m.toml` leaves in `build/signoff/lp1m/spec/values.csv`. The output_cm
 of the offset, so the sign is taken from the op bench's outputs in the same run
 (`build/signoff/lp1m/spec/op/tt/op_raw.txt`). The script fails when a row or its tt entry is missing, when
 a value is not a number or has another unit, or when the two files disagree. `make va-params` runs it, and
-the model's first lines name the run. The present model comes from the run of 2026-12-25 13:01 UTC:
+the model's first lines name the run. The present model comes from the run of 2026-12-25 17:14 UTC:
 
 | parameter | value | from |
 |---|---|---|
 | f0_hz | 1000662.094 | 1 MHz × (1 + f0_error/100), f0_error +0.0662% |
 | q | 0.710661356 | q |
-| gain_db | −0.01285 | passband_gain |
+| gain_db | −0.02378 | passband_gain (\|H\| at 10 kHz) |
 | vocm_offset_v | +0.01764 | output_cm (17.64 mV), outputs above VDD/2 |
 | idd_a | 705.45e-6 | supply_current (0.7154 mA) less 10 uA |
-| noise_in_v_rthz | 73.31e-9 | noise (75.58 uVrms) |
+| noise_in_v_rthz | 73.40e-9 | noise (75.58 uVrms) |
 | rout_ohm | 1 | fixed |
 | rbias_ohm | 82e3 | fixed |
-
-passband_gain of that run is the fit's K (section Frequency response), so this gain_db is K rather than |H|
-at 10 kHz. The next `make va-params` after a new run takes |H| at 10 kHz.
 
 f0_hz is not exactly the block's fitted f0. At tt the ac bench predicts 999994.87 Hz rather than 1 MHz,
 because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 1000656.96
@@ -789,19 +785,18 @@ Other values go on the wrapper's `.model lp1m_va lp1m` line (for example `f0_hz=
 `make check-va`, part of `make test`, runs the ac, op and noise benches' own decks and post-scripts at tt
 with the model in lp1m's place (`scripts/compare_va.py`) and compares the figures with those of the same
 run. f0, Q, |H(0)| and the supply current must agree within 0.5%, the noise within 1%, and the output
-common mode within 5 mV (`make va-params`, then `make va check-va`, after that run, 2026-12-25 13:05 UTC):
+common mode within 5 mV (`make va-params`, then `make va check-va`, after that run, 2026-12-25 17:30 UTC):
 
 | figure | model | extracted lp1m | difference |
 |---|---|---|---|
 | f0 (Hz) | 1000662.09 | 1000656.96 | +0.0005% |
 | Q | 0.710661 | 0.710661 | 0.0000% |
-| gain (dB) | −0.01372 | −0.01285 | −0.0100% in \|H(0)\| |
+| gain (dB) | −0.02464 | −0.02378 | −0.0099% in \|H(0)\| |
 | output common mode − VDD/2 (mV) | +17.640 | +17.640 | 0.000 mV |
 | supply current (mA) | 0.71545 | 0.71545 | 0.0000% |
 | noise, 10 kHz to 2 MHz (uVrms) | 75.565 | 75.583 | −0.024% |
 
-Both gains of this table are the fit's K, which the ac post-script printed as gain_db at the time. The gain
-and the noise differ by the 1 ohm into 20 kOhm. `tests/test_va.py` builds the model from the same
+Both gains of this table are |H| at 10 kHz. The gain and the noise differ by the 1 ohm into 20 kOhm. `tests/test_va.py` builds the model from the same
 template with f0 off by 2%, by 0.6% either way and by 0.4%, and with the offset on the other side of
 VDD/2. All but the 0.4% case fail the comparison.
 
