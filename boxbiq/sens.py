@@ -28,14 +28,33 @@ the two op-amps matched):
       gain A2 (1 + A1)/(1 + A1 + A1 A2), error (1 + A1 - A2)/(1 + A1 + A1 A2): 1/A^2 only while A1 = A2.
       With A = GB/s it is GB (s + GB)/(s^2 + s GB + GB^2).
 
-composite_gains() derives both in sympy. Of the networks of two op-amps and at most one resistive divider
-(scripts/composite_search.py tries them all), the only ones whose gain depends on V+ - V- alone and whose
-1/A_c starts at 1/A^2 are the open-loop cascade, A_c = A1 A2, with or without an attenuator; with A = GB/s
-that is GB^2/s^2, which no loop round it survives. Hence two composites, by use; an op-amp used neither way
-is refused.
+  non-inverting at gain K (V- on a divider of two resistors, Rf to the output and Rg to ground: the
+  Sallen-Key bandpass, K = 3):  the divider stays, and a copy of it (Rf from the output to k, Rg from k to m)
+  takes A2's V-:  Ea m 0 opamp x inp ; Eb out 0 opamp inp k
+      A2 drives as before, but the foot of its divider is m, not ground. A1 compares the first divider's tap
+      x (out/K) with the input and moves the foot until the two agree, so it nulls A2's own gain error.
+      Gain K A2 (A1 (K - 1) + K)/(A1 A2 (K - 1) + K A2 + K^2), error K^2/(A1 A2 (K - 1) + K A2 + K^2):
+      1/(A1 A2) whether or not A1 = A2, K^2/((K - 1) A^2) at first order when matched (4.5/A^2 at K = 3).
+      It needs the two dividers matched instead: with the copy at gain K' the error gains
+      (K - K')/((K' - 1) A1) at first order. With A = GB/s it is GB ((K - 1) GB + K s)/(K^2 s^2 + K GB s +
+      (K - 1) GB^2), a pair of Q sqrt(K - 1) (1.41 at K = 3). At K = 1 the copy shorts A2's V- to the output
+      and A1 drives nothing, which is why the follower has its own composite.
 
-The unity-gain Sallen-Key lowpass keeps w0 at any gain of its follower (w0^2 = 1/(R1 R2 C1 C2)), so its
-slope_w0 is None and the study says why.
+composite_gains() derives all three in sympy. Of the networks of two op-amps and at most one resistive
+divider (scripts/composite_search.py tries them all), the only ones whose gain depends on V+ - V- alone and
+whose 1/A_c starts at 1/A^2 are the open-loop cascade, A_c = A1 A2, with or without an attenuator; with
+A = GB/s that is GB^2/s^2, which no loop round it survives. Hence a composite for each use, not a composite
+op-amp. scripts/composite_gain_search.py lists 56 networks of two op-amps, the amplifier's own divider and
+one more divider whose gain is exactly K with ideal op-amps and K (1 - c/A^2) with A1 = A2. The one above
+(listed twice, the copy's ends swapped) is the only one that keeps its first-order error at zero with
+A1 != A2 and stays stable with A = GB/s. Of the other stable ones, the best needs matched op-amps (A1 as a
+gain-K amplifier of x through a copy from m to ground, A2's V- on that copy: c = K^2). It is an active-compensated non-inverting amplifier in the sense of
+"Gain-bandwidth compensation of the infinite-gain multiple-feedback low-pass active RC filter", Chapter 2,
+section 2.3 (its Figure 2.3.2(a) is not drawn in the copy at hand, so this is not claimed to be that
+circuit). An op-amp used in none of the three ways is refused.
+
+The unity-gain Sallen-Key lowpass keeps w0 at any gain of its follower (w0^2 = 1/(R1 R2 C1 C2)), and the
+Sallen-Key bandpass at any K (w0^2 = (1/R)(1/Rp + 1/R)), so their slope_w0 is None and the study says why.
 """
 
 from __future__ import annotations
@@ -56,11 +75,15 @@ SEPARATION = 5.0          # any other pole this many times |pair| out, as compen
 
 COMPOSITE_INVERTING = "inverting"
 COMPOSITE_FOLLOWER = "follower"
+COMPOSITE_NONINVERTING = "non-inverting"
 COMPOSITE_TEXT = {
     COMPOSITE_INVERTING: "inverting composite: A1 amplifies V-, A2 takes A1's output at V+ and V- again: "
                          "A_c = A2 (1 + A1)",
     COMPOSITE_FOLLOWER: "follower composite: A2 drives, A1 buffers the output into A2's V-: "
                         "gain A2 (1 + A1)/(1 + A1 + A1 A2)",
+    COMPOSITE_NONINVERTING: "non-inverting composite at K = 1 + {rf}/{rg}: A2 drives with V- on a copy of the "
+                            "divider ({rf_copy}, {rg_copy}), whose foot A1 moves until {tap} equals V+: "
+                            "gain K A2 (A1 (K - 1) + K)/(A1 A2 (K - 1) + K A2 + K^2)",
 }
 
 
@@ -118,8 +141,10 @@ def fit_slope(x, y) -> float:
 
 
 def composite_gains():
-    """The two composites in sympy, op-amps A1 and A2 of frequency-independent gain:
-    {"inverting": A_c = V(out)/(V+ - V-) with V+ at ground, "follower": V(out)/V(in), "follower_error": 1 - that}.
+    """The three composites in sympy, op-amps A1 and A2 of frequency-independent gain:
+    {"inverting": A_c = V(out)/(V+ - V-) with V+ at ground, "follower": V(out)/V(in), "follower_error": 1 - that,
+    "non-inverting": V(out)/V(in) at gain K = 1 + Rf/Rg with the copy at gain K' (symbols K, K_copy),
+    "non-inverting_error": 1 - that/K}. Put K_copy = K for the built composite.
     """
     import sympy as sp
     a1, a2, vin, vm, vo = sp.symbols("A1 A2 v_in v_m v_out")
@@ -129,15 +154,39 @@ def composite_gains():
     # follower: V+ = vin, A1 follows the output
     sol = sp.solve([vm - a1 * (vo - vm), vo - a2 * (vin - vm)], [vm, vo], dict=True)[0]
     follower = sp.factor(sol[vo] / vin)
+
+    # non-inverting: tap x = out/K, copy's tap k = (out + (K' - 1) m)/K'
+    gain, copy, vx, vk = sp.symbols("K K_copy v_x v_k")
+    sol = sp.solve([vx - vo / gain, vk - (vo + (copy - 1) * vm) / copy, vm - a1 * (vx - vin), vo - a2 * (vin - vk)],
+                   [vm, vo, vx, vk], dict=True)[0]
+    noninverting = sp.factor(sol[vo] / vin)
     return {COMPOSITE_INVERTING: inverting, COMPOSITE_FOLLOWER: follower,
-            "follower_error": sp.factor(sp.simplify(1 - follower))}
+            "follower_error": sp.factor(sp.simplify(1 - follower)),
+            COMPOSITE_NONINVERTING: noninverting,
+            "non-inverting_error": sp.factor(sp.simplify(1 - noninverting / gain))}
 
 
-def composite_netlist(netlist: str) -> tuple[str, tuple[str, ...]]:
-    """The netlist with each op-amp replaced by its composite of two; (text, one description a composite)."""
-    elements = {e.name: e for e in circuit.parse(netlist)}
+def _divider(elements, op, tap):
+    """(R to the output, R to ground) where the op-amp's V- tap holds exactly those two resistors, else None."""
+    out, _, inp, _ = op.nodes
+    at_tap = [e for e in elements.values() if e is not op and tap in e.nodes]
+    if tap in ("0", "in", inp) or len(at_tap) != 2 or any(e.kind != "R" or e.nodes[0] == e.nodes[1] for e in at_tap):
+        return None
+    far = {(e.nodes[1] if e.nodes[0] == tap else e.nodes[0]): e for e in at_tap}
+    if set(far) != {out, "0"}:
+        return None
+    return far[out], far["0"]
+
+
+def _composites(netlist: str):
+    """(text, descriptions, copies): the netlist with each op-amp replaced by its composite of two, one
+    description a composite, and each added resistor with the resistor whose value it takes."""
+    try:
+        elements = {e.name: e for e in circuit.parse(netlist)}
+    except ValueError as error:
+        raise SensError(f"composite: {error}") from None
     nodes = {n for e in elements.values() for n in e.nodes}
-    out, described = [], []
+    out, described, copies = [], [], {}
     for raw in netlist.splitlines():
         line = raw.split(";")[0].strip()
         f = line.split()
@@ -146,24 +195,54 @@ def composite_netlist(netlist: str) -> tuple[str, tuple[str, ...]]:
             continue
         e = elements[f[0]]
         o, _, inp, inn = e.nodes
-        m = f"{e.name.lower()}_m"
+        m, k = f"{e.name.lower()}_m", f"{e.name.lower()}_k"
         if m in nodes or f"{e.name}a" in elements or f"{e.name}b" in elements:
             raise SensError(f"{e.name}: node {m} or element {e.name}a/{e.name}b already in the netlist")
+        divider = None if inp in ("0", o) or inn == o else _divider(elements, e, inn)
         if inp == "0":
             kind = COMPOSITE_INVERTING
-            out += [f"* {e.name}: {COMPOSITE_TEXT[kind]}",
+            text = COMPOSITE_TEXT[kind]
+            out += [f"* {e.name}: {text}",
                     f"{e.name}a {m} 0 opamp 0 {inn}",
                     f"{e.name}b {o} 0 opamp {m} {inn}"]
         elif inn == o:
             kind = COMPOSITE_FOLLOWER
-            out += [f"* {e.name}: {COMPOSITE_TEXT[kind]}",
+            text = COMPOSITE_TEXT[kind]
+            out += [f"* {e.name}: {text}",
                     f"{e.name}a {m} 0 opamp {o} {m}",
                     f"{e.name}b {o} 0 opamp {inp} {m}"]
+        elif divider is not None:
+            kind = COMPOSITE_NONINVERTING
+            rf, rg = divider
+            rf_copy, rg_copy = f"{rf.name}_{e.name.lower()}", f"{rg.name}_{e.name.lower()}"
+            if k in nodes or rf_copy in elements or rg_copy in elements:
+                raise SensError(f"{e.name}: node {k} or element {rf_copy}/{rg_copy} already in the netlist")
+            text = COMPOSITE_TEXT[kind].format(rf=rf.name, rg=rg.name, rf_copy=rf_copy, rg_copy=rg_copy, tap=inn)
+            out += [f"* {e.name}: {text}",
+                    f"{e.name}a {m} 0 opamp {inn} {inp}",
+                    f"{e.name}b {o} 0 opamp {inp} {k}",
+                    f"{rf_copy} {o} {k}",
+                    f"{rg_copy} {k} {m}"]
+            copies.update({rf_copy: rf.name, rg_copy: rg.name})
         else:
-            raise SensError(f"{e.name}: V+ at {inp}, V- at {inn}: neither at ground nor a follower; "
-                            "no composite is built for that use")
-        described.append(f"{e.name}: {COMPOSITE_TEXT[kind]}")
-    return "\n".join(out) + "\n", tuple(described)
+            raise SensError(f"{e.name}: V+ at {inp}, V- at {inn}: neither at ground nor a follower, nor a "
+                            "non-inverting gain (V- on two resistors alone, one to the output and one to "
+                            "ground); no composite is built for that use")
+        described.append(f"{e.name}: {text}")
+    return "\n".join(out) + "\n", tuple(described), copies
+
+
+def composite_netlist(netlist: str) -> tuple[str, tuple[str, ...]]:
+    """The netlist with each op-amp replaced by its composite of two; (text, one description a composite).
+    The non-inverting composite adds resistors: composite_values() gives their values."""
+    text, described, _ = _composites(netlist)
+    return text, described
+
+
+def composite_values(netlist: str, values: dict) -> dict:
+    """values with those of the resistors that composite_netlist(netlist) adds, each a copy of its original."""
+    _, _, copies = _composites(netlist)
+    return {**values, **{new: values[old] for new, old in copies.items()}}
 
 
 @lru_cache(maxsize=None)
@@ -241,8 +320,10 @@ def errors(topology, shape, values, diff=False, composite=False, gains=None):
     text, out_node = mod.netlist(shape, diff)
     where = f"{topology} {shape}{' diff' if diff else ''}"
     if composite:
+        values = composite_values(text, values)
         text, described = composite_netlist(text)
         description = "; ".join(described)
+        names = names + tuple(sorted(set(values) - set(names)))
     else:
         description = "single op-amp of gain A each: " + ", ".join(
             e.name for e in circuit.parse(text) if e.kind == "opamp")
@@ -396,6 +477,7 @@ def render_deck(topology, shape, values, diff=False, composite=False, a_gain=1e3
         raise SensError(f"a_gain = {a_gain!r}: must be finite and above 1")
     text, out_node = mod.netlist(shape, diff)
     if composite:
+        values = composite_values(text, values)
         text, _ = composite_netlist(text)
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True)

@@ -58,25 +58,40 @@ With `--composite` it also studies the same biquad with each op-amp replaced by 
 two op-amps of gain A each. The reference slides above say, in "Multiamplifier Biquads", that a composite
 makes the errors go as |1/A|² where a single-amplifier biquad's go as |1/A|.
 
-Composites, derived in sympy:
-- Inverting use (V+ on ground, as in the MFB and the Tow-Thomas): A_c = A2 (1 + A1).
-- Follower use (the Sallen-Key): A2 (1 + A1)/(1 + A1 + A1 A2). Its error goes as 1/(A² + A + 1) only
-  while A1 = A2.
+The composite is chosen by how the op-amp is used, and each is derived in sympy:
 
-Both follow the matched-op-amp idea of active compensation in "Gain-bandwidth compensation of the
-infinite-gain multiple-feedback low-pass active RC filter", Chapter 2, section 2.3. The thesis text
-carries no drawing of its circuits, so these are not claimed to be its circuits. Where w0 does not move
-with A (the MFB bandpass, the unity-gain Sallen-Key), no w0 slope is given, and the command says why.
-The Sallen-Key bandpass's op-amp is a gain-3 amplifier, which is neither use, so `--composite` refuses
-that design with a clear error. Its single-amplifier study runs.
+| use | found in | composite | gain |
+|---|---|---|---|
+| inverting (V+ on ground) | MFB, Tow-Thomas | A1 amplifies V−, A2 takes A1's output and V− | A_c = A2 (1 + A1) |
+| follower (V− on the output) | unity-gain Sallen-Key | A2 drives, A1 buffers the output into A2's V− | A2 (1 + A1)/(1 + A1 + A1 A2) |
+| non-inverting at gain K (V− on Rf to the output and Rg to ground) | Sallen-Key bandpass, K = 3 | the divider stays; A2 drives with V− on a copy of it (Rf from the output, Rg to A1's output), and A1 compares the divider's tap with V+ | K A2 (A1 (K − 1) + K)/(A1 A2 (K − 1) + K A2 + K²) |
 
-Slopes of the study (`pytest tests/test_sens.py`; Q 2, A from 1e2 to 1e5): single 0.985 to 0.999, composite
-1.999, for every topology studied. `doc/sens.png` shows the MFB lowpass; its caption names the command,
+The follower's error goes as 1/(A² + A + 1) only while A1 = A2. The non-inverting composite's error is
+K²/(A1 A2 (K − 1) + K A2 + K²), which is 4.5/A² at K = 3 whether or not the two op-amps match. It needs the
+two dividers matched instead. A copy at gain K′ adds (K − K′)/((K′ − 1) A1) to the error. With A = GB/s
+its pair has Q = √(K − 1), 1.41 at K = 3, so a loop round it stays stable. `scripts/composite_gain_search.py`
+tries every network of two op-amps, the amplifier's own divider and one more divider. It is the only one
+found whose gain is exactly K with ideal op-amps, whose first-order error is nil with unmatched op-amps, and
+whose pair is stable with A = GB/s.
+
+All three follow the idea of active compensation in "Gain-bandwidth compensation of the infinite-gain
+multiple-feedback low-pass active RC filter", Chapter 2, section 2.3. The thesis text carries no drawing
+of its circuits, so these are not claimed to be its circuits. An op-amp used in none of the three ways is
+refused with an error that names its inputs. A V− node holding anything other than the two divider
+resistors counts as such a use.
+
+Where w0 does not move with A, no w0 slope is given, and the command says why. This holds for the MFB
+bandpass, the unity-gain Sallen-Key and the Sallen-Key bandpass, whose w0² = (1/R)(1/Rp + 1/R) does not
+hold K.
+
+Slopes of the study (`.venv/bin/python -m pytest tests/test_sens.py`, 2026-12-25 17:29 UTC; Q 2, A from
+1e2 to 1e5): single 0.983 to 0.999, composite 1.998 to 1.999, for every topology studied. The Sallen-Key
+bandpass gives 0.983 and 1.998 for dQ/Q. `doc/sens.png` shows the MFB lowpass; its caption names the command,
 commit and date that made it (`make doc/sens.png`).
 
-ngspice check (`.venv/bin/python scripts/sens_spice.py`, 2026-12-25 05:23 UTC): controlled-source op-amps of
-gain A (no pole) at A = 1e2, 1e3 and 1e4. The pair is fitted by linear least squares of a second-order
-rational function, which is exact for these second-order builds (residual below 1e-15).
+ngspice check (`PYTHONPATH=. .venv/bin/python scripts/sens_spice.py`, 2026-12-25 17:28 UTC): controlled-source
+op-amps of gain A (no pole) at A = 1e2, 1e3 and 1e4. The pair is fitted by linear least squares of a
+second-order rational function, which is exact for these second-order builds (residual below 1e-12).
 
 | bandpass | build | slope dw0/w0, ngspice / study | slope dQ/Q, ngspice / study |
 |---|---|---|---|
@@ -84,7 +99,12 @@ rational function, which is exact for these second-order builds (residual below 
 | Tow-Thomas, single-ended, Q 2 | composite | 1.997803 / 1.997803 | 1.997702 / 1.997702 |
 | MFB, Q 2 | single | w0 does not move | 0.981482 / 0.981482 |
 | MFB, Q 2 | composite | w0 does not move | 1.997668 / 1.997668 |
+| Sallen-Key, K = 3, Q 2 | single | w0 does not move | 0.966177 / 0.966177 |
+| Sallen-Key, K = 3, Q 2 | composite | w0 does not move | 1.996254 / 1.996253 |
 
-The errors of each run agree with the study within 3e-8 relative. The issue's bar is 5%, and the slopes
-agree within 7e-9 against its 0.1. The study is for a gain that does not depend on frequency only. The
+The errors of each run agree with the study within 4.3e-6 relative, the largest being the Sallen-Key
+composite's dQ/Q of 2.1e-7 at A = 1e4. The issue's bar is 5%, and the slopes agree within 9.3e-7 against
+its 0.1. Where w0 does not move, ngspice reads dw0/w0 below 1e-14, and the script fails above 1e-12. Over
+1e2 to 1e4 the Sallen-Key bandpass's single slope is 0.966, against 0.983 over the study's 1e2 to 1e5,
+because its Q error is 12% at A = 1e2. The study is for a gain that does not depend on frequency only. The
 GB/s forms of the composites are derived on paper and not run.
