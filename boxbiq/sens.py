@@ -47,11 +47,12 @@ A = GB/s that is GB^2/s^2, which no loop round it survives. Hence a composite fo
 op-amp. scripts/composite_gain_search.py lists 56 networks of two op-amps, the amplifier's own divider and
 one more divider whose gain is exactly K with ideal op-amps and K (1 - c/A^2) with A1 = A2. The one above
 (listed twice, the copy's ends swapped) is the only one that keeps its first-order error at zero with
-A1 != A2 and stays stable with A = GB/s. Of the other stable ones, the best needs matched op-amps (A1 as a
-gain-K amplifier of x through a copy from m to ground, A2's V- on that copy: c = K^2). It is an active-compensated non-inverting amplifier in the sense of
-"Gain-bandwidth compensation of the infinite-gain multiple-feedback low-pass active RC filter", Chapter 2,
-section 2.3 (its Figure 2.3.2(a) is not drawn in the copy at hand, so this is not claimed to be that
-circuit). An op-amp used in none of the three ways is refused.
+A1 != A2 and stays stable with A = GB/s. The other stable ones need matched op-amps, for example A1 as a
+gain-K amplifier of x through a copy from m to ground with A2's V- on that copy (c = K^2). The one chosen is
+an active-compensated non-inverting amplifier in the sense of "Gain-bandwidth compensation of the
+infinite-gain multiple-feedback low-pass active RC filter", Chapter 2, section 2.3. Its Figure 2.3.2(a) is
+not drawn in the copy at hand, so this is not claimed to be that circuit. An op-amp used in none of the
+three ways is refused.
 
 The unity-gain Sallen-Key lowpass keeps w0 at any gain of its follower (w0^2 = 1/(R1 R2 C1 C2)), and the
 Sallen-Key bandpass at any K (w0^2 = (1/R)(1/Rp + 1/R)), so their slope_w0 is None and the study says why.
@@ -242,6 +243,9 @@ def composite_netlist(netlist: str) -> tuple[str, tuple[str, ...]]:
 def composite_values(netlist: str, values: dict) -> dict:
     """values with those of the resistors that composite_netlist(netlist) adds, each a copy of its original."""
     _, _, copies = _composites(netlist)
+    missing = sorted({old for old in copies.values() if old not in values})
+    if missing:
+        raise SensError(f"composite: no value for {', '.join(missing)}, which the copies take")
     return {**values, **{new: values[old] for new, old in copies.items()}}
 
 

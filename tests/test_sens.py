@@ -149,6 +149,8 @@ def test_composite_noninverting_through_circuit_solve(case):
     print(f"{case['name']}: K = {case['k']:g}, gain at A = 100: {got:.9f}, hand {hand:.9f}")
     assert got == pytest.approx(hand, rel=1e-12)
     assert len(described) == 1 and "non-inverting" in described[0]
+    with pytest.raises(SensError, match="no value for Rf, which the copies take"):
+        sens.composite_values(case["netlist"], {"Rg": 1.0})
 
 
 @pytest.mark.parametrize("case", AMPLIFIERS["refused"], ids=lambda c: c["name"])

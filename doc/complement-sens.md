@@ -64,15 +64,15 @@ The composite is chosen by how the op-amp is used, and each is derived in sympy:
 |---|---|---|---|
 | inverting (V+ on ground) | MFB, Tow-Thomas | A1 amplifies V−, A2 takes A1's output and V− | A_c = A2 (1 + A1) |
 | follower (V− on the output) | unity-gain Sallen-Key | A2 drives, A1 buffers the output into A2's V− | A2 (1 + A1)/(1 + A1 + A1 A2) |
-| non-inverting at gain K (V− on Rf to the output and Rg to ground) | Sallen-Key bandpass, K = 3 | the divider stays; A2 drives with V− on a copy of it (Rf from the output, Rg to A1's output), and A1 compares the divider's tap with V+ | K A2 (A1 (K − 1) + K)/(A1 A2 (K − 1) + K A2 + K²) |
+| non-inverting at gain K (V− on Rf to the output and Rg to ground) | Sallen-Key bandpass, K = 3 | the divider stays, A2 drives with V− on a copy of it (Rf from the output, Rg to A1's output), and A1 compares the divider's tap with V+ | K A2 (A1 (K − 1) + K)/(A1 A2 (K − 1) + K A2 + K²) |
 
 The follower's error goes as 1/(A² + A + 1) only while A1 = A2. The non-inverting composite's error is
 K²/(A1 A2 (K − 1) + K A2 + K²), which is 4.5/A² at K = 3 whether or not the two op-amps match. It needs the
 two dividers matched instead. A copy at gain K′ adds (K − K′)/((K′ − 1) A1) to the error. With A = GB/s
 its pair has Q = √(K − 1), 1.41 at K = 3, so a loop round it stays stable. `scripts/composite_gain_search.py`
-tries every network of two op-amps, the amplifier's own divider and one more divider. It is the only one
-found whose gain is exactly K with ideal op-amps, whose first-order error is nil with unmatched op-amps, and
-whose pair is stable with A = GB/s.
+tries every network of two op-amps, the amplifier's own divider and one more divider. Of those whose gain
+is exactly K with ideal op-amps and whose error goes as 1/A², this is the only one that keeps the
+first-order error at nil with unmatched op-amps and a stable pair with A = GB/s.
 
 All three follow the idea of active compensation in "Gain-bandwidth compensation of the infinite-gain
 multiple-feedback low-pass active RC filter", Chapter 2, section 2.3. The thesis text carries no drawing
@@ -82,7 +82,7 @@ resistors counts as such a use.
 
 Where w0 does not move with A, no w0 slope is given, and the command says why. This holds for the MFB
 bandpass, the unity-gain Sallen-Key and the Sallen-Key bandpass, whose w0² = (1/R)(1/Rp + 1/R) does not
-hold K.
+contain K.
 
 Slopes of the study (`.venv/bin/python -m pytest tests/test_sens.py`, 2026-12-25 17:29 UTC; Q 2, A from
 1e2 to 1e5): single 0.983 to 0.999, composite 1.998 to 1.999, for every topology studied. The Sallen-Key
@@ -107,4 +107,4 @@ composite's dQ/Q of 2.1e-7 at A = 1e4. The issue's bar is 5%, and the slopes agr
 its 0.1. Where w0 does not move, ngspice reads dw0/w0 below 1e-14, and the script fails above 1e-12. Over
 1e2 to 1e4 the Sallen-Key bandpass's single slope is 0.966, against 0.983 over the study's 1e2 to 1e5,
 because its Q error is 12% at A = 1e2. The study is for a gain that does not depend on frequency only. The
-GB/s forms of the composites are derived on paper and not run.
+GB/s forms of the composites are derived in sympy or on paper and not run.
