@@ -101,10 +101,13 @@ def complement(
     to: str = typer.Option(..., "--to", help="notch or allpass"),
     output: Optional[Path] = typer.Option(None, "-o", "--output", help="default: beside the input, NAME-TO.json"),
 ) -> None:
-    """Swap the input and ground of a bandpass's passive network: Hc = 1 - H, a notch or an allpass."""
+    """A notch or an allpass from a bandpass, Hc = 1 - H: its input and ground swapped, or for --diff the input
+    fed forward into the network's own nodes."""
     from boxbiq import scale
-    from boxbiq.complement import ComplementError, complement as complement_of, unit_counts
-    from boxbiq.design import Complement, ElementSet, save
+    from boxbiq.compensate import CompensationError, dominant_pair
+    from boxbiq.complement import (FULLY_DIFFERENTIAL, ComplementError, compensate_complement,
+                                   complement as complement_of, unit_counts)
+    from boxbiq.design import Complement, ElementSet, Pair, Pairs, save
 
     design = _load(design_json)
     if to not in ("notch", "allpass"):
@@ -116,28 +119,37 @@ def complement(
         counts = unit_counts(ideal, design.units.counts) if design.units else None
     except ComplementError as error:
         fail(str(error))
-    compensated = None
+    fd = ideal.construction == FULLY_DIFFERENTIAL
+    compensated = pairs = None
     if design.gbn is not None:
-        # The centre gain is set on the ideal values, then compensated anew with a design that keeps it:
-        # setting it on compensated values would move the pair again (Rin is in the poles at finite GB).
-        from boxbiq.compensate import CompensationError, compensate as compensate_for
+        # The centre gain is set on the ideal values, then compensated anew: the swap with a design of the
+        # bandpass that keeps it (Rin is in the poles at finite GB), the feedforward as its own circuit.
+        from boxbiq.compensate import compensate as compensate_for
         try:
-            compensated = compensate_for(design.topology, "bp", design.q, design.gbn, diff=design.diff,
-                                         design=KEEP_GAIN[design.topology], start=ideal.values).compensated
-        except (CompensationError, ValueError) as error:
-            fail(f"the {to}'s bandpass can't be compensated at GBn {design.gbn:g}: {error}")
+            if fd:
+                compensated = compensate_complement(ideal, design.q, design.gbn)
+            else:
+                compensated = compensate_for(design.topology, "bp", design.q, design.gbn, diff=design.diff,
+                                             design=KEEP_GAIN[design.topology], start=ideal.values).compensated
+            drift = dominant_pair(ideal.coefficients(design.gbn)[1])
+            placed = dominant_pair(ideal.coefficients(design.gbn, compensated)[1])
+        except (CompensationError, ComplementError, ValueError) as error:
+            fail(f"the {to} can't be compensated at GBn {design.gbn:g}: {error}")
+        pairs = Pairs(ideal_at_gbn=Pair(w0=drift.w0, q=drift.q), compensated=Pair(w0=placed.w0, q=placed.q))
     r_base = _r_base(design)
     scaled = None
     if r_base is not None:
-        scaled = ElementSet(ideal=scale.scaled(ideal.values, design.f0_hz, r_base),
+        scaled = ElementSet(ideal=scale.scaled(ideal.complement_values, design.f0_hz, r_base),
                             compensated=scale.scaled(compensated, design.f0_hz, r_base) if compensated else None)
     made = design.model_copy(update={
         "generated_by": f"boxbiq {__version__} complement {shlex.join(_request_words(sys.argv[2:]))}",
         "name": f"{design.name}-{to}", "shape": to, "scaled": scaled,
-        "normalized": ElementSet(ideal=ideal.values, compensated=compensated),
+        "normalized": ElementSet(ideal=ideal.complement_values, compensated=compensated),
+        "pairs": pairs if pairs is not None else Pairs(ideal_at_gbn=None, compensated=None),
         "units": design.units.model_copy(update={"counts": counts}) if design.units else None,
         "complement": Complement(of_shape="bp", centre_gain=ideal.centre_gain, swapped_inputs=ideal.swapped_inputs,
-                                 notes=ideal.notes)})
+                                 notes=ideal.notes, construction=ideal.construction,
+                                 feedforward=list(ideal.feedforward), netlist=ideal.netlist)})
     show(made, normalized=scaled is None)
     Console(highlight=False).print(f"{to} from the bandpass: {ideal.notes}")
     target = output if output is not None else design_json.with_name(f"{design_json.stem}-{to}.json")

@@ -120,11 +120,11 @@ def _values(ideal, groups, u):
     return values
 
 
-def _residual(mod, shape, diff, ideal, groups, gbn, target):
+def _residual(den_of, ideal, groups, gbn, target):
     def f(u):
         if np.max(np.abs(u)) > 2 * U_LIMIT:
             return [1.0, 1.0]     # far out of range: the largest scaled residual
-        _, den = mod.coefficients(shape, _values(ideal, groups, u), gbn, diff)
+        den = den_of(_values(ideal, groups, u), gbn)
         powers = target ** np.arange(len(den) - 1, -1, -1)
         d = np.dot(den, powers) / np.dot(np.abs(den), np.abs(powers))
         return [d.real, d.imag]
@@ -164,16 +164,28 @@ def compensate(topology, shape, q, gbn, diff=False, design=None, start=None, **c
         if not all(math.isfinite(v) and v > 0 for v in start.values()):
             raise ValueError("start values must be finite and above 0")
         ideal = {n: float(start[n]) for n in names}
+
+    def den_of(values, g):
+        return mod.coefficients(shape, values, g, diff)[1]
+
+    compensated, steps = place(den_of, ideal, groups, q, gbn, f"{topology} {shape} Q {q:g}", design)
+    return Result(topology=topology, shape=shape, q=q, gbn=gbn, design=design, ideal=ideal,
+                  compensated=compensated, steps=steps)
+
+
+def place(den_of, ideal, groups, q, gbn, label, design):
+    """(values, steps): the two groups of ideal scaled so that den_of(values, gbn) has its dominant pair on
+    w0 = 1 and Q; label and design name the circuit in the errors."""
     target = complex(-1 / (2 * q), math.sqrt(1 - 1 / (4 * q * q)))
 
     def solve_at(g, u0):
-        sol = optimize.root(_residual(mod, shape, diff, ideal, groups, g, target), u0, method="hybr",
+        sol = optimize.root(_residual(den_of, ideal, groups, g, target), u0, method="hybr",
                             options={"xtol": 1e-13})
         u = sol.x
         # judged by the residual, not sol.success: hybr flags "no progress" once already at machine precision
         if not np.all(np.isfinite(sol.fun)) or np.max(np.abs(sol.fun)) > 1e-12 or np.max(np.abs(u)) > U_LIMIT:
             return None, sol.nfev, "the two equations have no solution near the last step (branch ends)"
-        _, den = mod.coefficients(shape, _values(ideal, groups, u), g, diff)
+        den = den_of(_values(ideal, groups, u), g)
         try:
             pair = dominant_pair(den)
         except CompensationError as e:
@@ -189,7 +201,7 @@ def compensate(topology, shape, q, gbn, diff=False, design=None, start=None, **c
     x = math.log(g_start)
     got, nfev, why = solve_at(g_start, np.zeros(2))
     if got is None:
-        raise CompensationError(f"{topology} {shape} Q {q:g}: no start at GBn {g_start:.6g}: {why}")
+        raise CompensationError(f"{label}: no start at GBn {g_start:.6g}: {why}")
     u, pair = got
     steps.append(Step(g_start, tuple(float(a) for a in np.exp(u)), pair.w0, pair.q, nfev))
     hist = [(x, u)]
@@ -207,7 +219,7 @@ def compensate(topology, shape, q, gbn, diff=False, design=None, start=None, **c
             h /= 2
             if h < MIN_STEP:
                 raise CompensationError(
-                    f"{topology} {shape} Q {q:g}: reached GBn {math.exp(x):.6g} of the requested {gbn:g}, "
+                    f"{label}: reached GBn {math.exp(x):.6g} of the requested {gbn:g}, "
                     f"then {why}; GBn too low for this Q with design {design}"
                 )
             continue
@@ -216,5 +228,4 @@ def compensate(topology, shape, q, gbn, diff=False, design=None, start=None, **c
         hist.append((x, u))
         steps.append(Step(g_try, tuple(float(a) for a in np.exp(u)), pair.w0, pair.q, nfev))
         h = min(MAX_STEP, h * 2)
-    return Result(topology=topology, shape=shape, q=q, gbn=gbn, design=design, ideal=ideal,
-                  compensated=_values(ideal, groups, hist[-1][1]), steps=steps)
+    return _values(ideal, groups, hist[-1][1]), steps

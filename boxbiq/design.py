@@ -197,11 +197,15 @@ class Block(Strict):
 
 
 class Complement(Strict):
-    """How a notch or allpass was made from a bandpass: its input and ground swapped (Hc = 1 - H)."""
+    """How a notch or allpass was made from a bandpass (Hc = 1 - H): its input and ground swapped, or for a fully
+    differential design the input fed forward into the network's own nodes."""
     of_shape: Literal["bp"]
-    centre_gain: float               # the bandpass's H(j w0) after it was set, before the swap
+    centre_gain: float               # the bandpass's H(j w0) after it was set
     swapped_inputs: bool             # INP and INN swapped first (a differential design's inverting bandpass)
     notes: str
+    construction: Literal["swap", "fully-differential"] = "swap"
+    feedforward: list[str] = []      # the elements added to the bandpass's network
+    netlist: Optional[str] = None    # the complement's half circuit (boxbiq/theory/circuit.py's language)
 
 
 class Design(Strict):

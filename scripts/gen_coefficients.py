@@ -36,6 +36,11 @@ def entries():
         for shape, netlist in (("bp-as-complemented", bandpass), ("bp-complement", complemented)):
             for gbn in (False, True):
                 yield topology, shape, diff, netlist, names, out_node, gbn
+    for topology, to, netlist in complement.fd_variants():
+        names = tuple(circuit.passive_names(netlist))
+        out_node = TOPOLOGIES[topology].netlist("bp", True)[1]
+        for gbn in (False, True):
+            yield topology, f"bp-fd-complement {to}", True, netlist, names, out_node, gbn
 
 
 def text():

@@ -196,3 +196,51 @@ TABLE[('ae089c4d37116e7b', ('R1', 'R5', 'C2', 'C3', 'R6'), 'out', True)] = (
     lambda R1, R5, C2, C3, R6, GBn: [C2*C3*GBn*R1*R5*R6, C2*GBn*R1*R5 + C3*GBn*R1*R5 - C3*GBn*R5*R6, GBn*R1 + GBn*R5],
     lambda R1, R5, C2, C3, R6, GBn: [C2*C3*R1*R5*R6, C2*C3*GBn*R1*R5*R6 + C2*R1*R5 + C3*R1*R5 + C3*R1*R6 + C3*R5*R6, C2*GBn*R1*R5 + C3*GBn*R1*R5 + R1 + R5, GBn*R1 + GBn*R5],
 )
+
+# tow-thomas bp-fd-complement notch diff, ideal op-amp
+TABLE[('0f2805563628f6cb', ('Cff1', 'R12', 'Rq', 'C1', 'R21', 'Rff2', 'C2'), 'bp', False)] = (
+    lambda Cff1, R12, Rq, C1, R21, Rff2, C2: [C2*Cff1*R12*R21*Rff2*Rq, 0, R21*Rq],
+    lambda Cff1, R12, Rq, C1, R21, Rff2, C2: [C1*C2*R12*R21*Rff2*Rq, C2*R12*R21*Rff2, Rff2*Rq],
+)
+
+# tow-thomas bp-fd-complement notch diff, A = GBn/s
+TABLE[('0f2805563628f6cb', ('Cff1', 'R12', 'Rq', 'C1', 'R21', 'Rff2', 'C2'), 'bp', True)] = (
+    lambda Cff1, R12, Rq, C1, R21, Rff2, C2, GBn: [C2*Cff1*GBn*R12*R21*Rff2*Rq, C2*Cff1*GBn**2*R12*R21*Rff2*Rq + Cff1*GBn*R12*R21*Rq + Cff1*GBn*R12*Rff2*Rq, 0, GBn**2*R21*Rq],
+    lambda Cff1, R12, Rq, C1, R21, Rff2, C2, GBn: [C1*C2*R12*R21*Rff2*Rq + C2*Cff1*R12*R21*Rff2*Rq, 2*C1*C2*GBn*R12*R21*Rff2*Rq + C1*R12*R21*Rq + C1*R12*Rff2*Rq + C2*Cff1*GBn*R12*R21*Rff2*Rq + C2*R12*R21*Rff2 + C2*R21*Rff2*Rq + Cff1*R12*R21*Rq + Cff1*R12*Rff2*Rq, C1*C2*GBn**2*R12*R21*Rff2*Rq + C1*GBn*R12*R21*Rq + C1*GBn*R12*Rff2*Rq + 2*C2*GBn*R12*R21*Rff2 + C2*GBn*R21*Rff2*Rq + R12*R21 + R12*Rff2 + R21*Rq + Rff2*Rq, C2*GBn**2*R12*R21*Rff2 + GBn*R12*R21 + GBn*R12*Rff2, GBn**2*Rff2*Rq],
+)
+
+# tow-thomas bp-fd-complement allpass diff, ideal op-amp
+TABLE[('a4183cf0ae26ae9d', ('Rff1', 'Cff1', 'R12', 'Rq', 'C1', 'R21', 'Rff2', 'C2'), 'bp', False)] = (
+    lambda Rff1, Cff1, R12, Rq, C1, R21, Rff2, C2: [C2*Cff1*R12*R21*Rff1*Rff2*Rq, -C2*R12*R21*Rff2*Rq, R21*Rff1*Rq],
+    lambda Rff1, Cff1, R12, Rq, C1, R21, Rff2, C2: [C1*C2*R12*R21*Rff1*Rff2*Rq, C2*R12*R21*Rff1*Rff2, Rff1*Rff2*Rq],
+)
+
+# tow-thomas bp-fd-complement allpass diff, A = GBn/s
+TABLE[('a4183cf0ae26ae9d', ('Rff1', 'Cff1', 'R12', 'Rq', 'C1', 'R21', 'Rff2', 'C2'), 'bp', True)] = (
+    lambda Rff1, Cff1, R12, Rq, C1, R21, Rff2, C2, GBn: [C2*Cff1*GBn*R12*R21*Rff1*Rff2*Rq, C2*Cff1*GBn**2*R12*R21*Rff1*Rff2*Rq - C2*GBn*R12*R21*Rff2*Rq + Cff1*GBn*R12*R21*Rff1*Rq + Cff1*GBn*R12*Rff1*Rff2*Rq, -C2*GBn**2*R12*R21*Rff2*Rq - GBn*R12*R21*Rq - GBn*R12*Rff2*Rq, GBn**2*R21*Rff1*Rq],
+    lambda Rff1, Cff1, R12, Rq, C1, R21, Rff2, C2, GBn: [C1*C2*R12*R21*Rff1*Rff2*Rq + C2*Cff1*R12*R21*Rff1*Rff2*Rq, 2*C1*C2*GBn*R12*R21*Rff1*Rff2*Rq + C1*R12*R21*Rff1*Rq + C1*R12*Rff1*Rff2*Rq + C2*Cff1*GBn*R12*R21*Rff1*Rff2*Rq + C2*R12*R21*Rff1*Rff2 + C2*R12*R21*Rff2*Rq + C2*R21*Rff1*Rff2*Rq + Cff1*R12*R21*Rff1*Rq + Cff1*R12*Rff1*Rff2*Rq, C1*C2*GBn**2*R12*R21*Rff1*Rff2*Rq + C1*GBn*R12*R21*Rff1*Rq + C1*GBn*R12*Rff1*Rff2*Rq + 2*C2*GBn*R12*R21*Rff1*Rff2 + C2*GBn*R12*R21*Rff2*Rq + C2*GBn*R21*Rff1*Rff2*Rq + R12*R21*Rff1 + R12*R21*Rq + R12*Rff1*Rff2 + R12*Rff2*Rq + R21*Rff1*Rq + Rff1*Rff2*Rq, C2*GBn**2*R12*R21*Rff1*Rff2 + GBn*R12*R21*Rff1 + GBn*R12*Rff1*Rff2, GBn**2*Rff1*Rff2*Rq],
+)
+
+# mfb bp-fd-complement notch diff, ideal op-amp
+TABLE[('c38bb43b86ae86ed', ('R1', 'R5', 'C2', 'C3', 'R6', 'Rff', 'Cff'), 'out', False)] = (
+    lambda R1, R5, C2, C3, R6, Rff, Cff: [C2*Cff*R1*R5*R6*Rff + C3*Cff*R1*R5*R6*Rff, C2*R1*R5*R6 + C3*R1*R5*R6 - C3*R5*R6*Rff + Cff*R1*R6*Rff + Cff*R5*R6*Rff, R1*R6 + R5*R6],
+    lambda R1, R5, C2, C3, R6, Rff, Cff: [C2*C3*R1*R5*R6*Rff, C2*R1*R5*Rff + C3*R1*R5*Rff, R1*Rff + R5*Rff],
+)
+
+# mfb bp-fd-complement notch diff, A = GBn/s
+TABLE[('c38bb43b86ae86ed', ('R1', 'R5', 'C2', 'C3', 'R6', 'Rff', 'Cff'), 'out', True)] = (
+    lambda R1, R5, C2, C3, R6, Rff, Cff, GBn: [C2*Cff*GBn*R1*R5*R6*Rff + C3*Cff*GBn*R1*R5*R6*Rff, C2*GBn*R1*R5*R6 + C3*GBn*R1*R5*R6 - C3*GBn*R5*R6*Rff + Cff*GBn*R1*R6*Rff + Cff*GBn*R5*R6*Rff, GBn*R1*R6 + GBn*R5*R6],
+    lambda R1, R5, C2, C3, R6, Rff, Cff, GBn: [C2*C3*R1*R5*R6*Rff + C2*Cff*R1*R5*R6*Rff + C3*Cff*R1*R5*R6*Rff, C2*C3*GBn*R1*R5*R6*Rff + C2*R1*R5*R6 + C2*R1*R5*Rff + C3*R1*R5*R6 + C3*R1*R5*Rff + C3*R1*R6*Rff + C3*R5*R6*Rff + Cff*R1*R6*Rff + Cff*R5*R6*Rff, C2*GBn*R1*R5*Rff + C3*GBn*R1*R5*Rff + R1*R6 + R1*Rff + R5*R6 + R5*Rff, GBn*R1*Rff + GBn*R5*Rff],
+)
+
+# mfb bp-fd-complement notch at Q^2 C3/C2 = 1 diff, ideal op-amp
+TABLE[('a792444eba42de66', ('R1', 'C2', 'C3', 'R6', 'Rff', 'Cff'), 'out', False)] = (
+    lambda R1, C2, C3, R6, Rff, Cff: [C2*Cff*R1*R6*Rff + C3*Cff*R1*R6*Rff, C2*R1*R6 + C3*R1*R6 - C3*R6*Rff + Cff*R6*Rff, R6],
+    lambda R1, C2, C3, R6, Rff, Cff: [C2*C3*R1*R6*Rff, C2*R1*Rff + C3*R1*Rff, Rff],
+)
+
+# mfb bp-fd-complement notch at Q^2 C3/C2 = 1 diff, A = GBn/s
+TABLE[('a792444eba42de66', ('R1', 'C2', 'C3', 'R6', 'Rff', 'Cff'), 'out', True)] = (
+    lambda R1, C2, C3, R6, Rff, Cff, GBn: [C2*Cff*GBn*R1*R6*Rff + C3*Cff*GBn*R1*R6*Rff, C2*GBn*R1*R6 + C3*GBn*R1*R6 - C3*GBn*R6*Rff + Cff*GBn*R6*Rff, GBn*R6],
+    lambda R1, C2, C3, R6, Rff, Cff, GBn: [C2*C3*R1*R6*Rff + C2*Cff*R1*R6*Rff + C3*Cff*R1*R6*Rff, C2*C3*GBn*R1*R6*Rff + C2*R1*R6 + C2*R1*Rff + C3*R1*R6 + C3*R1*Rff + C3*R6*Rff + Cff*R6*Rff, C2*GBn*R1*Rff + C3*GBn*R1*Rff + R6 + Rff, GBn*Rff],
+)

@@ -65,3 +65,20 @@ def difference(topology, shape, diff=False, gbn=True):
     n1, d1 = sp.fraction(TOPOLOGIES[topology].transfer(shape, diff, gbn))
     n2, d2 = sp.fraction(lcapy_transfer(topology, shape, diff, gbn))
     return sp.expand(n1 * d2 - n2 * d1)
+
+
+def lcapy_transfer_of(netlist, out_node):
+    """H(s) of any netlist in boxbiq's language from lcapy, ideal op-amps, in boxbiq's own sympy symbols (the
+    complements of boxbiq/complement.py)."""
+    text, gains = lcapy_netlist(netlist)
+    h = Circuit(text).transfer("in", 0, out_node, 0).sympy
+    names = {x.name: x for x in h.free_symbols}
+    subs = {names[n]: sp.Symbol(n, positive=True) for n in names if n not in gains and n != "s"}
+    if "s" in names:
+        subs[names["s"]] = s
+    a = sp.Symbol("A_common", positive=True)
+    h = sp.cancel(sp.together(h.xreplace(subs).xreplace({names[g]: a for g in gains if g in names})))
+    num, den = sp.fraction(h)
+    num, den = sp.Poly(num, a), sp.Poly(den, a)
+    lead_num = num.LC() if num.degree() == den.degree() else sp.Integer(0)
+    return sp.cancel(lead_num / den.LC())
