@@ -507,19 +507,48 @@ def complement(topology: str, shape: str, values: dict, diff: bool, to: str) -> 
 def compensate_complement(result: Complemented, q: float, gbn: float) -> dict[str, float]:
     """The fully differential complement's values with its own dominant pair placed on w0 = 1 and Q for
     A = GBn/s (the feedforward loads the virtual grounds, so the bandpass's compensation does not carry over).
-    The groups of FD_GROUPS are scaled from complement_values."""
+
+    tow-thomas: R12, R21, Rff2 together and Rq, Rff1 together. mfb: R1, R5 together and R6 on its own, with
+    Rff scaled against 1/R1 + 1/R5 and the divider split again, so that the zeros, which are the ideal
+    network's at any GB (one op-amp: a zero output holds x at 0), stay on w0 = 1 with the notch's 0 or the
+    allpass's -1/Q as their s term."""
     from boxbiq.compensate import place
 
     if result.construction != FULLY_DIFFERENTIAL:
         raise ComplementError("the swap keeps the bandpass's poles: compensate the bandpass instead")
-    groups = tuple(tuple(n for n in group if n in result.complement_values) for group in FD_GROUPS[result.topology])
+    start = dict(result.complement_values)
+    label = f"{result.topology} bp (diff) {result.to} Q {q:g}"
+    if result.topology == "tow-thomas":
+        groups = tuple(tuple(n for n in group if n in start) for group in FD_GROUPS["tow-thomas"])
+
+        def den_of(values, g):
+            return result.coefficients(g, values)[1]
+
+        values, _ = place(den_of, start, groups, q, gbn, label, " with ".join("-".join(g) for g in groups))
+        return values
+
+    if "R5" in result.opened:
+        raise ComplementError(f"{label}: R5 is open here, and the compensated divider would need it")
+
+    def total(values):
+        return 1 / values["R1"] + 1 / values["R5"]
+
+    def tie(values):
+        return {**values, "Rff": start["Rff"] * total(values) / total(start)}
 
     def den_of(values, g):
-        return result.coefficients(g, values)[1]
+        return result.coefficients(g, tie(values))[1]
 
-    label = f"{result.topology} bp (diff) {result.to} Q {q:g}"
-    values, _ = place(den_of, dict(result.complement_values), groups, q, gbn, label,
-                      " with ".join("-".join(group) for group in groups))
+    values, _ = place(den_of, start, (("R1", "R5"), ("R6",)), q, gbn, label, "R1R5-R6 with Rff")
+    values = tie(values)
+    conductance = total(values)
+    c2, c3, cff, gff = values["C2"], values["C3"], values["Cff"], 1 / values["Rff"]
+    s_term = 0.0 if result.to == "notch" else cff * (c2 + c3) / q
+    drive = (gff * (c2 + c3) + cff * conductance + s_term) / c3
+    if drive >= conductance * (1 - OPEN_TOL):
+        raise ComplementError(f"{label}: the compensated divider would need a drive of {drive:.6g} from the input, "
+                              f"not below its own conductance {conductance:.6g}")
+    values["R1"], values["R5"] = 1 / drive, 1 / (conductance - drive)
     return values
 
 
@@ -560,6 +589,11 @@ def _fd_spice_lines(netlist: str, suffix: str, values_si: dict[str, float]) -> l
     element between the sides, each op-amp an ota_fd_1p with the half circuit's inverting input on its own side.
     ConfirmationError for what a fully differential OTA can't be: an input on anything but the network's node."""
     elements = circuit.parse(netlist)
+    for e in elements:
+        if e.kind == "opamp" and (e.nodes[1] != "0" or e.nodes[2] != "0"):
+            raise ConfirmationError(f"{e.name}: its non-inverting input is on {e.nodes[2]}, its output referenced "
+                                    f"to {e.nodes[1]}; a fully differential OTA has both inputs on the network's "
+                                    "virtual grounds")
     crossed = {}
     for e in elements:
         if e.kind == "vcvs":
@@ -588,11 +622,7 @@ def _fd_spice_lines(netlist: str, suffix: str, values_si: dict[str, float]) -> l
                 for side in "pn":
                     lines.append(f"{e.name}_{suffix}{side} {node(a, side)} {node(b, side)} {values_si[e.name]:.12g}")
         elif e.kind == "opamp":
-            o, ref, p, m = e.nodes
-            if ref != "0" or p != "0":
-                raise ConfirmationError(f"{e.name}: its non-inverting input is on {p}, its output referenced to "
-                                        f"{ref}; a fully differential OTA has both inputs on the network's virtual "
-                                        "grounds")
+            o, _, _, m = e.nodes
             lines.append(f"X{e.name}_{suffix} {node(m, 'n')} {node(m, 'p')} {node(o, 'p')} {node(o, 'n')} vocm "
                          "ota_fd_1p")
     return lines
