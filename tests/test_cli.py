@@ -127,9 +127,20 @@ def test_complement_writes_the_notch_or_allpass(synth_words, to, gain, tmp_path)
     assert made["complement"]["swapped_inputs"] == ("--diff" in synth_words)
     if made["normalized"]["compensated"]:
         assert made["pairs"]["compensated"]["w0"] == pytest.approx(1.0, abs=1e-9)
-    if made["units"]:      # the Tow-Thomas's Rin in whole units: Rq/gain
+    fd = "--diff" in synth_words
+    assert made["complement"]["construction"] == ("fully-differential" if fd else "swap")
+    elements = set(made["normalized"]["ideal"])
+    if fd:      # the feedforward elements are in the design, and written in its netlist
+        assert made["complement"]["feedforward"] and set(made["complement"]["feedforward"]) <= elements
+        assert all(f"\n{n} " in "\n" + made["complement"]["netlist"] for n in made["complement"]["feedforward"])
+    if made["units"]:      # the fully differential Tow-Thomas: Rin goes into Rff1 (1/Rin - 1/Rq), in whole units
         counts = made["units"]["counts"]
-        assert counts["Rin"] * gain == counts["Rq"]
+        assert set(counts) == elements and "Rin" not in counts
+        assert counts["Rff2"] == counts["R21"] and counts["Cff1"] == counts["C1"]
+        if gain == 2.0:
+            assert counts["Rff1"] == counts["Rq"]
+        else:
+            assert "Rff1" not in counts
 
 
 @pytest.mark.parametrize("synth_words, to, says", [

@@ -338,7 +338,9 @@ def test_fd_compensation_places_the_complements_pair(name, topology, q, gbn, to)
                                                      rel=1e-12)
         assert c["Cff"] == r.complement_values["Cff"]
         num, _ = r.coefficients(gbn, c)
-        assert abs(np.polyval(num, 1j)) < 1e-9 * np.max(np.abs(num))
+        assert len(num) == 3 and num[2] / num[0] == pytest.approx(1.0, rel=1e-9)
+        s_term = 0.0 if to == "notch" else -1 / q
+        assert num[1] / num[0] == pytest.approx(s_term, abs=1e-9)
 
 
 def test_compensate_complement_refuses_the_swap():

@@ -32,22 +32,86 @@ show that Hc − (1 − H) cancels to 0 with ideal op-amps.
 - With A = GBn/s the complement is not exact. Hc − (1 − H) at w0 is about 6.3/GBn (Sallen-Key), 6.2/GBn
   (Tow-Thomas) and 19/GBn (MFB). The op-amp outputs stay on ground where the exact complement would need
   them on the input.
-- A fully differential design is complemented as its half circuit. There the op-amps' non-inverting
-  inputs go to the input, and a real fully differential OTA has no such pin. The full differential circuit
-  is not built or simulated.
+- A fully differential design (`--diff`) is not complemented by the swap. The swap would put each
+  op-amp's non-inverting input on the input, and a fully differential OTA has no such pin: both of its
+  inputs are the network's virtual grounds. The command writes a second construction instead, described
+  below. The swap of the half circuit is still derived, as a check of the derivation only
+  (`Complemented.half_circuit_netlist`), and nothing is built from it.
 
-ngspice: each bandpass and its complement are built in one deck from the theory's netlists, with
-controlled-source op-amps (A0 = 1e6, GBn 1e6). Run: `pytest -s tests/test_complement.py`, 2026-12-25 05:22 UTC.
+### The fully differential construction
+
+The complement keeps the bandpass's network and its output node. The input is fed forward into the
+network's own nodes (the virtual grounds), from INP and INN or from the two crossed (−V(in), free in a
+differential circuit). The elements that each design adds are listed in the design JSON
+(`complement.feedforward`), with the complement's half circuit (`complement.netlist`):
+
+- Tow-Thomas: Cff1 = C1 from the crossed input into x1 (the s² term); Rff2 = R21 from the crossed input
+  into x2 (the s⁰ term, through the second integrator and R12); and into x1 a conductance of 1/Rin − 1/Rq
+  (the s term). Rin itself goes. For the notch (Rin = Rq) that conductance is 0 and Rff1 is left open; for
+  the allpass (Rin = Rq/2) Rff1 = Rq, from the input. Every Tow-Thomas bandpass admits it. In a unit-based
+  design each element is a whole number of units: Cff1 as many cap_cmim as C1, Rff2 as many rppd as R21,
+  Rff1 as many as Rq.
+- MFB: Cff = C2 C3/(C2 + C3) and Rff = R6, both from the crossed input into x (the s² and s⁰ terms). The
+  divider at node a is split again, with 1/R1 + 1/R5 kept so that the poles stay: R1 takes a drive of
+  1/R1 + (1/R1 + 1/R5) C2/(C2 + C3) from the input. That drive can't be more than 1/R1 + 1/R5, which needs
+  Q² C3/C2 at least the centre gain (1 for the notch, 2 for the allpass). Below that the design is refused
+  with the one line "no fully differential notch (allpass): node a would need a drive of … more than its own
+  conductance". At exactly Q² C3/C2 = 1 the notch leaves R5 open. Any other passive feed into node a adds
+  to its admittance and moves the poles.
+- Sallen-Key: single-ended, so the swap stands.
+
+The tests derive Hc − (1 − H) in sympy, with each new element written in the bandpass's symbols, and it
+cancels to 0 for both designs and both targets. lcapy's own analysis of the written netlist gives the same
+0. A wrong sense (Cff1 from the input instead of the crossed input) does not cancel.
+
+With A = GBn/s, the feedforward loads the virtual grounds, so the complement's pole pair is not the
+bandpass's. `compensate_complement` places the complement's pair on w0 and Q as its own circuit:
+
+- Tow-Thomas: R12, R21 and Rff2 are scaled together, and so are Rq and Rff1.
+- MFB: R1 and R5 together, and R6 with Rff scaled against 1/R1 + 1/R5. The divider is then split again, so
+  that the zeros stay on w0 with the notch's 0 or the allpass's −1/Q as their s term. With one op-amp those
+  zeros are the ideal network's at any GB, because a zero output holds x at 0.
+
+The Tow-Thomas's zeros are not placed at finite GB (pending row boxbiq:complement:gbn_zeros).
+
+ngspice: each bandpass and its complement are built in one deck. The Sallen-Key uses the theory's netlists
+with controlled-source op-amps. The fully differential designs are built as full circuits: each node twice,
+one element between the sides where the half circuit has one on ground (R doubled, C halved), and each
+op-amp a differential VCVS with its own output common-mode loop (`ota_fd_1p`, VCM 0.6 V). A0 is 1e6 and GBn
+1e6. Run: `pytest -s tests/test_complement.py -k ngspice` at commit 9a9a3f9 (the fully differential
+construction), 2026-12-25 17:44 UTC.
 
 | bandpass | notch: \|Hc(f0)\| | allpass: ripple of \|Hc\|, f0/100 to 100 f0 | allpass: phase at f0 |
 |---|---|---|---|
-| Sallen-Key, Q 0.707 | −201.7 dB | 4.2e-5 dB | −180.000° |
-| Tow-Thomas diff, Q 2 | −104.9 dB | 5.2e-5 dB | −180.001° |
-| MFB diff, Q 3 | −201.7 dB | 2.1e-4 dB | −180.001° |
+| Sallen-Key, Q 0.707 (swap) | −201.7 dB | 4.2e-5 dB | −180.000° |
+| Tow-Thomas diff, Q 2 (fully differential) | −104.0 dB | 2.3e-5 dB | −180.001° |
+| MFB diff, Q 3 (fully differential) | −218.9 dB | 3.1e-4 dB | −180.002° |
 
-The issue's bars are below −40 dB for the notch and flat within 0.1 dB for the allpass. At GBn 100 the
-Tow-Thomas notch is −27.7 dB, in ngspice and in the theory alike. The single-amplifier notches stay below
-−238 dB at GBn 100: their notch zeros come from the passive network alone.
+In the fully differential decks the outputs' common mode sits within 0.0006 mV of VCM, and under a
+differential drive the complement's output common mode stays below 1e-15 of the input. The issue's bars
+are below −40 dB for the notch and flat within 0.1 dB for the allpass; all rows meet them.
+
+At GBn 100, uncompensated, ngspice's notch depth is the theory's (from the generated coefficients of the
+sympy Hc): −26.66 dB for the Tow-Thomas. The one-op-amp notches are below −219 dB (the theory gives an
+exact 0), since their notch zeros come from the passive network alone. Same run.
+
+The fully differential complements compensated at GBn 100 (`compensate_complement`), in ngspice and in the
+theory with the same values. Same run.
+
+| complement | \|Hc(f0)\| ngspice / theory | ripple of \|Hc\| ngspice / theory | phase at f0 |
+|---|---|---|---|
+| Tow-Thomas diff, Q 2, notch | −33.00 / −33.00 dB | — | −152.2° |
+| Tow-Thomas diff, Q 2, allpass | 0.658 / 0.659 dB | 7.676 / 7.676 dB | −179.99° |
+| MFB diff, Q 3, notch | −218.8 dB / exact 0 | — | −186.3° |
+| MFB diff, Q 3, allpass | −0.754 / −0.754 dB | 6.398 / 6.398 dB | −181.05° |
+
+The poles sit on w0 and Q in every row. The sweep to 100 f0 reaches the op-amps' own poles, near 55 w0
+(MFB) and 50 and 102 w0 (Tow-Thomas). |Hc| at 100 f0 is −7.0 to −7.2 dB in all four theory rows, so the
+ripple column at GBn 100 measures the op-amp, not the complement. The MFB's zeros are exact: (s² + 1) for
+the notch, (s² − s/3 + 1) for the allpass. The Tow-Thomas's zeros are not placed: the notch's zero pair sits at
+1.0027 w0 with a real part of +0.0049, which leaves it 33 dB deep, short of the −40 dB bar, and the allpass
+reads +0.66 dB at f0. These are figures, not limits. They stay in pending row boxbiq:complement:gbn_zeros
+until the zeros are placed too. Poles and zeros: numpy roots of the same coefficients, 2026-12-25 17:55 UTC.
 
 ## sens: errors against 1/A
 
