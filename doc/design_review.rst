@@ -86,10 +86,14 @@ misstates an estimate.
        of 3 at ω0.
      - medium
      - A notch needs H(jω0) = +1 and an allpass +2. ``--diff`` swaps INP and INN first, and a
-       single-ended inverting bandpass is refused.
+       single-ended inverting bandpass is refused. Since issue 21 a ``--diff`` design is complemented
+       by feeding the input forward into its virtual grounds, which a fully differential OTA can draw
+       (doc/complement-sens.md, The fully differential construction).
      - ``tests/test_complement.py`` (Sallen-Key bandpass to a notch, doubled bandpass to an allpass,
-       single-ended MFB and Tow-Thomas refused, MFB and Tow-Thomas ``--diff`` to a notch, each with
-       its ngspice run) and ``tests/test_cli.py::test_complement_refused_and_nothing_written``
+       single-ended MFB and Tow-Thomas refused, MFB and Tow-Thomas ``--diff`` to a notch and an
+       allpass as full circuits with fully differential VCVS op-amps, each with its ngspice run; the
+       MFB below Q² C3/C2 = 1 or 2 refused) and
+       ``tests/test_cli.py::test_complement_refused_and_nothing_written``
      - covered
    * - R7
      - The Design B rows cannot all be parsed from the thesis text. It has 41 Q entries and 35 GB/f0
