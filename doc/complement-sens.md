@@ -111,7 +111,7 @@ ripple column at GBn 100 measures the op-amp, not the complement. The MFB's zero
 the notch, (s² − s/3 + 1) for the allpass. The Tow-Thomas's zeros are not placed: the notch's zero pair sits at
 1.0027 w0 with a real part of +0.0049, which leaves it 33 dB deep, short of the −40 dB bar, and the allpass
 reads +0.66 dB at f0. These are figures, not limits. They stay in pending row boxbiq:complement:gbn_zeros
-until the zeros are placed too. Poles and zeros: numpy roots of the same coefficients, 2026-12-25 17:55 UTC.
+until the zeros are placed too. Poles and zeros: numpy roots of the same coefficients, 2026-12-25 17:46 UTC.
 
 ## sens: errors against 1/A
 
@@ -171,4 +171,7 @@ composite's dQ/Q of 2.1e-7 at A = 1e4. The issue's bar is 5%, and the slopes agr
 its 0.1. Where w0 does not move, ngspice reads dw0/w0 below 1e-14, and the script fails above 1e-12. Over
 1e2 to 1e4 the Sallen-Key bandpass's single slope is 0.966, against 0.983 over the study's 1e2 to 1e5,
 because its Q error is 12% at A = 1e2. The study is for a gain that does not depend on frequency only. The
-GB/s forms of the composites are derived in sympy or on paper and not run.
+GB/s forms of the composites are derived in sympy or on paper and not run. The script is not run in CI; its judging (each
+bound with a case just past it, the worst in both orders, a figure that is not a finite number, a slope on
+one side only) is tested by `tests/test_sens_spice_script.py` on made-up records. Rerun after that change at
+2026-12-25 17:52 UTC: the same slopes and worst figures.
