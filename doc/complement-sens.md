@@ -174,4 +174,4 @@ because its Q error is 12% at A = 1e2. The study is for a gain that does not dep
 GB/s forms of the composites are derived in sympy or on paper and not run. The script is not run in CI; its judging (each
 bound with a case just past it, the worst in both orders, a figure that is not a finite number, a slope on
 one side only) is tested by `tests/test_sens_spice_script.py` on made-up records. Rerun after that change at
-2026-12-25 17:52 UTC: the same slopes and worst figures.
+2026-12-25 17:47 UTC: the same slopes and worst figures.
