@@ -43,15 +43,24 @@ def lcapy_transfer(topology, shape, diff=False, gbn=True):
     gbn=True puts A(s) = GBn/s in each op-amp's gain; gbn=False takes every gain A to infinity together
     (H is rational in A: the ratio of the leading coefficients in A).
     """
-    h, gains = _lcapy_solve(topology, shape, diff)
+    h, a = _own_symbols(*_lcapy_solve(topology, shape, diff))
+    if gbn:
+        return sp.cancel(sp.together(h.xreplace({a: GBn / s})))
+    return _ideal_limit(h, a)
+
+
+def _own_symbols(h, gains):
+    """(H, A): lcapy's H in boxbiq's own symbols, every op-amp gain one symbol A."""
     names = {x.name: x for x in h.free_symbols}
     subs = {names[n]: sp.Symbol(n, positive=True) for n in names if n not in gains and n != "s"}
     if "s" in names:
         subs[names["s"]] = s
     a = sp.Symbol("A_common", positive=True)
-    h = sp.cancel(sp.together(h.xreplace(subs).xreplace({names[g]: a for g in gains if g in names})))
-    if gbn:
-        return sp.cancel(sp.together(h.xreplace({a: GBn / s})))
+    return sp.cancel(sp.together(h.xreplace(subs).xreplace({names[g]: a for g in gains if g in names}))), a
+
+
+def _ideal_limit(h, a):
+    """H as A goes to infinity (H is rational in A: the ratio of the leading coefficients in A)."""
     num, den = sp.fraction(h)
     num, den = sp.Poly(num, a), sp.Poly(den, a)
     if num.degree() > den.degree():
@@ -71,14 +80,4 @@ def lcapy_transfer_of(netlist, out_node):
     """H(s) of any netlist in boxbiq's language from lcapy, ideal op-amps, in boxbiq's own sympy symbols (the
     complements of boxbiq/complement.py)."""
     text, gains = lcapy_netlist(netlist)
-    h = Circuit(text).transfer("in", 0, out_node, 0).sympy
-    names = {x.name: x for x in h.free_symbols}
-    subs = {names[n]: sp.Symbol(n, positive=True) for n in names if n not in gains and n != "s"}
-    if "s" in names:
-        subs[names["s"]] = s
-    a = sp.Symbol("A_common", positive=True)
-    h = sp.cancel(sp.together(h.xreplace(subs).xreplace({names[g]: a for g in gains if g in names})))
-    num, den = sp.fraction(h)
-    num, den = sp.Poly(num, a), sp.Poly(den, a)
-    lead_num = num.LC() if num.degree() == den.degree() else sp.Integer(0)
-    return sp.cancel(lead_num / den.LC())
+    return _ideal_limit(*_own_symbols(Circuit(text).transfer("in", 0, out_node, 0).sympy, gains))
