@@ -78,6 +78,7 @@ class OtaCorner(Strict):
     p2_hz: Positive
     zero_hz: float
     pm_hand_deg: float
+    lg_100k_db: Optional[float] = None     # DM loop gain at 100 kHz (the thd row's frequency)
 
 
 class Ota(Strict):
@@ -88,7 +89,8 @@ class Ota(Strict):
     corners: dict[str, OtaCorner]
     worst: dict[str, str]
     design: dict[str, float | str]
-    filter_loads: dict[str, Optional[Positive]]   # what the OTA was sized against: loads and OTA1's network
+    filter_loads: dict[str, Optional[float]]   # what the OTA was sized against in its own place
+    choice: dict = {}               # how GB and the current were chosen: the floors and the candidates
 
     @model_validator(mode="after")
     def _sizing_is_drawable(self):
@@ -224,7 +226,7 @@ class Design(Strict):
     pairs: Pairs
     units: Optional[Units]
     loads: Optional[Loads]
-    ota: Optional[Ota]
+    ota: Optional[dict[Literal["ota1", "ota2"], Ota]]   # one sizing a position, each its own cell
     complement: Optional[Complement]
     block: Optional[Block] = None    # may be absent: synth and complement give none
 
@@ -244,6 +246,27 @@ class Design(Strict):
             if counts.get(name) != value:
                 raise ValueError(f"block.{key}: {value} against units.counts.{name} {counts.get(name)}")
         return self
+
+    @model_validator(mode="after")
+    def _each_position_its_cell(self):
+        if self.ota is None:
+            return self
+        if set(self.ota) != {"ota1", "ota2"}:
+            raise ValueError(f"ota: needs the positions ota1 and ota2, got {', '.join(sorted(self.ota)) or 'none'}")
+        for position, made in self.ota.items():
+            want = ota_cell(position)
+            if made.sizing.get("cell") != want:
+                raise ValueError(f"ota.{position}.sizing.cell: {made.sizing.get('cell')!r}, not {want!r}")
+        return self
+
+
+# build draws the block as lp1m whatever the design's name (boxbiq:build:design_names on signoff/pending)
+BLOCK_CELL = "lp1m"
+POSITIONS = ("ota1", "ota2")
+
+
+def ota_cell(position: str) -> str:
+    return f"{BLOCK_CELL}_{position}"
 
 
 class DesignError(ValueError):
