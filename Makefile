@@ -36,8 +36,10 @@ build/lp1m.synth.json: $(SYNTH_SRC) | venv
 # The filter's own rppd and cap_cmim are sized in ngspice from the kit's passive models (boxbiq/passives.py).
 KIT_PASSIVES := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/,models/cornerRES.lib models/resistors_mod.lib \
 	models/cornerCAP.lib models/capacitors_mod.lib osdi/r3_cmc.osdi)
-build/lp1m.json: build/lp1m.synth.json build/gmid/manifest.json boxbiq/ota/size.py $(KIT_PASSIVES) | venv
-	@$(STAGE) ota $(VENV)/bin/boxbiq ota $< --corners tt,ss,ff --tables build/gmid -o $@
+build/lp1m.json: build/lp1m.synth.json build/gmid/manifest.json signoff/lp1m.limits.toml $(wildcard boxbiq/ota/*.py) \
+		$(KIT_PASSIVES) | venv
+	@$(STAGE) ota $(VENV)/bin/boxbiq ota $< --limits signoff/lp1m.limits.toml --corners tt,ss,ff,sf,fs \
+		--tables build/gmid -o $@
 designs/lp1m.json: build/lp1m.json
 	cp $< $@
 check-design: build/lp1m.json | venv

@@ -21,6 +21,10 @@ BIAS = {"mn": {"kind": "nmos", "w": 8e-6, "l": 2e-6, "ng": 2},
 # of lp1m, and `make check-wiring` fails when the extraction moves more than WIRING_TOL away from them.
 BANK_WIRING_F = {"C1": 145.5e-15, "C2": 146.7e-15}
 WIRING_TOL = 0.10
+# Wiring on each OTA output, the larger side's total in signoff's extraction of lp1m (o1p, o1n: 431.7 and
+# 453.3 fF; OUTP, OUTN: 527.9 and 528.8 fF; doc/lp1m.md, Sign-off of the layout). The sizing loads each
+# position with it.
+OTA_OUTPUT_WIRING_F = {"ota1": 453.3e-15, "ota2": 528.8e-15}
 
 
 def with_bank_wiring(values: dict[str, float], c_unit_f: float, units) -> dict[str, float]:

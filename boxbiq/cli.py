@@ -206,19 +206,23 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")   # the sizing checks its rules at all 
 @app.command()
 def ota(
     design_json: Path = typer.Argument(..., help="lp1m's design JSON from boxbiq synth (with --load-c, --load-r)"),
-    corners: str = typer.Option("tt,ss,ff", "--corners", help="corners to report, of tt, ss, ff; tt is needed"),
+    limits: Path = typer.Option(..., "--limits", help="the specification's limits file (the rows the OTAs set)"),
+    corners: str = typer.Option("tt,ss,ff", "--corners", help="corners to report, of tt, ss, ff, sf, fs; tt is needed"),
     tables: Path = typer.Option(Path("build/gmid"), "--tables", help="gm/ID tables (make gmid)"),
     output: Optional[Path] = typer.Option(None, "-o", "--output", help="default: the input, rewritten"),
 ) -> None:
-    """Size ota_fd from the gm/ID tables for the design's loads, then compensate the filter for its GB at tt."""
+    """Size each OTA of the filter for its own place, GB from the rows it sets, then compensate the filter."""
     import hashlib
     import json
 
     from boxbiq import scale
-    from boxbiq.compensate import CompensationError, compensate as compensate_for, dominant_pair
-    from boxbiq.design import ElementSet, Ota, OtaCorner, Pair, Pairs, save
+    from boxbiq.block import with_bank_wiring
+    from boxbiq.compensate import CompensationError, dominant_pair
+    from boxbiq.design import ElementSet, Ota, OtaCorner, Pair, Pairs, ota_cell, save
+    from boxbiq.ota import positions
+    from boxbiq.ota.choose import choose
     from boxbiq.ota.gmid import GmidError, Tables
-    from boxbiq.ota.size import SizingError, size
+    from boxbiq.ota.size import Budget, SizingError
     from boxbiq.theory import TOPOLOGIES
 
     design = _load(design_json)
@@ -229,7 +233,7 @@ def ota(
     if "tt" not in asked:
         fail("--corners: tt is needed, since the compensation takes the GB at tt")
     if (design.topology, design.shape, design.diff) != ("tow-thomas", "lp", True):
-        fail(f"{design_json}: boxbiq ota sizes the OTA of lp1m's kind (tow-thomas lp --diff), not "
+        fail(f"{design_json}: boxbiq ota sizes the OTAs of lp1m's kind (tow-thomas lp --diff), not "
              f"{design.topology} {design.shape}{' --diff' if design.diff else ''}")
     if design.loads is None:
         fail(f"{design_json}: the design has no loads; give boxbiq synth --load-c and --load-r")
@@ -237,6 +241,10 @@ def ota(
         fail(f"{design_json}: the design has no scaled values (no --f0)")
     if design.units is None:
         fail(f"{design_json}: the design has no unit elements (units) to draw the filter from")
+    try:
+        rows = positions.read_rows(limits)
+    except positions.LimitsError as error:
+        fail(f"--limits: {error}")
     try:
         found = Tables.load(tables)
         # the tables' content, less when, how fast and by which command line they were swept, and less the
@@ -247,61 +255,103 @@ def ota(
         manifest = hashlib.sha256(json.dumps(kept, sort_keys=True).encode()).hexdigest()[:16]
     except (GmidError, OSError) as error:
         fail(f"{tables}: {error} (make gmid builds the tables)")
-    # OTA1 of the filter: its feedback network and input resistors at the design's values
-    network = design.scaled.ideal
-    loads = {"c_load_f": design.loads.c_load_f, "r_diff_ohm": design.loads.r_diff_ohm,
-             "c_fb_f": network["C1"], "r_fb_ohm": network["Rq"], "r_in_ohm": network["Rin"]}
+
+    # each position in its own place, the capacitances as drawn (whole units and the array's wiring)
+    start = with_bank_wiring(dict(design.normalized.ideal), design.units.c_unit_f, design.units)
+    filt = positions.Filter(design.q, design.f0_hz, start, dict(design.scaled.ideal), rows)
+    loads = positions.loads(design.scaled.ideal, design.loads.c_load_f, design.loads.r_diff_ohm)
+    budget = Budget(block_idd_a=rows.idd_a)
+    chosen = {}
     try:
-        sized = size(found, loads, corners=tuple(asked))
-    except (SizingError, ValueError) as error:
+        for position in positions.POSITIONS:
+            print(f"{position}: GB and current from the rows it sets", flush=True)
+            chosen[position] = choose(found, loads[position], filt.floors(position), design.f0_hz,
+                                      corners=tuple(CORNERS), budget=budget,
+                                      echo=lambda line: print(f"  {line}", flush=True))
+    except (SizingError, CompensationError, ValueError) as error:
         fail(f"sizing: {error}")
-    gbn = sized.corners["tt"].gb_hz / design.f0_hz
-    module = TOPOLOGIES[design.topology]
+    gb_tt = {p: c.sizing.checked["tt"].gb_hz for p, c in chosen.items()}
+    gb_corners = {p: {k: f.gb_hz for k, f in c.sizing.checked.items()} for p, c in chosen.items()}
+
+    # the whole filter: both GBs in the compensation, the drift and the supply budget over the corners
     try:
-        # compensate the capacitances as drawn: whole units plus the array's wiring beside each bank
-        from boxbiq.block import with_bank_wiring
-        start = with_bank_wiring(dict(design.normalized.ideal), design.units.c_unit_f, design.units)
-        result = compensate_for(design.topology, design.shape, design.q, gbn, diff=True, start=start)
+        result = filt.compensated(gb_tt["ota1"] / design.f0_hz, gb_tt["ota2"] / design.f0_hz)
+        drift = filt.drift(gb_tt, gb_corners)
+        gbn = {positions.OPAMP[p]: gb_tt[p] / design.f0_hz for p in positions.POSITIONS}
+        module = TOPOLOGIES[design.topology]
         ideal_pair = dominant_pair(module.coefficients(design.shape, design.normalized.ideal, gbn, diff=True)[1])
         comp_pair = dominant_pair(module.coefficients(design.shape, result.compensated, gbn, diff=True)[1])
+        worst = max(drift, key=lambda c: abs(drift[c][0]))
+        flip_tt = filt.flip_shift(gb_tt, gb_tt)
+        flip_worst = filt.flip_shift(gb_tt, {p: gb_corners[p][worst] for p in positions.POSITIONS})
     except (CompensationError, ValueError) as error:
-        fail(f"compensation at GBn {gbn:.4g}: {error}")
-    r_base = _r_base(design)
+        fail(f"compensation at GBn {gb_tt['ota1'] / design.f0_hz:.4g} and {gb_tt['ota2'] / design.f0_hz:.4g}: {error}")
+    f0_allow = rows.f0_pct * positions.DRIFT_SHARE
+    q_allow = min(design.q - rows.q_low, rows.q_high - design.q) / design.q * 100 * positions.DRIFT_SHARE
+    over = [c for c, (f0, q) in drift.items() if abs(f0) > f0_allow or abs(q) > q_allow]
+    if over:
+        fail(f"drift: f0 {drift[over[0]][0]:+.3f}%, Q {drift[over[0]][1]:+.3f}% at {over[0]}, beyond half of the rows "
+             f"({f0_allow:g}% and {q_allow:.3g}%)")
+    draw = {c: sum(ch.sizing.checked[c].idd_a for ch in chosen.values()) for c in CORNERS}
+    heavy = max(draw, key=draw.get)
+    block_idd = draw[heavy] * (1 + budget.idd_margin) + budget.ibias_a + budget.vcm_divider_a
+    if block_idd > rows.idd_a:
+        fail(f"idd_a: the two OTAs draw {draw[heavy] * 1e3:.3f} mA at {heavy}; with {budget.idd_margin * 100:g} % "
+             f"margin, IBIAS and the VCM divider {block_idd * 1e3:.3f} mA, more than the row's {rows.idd_a * 1e3:g} mA")
 
     def plain(value):
         return float(value) if hasattr(value, "__float__") and not isinstance(value, (str, bool, int)) else value
-    sizing = {"cell": sized.cell, "bias": {k: float(v) for k, v in sized.bias.items()},
-              "mos": {n: {k: plain(v) for k, v in d.items()} for n, d in sized.mos.items()},
-              "res": {n: {k: float(v) for k, v in d.items()} for n, d in sized.res.items()},
-              "cap": {n: {k: float(v) for k, v in d.items()} for n, d in sized.cap.items()}}
+    words = shlex.join(_request_words(sys.argv[2:]))
     fields = OtaCorner.model_fields
-    made_ota = Ota(
-        generated_by=f"boxbiq {__version__} ota {shlex.join(_request_words(sys.argv[2:]))}", tables=manifest,
-        sizing=sizing,
-        corners={c: OtaCorner(**{k: plain(getattr(f, k)) for k in fields}) for c, f in sized.corners.items()},
-        worst=dict(sized.worst), design={k: plain(v) for k, v in sized.design.items()},
-        filter_loads={k: (None if v is None else float(v)) for k, v in loads.items()})
+    made_otas = {}
+    for position, choice in chosen.items():
+        sized = choice.sizing
+        sizing = {"cell": ota_cell(position), "bias": {k: float(v) for k, v in sized.bias.items()},
+                  "mos": {n: {k: plain(v) for k, v in d.items()} for n, d in sized.mos.items()},
+                  "res": {n: {k: float(v) for k, v in d.items()} for n, d in sized.res.items()},
+                  "cap": {n: {k: float(v) for k, v in d.items()} for n, d in sized.cap.items()}}
+        made_otas[position] = Ota(
+            generated_by=f"boxbiq {__version__} ota {words}", tables=manifest, sizing=sizing,
+            corners={c: OtaCorner(**{k: plain(getattr(f, k)) for k in fields}) for c, f in sized.checked.items()
+                     if c in asked},
+            worst=dict(sized.worst), design={k: plain(v) for k, v in sized.design.items()},
+            filter_loads={k: (None if v is None else float(v)) for k, v in loads[position].items()},
+            choice={"gb_hz": float(choice.gb_hz), "cc_f": float(choice.cc_f), "idd_a": float(choice.idd_a),
+                    "decided_by": choice.decided_by,
+                    "trials": [{"cc_f": t.cc_f, "gb_hz": t.gb_hz, "i2_min_a": t.i2_min_a, "idd_a": plain(t.idd_a),
+                                "needs": {k: float(v) for k, v in t.needs.items()}, "refused": t.refused}
+                               for t in choice.trials]})
     # the filter's own elements, at the compensated values, from the kit's models
     from boxbiq import block as block_of
     from boxbiq.passives import CalibrationError
+    r_base = _r_base(design)
     compensated_si = scale.scaled(result.compensated, design.f0_hz, r_base)
-    words = shlex.join(_request_words(sys.argv[2:]))
     try:
         version = gmid_version()
         made_block, fits = block_of.make(design.units, compensated_si,
                                          f"boxbiq {__version__} ota {words}: rppd and cap_cmim in {version} at tt, 27 C")
     except (CalibrationError, GmidError, ValueError) as error:
         fail(f"block: {error}")
+    filter_figures = {"gbn": {p: gb_tt[p] / design.f0_hz for p in positions.POSITIONS},
+                      "drift_pct": {c: {"f0": f0, "q": q} for c, (f0, q) in drift.items()},
+                      "drift_worst_corner": worst,
+                      "flip_tt_pct": {"f0": flip_tt[0], "q": flip_tt[1]},
+                      "flip_worst_pct": {"f0": flip_worst[0], "q": flip_worst[1]},
+                      "block_idd_a": block_idd, "block_idd_corner": heavy}
+    for position in positions.POSITIONS:
+        made_otas[position].design["gbn"] = gb_tt[position] / design.f0_hz
     made = design.model_copy(update={
         "block": made_block,
-        "gbn": gbn,
+        "gbn": gb_tt["ota1"] / design.f0_hz,
         "normalized": ElementSet(ideal=design.normalized.ideal, compensated=result.compensated),
-        "scaled": ElementSet(ideal=design.scaled.ideal,
-                             compensated=compensated_si),
+        "scaled": ElementSet(ideal=design.scaled.ideal, compensated=compensated_si),
         "pairs": Pairs(ideal_at_gbn=Pair(w0=ideal_pair.w0, q=ideal_pair.q),
                        compensated=Pair(w0=comp_pair.w0, q=comp_pair.q)),
-        "ota": made_ota})
-    show_ota(made_ota, asked)
+        "ota": made_otas,
+        "prediction": filter_figures})
+    for position in positions.POSITIONS:
+        show_ota(position, made_otas[position], asked)
+    show_filter(filter_figures, f0_allow, q_allow)
     show(made, normalized=False)
     show_block(made_block, fits)
     target = output if output is not None else design_json
@@ -334,14 +384,19 @@ def build(
         fail(str(error))
 
 
-def show_ota(made_ota, asked) -> None:
+def show_ota(position, made_ota, asked) -> None:
     out = Console(highlight=False)
+    choice = made_ota.choice
+    out.print(f"{made_ota.sizing['cell']}: GB {choice['gb_hz'] / 1e6:.2f} MHz with Cc {choice['cc_f'] * 1e12:.2f} pF, "
+              f"{choice['idd_a'] * 1e3:.4f} mA at the corner that draws most; decided by {choice['decided_by']}")
     rows = [("GB = gm1/(2 pi Cc)", "gb_hz", 1e-6, "MHz"), ("open loop unity gain", "ugf_ol_hz", 1e-6, "MHz"),
             ("DM loop crossing", "ugf_dm_hz", 1e-6, "MHz"), ("DM phase margin", "pm_deg", 1, "deg"),
             ("CM loop crossing", "ugf_cm_hz", 1e-6, "MHz"), ("CM phase margin", "pm_cm_deg", 1, "deg"),
             ("current, one OTA", "idd_a", 1e3, "mA"), ("input noise at 10 kHz", "vn_in_10k_v_rthz", 1e9, "nV/rtHz"),
-            ("input noise, white", "vn_in_white_v_rthz", 1e9, "nV/rtHz"), ("least headroom", "headroom_v", 1, "V")]
-    table = Table(title="ota_fd sized from the gm/ID tables: predicted per corner")
+            ("input noise, white", "vn_in_white_v_rthz", 1e9, "nV/rtHz"), ("least headroom", "headroom_v", 1, "V"),
+            ("DM loop gain at 100 kHz", "lg_100k_db", 1, "dB"), ("second stage", "i2_a", 1e6, "uA"),
+            ("load current at 100 kHz", "i_load_pk_a", 1e6, "uA")]
+    table = Table(title=f"{made_ota.sizing['cell']} ({position}) sized from the gm/ID tables: predicted per corner")
     table.add_column("figure")
     for corner in asked:
         table.add_column(corner, justify="right")
@@ -350,9 +405,21 @@ def show_ota(made_ota, asked) -> None:
         table.add_row(f"{label} ({unit})", *[f"{getattr(made_ota.corners[c], key) * factor:.4g}" for c in asked],
                       made_ota.worst.get(key, "-"))
     out.print(table)
+    out.print(f"rz gm6 {made_ota.design['rz_gm6']:.3f} (its zero in the left half plane, on the second pole of the corner that asks most); second stage "
+              f"{'held by the least current it may take' if made_ota.design['i2_floor'] else 'trimmed to the margin'}")
     out.print(f"DM phase margin with Cc halved (the fault miller_half, no limit): "
               f"{made_ota.design['pm_half_cc_deg']:.1f} deg at {made_ota.design['pm_half_cc_corner']}")
-    sizes = Table(title="ota_fd sizes")
+    trials = Table(title=f"{made_ota.sizing['cell']}: the sizings tried (factor above 1: the floor asks for more)")
+    for column in ("Cc (pF)", "GB (MHz)", "current (mA)", "drift", "noise", "thd", "class_a", "refused"):
+        trials.add_column(column, justify="left" if column == "refused" else "right")
+    for t in choice["trials"]:
+        n = t["needs"]
+        trials.add_row(f"{t['cc_f'] * 1e12:.2f}", f"{t['gb_hz'] / 1e6:.2f}",
+                       "-" if t["refused"] else f"{t['idd_a'] * 1e3:.4f}",
+                       *[f"{n[k]:.3f}" if k in n else "-" for k in ("drift", "noise", "thd", "class_a")],
+                       t["refused"][:60])
+    out.print(trials)
+    sizes = Table(title=f"{made_ota.sizing['cell']} sizes")
     for column in ("device", "kind", "w (um)", "l (um)", "ng"):
         sizes.add_column(column, justify="right" if column not in ("device", "kind") else "left")
     for name, dev in made_ota.sizing["mos"].items():
@@ -362,6 +429,22 @@ def show_ota(made_ota, asked) -> None:
             sizes.add_row(name, "rppd" if table_name == "res" else "cap_cmim", f"{dev['w'] * 1e6:.4g}",
                           f"{dev['l'] * 1e6:.4g}", "-")
     out.print(sizes)
+
+
+def show_filter(figures, f0_allow, q_allow) -> None:
+    out = Console(highlight=False)
+    table = Table(title=f"predicted drift after the compensation at tt (limit: f0 {f0_allow:g}%, Q {q_allow:.3g}%)")
+    for column in ("corner", "f0 (%)", "Q (%)"):
+        table.add_column(column, justify="left" if column == "corner" else "right")
+    for corner, d in figures["drift_pct"].items():
+        table.add_row(corner, f"{d['f0']:+.3f}", f"{d['q']:+.3f}")
+    out.print(table)
+    gbn = figures["gbn"]
+    out.print(f"GBn: ota1 {gbn['ota1']:.4g}, ota2 {gbn['ota2']:.4g}; block current {figures['block_idd_a'] * 1e3:.3f} mA "
+              f"with margin at {figures['block_idd_corner']}")
+    out.print(f"compensation sign flipped (the fault gb_sign_flip): f0 {figures['flip_tt_pct']['f0']:+.2f}%, "
+              f"Q {figures['flip_tt_pct']['q']:+.2f}% at tt; f0 {figures['flip_worst_pct']['f0']:+.2f}%, "
+              f"Q {figures['flip_worst_pct']['q']:+.2f}% at {figures['drift_worst_corner']}, the worst drift's corner")
 
 
 def gmid_version() -> str:

@@ -131,11 +131,13 @@ def _residual(den_of, ideal, groups, gbn, target):
     return f
 
 
-def compensate(topology, shape, q, gbn, diff=False, design=None, start=None, **choices):
+def compensate(topology, shape, q, gbn, diff=False, design=None, start=None, ratios=None, **choices):
     """Compensated normalised values (w0 = 1 rad/s) for the one-pole op-amp of gain-bandwidth gbn (= GB/w0).
 
     start: the ideal values to move from (every element of the topology), such as lp1m's whole-unit values;
     without it, the topology's ideal() with choices (Tow-Thomas: gain, c).
+    ratios: each op-amp's GBn over gbn, where the op-amps differ (every op-amp named); gbn is then the
+    GBn of the op-amps at ratio 1, and the continuation moves all of them together.
     """
     mod = TOPOLOGIES[topology]
     if shape not in mod.SHAPES:
@@ -165,8 +167,14 @@ def compensate(topology, shape, q, gbn, diff=False, design=None, start=None, **c
             raise ValueError("start values must be finite and above 0")
         ideal = {n: float(start[n]) for n in names}
 
+    if ratios is not None:
+        if not all(isinstance(r, (int, float)) and math.isfinite(r) and r > 0 for r in ratios.values()):
+            raise ValueError(f"ratios must be finite and above 0, got {ratios}")
+
     def den_of(values, g):
-        return mod.coefficients(shape, values, g, diff)[1]
+        if ratios is None:
+            return mod.coefficients(shape, values, g, diff)[1]
+        return mod.coefficients(shape, values, {name: g * r for name, r in ratios.items()}, diff)[1]
 
     compensated, steps = place(den_of, ideal, groups, q, gbn, f"{topology} {shape} Q {q:g}", design)
     return Result(topology=topology, shape=shape, q=q, gbn=gbn, design=design, ideal=ideal,

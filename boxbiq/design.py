@@ -79,6 +79,9 @@ class OtaCorner(Strict):
     zero_hz: float
     pm_hand_deg: float
     lg_100k_db: Optional[float] = None     # DM loop gain at 100 kHz (the thd row's frequency)
+    i_load_pk_a: Optional[float] = None    # each side's load current at 100 kHz, 1 Vppd
+    i2_a: Optional[float] = None           # second-stage current
+    hd3_in_v: Optional[float] = None       # the output stage's third harmonic referred to the input
 
 
 class Ota(Strict):
@@ -88,7 +91,7 @@ class Ota(Strict):
     sizing: dict                    # cell, bias, mos, res, cap: the structure that boxbiq.netlist checks
     corners: dict[str, OtaCorner]
     worst: dict[str, str]
-    design: dict[str, float | str]
+    design: dict[str, bool | float | str]
     filter_loads: dict[str, Optional[float]]   # what the OTA was sized against in its own place
     choice: dict = {}               # how GB and the current were chosen: the floors and the candidates
 
@@ -229,6 +232,7 @@ class Design(Strict):
     ota: Optional[dict[Literal["ota1", "ota2"], Ota]]   # one sizing a position, each its own cell
     complement: Optional[Complement]
     block: Optional[Block] = None    # may be absent: synth and complement give none
+    prediction: Optional[dict] = None   # boxbiq ota: the filter's drift over the corners and the sign flip
 
     @model_validator(mode="after")
     def _block_has_the_counts(self):

@@ -9,17 +9,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from scipy.integrate import quad
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boxbiq.noise import (BOLTZMANN, ELEMENTS, F_HIGH_HZ, F_LOW_HZ, ZERO_C_K, band_power, half_gains,  # noqa: E402,F401
+                          network_noise, uvrms)
 POST = ROOT / "benches" / "post" / "noise_figures.py"
 DECK = ROOT / "benches" / "noise.sp"
 
-BOLTZMANN = 1.380649e-23
-ZERO_C_K = 273.15
-F_LOW_HZ = 10e3
-F_HIGH_HZ = 2e6
-ELEMENTS = ("rin", "rq", "r12", "r21")
 DESIGN_KEYS = {"rin": "Rin", "rq": "Rq", "r12": "R12", "r21": "R21", "c1": "C1", "c2": "C2"}
 VCVS_VDD = 3.3
 # A factor of 2 in power moves the rms by 29% down or 41% up; a much looser check would not see it.
@@ -53,44 +50,6 @@ def read_design(path, values="compensated"):
         keys = ", ".join(DESIGN_KEYS[name] for name in bad)
         raise InputError(f"{path}: scaled.{values}: not a positive number: {keys}")
     return {name: float(value) for name, value in found.items()}
-
-
-def half_gains(values, frequency):
-    """{resistor: gain from its series noise voltage to the half circuit's output} at one frequency.
-
-    With ideal OTAs the noise current of Rin, R12 and Rq flows into OTA1's virtual ground as the input's
-    does, so each is the lowpass H times Rin/R. R21's noise adds to OTA1's output as OTA2 sees it."""
-    s = 2j * math.pi * frequency
-    rq_c1 = values["rq"] / (1 + s * values["rq"] * values["c1"])
-    lowpass = rq_c1 * values["r12"] / (values["rin"] * (s * values["r21"] * values["c2"] * values["r12"] + rq_c1))
-    return {
-        "rin": lowpass,
-        "r12": lowpass * values["rin"] / values["r12"],
-        "rq": lowpass * values["rin"] / values["rq"],
-        "r21": lowpass * values["rin"] / rq_c1,
-    }
-
-
-def band_power(gain, ohm, f_low, f_high, celsius):
-    """4kTR times the integral of |gain(f)|^2 from f_low to f_high, in V^2; integrated over ln f."""
-    if not 0 < f_low < f_high:
-        raise ValueError(f"band {f_low:g} to {f_high:g} Hz")
-    value, error = quad(lambda u: abs(gain(math.exp(u))) ** 2 * math.exp(u), math.log(f_low), math.log(f_high),
-                        limit=400, epsrel=1e-10)
-    if not math.isfinite(value) or error > 1e-6 * abs(value):
-        raise ValueError(f"the integral did not converge ({value:g}, error {error:g})")
-    return 4 * BOLTZMANN * (celsius + ZERO_C_K) * ohm * value
-
-
-def network_noise(values, f_low=F_LOW_HZ, f_high=F_HIGH_HZ, celsius=27.0):
-    """{resistor: differential output noise power in V^2}, both halves of each resistor."""
-    return {name: 2 * band_power(lambda f, name=name: half_gains(values, f)[name], values[name], f_low, f_high,
-                                 celsius)
-            for name in ELEMENTS}
-
-
-def uvrms(power):
-    return math.sqrt(power) * 1e6
 
 
 def vcvs_deck(values, netlist, deck, celsius):

@@ -36,7 +36,8 @@ L_CMFB_P = 1e-6
 CMFB_TAILS_A = (30e-6, 20e-6, 40e-6)          # tried in this order
 # error pair, tried in this order: wider for headroom, then narrower for the CM margin
 GM_ID_CMFB = tuple(8.0 + 0.5 * k for k in range(17)) + (7.5, 7.0, 6.5, 6.0)
-RZ_GM6 = 0.65             # rz gm6 at tt: the zero stays in the right half plane but far out
+RZ_GM6 = 0.65             # rz gm6 of the first build, before rz is placed on the second pole
+RZ_GM6_MAX = 6.0
 CS_OVER_CGG9 = 3.0        # cs / (Cgg9/2) of the sense lead-lag, so cs/(cs + Cgg9/2) >= 0.75
 RS_W, RS_L = 1e-6, 120e-6  # CM sense: the most rppd one segment allows, light DM load
 C_DRAIN_W = 0.8e-9        # F/m of drain junction and overlap: the tables carry no Cdd (the note's ~0.1 pF)
@@ -51,6 +52,10 @@ OUT_SWING_V = 0.25        # 1 Vppd at the output, each side
 NOISE_F_HZ = 10e3
 FLICKER_REF_HZ = 1.0      # sid_flicker_w taken at 1 Hz (PSD x f constant) unless the tables say flicker_ref_hz
 I2_RANGE_A = (10e-6, 2e-3)
+# the thd row's test tone, and what the output stage may lose to it
+THD_F_HZ = 100e3
+OUT_PEAK_V = 0.25         # 1 Vppd differential, each side
+M_MAX = 0.8               # the output stage's current swing over its bias at that tone (class A)
 
 # kit models: cornerRES.lib, resistors_mod.lib (rppd), cornerCAP.lib, capacitors_mod.lib (cap_cmim)
 RPPD_RSH = {"tt": 260.0, "bcs": 234.0, "wcs": 286.0}
@@ -107,10 +112,11 @@ class Budget:
     ibias_a: float = 10e-6         # into IBIAS, shared
     vcm_divider_a: float = 10e-6
     cmfb_tail_max_a: float = 40e-6
+    i2_min_a: float = 0.0          # second-stage current the output's load needs (class A), at tt
 
 
 LOADS = {
-    "c_load_f": "capacitance on each output to ground (F)",
+    "c_load_f": "capacitance on each output to ground (F), 0 where there is no load but wiring",
     "r_diff_ohm": "resistance between the outputs (Ohm)",
     "c_fb_f": "feedback capacitor from each output to the opposite input (F), C1",
     "r_fb_ohm": "feedback resistor in parallel with it (Ohm), Rq; null for a lossless integrator",
@@ -139,6 +145,10 @@ class CornerFigures:
     p2_hz: float               # the note's closed forms
     zero_hz: float             # > 0: right half plane
     pm_hand_deg: float
+    lg_100k_db: float = 0.0    # DM loop gain at THD_F_HZ
+    i_load_pk_a: float = 0.0   # peak current each side's loads draw at THD_F_HZ and OUT_PEAK_V
+    i2_a: float = 0.0          # second-stage current at this corner
+    hd3_in_v: float = 0.0      # the output stage's third harmonic referred to the input, each side (hd3_in)
     devices: dict = field(repr=False, default_factory=dict)
 
 
@@ -152,6 +162,7 @@ class Sizing:
     corners: dict
     worst: dict
     design: dict
+    checked: dict = field(default_factory=dict, repr=False)   # every corner's figures, the asked ones and the rest
 
     def to_toml(self, source: str = "boxbiq.ota.size") -> str:
         """A sizing file (TOML), in the structure that boxbiq.netlist reads (tests/cases/sizing/hand_sizing.toml)."""
@@ -456,6 +467,14 @@ def _figures(tab, sizes, corner, loads, ibias, cc_scale=1.0) -> CornerFigures:
     c_cmfb = 2 * m34.cgg + m1112.cgg + C_DRAIN_W * (mos["m910"]["w"] + mos["m1112"]["w"])
     y_cmfb = m1112.gm + m1112.gds + m910.gds + s * c_cmfb
     cm = crossing(f, -z_cm * m34.gm * m910.gm / (2 * y_cmfb) * h_sense)
+    # the thd row's tone: the loop gain and what the output stage must drive
+    s1 = np.array([2j * math.pi * THD_F_HZ])
+    y_fb1 = g_fb + s1 * loads["c_fb_f"]
+    y_in1 = 1 / loads["r_in_ohm"] + s1 * m12.cgg
+    y_load1 = y_fb1 * y_in1 / (y_fb1 + y_in1)
+    y_dm1 = g_out + 2 / loads["r_diff_ohm"] + 1 / rs + s1 * (c_out + cs)
+    lg_100k = abs(m12.gm * _transimpedance(s1, gx, cx, 1 / rz, cc, m56.gm, y_dm1 + y_load1)[0] * (y_fb1 / (y_fb1 + y_in1))[0])
+    i_load = OUT_PEAK_V * abs((2 / loads["r_diff_ohm"] + 1 / rs + s1 * c_out + y_load1)[0])
     for name, got in (("ugf_ol_hz", ol), ("pm_deg", dm), ("pm_cm_deg", cm)):
         if got is None:
             raise SizingError(f"{name}: the loop gain never falls through 1 at {corner.name}")
@@ -475,7 +494,23 @@ def _figures(tab, sizes, corner, loads, ibias, cc_scale=1.0) -> CornerFigures:
                          ugf_cm_hz=cm[0], pm_cm_deg=cm[1], idd_a=ops["_idd"],
                          vn_in_10k_v_rthz=math.sqrt(white + flicker), vn_in_white_v_rthz=math.sqrt(white),
                          headroom_v=devices[least].margin_v, headroom_device=least, p2_hz=p2, zero_hz=zero,
-                         pm_hand_deg=pm_hand, devices={k: asdict(v) for k, v in devices.items()})
+                         pm_hand_deg=pm_hand, lg_100k_db=20 * math.log10(lg_100k), i_load_pk_a=i_load,
+                         i2_a=m56.id_a, hd3_in_v=hd3_in(i_load, m56.id_a, m56.gm_id, m12.gm / (2 * math.pi * cc)),
+                         devices={k: asdict(v) for k, v in devices.items()})
+
+
+def hd3_in(i_load_pk: float, i2: float, gm_id6: float, gb_hz: float) -> float:
+    """Third harmonic (V, each side) at the OTA's input that the loop needs so that the class-A output stage
+    delivers a sine of i_load_pk on i2.
+
+    The stage's gate must swing ln(1 + m sin)/(gm/ID) for m = i_load_pk/i2 (the exponential law, the worse
+    of weak and strong inversion), whose third harmonic is m^3/12/(gm/ID). The Miller first stage gives
+    GB/f of gain at the harmonic f = 3 THD_F_HZ. The even orders cancel between the two sides."""
+    if not (i_load_pk > 0 and i2 > 0 and gm_id6 > 0 and gb_hz > 0):
+        raise SizingError(f"thd: load current {i_load_pk:g} A, stage current {i2:g} A, gm/ID {gm_id6:g}, "
+                          f"GB {gb_hz:g} Hz")
+    m = i_load_pk / i2
+    return m ** 3 / 12 / gm_id6 * 3 * THD_F_HZ / gb_hz
 
 
 # ---- the sizing ----
@@ -496,13 +531,13 @@ def _check_loads(loads) -> dict:
             continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise SizingError(f"loads.{key}: {value!r} is not a finite number >= 0")
-        if key in LOADS and value == 0:
+        if key in LOADS and key != "c_load_f" and value == 0:
             raise SizingError(f"loads.{key}: zero ({LOADS[key]})")
         out[key] = float(value)
     return out
 
 
-def _build(tab, tables, budget, loads, i2, i_ct, gm_id9, nodes) -> dict:
+def _build(tab, tables, budget, loads, i2, i_ct, gm_id9, nodes, rz_gm6=RZ_GM6) -> dict:
     """The sizes for a second-stage current i2 and a CMFB (tail i_ct, error pair at gm_id9), at tt."""
     tt = CORNERS["tt"]
     vdd, vcm = tt.vdd, tt.vdd / 2
@@ -561,7 +596,7 @@ def _build(tab, tables, budget, loads, i2, i_ct, gm_id9, nodes) -> dict:
     # passives: rz from gm6 at tt, cs from m9's gate
     gm6 = GM_ID_SECOND * i2
     rz_w = RPPD_W[1]
-    res = {"rz": {"w": rz_w, "l": _rppd_length(RZ_GM6 / gm6, rz_w, "rz")}, "rs": {"w": RS_W, "l": RS_L}}
+    res = {"rz": {"w": rz_w, "l": _rppd_length(rz_gm6 / gm6, rz_w, "rz")}, "rs": {"w": RS_W, "l": RS_L}}
     cgg9 = mos["m910"]["w"] * tab.q("m910", "pmos", tt, "cgg_w", l_9, vctail - nodes["vgs11"], vdd - vctail,
                                    gm_id=gm_id9)
     cs_side = _cmim_side(CS_OVER_CGG9 * cgg9 / 2, "cs")
@@ -569,7 +604,7 @@ def _build(tab, tables, budget, loads, i2, i_ct, gm_id9, nodes) -> dict:
     order = ("mb1", "mb2", "mb3", "mt", "m12", "m34", "m56", "m78", "mct", "m910", "m1112")
     return {"mos": {k: mos[k] for k in order}, "res": res, "cap": cap,
             "design": {"gm1_s": gm1, "i1_a": i1, "i2_a": i2, "gm6_s": gm6, "i_ct_a": i_ct, "gm_id9": gm_id9,
-                       "cc_f": cc}}
+                       "cc_f": cc, "rz_gm6": rz_gm6}}
 
 
 def size(tables, loads, corners=("tt", "ss", "ff"), budget: Budget | None = None) -> Sizing:
@@ -587,6 +622,7 @@ def size(tables, loads, corners=("tt", "ss", "ff"), budget: Budget | None = None
     tab = _Table(tables)
     checked = tuple(CORNERS)
     tt = CORNERS["tt"]
+    budget = replace(budget, i2_min_a=max(budget.i2_min_a, class_a_floor(loads)))
     tails = [i for i in CMFB_TAILS_A if i <= budget.cmfb_tail_max_a] or [budget.cmfb_tail_max_a]
     nodes = {"vsg1": 0.9, "vx": 0.9, "vgs_b1": 0.9, "vsg3": 0.9, "vsg9": 1.0, "vgs11": 0.9, "k_mt": 1.0}
 
@@ -600,8 +636,27 @@ def size(tables, loads, corners=("tt", "ss", "ff"), budget: Budget | None = None
                      vsg9=ops["m910"].vgs, vgs11=ops["m1112"].vgs,
                      k_mt=nodes["k_mt"] * ops["mt"].id_a / (2 * built["design"]["i1_a"]))
 
+    rz_gm6 = [RZ_GM6]
+    floor = [False]     # the second stage is at the least current the solver may take
+
     def build(i2, i_ct, gm_id9):
-        return _build(tab, tables, budget, loads, i2, i_ct, gm_id9, nodes)
+        return _build(tab, tables, budget, loads, i2, i_ct, gm_id9, nodes, rz_gm6[0])
+
+    def place_rz(i2, i_ct, gm_id9):
+        """rz with its zero in the left half plane on the second pole at that corner's gm6, taken at the corner
+        that asks most, so that the zero stays in the left half plane at every corner (rppd spreads by about
+        10% over them)."""
+        built = build(i2, i_ct, gm_id9)
+        figures = evaluate(built)
+        rz_w, rz_l = built["res"]["rz"]["w"], built["res"]["rz"]["l"]
+        asks = {}
+        for name, f in figures.items():
+            here = CORNERS[name]
+            cc = cmim_f(built["cap"]["cc"]["w"], built["cap"]["cc"]["l"], here)
+            rz_here = 1 / f.devices["m56"]["gm"] + 1 / (2 * math.pi * f.p2_hz * cc)
+            # drawn at tt: the rppd's own spread to that corner taken out
+            asks[name] = rz_here * rppd_ohm(rz_w, rz_l, tt) / rppd_ohm(rz_w, rz_l, here)
+        rz_gm6[0] = min(max(max(asks.values()) * built["design"]["gm6_s"], RZ_GM6), RZ_GM6_MAX)
 
     def worst_pm(i2, i_ct, gm_id9):
         built = build(i2, i_ct, gm_id9)
@@ -609,15 +664,22 @@ def size(tables, loads, corners=("tt", "ss", "ff"), budget: Budget | None = None
 
     def solve_i2(aim, i_ct, gm_id9):
         lo, hi = I2_RANGE_A
+        # the least for which rz = rz_gm6/gm6 still fits one rppd of 2 um by the longest l
+        lo = max(lo, 1.02 * rz_gm6[0] / (rppd_ohm(RPPD_W[1], RPPD_L_MAX, tt) * GM_ID_SECOND), budget.i2_min_a)
         # the most m78 can carry in NG_MAX fingers of 10 um
         w_u = build(lo, i_ct, gm_id9)["mos"]["mb3"]["w"]
         hi = min(hi, 0.98 * budget.ibias_a * NG_MAX * W_FINGER_MAX / w_u)
-        # and the most for which rz = RZ_GM6/gm6 is still one rppd of 2 x 1 um or longer
-        hi = min(hi, 0.98 * RZ_GM6 / (rppd_ohm(RPPD_W[1], RPPD_L_MIN, tt) * GM_ID_SECOND))
+        # and the most for which rz = rz_gm6/gm6 is still one rppd of 2 x 1 um or longer
+        hi = min(hi, 0.98 * rz_gm6[0] / (rppd_ohm(RPPD_W[1], RPPD_L_MIN, tt) * GM_ID_SECOND))
         pm_hi, _ = worst_pm(hi, i_ct, gm_id9)
         if pm_hi < aim:
             raise SizingError(f"pm_deg: {pm_hi:.1f} deg at the worst corner even with {hi * 1e3:g} mA in the "
                               f"second stage; {aim:g} deg is aimed at")
+        # the load's own current may already give more margin than the aim
+        pm_lo, _ = worst_pm(lo, i_ct, gm_id9)
+        floor[0] = pm_lo >= aim
+        if floor[0]:
+            return lo
         for _ in range(40):
             mid = math.sqrt(lo * hi)
             pm, _ = worst_pm(mid, i_ct, gm_id9)
@@ -633,6 +695,8 @@ def size(tables, loads, corners=("tt", "ss", "ff"), budget: Budget | None = None
     settle(build(solve_i2(PM_AIM_DEG, *cmfb), *cmfb))
     for _ in range(2):   # the CMFB loads the output through the sense network; the DM sizing sees cs
         i2 = solve_i2(PM_AIM_DEG, *cmfb)
+        place_rz(i2, *cmfb)
+        i2 = solve_i2(PM_AIM_DEG, *cmfb)
         cmfb, why = _pick_cmfb(tails, lambda i_ct, g9: evaluate(build(i2, i_ct, g9)))
         if cmfb is None:
             raise SizingError(why)
@@ -645,16 +709,27 @@ def size(tables, loads, corners=("tt", "ss", "ff"), budget: Budget | None = None
 
     # Cc halved at the worst corner is measured for the fault miller_half only; it never steers the sizing
     half = _figures(tab, built, CORNERS[pm_worst], loads, budget.ibias_a, cc_scale=0.5).pm_deg
-    _check_rules(built, figures, budget)
+    _check_rules(built, figures, budget, at_floor=floor[0])
     shown = {c: figures[c] for c in asked}
     worst = {name: worst_corner({c: getattr(f, name) for c, f in shown.items()}, sense)
              for name, sense in WORST_OF.items()}
     design = dict(built["design"])
     draw = worst_corner({c: f.idd_a for c, f in figures.items()}, "max")
-    design.update(pm_aim_deg=PM_AIM_DEG, pm_half_cc_deg=half, pm_half_cc_corner=pm_worst,
+    design.update(pm_aim_deg=PM_AIM_DEG, i2_floor=floor[0], pm_half_cc_deg=half, pm_half_cc_corner=pm_worst,
                   block_idd_a=_block_idd(figures[draw].idd_a, budget), block_idd_corner=draw)
     return Sizing(cell="ota_fd", bias={"ibias": budget.ibias_a}, mos=built["mos"], res=built["res"],
-                  cap=built["cap"], corners=shown, worst=worst, design=design)
+                  cap=built["cap"], corners=shown, worst=worst, design=design, checked=figures)
+
+
+def class_a_floor(loads: dict) -> float:
+    """The second-stage current that keeps the swing at the thd row's tone within M_MAX of it, at tt, from the
+    loads and the sense resistor alone (the devices' own capacitance left out)."""
+    s = 2j * math.pi * THD_F_HZ
+    g_fb = 0.0 if loads["r_fb_ohm"] is None else 1 / loads["r_fb_ohm"]
+    y_fb, y_in = g_fb + s * loads["c_fb_f"], 1 / loads["r_in_ohm"]
+    y = (2 / loads["r_diff_ohm"] + 1 / rppd_ohm(RS_W, RS_L, CORNERS["tt"]) + s * (loads["c_load_f"] + loads["c_wire_f"])
+         + y_fb * y_in / (y_fb + y_in))
+    return OUT_PEAK_V * abs(y) / M_MAX
 
 
 def _block_idd(idd_ota: float, budget: Budget) -> float:
@@ -682,7 +757,7 @@ def _pick_cmfb(tails, evaluate):
                   f"{PM_CM_MIN_DEG:g} deg and {HEADROOM_V:g} V of headroom at every corner ({'; '.join(why)})")
 
 
-def _check_rules(built: dict, figures: dict, budget: Budget) -> None:
+def _check_rules(built: dict, figures: dict, budget: Budget, at_floor: bool = False) -> None:
     for name, dev in built["mos"].items():
         finger = dev["w"] / dev["ng"]
         if dev["ng"] % 2 or not W_FINGER_MIN - 1e-12 <= finger <= W_FINGER_MAX + 1e-12 \
@@ -699,7 +774,8 @@ def _check_rules(built: dict, figures: dict, budget: Budget) -> None:
                               f"({CORNERS[c].vdd:g} V), less than {HEADROOM_V:g} V")
     pm = {c: f.pm_deg for c, f in figures.items()}
     low = worst_corner(pm, "min")
-    if not PM_RANGE_DEG[0] - 0.05 <= pm[low] <= PM_RANGE_DEG[1] + 0.05:
+    # a second stage held at the load's current may have more margin than the range, never less
+    if not PM_RANGE_DEG[0] - 0.05 <= pm[low] <= (math.inf if at_floor else PM_RANGE_DEG[1] + 0.05):
         raise SizingError(f"pm_deg: {pm[low]:.1f} deg at {low}, outside {PM_RANGE_DEG[0]:g} to {PM_RANGE_DEG[1]:g}")
     draw = worst_corner({c: f.idd_a for c, f in figures.items()}, "max")
     block = _block_idd(figures[draw].idd_a, budget)

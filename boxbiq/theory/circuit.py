@@ -84,7 +84,10 @@ def symbols(names):
 
 
 def solve(netlist, out_node="out", gbn=True):
-    """H(s) = V(out_node)/V(in) from the nodal equations, as a cancelled sympy fraction."""
+    """H(s) = V(out_node)/V(in) from the nodal equations, as a cancelled sympy fraction.
+
+    gbn: True gives every op-amp the one symbol GBn, False makes them ideal, and a tuple of op-amp names
+    gives each of those its own symbol GBn_<name> and leaves the others ideal."""
     sp = _sympy()
     s, GBn = sp.Symbol("s"), sp.Symbol("GBn", positive=True)
     elems = parse(netlist)
@@ -107,7 +110,9 @@ def solve(netlist, out_node="out", gbn=True):
         o, ref, p, m = e.nodes
         if e.kind == "vcvs":
             eqs.append(v[o] - v[ref] - sp.nsimplify(e.gain) * (v[p] - v[m]))
-        elif gbn:
+        elif isinstance(gbn, tuple) and e.name in gbn:
+            eqs.append(s * (v[o] - v[ref]) - sp.Symbol(f"GBn_{e.name}", positive=True) * (v[p] - v[m]))
+        elif gbn is True:
             eqs.append(s * (v[o] - v[ref]) - GBn * (v[p] - v[m]))     # V(out) = (GBn/s)(V+ - V-), times s
         else:
             eqs.append(v[p] - v[m])
@@ -131,7 +136,10 @@ def coefficient_lists(netlist, names, out_node, gbn, h=None):
     s = sp.Symbol("s")
     h = solve(netlist, out_node, gbn) if h is None else h
     num, den = sp.fraction(h)
-    args = symbols(names) + ([sp.Symbol("GBn", positive=True)] if gbn else [])
+    if isinstance(gbn, tuple):
+        args = symbols(names) + [sp.Symbol(f"GBn_{name}", positive=True) for name in gbn]
+    else:
+        args = symbols(names) + ([sp.Symbol("GBn", positive=True)] if gbn else [])
     return args, sp.Poly(sp.expand(num), s).all_coeffs(), sp.Poly(sp.expand(den), s).all_coeffs()
 
 
@@ -140,14 +148,28 @@ def _table_functions(netlist, names, out_node, gbn):
     return TABLE.get((digest(netlist), tuple(names), out_node, bool(gbn)))
 
 
+def opamps(netlist):
+    return [e.name for e in parse(netlist) if e.kind == "opamp"]
+
+
 def coefficients(netlist, names, out_node, values, gbn):
-    """(num, den) as numpy arrays, highest power first, den monic; gbn=None for the ideal op-amp."""
+    """(num, den) as numpy arrays, highest power first, den monic; gbn=None for the ideal op-amp.
+
+    gbn may also be a dict of each op-amp's own GBn (every op-amp named, None for an ideal one)."""
     missing = set(names) - set(values)
     if missing:
         raise KeyError(f"values missing for {sorted(missing)}")
-    found = _table_functions(netlist, tuple(names), out_node, gbn is not None)
-    num_fn, den_fn = found if found else compiled(netlist, tuple(names), out_node, gbn is not None)[1:]
-    args = [float(values[n]) for n in names] + ([float(gbn)] if gbn is not None else [])
+    if isinstance(gbn, dict):
+        known = opamps(netlist)
+        if sorted(gbn) != sorted(known):
+            raise KeyError(f"GBn given for {', '.join(sorted(gbn)) or 'none'}; the op-amps are {', '.join(known)}")
+        finite = tuple(name for name in known if gbn[name] is not None)
+        num_fn, den_fn = compiled(netlist, tuple(names), out_node, finite)[1:]
+        args = [float(values[n]) for n in names] + [float(gbn[name]) for name in finite]
+    else:
+        found = _table_functions(netlist, tuple(names), out_node, gbn is not None)
+        num_fn, den_fn = found if found else compiled(netlist, tuple(names), out_node, gbn is not None)[1:]
+        args = [float(values[n]) for n in names] + ([float(gbn)] if gbn is not None else [])
     num = np.atleast_1d(np.asarray(num_fn(*args), dtype=float))
     den = np.atleast_1d(np.asarray(den_fn(*args), dtype=float))
     num, den = np.trim_zeros(num, "f"), np.trim_zeros(den, "f")
