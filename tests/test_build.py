@@ -110,6 +110,8 @@ def test_bench_include(tmp_path):
     builder.run(plan)
     text = (tmp_path / "out" / "netlist" / "lp1m_bench.spice").read_text()
     params = dict(line.split()[1::2] for line in text.splitlines() if line.startswith(".param"))
+    # the values round each OTA are checked in test_ota_char.py
+    params = {name: value for name, value in params.items() if not name.startswith(("ota_", "ota1_", "ota2_"))}
     block = json.loads(DESIGN.read_text())["block"]
     assert {name: float(value) for name, value in params.items()} == {
         "replica_w": block["replica"]["w"], "replica_l": block["replica"]["l"],

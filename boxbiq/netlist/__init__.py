@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import math
 import os
 import sys
 import tempfile
@@ -99,7 +100,8 @@ def render_block(block: dict, source: str, cell: str = "lp1m") -> str:
 
 
 def render_bench_include(path: str | os.PathLike, cell: str = "lp1m") -> str:
-    """The .param lines that the benches read: replica and cap unit sizes, R0·C0, the design's f0 and DC gain."""
+    """The .param lines that the benches read: replica and cap unit sizes, R0·C0, the design's f0 and DC gain,
+    and what the ota_char benches put round each OTA (the filter's elements, the bench load, the wiring)."""
     import jinja2
 
     block = load_block(path)
@@ -117,8 +119,41 @@ def render_bench_include(path: str | os.PathLike, cell: str = "lp1m") -> str:
     env.filters["si"] = si
     text = env.get_template(f"{cell}_bench.spice.j2").render(
         cell=cell, replica=block["replica"], cap_unit=block["cap_unit"], r0c0_s=block["r0c0_s"], f0_hz=f0_hz,
-        dc_gain=dc_gain, source=str(path))
+        dc_gain=dc_gain, surround=ota_surround(path), source=str(path))
     return text.lstrip("\n")
+
+
+FILTER_ELEMENTS = ("Rin", "R12", "Rq", "C1", "R21", "C2")
+
+
+def ota_surround(path: str | os.PathLike) -> dict:
+    """The compensated filter elements, the block's load and each position's output wiring, in SI."""
+    from boxbiq.design import POSITIONS, DesignError, load
+
+    try:
+        design = load(path)
+    except DesignError as error:
+        raise SizingError(str(error)) from None
+    compensated = design.scaled.compensated if design.scaled else None
+    if not compensated:
+        raise SizingError(f"{path}: scaled.compensated: none; the ota_char benches take the compensated elements")
+    missing = [name for name in FILTER_ELEMENTS if name not in compensated]
+    if missing:
+        raise SizingError(f"{path}: scaled.compensated: no {', '.join(missing)}")
+    if design.loads is None:
+        raise SizingError(f"{path}: loads: none; the ota_char benches put the block's load on OTA2")
+    if design.ota is None:
+        raise SizingError(f"{path}: no OTA sizing in this design (ota): run boxbiq ota on it first")
+
+    surround = {name.lower(): compensated[name] for name in FILTER_ELEMENTS}
+    surround["cload"] = design.loads.c_load_f
+    surround["rload"] = design.loads.r_diff_ohm
+    for position in POSITIONS:
+        wire = design.ota[position].filter_loads.get("c_wire_f")
+        if wire is None or not math.isfinite(wire) or wire < 0:
+            raise SizingError(f"{path}: ota.{position}.filter_loads.c_wire_f: {wire!r} is not a capacitance")
+        surround[f"{position}_cwire"] = wire
+    return surround
 
 
 # each cell's bench include, written beside its netlist
