@@ -1,58 +1,6 @@
-ota_char: ota_fd as OTA1 of lp1m (lossy integrator), operating point, open-loop gain, DM and CM loop gain
-* Xdut sits in the lossy integrator of lp1m's OTA1 (Rin 15k, Rq 11.26k, C1 10p on each side, inputs
-* and VCM at VDD/2, 10 uA into IBIAS) with OTA2's loads on its outputs (1 pF to VSS each, 20k across).
-* Two loop_probe instances break the loops: xpo between the output pins and the filter and loads
-* (differential loop), xps between the output pins and the sense pins SNSP/SNSN (CMFB loop).
-* Xol is a second ota_fd on its own supply, for the open-loop gain only: differential DC feedback
-* through 1 GH, AC-coupled input through 1 F, the same loads, sense pins on its outputs. The DC
-* feedback returns only the differential output and holds the input CM at VCM: with the outputs
-* tied straight back, the operating point can latch with all four pins at VDD and the PMOS pair off.
-* Review switches (0 in sign-off): cwire adds that much capacitance from each output pin to VSS
-* (lp1m's top-level wiring); review_cm_outputs = 1 also runs xpo in common mode, which is not the
-* CMFB loop (doc/ota_fd.md, experiment a).
-.include benches/loop_probe.inc
-
-.param cwire = 0
-.param review_cm_outputs = 0
-
-Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Vin vin 0 {vdd/2}
-Iib vdd ib 10u
-
-Xdut vdd 0 inp inn op on snsp snsn vcm ib ota_fd
-Rinp vin inp 15k
-Rinn vin inn 15k
-* OUTP follows INP, so each output feeds back to the other side's input
-Rqp opl inn 11.26k
-C1p opl inn 10p
-Rqn onl inp 11.26k
-C1n onl inp 10p
-Xpo op on opl onl loop_probe
-Clp opl 0 1p
-Cln onl 0 1p
-Rld opl onl 20k
-Xps op on snsp snsn loop_probe
-Cwp op 0 {cwire}
-Cwn on 0 {cwire}
-Vsel sel 0 {review_cm_outputs}
-
-* open-loop instance
-Vdd2 vdd2 0 {vdd}
-Iib2 vdd2 ib2 10u
-Xol vdd2 0 olip olin olop olon olop olon vcm ib2 ota_fd
-Efp fbp vcm olon olop 0.5
-Efn fbn vcm olop olon 0.5
-Lfp fbp olip 1e9
-Lfn fbn olin 1e9
-Vsp srcp 0 dc 0 ac 0.5
-Vsn srcn 0 dc 0 ac 0.5 180
-Cip srcp olip 1
-Cin srcn olin 1
-Clolp olop 0 1p
-Clonn olon 0 1p
-Rlol olop olon 20k
-
+* ota_char_control: the analyses and figures of ota_char1 and ota_char2
+* The including deck names its nodes as these lines read them: op/on the DUT's output pins, opl/onl the
+* filter side of xpo, snsp/snsn its sense pins, olip/olin/olop/olon the pins of Xol, sel the review switch.
 .control
 op
 let idd_ma = -i(vdd)*1e3
@@ -159,4 +107,3 @@ if $?review_cm_outputs
   print pm_cm_outprobe_deg ugf_cm_outprobe_mhz
 end
 .endc
-.end
