@@ -42,10 +42,13 @@ designs/lp1m.json: build/lp1m.json
 	cp $< $@
 check-design: build/lp1m.json | venv
 	@$(STAGE) check-design $(PY) scripts/compare_design.py designs/lp1m.json build/lp1m.json
-# The sizing's predicted GB and phase margin against the ota_char bench on the schematic at tt, within 15%.
-check-ota: build/lp1m.json build/netlist/ota_fd.spice | venv
+# Each position's predicted GB and DM and CM phase margins against its own ota_char bench on the schematic at
+# tt, within 15%.
+check-ota: build/lp1m.json build/netlist/lp1m_ota1.spice build/netlist/lp1m_ota2.spice build/netlist/lp1m_bench.spice | venv
 	@mkdir -p build/check
-	@$(STAGE) check-ota bash -c 'signoff sim signoff/lp1m.toml ota_char --schematic --corner tt > build/check/ota_char_tt.txt && $(PY) scripts/compare_ota.py build/lp1m.json build/check/ota_char_tt.txt'
+	@$(STAGE) check-ota bash -c 'signoff sim signoff/lp1m.toml ota_char1 --schematic --corner tt > build/check/ota_char1_tt.txt \
+		&& signoff sim signoff/lp1m.toml ota_char2 --schematic --corner tt > build/check/ota_char2_tt.txt \
+		&& $(PY) scripts/compare_ota.py build/lp1m.json build/check/ota_char1_tt.txt build/check/ota_char2_tt.txt'
 
 # The op bench's supply current against the sum of the branch currents at VDD that the same run reports, at tt
 # on the schematic, within 1%.
