@@ -16,7 +16,8 @@ Built so far:
 - the cell `ota_fd`: its schematic (a Jinja2 template), sized by `boxbiq ota` from the project's own gm/ID
   tables (`make gmid`, `doc/gmid.md`, `doc/ota_size.md`), its layout (KLayout PCell templates placed and
   routed with laygo2, written through klayout.db; `doc/ota_fd_layout.md`), which passes signoff's DRC, LVS
-  and extraction, and its characterisation bench (`benches/ota_char.sp`, `doc/ota_fd.md`);
+  and extraction, and its characterisation benches, one in each OTA's place in lp1m (`benches/ota_char1.sp`,
+  `benches/ota_char2.sp`, `doc/ota_fd.md`);
 - `boxbiq synth` (below): the transfer functions of the three topologies with A(s) = GBn/s, derived in
   sympy and checked against lcapy, the GB compensation, the thesis's Design B table reproduced
   (`doc/theory.md`), and an ngspice confirmation of each compensated design with controlled-source

@@ -144,10 +144,10 @@ f0 down by 1.24% at tt. `boxbiq ota` therefore compensates C1 and C2 as drawn, w
 extraction moves more than 10% from those figures. On 2026-12-25 13:05 UTC it read −0.9%, +0.8%, −0.3% and
 +0.3%.
 Each OTA output carries 432 to 529 fF, more than the 0.3 pF of the second design review. The project's
-rows ota_fd_pm_dm_wired and ota_fd_pm_cm_wired therefore also hold ota_fd with 0.53 pF on each output, all
-of it to ground, until the loop bench puts the extracted capacitances on their own nodes:
-in the run of 13:01 UTC they read pm_dm 57.52 deg at ss_hot and pm_cm 63.26 deg at sf_hot, the worst
-corners.
+rows ota_fd_pm_dm_wired and ota_fd_pm_cm_wired therefore also held ota_fd with 0.53 pF on each output, all
+of it to ground. In the run of 13:01 UTC they read pm_dm 57.52 deg at ss_hot and pm_cm 63.26 deg at sf_hot,
+the worst corners. With each OTA drawn as its own cell, the benches ota_char1 and ota_char2 put each
+position's own wiring allowance on its outputs instead (`doc/ota_fd.md`, section 8).
 
 ## Operating point
 

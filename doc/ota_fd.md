@@ -6,9 +6,10 @@ gm/ID tables and writes the sizes that the netlist and the layout read into the 
 (`build/lp1m.json`, committed as `designs/lp1m.json`). Section 7 gives that sizing and its figures.
 
 Sections 1 to 6 keep the first sizing, from the closed-form calculation, because `boxbiq ota` follows the
-same method. That sizing is the test input `tests/cases/sizing/hand_sizing.toml`. The bench
-`benches/ota_char.sp` measures it at the five corners of `signoff/lp1m.limits.toml`, on the schematic
-(section 4) and on the extracted netlist (section 4b).
+same method. That sizing is the test input `tests/cases/sizing/hand_sizing.toml`. The bench ota_char
+measured it at the five corners of `signoff/lp1m.limits.toml`, on the schematic (section 4) and on the
+extracted netlist (section 4b). lp1m now draws each OTA as its own cell, and the benches ota_char1 and
+ota_char2 (section 8) replace it, each holding one cell in its own place.
 
 ## 1. Sizes
 
@@ -192,8 +193,9 @@ Run: `.venv/bin/python -m pytest tests/test_loop_probe.py -v`, 2026-12-25: 2 pas
 
 ## 4. ota_char at the five corners
 
-Bench `benches/ota_char.sp`: Xdut in OTA1's lossy integrator (Rin 15k, Rq 11.26k, C1 10p each
-side; inputs and VCM at VDD/2; 10 uA into IBIAS from VDD), OTA2's loads on the outputs (1 pF to
+Bench ota_char (`benches/ota_char.sp`, since replaced by the two benches of section 8): Xdut in OTA1's
+lossy integrator (Rin 15k, Rq 11.26k, C1 10p each side; inputs and VCM at VDD/2; 10 uA into IBIAS from
+VDD), OTA2's loads on the outputs (1 pF to
 VSS each, 20 kOhm across). xpo breaks the outputs from the filter and loads (DM loop); xps breaks the
 outputs from SNSP/SNSN (CMFB loop). The open-loop gain comes from a second instance on its own
 supply with the same loads: DC feedback of the differential output only, through 1 GH, with the
@@ -261,9 +263,9 @@ by 0.1 to 0.2 deg; pm_cm_deg falls by 2.5 to 4.4 deg (sf_hot 66.08 -> 62.16 deg)
 moves up by 0.3 MHz. The CM loop loses more than the DM loop: the wiring on the sense node cms and on
 cmfb adds poles that only the CMFB loop sees. Both stay above 55 deg at every corner.
 
-Since the second design review (`doc/design_review.rst`), two of the project's own rows in
-`signoff/lp1m.toml` hold these loops at every corner on the extracted netlist in every `signoff run`:
-ota_fd_pm_cm (pm_cm_deg >= 55) and ota_fd_pm_dm_wired (pm_dm_deg >= 55 with cwire = 0.3 pF). Run
+From the second design review (`doc/design_review.rst`) until the two cells of section 8, two of the
+project's own rows in `signoff/lp1m.toml` held these loops at every corner on the extracted netlist in every
+`signoff run`: ota_fd_pm_cm (pm_cm_deg >= 55) and ota_fd_pm_dm_wired (pm_dm_deg >= 55 with cwire = 0.3 pF). Run
 `signoff run signoff/lp1m.toml -v`, 2026-12-25 04:26 UTC: ota_fd_pm_cm 62.16 deg at sf_hot (worst of five),
 ota_fd_pm_dm_wired 57.55 deg at ss_hot (worst of five).
 
@@ -410,9 +412,47 @@ against 0.3231 mA (+0.6%).
 
 The layout of this sizing (`make gds`, then `signoff run signoff/lp1m.toml`, 2026-12-25 11:48 UTC) passes
 DRC ("no violation"), LVS ("25 devices and 10 ports match") and extraction (574.9 fF of wiring). It is
-92.08 um x 141.08 um (12991 um2). The project's rows hold on the extracted netlist: ota_fd_pm_cm is
-65.53 deg at sf_hot, the worst of five, ota_fd_pm_dm_wired is 59.64 deg at ss_hot with 0.3 pF and 57.52 deg
-with 0.53 pF, and ota_fd_pm_cm_wired is 63.26 deg at sf_hot.
+92.08 um x 141.08 um (12991 um2). The project's rows held on the extracted netlist: ota_fd_pm_cm was
+65.53 deg at sf_hot, the worst of five, ota_fd_pm_dm_wired was 59.64 deg at ss_hot with 0.3 pF and 57.52 deg
+with 0.53 pF, and ota_fd_pm_cm_wired was 63.26 deg at sf_hot.
 
 Not run on ota_fd alone: noise, THD, start-up and mismatch. lp1m's op and startup benches run the OTA in the
 block, with mismatch at tt (`doc/lp1m.md`).
+
+## 8. Each OTA in its own place
+
+lp1m draws its two OTAs as two cells from the ota_fd template, each sized for its own place: lp1m_ota1
+(XOTA1, the lossy integrator) and lp1m_ota2 (XOTA2, the lossless integrator). Each has its own bench, which
+places the cell in the filter as lp1m does, with the compensated elements and the load of the design.
+
+| bench | cell | into each input | feedback, crossed | on each output |
+|---|---|---|---|---|
+| ota_char1 (`benches/ota_char1.sp`) | lp1m_ota1 | Rin and R12 from VDD/2 | Rq and C1 | R21 to VDD/2 (OTA2's virtual ground), the wiring to VSS |
+| ota_char2 (`benches/ota_char2.sp`) | lp1m_ota2 | R21 from VDD/2 | C2 | the block's load, R12 to VDD/2 (OTA1's virtual ground), the wiring to VSS |
+
+The block's load is c_load_f from each output to VSS and r_diff_ohm across. The benches read every value
+from the bench include that `boxbiq build` writes beside lp1m's netlist (`build/netlist/lp1m_bench.spice`),
+so they follow the design without being edited.
+
+| parameter | what it is | taken from the design |
+|---|---|---|
+| ota_rin, ota_r12, ota_rq, ota_c1, ota_r21, ota_c2 | the filter's elements | scaled.compensated |
+| ota_cload, ota_rload | the block's load | loads.c_load_f, loads.r_diff_ohm |
+| ota1_cwire, ota2_cwire | wiring from each output of the OTA to VSS | filter_loads.c_wire_f of ota.ota1, ota.ota2 |
+
+Both benches keep the probes and figures of ota_char (section 4). xpo breaks the outputs from the filter
+(DM loop), xps breaks them from the sense pins (CMFB loop), and a second instance of the same cell, Xol, gives
+the open-loop gain with the same output loads. The two decks include one control block
+(`benches/ota_char_control.inc`), so every figure has the same name in both.
+
+Note that nothing closes OTA2's differential loop at DC in ota_char2, because OTA1 does that in lp1m. Its
+operating point rests on the bench's symmetry, and lg_dm_dc_db reads far below 0 dB. The DM loop gain rises
+through unity at low frequency and falls through it again near the open loop's unity-gain frequency, where
+pm_dm_deg is read.
+
+The rows ota1_pm_dm, ota1_pm_cm, ota2_pm_dm and ota2_pm_cm of `signoff/lp1m.toml` hold each loop of each cell
+to at least 55 deg at every corner on its extracted netlist. They replace ota_fd_pm_cm, ota_fd_pm_dm_wired
+and ota_fd_pm_cm_wired, because each cell now carries its own wiring allowance and the loop bench holds both
+cells in the closed extracted block. `make check-ota` compares each position's predicted ugf_ol_hz, pm_deg
+and pm_cm_deg at tt (ota.ota1 and ota.ota2 of the design) with its own bench on the schematic at tt, within
+15%, and names the worse position of each figure.
