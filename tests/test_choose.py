@@ -112,3 +112,18 @@ def test_needs_reads_each_floor(drift_bound):
     assert got["drift"] == pytest.approx(30 / (worst_gb / F0) / 0.5, rel=1e-12)
     assert got["noise"] == 0.0
     assert got["thd"] == pytest.approx(10 ** (10 / 20), rel=1e-12)
+
+
+def test_a_thd_floor_just_past_raises_gb(tables, drift_bound):
+    """THD taken as 20 log(hd3_in / 1 mV) of the sizing itself: a maximum just under the drift-bound sizing's
+    worst asks for more GB (hd3_in falls as 1/GB)."""
+    def thd(figures):
+        return {c: 20 * math.log10(f.hd3_in_v / 1e-3) for c, f in figures.items()}
+    worst = max(thd(drift_bound.sizing.checked).values())
+    tight = floors(f0_allow=1.0)
+    tight.thd, tight.thd_max_dbc = thd, worst - 0.5
+    got = ch.choose(tables, LOADS, tight, F0, cc_candidates=ONE_CC)
+    print(f"GB {drift_bound.gb_hz / 1e6:.2f} MHz with the drift floor, {got.gb_hz / 1e6:.2f} MHz with THD "
+          f"{worst - 0.5:.1f} dB at most ({got.decided_by})")
+    assert got.decided_by == "thd"
+    assert got.gb_hz > drift_bound.gb_hz

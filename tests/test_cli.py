@@ -186,9 +186,12 @@ def test_sens_of_a_garbled_design(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def ota_cmd(*words, cwd):
-    return subprocess.run([sys.executable, "-m", "boxbiq.cli", "ota", *words], capture_output=True, text=True,
-                          cwd=cwd, timeout=120)
+LIMITS = str(ROOT / "signoff" / "lp1m.limits.toml")
+
+
+def ota_cmd(*words, cwd, limits=True):
+    return subprocess.run([sys.executable, "-m", "boxbiq.cli", "ota", *words, *(["--limits", LIMITS] if limits else [])],
+                          capture_output=True, text=True, cwd=cwd, timeout=120)
 
 
 @pytest.mark.parametrize("synth_words, ota_words, says", [
@@ -198,11 +201,14 @@ def ota_cmd(*words, cwd):
     (LP1M + ["--load-c", "1p", "--load-r", "20k"], ["--corners", "ss,ff"], "tt is needed"),
     (LP1M + ["--load-c", "1p", "--load-r", "20k"], ["--corners", "tt,nokit"], "--corners"),
     (LP1M + ["--load-c", "1p", "--load-r", "20k"], ["--tables", "no_tables_here"], "make gmid"),
+    (LP1M + ["--load-c", "1p", "--load-r", "20k"], ["--limits", "no_such_limits.toml"], "no such limits file"),
+    (LP1M + ["--load-c", "1p", "--load-r", "20k"], ["--limits", str(ROOT / "tests" / "cases" / "positions" / "no_noise_row.toml")],
+     "0 rows of noise.vn_uvrms"),
 ])
 def test_ota_refused_and_nothing_written(synth_words, ota_words, says, tmp_path):
     assert synth(*synth_words, "-o", str(tmp_path / "d.json")).returncode == 0
     before = (tmp_path / "d.json").read_text()
-    done = ota_cmd("d.json", *ota_words, cwd=tmp_path)
+    done = ota_cmd("d.json", *ota_words, cwd=tmp_path, limits="--limits" not in ota_words)
     assert done.returncode == 1 and says in done.stderr.replace("\n", " "), done.stderr
     assert sorted(p.name for p in tmp_path.iterdir()) == ["d.json"] and (tmp_path / "d.json").read_text() == before
 
@@ -210,11 +216,15 @@ def test_ota_refused_and_nothing_written(synth_words, ota_words, says, tmp_path)
 def test_committed_design_was_sized_by_boxbiq_ota():
     """designs/lp1m.json holds what boxbiq ota wrote; make check-design rebuilds it and compares every value."""
     design = json.loads((ROOT / "designs" / "lp1m.json").read_text())
-    assert design["ota"]["generated_by"].startswith("boxbiq ") and " ota " in design["ota"]["generated_by"]
-    assert design["gbn"] == pytest.approx(design["ota"]["corners"]["tt"]["gb_hz"] / design["f0_hz"], rel=1e-12)
+    assert sorted(design["ota"]) == ["ota1", "ota2"]
+    for position, made in design["ota"].items():
+        assert made["generated_by"].startswith("boxbiq ") and " ota " in made["generated_by"]
+        assert made["sizing"]["cell"] == f"lp1m_{position}"
+        assert made["design"]["gbn"] == pytest.approx(made["corners"]["tt"]["gb_hz"] / design["f0_hz"], rel=1e-12)
+        pair = made["sizing"]["mos"]["m12"]
+        assert pair["w"] * pair["l"] >= 36e-12      # design review R9
+    assert design["gbn"] == design["ota"]["ota1"]["design"]["gbn"]
     assert design["pairs"]["compensated"]["w0"] == pytest.approx(1.0, abs=1e-9)
-    pair = design["ota"]["sizing"]["mos"]["m12"]
-    assert pair["w"] * pair["l"] >= 36e-12      # design review R9
 
 
 def test_design_for_another_circuit_is_refused(tmp_path):
