@@ -48,9 +48,10 @@ kit's devices. The sizing from the kit's own tables, as `boxbiq ota` runs it, is
    unit of every PMOS source at L 1 um, so the ratios are the widths: tail 2 I1, second stage I2, CMFB tail. The
    tail's copy error from its Vsd (read at tt) is taken out of its width, so that GB at tt is the asked.
 4. **First-stage loads** (NMOS, gate on cmfb) at L 2 um (1/f noise, small gm3), gm/ID 8, at Vds = Vgs5.
-5. **Second stage** NMOS L 0.5 um at gm/ID 10; rz = 0.65/gm6 at tt (rppd w 2 um), which moves the RHP zero from
-   gm6/Cc to 1/(Cc (1/gm6 - rz)). I2 by bisection so that the least DM margin of the three corners is 62.5 deg
-   (60 to 65). The margin with Cc at half its value is then predicted at that corner and recorded for the
+5. **Second stage** NMOS L 0.5 um at gm/ID 10; rz starts at 0.65/gm6 at tt (rppd w 2 um) and is then placed
+   with its zero 1/(Cc (1/gm6 - rz)) in the left half plane on the second pole (section 2a). I2 by bisection so
+   that the least DM margin of the corners is 62.5 deg (60 to 65), never below the class-A floor
+   (`class_a_floor`: the loads' current at 100 kHz and 0.25 V over 0.8). The margin with Cc at half its value is then predicted at that corner and recorded for the
    planted fault miller_half. It never moves the aim and never refuses a design.
 6. **CMFB**: tail 30, 20 or 40 uA, and for each the error pair at gm/ID 8 to 16 in steps of 0.5 (wider for
    headroom), then 7.5 down to 6 (narrower for margin), tried in order; the first with a predicted pm_cm >= 69 deg
@@ -82,6 +83,42 @@ at 10 kHz (the tables' sid_flicker_w read at 1 Hz unless the tables give `flicke
 
 The tables give no drain capacitance: 0.8 fF per um of width is assumed (the note's ~0.1 pF on the output for
 124 um of drains).
+
+## 2a. Each position, and GB from the rows it sets (`boxbiq.ota.choose`, `boxbiq.ota.positions`)
+
+`boxbiq ota DESIGN --limits signoff/lp1m.limits.toml` sizes OTA1 and OTA2 each for its own place in the
+closed filter and writes both sizings into the design JSON (`ota.ota1`, `ota.ota2`), drawn as the cells
+lp1m_ota1 and lp1m_ota2. The loads of each place come from the design's element values:
+
+| position | output loads (`c_load_f`, `r_diff_ohm`) | feedback (`c_fb_f`, `r_fb_ohm`) | input (`r_in_ohm`) | wiring (`c_wire_f`) |
+|---|---|---|---|---|
+| ota1 | none; R21 into OTA2's virtual ground (2 R21 between the outputs) | C1, Rq | Rin in parallel with R12 | 453.3 fF |
+| ota2 | the bench load, 1 pF each and 20 kOhm across, in parallel with R12 into OTA1's virtual ground | C2, none | R21 | 528.8 fF |
+
+The wiring is the larger side's total capacitance of each OTA's outputs in signoff's extraction of the first
+lp1m (`OTA_OUTPUT_WIRING_F` in boxbiq/block.py).
+
+For each position and each Cc of 0.5, 0.75 and 1 pF, GB starts at 20 times f0 and each floor may raise it.
+The floors are read from the specification's rows, never typed in:
+
+| floor | what is predicted | held to |
+|---|---|---|
+| drift | f0 and Q of the filter's dominant pair at each corner, the compensation made at tt with both OTAs' tt GB, this position's GB moved to the corner's | a quarter of the f0 row (0.75%) and of the Q row's room (1.25%): half of each row for the OTAs, split between the two |
+| noise | this OTA's output noise over the noise row's band, from its input density (white and 1/f at each corner) through its own noise gain (`boxbiq.noise.ota_gains`) | its share of (0.8 of the noise row)² less the filter resistors' noise at the corner; the shares go as the square roots of the two noise gains' band integrals, which gives the least sum of gm1 |
+| thd | the output stage's third harmonic referred to the input (m³/12 over gm/ID of m56, m the load current's swing over I2 at 100 kHz, divided by the first stage's GB/3f) through the same noise gain at 300 kHz | the thd row less 10 dB |
+| class_a | m at every corner | 0.8 |
+
+A floor that asks for more raises GB by its factor (class_a raises the least I2 instead); once every floor holds,
+GB steps back down by halving its last step four times. The least current at the corner that draws most
+wins over the three Cc; both OTAs, their 30% margin, IBIAS and the divider must fit the supply row. The whole
+filter is then compensated with each position's own GB (`compensate(..., ratios=...)`), its drift over the
+corners must stay within half of each row, and the f0 shift of the compensation applied with its sign flipped
+(the fault gb_sign_flip) is printed at tt and at the worst drift's corner.
+
+The second stage's rz is placed, before the current is trimmed, with its zero in the left half plane on the
+second pole at the corner that asks the longest rz (1/gm6 + 1/(2 pi p2 Cc) there, the rppd's own spread taken
+out). Where the least current the second stage may take (class A, or the longest rz) already gives more than
+62.5 deg, the margin stays above the 60 to 65 deg placement and `design.i2_floor` says so.
 
 ## 3. Figures on the synthetic table
 
@@ -185,4 +222,5 @@ The whole suite (`PYTHONPATH=. .venv/bin/python -m pytest -q`, 2026-12-25 05:51 
 - The CM loop leaves out the input pair's CM path through the filter (small, note section 5a).
 - The systematic output CM offset (m34 at Vgs5 against m11 at Vgs11) is not predicted.
 - The VCM divider's current (10 uA) is a guess until it is drawn.
-- One loads dict sizes one cell: for two OTAs with different loads the caller sizes for each.
+- The drift floor uses the one-pole OTA model (A = GB/s); the second pole and the zero are left out.
+- The THD floor counts the output stage alone; the input pair's and the CMFB's distortion are left out.
