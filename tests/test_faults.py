@@ -29,9 +29,10 @@ import boxbiq
 from boxbiq.compensate import compensate, dominant_pair
 from boxbiq.theory import tow_thomas
 design = json.load(open(sys.argv[1]))
-ideal, gbn = design["normalized"]["ideal"], design["gbn"]
-result = compensate("tow-thomas", "lp", design["q"], gbn, diff=True, start=ideal)
-pair = dominant_pair(tow_thomas.coefficients("lp", result.compensated, gbn, True)[1])
+ideal = design["normalized"]["ideal"]
+g1, g2 = (design["ota"][p]["design"]["gbn"] for p in ("ota1", "ota2"))
+result = compensate("tow-thomas", "lp", design["q"], g1, diff=True, start=ideal, ratios={"E1": 1.0, "E2": g2 / g1})
+pair = dominant_pair(tow_thomas.coefficients("lp", result.compensated, {"E1": g1, "E2": g2}, True)[1])
 print(json.dumps(dict(source=boxbiq.__file__, compensated=result.compensated, w0=pair.w0, q=pair.q)))
 """
 
@@ -146,7 +147,8 @@ def test_every_fault_patch_says_what_it_is_and_applies(fault):
 
 def test_gb_sign_flip_moves_the_compensated_values_the_wrong_way(tmp_path):
     design = json.loads(DESIGN.read_text())
-    ideal, gbn = design["normalized"]["ideal"], design["gbn"]
+    ideal = design["normalized"]["ideal"]
+    gbn = {"E1": design["ota"]["ota1"]["design"]["gbn"], "E2": design["ota"]["ota2"]["design"]["gbn"]}
     clean = run_in(ROOT, COMPENSATE, str(DESIGN))
     flipped = run_in(planted(tmp_path, "gb_sign_flip"), COMPENSATE, str(DESIGN))
 
