@@ -49,7 +49,7 @@ check-ota: build/lp1m.json build/netlist/ota_fd.spice | venv
 
 # The op bench's supply current against the sum of the branch currents at VDD that the same run reports, at tt
 # on the schematic, within 1%.
-check-op: build/netlist/lp1m.spice build/netlist/ota_fd.spice | venv
+check-op: build/netlist/lp1m.spice build/netlist/lp1m_ota1.spice build/netlist/lp1m_ota2.spice | venv
 	@mkdir -p build/check
 	@$(STAGE) check-op bash -c 'signoff sim signoff/lp1m.toml op --schematic --corner tt --samples 0 --at schematic_probes=1 > build/check/op_tt.txt && $(PY) scripts/compare_op.py build/check/op_tt.txt'
 
@@ -72,15 +72,19 @@ check-startup: netlists gds | venv
 check-wiring: | venv
 	@$(STAGE) check-wiring $(PY) scripts/compare_wiring.py build/signoff/lp1m/netlists/lp1m.spice
 
-# Netlists and layouts of both cells by boxbiq build, one cell and stage a rule (boxbiq/build.py names
-# each cell's layout steps).
+# Netlists and layouts of the three cells by boxbiq build, one cell and stage a rule (boxbiq/build.py names
+# each cell's layout steps). Both OTA cells are rendered from the one ota_fd template, each with its own sizing.
 BOXBIQ := $(VENV)/bin/boxbiq
-CELLS := ota_fd lp1m
+OTA_CELLS := lp1m_ota1 lp1m_ota2
+CELLS := $(OTA_CELLS) lp1m
 ENGINE ?= laygo2
-NETLIST_SRC := boxbiq/build.py boxbiq/design.py boxbiq/netlist/__init__.py
+NETLIST_SRC := boxbiq/build.py boxbiq/design.py boxbiq/sizing.py boxbiq/netlist/__init__.py
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lp1m_bench.spice
+OTA_NETLISTS := $(OTA_CELLS:%=build/netlist/%.spice)
 netlists: $(NETLISTS)
 build/netlist/%.spice: build/lp1m.json $(NETLIST_SRC) boxbiq/netlist/templates/%.spice.j2 | venv
+	@$(STAGE) netlists $(BOXBIQ) build $< --cell $* --stage netlist
+$(OTA_NETLISTS): build/netlist/%.spice: build/lp1m.json $(NETLIST_SRC) boxbiq/netlist/templates/ota_fd.spice.j2 | venv
 	@$(STAGE) netlists $(BOXBIQ) build $< --cell $* --stage netlist
 # The ac bench's replica sizes and R0 C0 (signoff/lp1m.toml, [spice] include), written with lp1m's netlist.
 build/netlist/lp1m_bench.spice: build/lp1m.json $(NETLIST_SRC) boxbiq/netlist/templates/lp1m_bench.spice.j2 | venv
@@ -108,7 +112,7 @@ build/gds/%_templates.gds: build/lp1m.json $(LAYOUT_SRC) | venv
 	@$(STAGE) templates env KLAYOUT=$(KLAYOUT) $(BOXBIQ) build $< --cell $* --stage templates
 build/gds/%.gds: build/lp1m.json build/gds/%_templates.gds $(LAYOUT_SRC) | venv
 	@$(STAGE) layout $(BOXBIQ) build $< --cell $* --stage layout --engine $(ENGINE)
-build/gds/lp1m.gds: build/gds/ota_fd.gds
+build/gds/lp1m.gds: $(OTA_CELLS:%=build/gds/%.gds)
 # The floorplan figure of doc/lp1m.md, drawn with the klayout module of the venv.
 doc/lp1m_layout.png: build/gds/lp1m.gds scripts/render_layout.py | venv
 	$(PY) scripts/render_layout.py $< $@
@@ -165,10 +169,10 @@ va-params: | venv
 check-va: build/views/lp1m.osdi build/netlist/lp1m_bench.spice | venv
 	@$(STAGE) check-va $(PY) scripts/compare_va.py --run build/check/va
 
-# The project's own layout rules (rules/*.py) on both cells; each exits non-zero on a violation or on an input
-# it can't read. They add to the kit's deck, which signoff runs. The whole target has 2 minutes.
+# The project's own layout rules (rules/*.py) on the three cells; each exits non-zero on a violation or on an
+# input it can't read. They add to the kit's deck, which signoff runs. The whole target has 2 minutes.
 RULES := guard_ring latchup wide_space
-RULES_GDS := build/gds/lp1m.gds build/gds/ota_fd.gds
+RULES_GDS := $(CELLS:%=build/gds/%.gds)
 RULES_BUDGET_S := 120
 rules: $(RULES_GDS) | venv
 	@$(STAGE) rules timeout $(RULES_BUDGET_S) bash -c 'status=0; for rule in $(RULES); do \

@@ -1,4 +1,4 @@
-"""Netlists and layouts of lp1m and its OTA from one design JSON."""
+"""Netlists and layouts of lp1m and its two OTA cells from one design JSON."""
 
 from __future__ import annotations
 
@@ -12,17 +12,20 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from boxbiq import netlist
+from boxbiq.sizing import BLOCK_CELL, POSITIONS, ota_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # each cell's layout steps, run from the project's root as
-#   klayout -zz -r SCRIPT -rd sizing=DESIGN.json -rd out=build/gds/CELL_templates.gds
-#   python -m MODULE DESIGN.json build/gds/CELL.gds --engine ENGINE
+#   klayout -zz -r SCRIPT -rd sizing=DESIGN.json [-rd cell=CELL] -rd out=build/gds/CELL_templates.gds
+#   python -m MODULE DESIGN.json build/gds/CELL.gds [--cell CELL] --engine ENGINE
+# The third entry is True where the steps are told the cell. Both OTA cells are drawn by the same steps from
+# the one ota_fd template, each from its own position's sizing.
 LAYOUT_STEPS = {
-    "ota_fd": ("boxbiq/layout/klayout_templates.py", "boxbiq.layout"),
-    "lp1m": ("boxbiq/layout/lp1m_templates.py", "boxbiq.layout.lp1m"),
+    **{ota_cell(position): ("boxbiq/layout/klayout_templates.py", "boxbiq.layout", True) for position in POSITIONS},
+    BLOCK_CELL: ("boxbiq/layout/lp1m_templates.py", "boxbiq.layout.lp1m", False),
 }
-CELLS = ("ota_fd", "lp1m")              # in build order: lp1m's layout may place ota_fd's
+CELLS = (*(ota_cell(position) for position in POSITIONS), BLOCK_CELL)   # in build order: lp1m places the OTAs
 STAGES = ("netlist", "templates", "layout")
 ENGINES = ("laygo2", "klayout")
 KLAYOUT = os.environ.get("KLAYOUT", "klayout")
@@ -102,7 +105,7 @@ def prepare(design: Path, out: Path, cells=CELLS, stages=STAGES, engine: str = "
 
     # the layout steps must all be there
     for cell in plan.cells:
-        script, module = LAYOUT_STEPS[cell]
+        script, module, _ = LAYOUT_STEPS[cell]
         if "templates" in plan.stages and not (ROOT / script).is_file():
             raise BuildError(f"{cell}: the KLayout template step {script} is not in this tree; {cell} can't be drawn")
         if "layout" in plan.stages and not _module_runs(module):
@@ -146,16 +149,16 @@ def run(plan: Plan, echo=print) -> None:
                 netlist.write_atomic(target, plan.bench_includes[cell])
                 echo(f"wrote {target}")
     for cell in plan.cells:
-        script, module = LAYOUT_STEPS[cell]
+        script, module, told = LAYOUT_STEPS[cell]
         design = os.path.relpath(plan.design.resolve(), ROOT)
         if "templates" in plan.stages:
             templates = plan.templates_path(cell)
             templates.parent.mkdir(parents=True, exist_ok=True)
-            _run([KLAYOUT, "-zz", "-r", script, "-rd", f"sizing={design}",
+            _run([KLAYOUT, "-zz", "-r", script, "-rd", f"sizing={design}", *(["-rd", f"cell={cell}"] if told else []),
                   "-rd", f"out={os.path.relpath(templates.resolve(), ROOT)}"], f"{cell} templates", echo)
         if "layout" in plan.stages:
             gds = plan.gds_path(cell)
-            _run([sys.executable, "-m", module, design, os.path.relpath(gds.resolve(), ROOT), "--engine", plan.engine],
-                 f"{cell} layout", echo)
+            _run([sys.executable, "-m", module, design, os.path.relpath(gds.resolve(), ROOT),
+                  *(["--cell", cell] if told else []), "--engine", plan.engine], f"{cell} layout", echo)
             echo(f"{cell}: templates by the KLayout binary, layout asked of the {plan.engine} engine (the step's lines "
                  f"above say which engine drew it): {gds}")

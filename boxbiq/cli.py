@@ -23,7 +23,8 @@ class Refused(Exception):
 
 
 def fail(message: str) -> None:
-    err.print(f"error: {message}", markup=False, highlight=False)
+    # soft wrap: a message keeps its own lines whatever the terminal's width
+    err.print(f"error: {message}", markup=False, highlight=False, soft_wrap=True)
     raise typer.Exit(1)
 
 
@@ -317,10 +318,12 @@ def build(
     design_json: Path = typer.Argument(..., help="lp1m's design JSON from boxbiq ota (with its block section)"),
     engine: str = typer.Option("laygo2", "--engine", help="placement and wires: laygo2 or klayout"),
     out: Path = typer.Option(Path("build"), "--out", help="folder of netlist/ and gds/"),
-    cell: Optional[list[str]] = typer.Option(None, "--cell", help="only this cell (ota_fd, lp1m); repeatable"),
+    cell: Optional[list[str]] = typer.Option(None, "--cell", help="only this cell (lp1m_ota1, lp1m_ota2, lp1m); "
+                                             "repeatable"),
     stage: Optional[list[str]] = typer.Option(None, "--stage", help="only this stage (netlist, templates, layout)"),
 ) -> None:
-    """Write the netlists and layouts of ota_fd and lp1m: netlist/CELL.spice and gds/CELL.gds under --out."""
+    """Write the netlists and layouts of lp1m and its two OTA cells: netlist/CELL.spice and gds/CELL.gds under
+    --out."""
     from boxbiq import build as builder
 
     try:

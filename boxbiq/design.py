@@ -11,7 +11,7 @@ from typing import Annotated, Literal, Optional
 
 from pydantic import AfterValidator, BaseModel, ConfigDict, Field, ValidationError, model_validator
 
-from boxbiq.sizing import SizingError, check_sizing
+from boxbiq.sizing import BLOCK_CELL, POSITIONS, SizingError, check_sizing, ota_cell  # noqa: F401
 
 SCHEMA_VERSION = 1
 
@@ -258,15 +258,6 @@ class Design(Strict):
             if made.sizing.get("cell") != want:
                 raise ValueError(f"ota.{position}.sizing.cell: {made.sizing.get('cell')!r}, not {want!r}")
         return self
-
-
-# build draws the block as lp1m whatever the design's name (boxbiq:build:design_names on signoff/pending)
-BLOCK_CELL = "lp1m"
-POSITIONS = ("ota1", "ota2")
-
-
-def ota_cell(position: str) -> str:
-    return f"{BLOCK_CELL}_{position}"
 
 
 class DesignError(ValueError):

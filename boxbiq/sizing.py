@@ -15,6 +15,14 @@ W_FINGER_MIN = 0.3e-6    # narrower fingers are drawn without contacts by the ki
 RPPD_W_MIN = 0.5e-6
 CMIM_MIN = 1.14e-6
 
+# build draws the block as lp1m whatever the design's name (boxbiq:build:design_names on signoff/pending)
+BLOCK_CELL = "lp1m"
+POSITIONS = ("ota1", "ota2")
+
+
+def ota_cell(position: str) -> str:
+    return f"{BLOCK_CELL}_{position}"
+
 
 class SizingError(ValueError):
     """The sizing file is missing, unreadable or out of range."""
@@ -62,4 +70,30 @@ def check_sizing(data: dict, path) -> dict:
             checked_number(f"{where}.w", dev["w"], *w_range)
             checked_number(f"{where}.l", dev["l"], *l_range)
     data.setdefault("cell", "ota_fd")
+    return data
+
+
+def position_of(name: str) -> str:
+    """The OTA position that a cell name (lp1m_ota1) or a position (ota1) stands for."""
+    for position in POSITIONS:
+        if name in (position, ota_cell(position)):
+            return position
+    cells = ", ".join(ota_cell(p) for p in POSITIONS)
+    raise SizingError(f"OTA {name!r}: the OTA cells are {cells} (or their positions {', '.join(POSITIONS)})")
+
+
+def design_sizing(design, name: str, source) -> dict:
+    """The checked sizing of one OTA position from a design JSON's data; every error names the key."""
+    position = position_of(name)
+    ota = design.get("ota") if isinstance(design, dict) else None
+    if not isinstance(ota, dict):
+        raise SizingError(f"{source}: no OTA sizing in this design (ota): run boxbiq ota on it first")
+    made = ota.get(position)
+    if not isinstance(made, dict) or not isinstance(made.get("sizing"), dict):
+        raise SizingError(f"{source}: no OTA sizing for {position} in this design (ota.{position}.sizing); "
+                          f"it needs one for each of {', '.join(POSITIONS)}")
+    where = f"{source}: ota.{position}.sizing"
+    data = check_sizing(dict(made["sizing"]), where)
+    if data["cell"] != ota_cell(position):
+        raise SizingError(f"{where}.cell: {data['cell']!r}, not {ota_cell(position)!r}")
     return data

@@ -442,6 +442,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="device_figures.py", description=__doc__, epilog=EPILOG,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("sizing", nargs="?", type=Path, default=DEFAULT_SIZING)
+    parser.add_argument("--cell", help="the OTA of a design JSON: its cell (lp1m_ota1, lp1m_ota2) or position")
     parser.add_argument("--corner", choices=sorted(MOS_CORNERS), default="tt", help="MOS corner (default tt)")
     parser.add_argument("--temp", type=float, default=27.0, help="temperature, C (default 27)")
     parser.add_argument("--vdd", type=float, default=3.3, help="supply, V (default 3.3); VCM = VDD/2")
@@ -462,7 +463,7 @@ def main(argv: list[str] | None = None) -> int:
             corner = Corner(args.corner, args.temp, args.vdd, args.res, args.cap)
         if not (0 < corner.vdd <= 3.6 and -55 <= corner.temp_c <= 175 and args.timeout > 0):
             raise FigureError(f"VDD {corner.vdd:g} V, {corner.temp_c:g} C or timeout {args.timeout:g} s out of range")
-        sizing = load_sizing(args.sizing)
+        sizing = load_sizing(args.sizing, args.cell)
         mos, passives = devices(sizing, args.variant)
         kit = kit_dir()
         version = ngspice_version()

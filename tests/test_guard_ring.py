@@ -14,11 +14,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RULE = ROOT / "rules" / "guard_ring.py"
-BUILT = {name: ROOT / "build" / "gds" / f"{name}.gds" for name in ("lp1m", "ota_fd")}
+BUILT = {name: ROOT / "build" / "gds" / f"{name}.gds" for name in ("lp1m", "lp1m_ota1", "lp1m_ota2")}
 LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
          "pSD": (14, 0), "NWell": (31, 0)}
 BAND = 1000
 FIGURE = re.compile(r"cell (\S+): largest device-to-ring distance ([\d.]+) um")
+COUNT = re.compile(r"guard_ring: (\S+): (\d+) MOS devices \((\d+) NMOS, (\d+) PMOS\)")
+OCCURRENCES = re.compile(r"cell (\S+): largest device-to-ring distance .*, (\d+) occurrences?\)$", re.M)
 
 
 def run_rule(*paths: Path, env: dict | None = None) -> subprocess.CompletedProcess:
@@ -270,7 +272,7 @@ def test_a_layout_without_devices_fails(tmp_path):
 
 @pytest.fixture(scope="session")
 def built_gds():
-    print("make gds: the layouts of ota_fd and lp1m")
+    print("make gds: the layouts of lp1m_ota1, lp1m_ota2 and lp1m")
     step = subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, capture_output=True, text=True,
                           timeout=1800)
     assert step.returncode == 0, step.stdout + step.stderr
@@ -278,26 +280,60 @@ def built_gds():
 
 
 def test_the_built_cells_pass(built_gds):
-    result = run_rule(built_gds["lp1m"], built_gds["ota_fd"])
+    result = run_rule(built_gds["lp1m"], built_gds["lp1m_ota1"], built_gds["lp1m_ota2"])
     print(result.stdout)
     assert result.returncode == 0, result.stdout
-    assert "guard_ring: lp1m.gds passes" in result.stdout and "guard_ring: ota_fd.gds passes" in result.stdout
+    for name in ("lp1m", "lp1m_ota1", "lp1m_ota2"):
+        assert f"guard_ring: {name}.gds passes" in result.stdout
     assert "guard ring" not in result.stdout
 
+    # lp1m holds every device of its two OTA cells, and each device is checked once
+    counts = {name: [int(n) for n in numbers] for name, *numbers in COUNT.findall(result.stdout)}
+    print(f"MOS devices (all, NMOS, PMOS): {counts}")
+    assert set(counts) == {"lp1m.gds", "lp1m_ota1.gds", "lp1m_ota2.gds"}
+    assert counts["lp1m.gds"][0] > counts["lp1m_ota1.gds"][0] + counts["lp1m_ota2.gds"][0]
 
-def strip_ota_rings(layout: kdb.Layout, top: kdb.Cell) -> int:
-    """Give one ota_fd instance a copy whose rows that draw pSD have no Activ or pSD; return the rows stripped."""
-    ota = next(i for i in top.each_inst() if i.cell.name == "ota_fd")
-    bare = layout.create_cell("ota_fd_bare")
-    bare.copy_tree(ota.cell)
+
+def checked(stdout: str) -> tuple[list[int], dict[str, int]]:
+    """The device counts a run prints for one GDS, and the devices checked in each holding cell."""
+    ((_, *count),) = COUNT.findall(stdout)
+    return [int(n) for n in count], {cell: int(n) for cell, n in OCCURRENCES.findall(stdout)}
+
+
+def test_an_ota_cell_of_another_name_is_checked_all_the_same(built_gds, tmp_path):
+    """The rule keys on the layers alone: OTA1's cell and everything in it renamed, it counts and checks the
+    same devices and still passes."""
+    before = run_rule(built_gds["lp1m"])
+    assert before.returncode == 0, before.stdout
+    layout = kdb.Layout()
+    layout.read(str(built_gds["lp1m"]))
+    ota = layout.cell("lp1m_ota1")
+    renamed = [ota] + [layout.cell(index) for index in ota.called_cells()]
+    for cell in renamed:
+        cell.name = "amp_" + cell.name.replace("lp1m_ota1", "first")
+    print(f"renamed {len(renamed)} cells: {sorted(c.name for c in renamed)[:4]} ...")
+    path = tmp_path / "lp1m.gds"
+    layout.write(str(path))
+    after = run_rule(path)
+    print(after.stdout)
+    assert after.returncode == 0, after.stdout
+    (count, cells), (count_before, cells_before) = checked(after.stdout), checked(before.stdout)
+    assert count == count_before and sum(cells.values()) == count[0] == sum(cells_before.values())
+    assert not [cell for cell in cells if "lp1m_ota1" in cell]
+    moved = {cell: n for cell, n in cells_before.items() if cell.startswith("lp1m_ota1_")}
+    assert moved and {cell.replace("lp1m_ota1", "amp_first"): n for cell, n in moved.items()} == \
+        {cell: n for cell, n in cells.items() if cell.startswith("amp_first_")}
+
+
+def strip_ota_rings(layout: kdb.Layout) -> int:
+    """Clear Activ and pSD from each row of OTA1's cell that draws pSD; return the rows stripped."""
     activ, psd = layout.layer(*LAYER["Activ"]), layout.layer(*LAYER["pSD"])
     stripped = 0
-    for child in [layout.cell(i.cell_index) for i in bare.each_inst()]:
+    for child in [layout.cell(i.cell_index) for i in layout.cell("lp1m_ota1").each_inst()]:
         if not child.shapes(psd).is_empty():
             child.shapes(activ).clear()
             child.shapes(psd).clear()
             stripped += 1
-    ota.cell_index = bare.cell_index()
     return stripped
 
 
@@ -305,7 +341,7 @@ def test_lp1m_with_one_ota_ring_deleted_fails(built_gds, tmp_path):
     layout = kdb.Layout()
     layout.read(str(built_gds["lp1m"]))
     top = layout.top_cell()
-    assert strip_ota_rings(layout, top) == 3
+    assert strip_ota_rings(layout) == 3
 
     # the block's outer ptap ring still holds every device
     outer = [p for p in kdb.Region(top.shapes(layout.layer(*LAYER["Activ"]))).merged().each() if p.holes()]

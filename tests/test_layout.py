@@ -1,10 +1,12 @@
-"""ota_fd layout generator: pins, refusals, the two engines, guard rings.
+"""OTA layout generator (the ota_fd template, drawn as lp1m_ota1 or lp1m_ota2): pins, refusals, the two
+engines, guard rings, one cell a position.
 
 Tests that need the KLayout binary run it; if it is missing they fail.
 """
 
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -16,7 +18,7 @@ import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-NOMINAL = ROOT / "designs" / "lp1m.json"     # its ota.sizing, as boxbiq ota wrote it
+NOMINAL = ROOT / "tests" / "cases" / "design" / "lp1m_two.json"     # OTA2: Cc x0.8, m56 x1.5 of OTA1's
 PDK_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # a second sizing inside the plan's rules, far from the nominal one
@@ -30,10 +32,11 @@ def klayout_binary() -> str:
     return exe
 
 
-def run_templates(sizing: Path, out: Path) -> subprocess.CompletedProcess:
+def run_templates(sizing: Path, out: Path, cell: str | None = None) -> subprocess.CompletedProcess:
     env = dict(os.environ, KLAYOUT_PATH=str(PDK_KLAYOUT))
+    told = ["-rd", f"cell={cell}"] if cell else []
     return subprocess.run([klayout_binary(), "-zz", "-r", str(ROOT / "boxbiq/layout/klayout_templates.py"),
-                           "-rd", f"sizing={sizing}", "-rd", f"out={out}"],
+                           "-rd", f"sizing={sizing}", *told, "-rd", f"out={out}"],
                           capture_output=True, text=True, env=env, cwd=ROOT, timeout=300)
 
 
@@ -43,21 +46,25 @@ def run_layout(sizing: Path, out: Path, *extra: str) -> subprocess.CompletedProc
                           capture_output=True, text=True, env=env, cwd=ROOT, timeout=300)
 
 
-def generate(sizing: Path, folder: Path, engine: str = "laygo2", name: str = "ota_fd.gds") -> Path:
-    templates = folder / "ota_fd_templates.gds"
+def generate(sizing: Path, folder: Path, engine: str = "laygo2", cell: str | None = None, name: str = "") -> Path:
+    """A TOML sizing is drawn as its own cell (ota_fd); a design's OTA as the cell asked for."""
+    cell_name = cell or "ota_fd"
+    templates = folder / f"{cell_name}_templates.gds"
     if not templates.exists():
-        step1 = run_templates(sizing, templates)
+        step1 = run_templates(sizing, templates, cell)
         assert step1.returncode == 0, step1.stdout + step1.stderr
-    out = folder / name
-    step2 = run_layout(sizing, out, "--engine", engine, "--templates", str(templates))
+    out = folder / (name or f"{cell_name}.gds")
+    told = ["--cell", cell] if cell else []
+    step2 = run_layout(sizing, out, "--engine", engine, "--templates", str(templates), *told)
     assert step2.returncode == 0, step2.stdout + step2.stderr
     assert f"wires and vias: {engine}" in step2.stdout
+    print(next(line for line in step2.stdout.splitlines() if "bounding box" in line))
     return out
 
 
-def schematic_ports(sizing: Path, folder: Path) -> list[str]:
+def schematic_ports(sizing: Path, folder: Path, cell: str | None = None) -> list[str]:
     from boxbiq.netlist import load_sizing, render
-    text = render("ota_fd.spice.j2", load_sizing(sizing), str(sizing))
+    text = render("ota_fd.spice.j2", load_sizing(sizing, cell), str(sizing))
     line = next(l for l in text.splitlines() if l.lower().startswith(".subckt"))
     return line.split()[2:]
 
@@ -87,7 +94,13 @@ def labels_on_metal(gds: Path) -> dict[str, list[str]]:
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("nominal")
-    return generate(NOMINAL, folder), folder
+    return generate(NOMINAL, folder, cell="lp1m_ota1"), folder
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("second")
+    return generate(NOMINAL, folder, cell="lp1m_ota2"), folder
 
 
 @pytest.fixture(scope="module")
@@ -102,8 +115,8 @@ def test_nominal_has_every_port_label_on_metal(nominal):
     gds, folder = nominal
     ly = kdb.Layout()
     ly.read(str(gds))
-    assert [c.name for c in ly.top_cells()] == ["ota_fd"]
-    ports = schematic_ports(NOMINAL, folder)
+    assert [c.name for c in ly.top_cells()] == ["lp1m_ota1"]
+    ports = schematic_ports(NOMINAL, folder, "lp1m_ota1")
     assert ports == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SNSP", "SNSN", "VCM", "IBIAS"]
     labels = labels_on_metal(gds)
     assert sorted(labels) == sorted(ports), labels
@@ -133,6 +146,42 @@ def test_sense_ports_are_not_joined_to_outputs(nominal):
     assert len(set(owner.values())) == 4
 
 
+def test_each_position_is_drawn_as_its_own_cell(nominal, second):
+    """OTA2 of the case has Cc at 0.8 of OTA1's side and wider m56: another cell, other templates, other size."""
+    from boxbiq.netlist import load_sizing
+    cells = {}
+    for cell, (gds, folder) in (("lp1m_ota1", nominal), ("lp1m_ota2", second)):
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        assert [c.name for c in ly.top_cells()] == [cell]
+        assert sorted(labels_on_metal(gds)) == sorted(schematic_ports(NOMINAL, folder, cell))
+        meta = json.loads((folder / f"{cell}_templates.json").read_text())
+        assert meta["cell"] == cell and all(name.startswith(f"{cell}_") for name in meta["templates"])
+        side = round(load_sizing(NOMINAL, cell)["cap"]["cc"]["w"] * 1e9)
+        assert [t["w"] for t in meta["specs"] if t["name"] == f"{cell}_cap_cc"] == [side]
+        cells[cell] = ly.top_cell().bbox()
+    print(f"bounding boxes: {cells}")
+    assert cells["lp1m_ota1"] != cells["lp1m_ota2"]
+
+
+def test_a_design_needs_the_cell_and_nothing_is_written(tmp_path):
+    step1 = run_templates(NOMINAL, tmp_path / "ota_templates.gds")
+    assert step1.returncode == 1 and "name the cell (lp1m_ota1, lp1m_ota2)" in step1.stderr, step1.stderr
+    step2 = run_layout(NOMINAL, tmp_path / "ota.gds")
+    assert step2.returncode == 1 and "name the cell (lp1m_ota1, lp1m_ota2)" in step2.stderr, step2.stderr
+    step3 = run_layout(NOMINAL, tmp_path / "ota.gds", "--cell", "ota_fd")
+    assert step3.returncode == 1 and "OTA 'ota_fd'" in step3.stderr, step3.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_templates_of_the_other_position_are_refused(nominal, second, tmp_path):
+    _, folder = second
+    out = tmp_path / "lp1m_ota1.gds"
+    step = run_layout(NOMINAL, out, "--cell", "lp1m_ota1", "--templates", str(folder / "lp1m_ota2_templates.gds"))
+    assert step.returncode != 0 and "another sizing" in step.stderr, step.stderr
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("case", ["missing", "garbled", "nokit"])
 def test_bad_sizing_fails_clearly_and_writes_nothing(tmp_path, case):
     sizing = tmp_path / "ota_fd.toml"
@@ -154,7 +203,7 @@ def test_templates_of_another_sizing_are_refused(nominal, other, tmp_path):
     _, folder_nominal = nominal
     _, _, sizing_other = other
     out = tmp_path / "ota_fd.gds"
-    step = run_layout(sizing_other, out, "--templates", str(folder_nominal / "ota_fd_templates.gds"))
+    step = run_layout(sizing_other, out, "--templates", str(folder_nominal / "lp1m_ota1_templates.gds"))
     assert step.returncode != 0 and "another sizing" in step.stderr, step.stderr
     assert not out.exists()
 
@@ -166,24 +215,30 @@ def _flat(gds: Path):
     layers = {}
     for li in ly.layer_indexes():
         info = ly.get_info(li)
-        layers[(info.layer, info.datatype)] = kdb.Region(top.begin_shapes_rec(li))
+        # merged into a region of its own: one read straight from the layout is a view of it, which is empty
+        # once the layout is gone, and two empty views would compare equal
+        layers[(info.layer, info.datatype)] = kdb.Region(top.begin_shapes_rec(li)).merged()
     texts = sorted((s.text.string, s.text.trans.disp.x, s.text.trans.disp.y, k)
                    for k, li in ((ly.get_info(li).layer, li) for li in ly.layer_indexes())
                    for s in top.shapes(li).each() if s.is_text())
     return layers, texts
 
 
-@pytest.mark.parametrize("which", ["nominal", "other"])
-def test_laygo2_and_klayout_engines_draw_the_same_gds(which, nominal, other):
-    gds, folder = (nominal if which == "nominal" else other[:2])
-    sizing = NOMINAL if which == "nominal" else other[2]
-    gds_kl = generate(sizing, folder, engine="klayout", name="ota_fd_klayout.gds")
+@pytest.mark.parametrize("which", ["nominal", "second", "other"])
+def test_laygo2_and_klayout_engines_draw_the_same_gds(which, nominal, second, other):
+    gds, folder = {"nominal": nominal, "second": second, "other": other[:2]}[which]
+    sizing = other[2] if which == "other" else NOMINAL
+    cell = {"nominal": "lp1m_ota1", "second": "lp1m_ota2", "other": None}[which]
+    gds_kl = generate(sizing, folder, engine="klayout", cell=cell, name="klayout.gds")
     a_layers, a_texts = _flat(gds)
     b_layers, b_texts = _flat(gds_kl)
     assert set(a_layers) == set(b_layers)
+    drawn = sorted(key for key, region in a_layers.items() if not region.is_empty())
+    print(f"{len(drawn)} layers drawn, compared by XOR: {drawn}")
+    assert {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0)} <= set(drawn)
     for key in a_layers:
         assert (a_layers[key] ^ b_layers[key]).is_empty(), f"layer {key} differs"
-    assert a_texts == b_texts
+    assert a_texts == b_texts and a_texts
 
 
 def _rings(gds: Path):
@@ -207,9 +262,9 @@ def _rings(gds: Path):
     return out
 
 
-@pytest.mark.parametrize("which", ["nominal", "other"])
-def test_every_transistor_in_a_closed_ring_within_10um(which, nominal, other):
-    gds = nominal[0] if which == "nominal" else other[0]
+@pytest.mark.parametrize("which", ["nominal", "second", "other"])
+def test_every_transistor_in_a_closed_ring_within_10um(which, nominal, second, other):
+    gds = {"nominal": nominal, "second": second, "other": other}[which][0]
     for kind, (taps, devices, m1) in _rings(gds).items():
         assert not devices.is_empty()
         rings = [p for p in taps.each() if p.holes() > 0]
@@ -234,7 +289,7 @@ def _centroids(sizing_text: str | None):
     from boxbiq.netlist import load_sizing
     import tempfile
     if sizing_text is None:
-        sizing = load_sizing(NOMINAL)
+        sizing = load_sizing(NOMINAL, "lp1m_ota1")
     else:
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "s.toml"

@@ -1,4 +1,5 @@
-"""The ota_fd schematic renders the sizes it is given, and refuses a sizing it can't trust."""
+"""The ota_fd template renders each OTA cell from its own sizing, lp1m places both, and a sizing it can't trust
+is refused."""
 
 import json
 import re
@@ -12,7 +13,7 @@ from boxbiq.netlist import SizingError, load_sizing, render
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
-DESIGN = ROOT / "designs" / "lp1m.json"      # its ota.sizing, as boxbiq ota wrote it
+DESIGN = ROOT / "tests" / "cases" / "design" / "lp1m_two.json"     # two OTA sizings that differ
 HAND = ROOT / "tests" / "cases" / "sizing" / "hand_sizing.toml"
 
 # Each device of the template and the sizing group it takes its size from.
@@ -34,8 +35,9 @@ def devices(text):
     return found
 
 
-def test_renders_every_size_given():
-    sizing = load_sizing(DESIGN)
+@pytest.mark.parametrize("cell", ["lp1m_ota1", "lp1m_ota2"])
+def test_renders_every_size_given(cell):
+    sizing = load_sizing(DESIGN, cell)
     got = devices(render("ota_fd.spice.j2", sizing, str(DESIGN)))
     assert set(got) == set(GROUP)
     for name, group in GROUP.items():
@@ -51,9 +53,11 @@ def test_renders_every_size_given():
             assert params[key] == pytest.approx(size[key], rel=1e-6), (name, key)
 
 
-def test_ports_in_order_and_sense_pins_apart():
-    text = render("ota_fd.spice.j2", load_sizing(DESIGN), str(DESIGN))
-    assert re.search(r"(?m)^\.subckt ota_fd VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IBIAS$", text)
+@pytest.mark.parametrize("cell", ["lp1m_ota1", "lp1m_ota2"])
+def test_ports_in_order_and_sense_pins_apart(cell):
+    text = render("ota_fd.spice.j2", load_sizing(DESIGN, cell), str(DESIGN))
+    assert re.search(rf"(?m)^\.subckt {cell} VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IBIAS$", text)
+    assert re.search(rf"(?m)^\.ends {cell}$", text)
     # The CMFB senses through its own pins, so that a bench can break the common-mode loop there.
     assert not re.search(r"(?m)^XRS\d (OUTP|OUTN) ", text)
 
@@ -99,9 +103,10 @@ def test_command_fails_and_writes_nothing(case, tmp_path):
     assert not out.exists() and not list(tmp_path.iterdir())
 
 
-def test_input_pair_is_large_enough():
+@pytest.mark.parametrize("cell", ["lp1m_ota1", "lp1m_ota2"])
+def test_input_pair_is_large_enough(cell):
     """Design review R9: each PMOS of the input pair at least 36 um2, for its 1/f noise from 10 kHz."""
-    pair = load_sizing(DESIGN)["mos"]["m12"]
+    pair = load_sizing(DESIGN, cell)["mos"]["m12"]
     assert pair["kind"] == "pmos"
     assert pair["w"] * pair["l"] >= 36e-12
 
@@ -112,17 +117,112 @@ def test_input_pair_is_large_enough():
 ])
 def test_design_json_without_a_sizing_is_refused(case, says):
     with pytest.raises(SizingError, match=says):
-        load_sizing(case)
+        load_sizing(case, "lp1m_ota1")
 
 
-def test_design_json_sizing_is_checked_like_a_file(tmp_path):
-    import json
+@pytest.mark.parametrize("position", ["ota1", "ota2"])
+def test_design_json_sizing_is_checked_like_a_file(position, tmp_path):
     design = json.loads(DESIGN.read_text())
-    design["ota"]["sizing"]["mos"]["m12"]["l"] = 0.449e-6
+    design["ota"][position]["sizing"]["mos"]["m12"]["l"] = 0.449e-6
     bad = tmp_path / "bad.json"
     bad.write_text(json.dumps(design))
-    with pytest.raises(SizingError, match=r"ota\.sizing: mos\.m12\.l"):
-        load_sizing(bad)
+    other = {"ota1": "ota2", "ota2": "ota1"}[position]
+    with pytest.raises(SizingError, match=rf"ota\.{position}\.sizing: mos\.m12\.l"):
+        load_sizing(bad, position)
+    assert load_sizing(bad, other)["mos"]["m12"]["l"] == 0.5e-6
+
+
+# ---------------------------------------------------------------- one cell a position
+
+def test_each_cell_renders_its_own_positions_sizing():
+    """The case's OTA2 has Cc at 0.8 of OTA1's side and m56 1.5 times wider; every other size is the same."""
+    design = json.loads(DESIGN.read_text())
+    got = {cell: devices(netlist_of(cell)) for cell in ("lp1m_ota1", "lp1m_ota2")}
+    for cell, found in got.items():
+        sizing = design["ota"][cell[-4:]]["sizing"]
+        assert found["CC1"][1]["w"] == pytest.approx(sizing["cap"]["cc"]["w"], rel=1e-6)
+        assert found["M5"][1]["w"] == pytest.approx(sizing["mos"]["m56"]["w"], rel=1e-6)
+    one, two = got["lp1m_ota1"], got["lp1m_ota2"]
+    changed = sorted(name for name in one if one[name] != two[name])
+    print(f"devices that differ between the two cells: {changed}")
+    assert changed == ["CC1", "CC2", "M5", "M6"]
+    assert two["CC1"][1]["w"] == pytest.approx(0.8 * one["CC1"][1]["w"], rel=1e-3)
+    assert two["M5"][1]["w"] == pytest.approx(1.5 * one["M5"][1]["w"], rel=1e-3)
+
+
+@pytest.mark.parametrize("name, cell", [("lp1m_ota1", "lp1m_ota1"), ("ota1", "lp1m_ota1"),
+                                        ("lp1m_ota2", "lp1m_ota2"), ("ota2", "lp1m_ota2")])
+def test_a_cell_or_its_position_names_the_sizing(name, cell):
+    assert load_sizing(DESIGN, name)["cell"] == cell
+
+
+@pytest.mark.parametrize("name, says", [
+    (None, "name the cell (lp1m_ota1, lp1m_ota2)"),
+    ("ota_fd", "OTA 'ota_fd': the OTA cells are lp1m_ota1, lp1m_ota2"),
+    ("ota3", "OTA 'ota3'"),
+    ("lp1m", "OTA 'lp1m'"),
+])
+def test_a_design_json_needs_an_ota_cell(name, says):
+    with pytest.raises(SizingError, match=re.escape(says)):
+        load_sizing(DESIGN, name)
+
+
+@pytest.mark.parametrize("position", ["ota1", "ota2"])
+def test_a_missing_position_is_refused(position, tmp_path):
+    design = json.loads(DESIGN.read_text())
+    del design["ota"][position]
+    path = tmp_path / "one.json"
+    path.write_text(json.dumps(design))
+    says = rf"no OTA sizing for {position} in this design \(ota\.{position}\.sizing\)"
+    with pytest.raises(SizingError, match=says):
+        load_sizing(path, f"lp1m_{position}")
+
+
+@pytest.mark.parametrize("position, written", [("ota1", "lp1m_ota2"), ("ota2", "lp1m_ota1"), ("ota1", "ota_fd"),
+                                               ("ota2", None)])
+def test_a_sizing_of_another_cell_is_refused(position, written, tmp_path):
+    design = json.loads(DESIGN.read_text())
+    sizing = design["ota"][position]["sizing"]
+    if written is None:
+        del sizing["cell"]
+    else:
+        sizing["cell"] = written
+    path = tmp_path / "swapped.json"
+    path.write_text(json.dumps(design))
+    says = rf"ota\.{position}\.sizing\.cell: '{written or 'ota_fd'}', not 'lp1m_{position}'"
+    with pytest.raises(SizingError, match=says):
+        load_sizing(path, position)
+
+
+def test_the_old_single_sizing_is_refused(tmp_path):
+    design = json.loads(DESIGN.read_text())
+    design["ota"] = design["ota"]["ota1"]
+    path = tmp_path / "old.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(SizingError, match=r"no OTA sizing for ota1 in this design"):
+        load_sizing(path, "ota1")
+
+
+def test_a_toml_sizing_keeps_its_own_cell():
+    assert load_sizing(HAND)["cell"] == load_sizing(HAND, "ota_fd")["cell"] == "ota_fd"
+    with pytest.raises(SizingError, match="cell 'ota_fd', not the 'lp1m_ota1' asked for"):
+        load_sizing(HAND, "lp1m_ota1")
+
+
+def test_command_needs_the_cell_of_a_design(tmp_path):
+    out = tmp_path / "ota.spice"
+    done = subprocess.run([sys.executable, "-m", "boxbiq.netlist", str(DESIGN), str(out)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1 and "name the cell" in done.stderr and not out.exists(), done.stderr
+    done = subprocess.run([sys.executable, "-m", "boxbiq.netlist", str(DESIGN), str(out), "--cell", "lp1m_ota2"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == netlist_of("lp1m_ota2")
+
+
+def netlist_of(cell, path=DESIGN):
+    from boxbiq.netlist import netlist
+    return netlist(cell, path)
 
 
 # lp1m: each instance prefix of the template and the block entry it is drawn from
@@ -197,12 +297,12 @@ def test_lp1m_ports_devices_and_no_multiplier():
     assert re.search(r"(?m)^\.subckt lp1m VDD VSS INP INN OUTP OUTN IBIAS$", text)
     lines = lp1m_lines(text)
     models = {model for _, _, model, _ in lines}
-    assert models <= KIT_DEVICES | {"ota_fd"}, models - KIT_DEVICES
+    assert models <= KIT_DEVICES | {"lp1m_ota1", "lp1m_ota2"}, models - KIT_DEVICES
     assert not [name for name, _, _, params in lines if "m" in params]
     assert not re.search(r"(?im)^[RCLEFGHVIB]", re.search(r"(?ms)^\.subckt lp1m.*?^\.ends", text).group(0))
-    otas = [nodes for name, nodes, model, _ in lines if model == "ota_fd"]
-    assert otas == [["VDD", "VSS", "a1p", "a1n", "o1p", "o1n", "o1p", "o1n", "vcm", "ib1"],
-                    ["VDD", "VSS", "a2p", "a2n", "OUTP", "OUTN", "OUTP", "OUTN", "vcm", "ib2"]]
+    otas = [(name, model, nodes) for name, nodes, model, _ in lines if model not in KIT_DEVICES]
+    assert otas == [("OTA1", "lp1m_ota1", ["VDD", "VSS", "a1p", "a1n", "o1p", "o1n", "o1p", "o1n", "vcm", "ib1"]),
+                    ("OTA2", "lp1m_ota2", ["VDD", "VSS", "a2p", "a2n", "OUTP", "OUTN", "OUTP", "OUTN", "vcm", "ib2"])]
 
 
 def test_lp1m_counts_follow_the_design(tmp_path):
@@ -243,21 +343,23 @@ def test_lp1m_garbled_block_names_the_key(tmp_path):
 
 def test_lp1m_operating_point(tmp_path):
     """One .op at tt, 27 C: inputs at VDD/2, 10 uA into IBIAS from VDD, 1 pF on each output and 20k across.
-    The outputs sit at ota_fd's own output common mode, near VDD/2, and VDD draws about 0.7 mA."""
+    The outputs sit at the OTAs' own output common mode, near VDD/2, and VDD draws about 0.7 mA."""
     import os
 
     from boxbiq.netlist import netlist, write_atomic
     from boxbiq.ota import gmid
 
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    write_atomic(tmp_path / "ota_fd.spice", netlist("ota_fd", DESIGN))
+    for cell in ("lp1m_ota1", "lp1m_ota2"):
+        write_atomic(tmp_path / f"{cell}.spice", netlist(cell, DESIGN))
     write_atomic(tmp_path / "lp1m.spice", netlist("lp1m", DESIGN))
     models = kit / "models"
     deck = "\n".join([
         "lp1m operating point at tt",
         f".lib {models / 'cornerMOShv.lib'} mos_tt", f".lib {models / 'cornerRES.lib'} res_typ",
         f".lib {models / 'cornerCAP.lib'} cap_typ",
-        f".include {tmp_path / 'ota_fd.spice'}", f".include {tmp_path / 'lp1m.spice'}", ".temp 27",
+        f".include {tmp_path / 'lp1m_ota1.spice'}", f".include {tmp_path / 'lp1m_ota2.spice'}",
+        f".include {tmp_path / 'lp1m.spice'}", ".temp 27",
         "Vdd vdd 0 3.3", "Vinp inp 0 1.65", "Vinn inn 0 1.65", "Iib vdd ib 10u",
         "Xdut vdd 0 inp inn outp outn ib lp1m", "Clp outp 0 1p", "Cln outn 0 1p", "Rl outp outn 20k",
         ".control", "set num_threads=1", "set rndseed=1", "op",

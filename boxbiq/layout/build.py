@@ -1,7 +1,8 @@
-"""python -m boxbiq.layout SIZING OUT.gds [--engine laygo2|klayout] [--templates T.gds]
+"""python -m boxbiq.layout SIZING OUT.gds [--cell CELL] [--engine laygo2|klayout] [--templates T.gds]
 
 Places and routes the templates that the KLayout step drew (see klayout_templates.py) and writes the
-cell's GDS. The templates' JSON must come from the same sizing; nothing is written on an error.
+OTA cell's GDS. A design JSON needs the cell (lp1m_ota1, lp1m_ota2); a TOML sizing names its own. The
+templates' JSON must come from the same sizing; nothing is written on an error.
 """
 
 from __future__ import annotations
@@ -19,7 +20,7 @@ from boxbiq.layout import plan
 from boxbiq.netlist import SizingError, load_sizing
 
 KLAYOUT_STEP = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r boxbiq/layout/klayout_templates.py "
-                "-rd sizing={sizing} -rd out={templates}")
+                "-rd sizing={sizing} -rd cell={cell} -rd out={templates}")
 
 
 def templates_path(out: Path, cell: str) -> Path:
@@ -28,7 +29,7 @@ def templates_path(out: Path, cell: str) -> Path:
 
 def load_templates(gds: Path, sizing_path: str, sizing: dict) -> dict:
     meta_path = gds.with_suffix(".json")
-    again = KLAYOUT_STEP.format(sizing=sizing_path, templates=gds)
+    again = KLAYOUT_STEP.format(sizing=sizing_path, cell=sizing["cell"], templates=gds)
     if not gds.is_file() or not meta_path.is_file():
         raise SizingError(f"{gds} or {meta_path} is missing; draw the templates first:\n  {again}")
     meta = json.loads(meta_path.read_text())
@@ -37,8 +38,8 @@ def load_templates(gds: Path, sizing_path: str, sizing: dict) -> dict:
     return meta
 
 
-def build(sizing_path: str, out: Path, engine: str, templates: Path | None = None) -> dict:
-    sizing = load_sizing(sizing_path)
+def build(sizing_path: str, out: Path, engine: str, templates: Path | None = None, cell: str | None = None) -> dict:
+    sizing = load_sizing(sizing_path, cell)
     tgds = templates or templates_path(out, sizing["cell"])
     meta = load_templates(tgds, sizing_path, sizing)
     tinfo = meta["templates"]
@@ -72,11 +73,12 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m boxbiq.layout", description=__doc__.splitlines()[0])
     ap.add_argument("sizing")
     ap.add_argument("out", type=Path)
+    ap.add_argument("--cell", help="the OTA cell of a design JSON (lp1m_ota1, lp1m_ota2) or its position")
     ap.add_argument("--engine", choices=("laygo2", "klayout"), default="laygo2")
     ap.add_argument("--templates", type=Path, help="templates GDS from the KLayout step (default: beside OUT)")
     args = ap.parse_args(argv)
     try:
-        result = build(args.sizing, args.out, args.engine, args.templates)
+        result = build(args.sizing, args.out, args.engine, args.templates, args.cell)
     except (SizingError, plan.PlanError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

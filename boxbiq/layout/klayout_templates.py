@@ -1,7 +1,8 @@
-# ota_fd templates, drawn inside the KLayout binary (the kit's PCells only load there).
+# OTA templates, drawn inside the KLayout binary (the kit's PCells only load there).
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r boxbiq/layout/klayout_templates.py \
-#       -rd sizing=build/lp1m.json -rd out=build/gds/ota_fd_templates.gds
-# Writes the GDS and, beside it, a JSON with each template's bbox and pin shapes (nm).
+#       -rd sizing=build/lp1m.json -rd cell=lp1m_ota1 -rd out=build/gds/lp1m_ota1_templates.gds
+# Writes the GDS and, beside it, a JSON with each template's bbox and pin shapes (nm). A TOML sizing names
+# its own cell, so it needs no cell.
 import json
 import os
 import sys
@@ -224,9 +225,9 @@ def write_atomic(path, data: bytes):
     os.replace(name, path)
 
 
-def main(sizing_path, out_path):
+def main(sizing_path, out_path, cell=None):
     try:
-        sizing = load_sizing(sizing_path)
+        sizing = load_sizing(sizing_path, cell)
         specs = plan.templates(sizing)
     except (SizingError, plan.PlanError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -252,10 +253,10 @@ if __name__ == "__main__" or "sizing" in globals():
     _sizing = globals().get("sizing")
     _out = globals().get("out")
     if not _sizing or not _out:
-        print("usage: klayout -zz -r boxbiq/layout/klayout_templates.py -rd sizing=SIZING.toml -rd out=OUT.gds",
-              file=sys.stderr)
+        print("usage: klayout -zz -r boxbiq/layout/klayout_templates.py -rd sizing=SIZING -rd out=OUT.gds "
+              "[-rd cell=CELL]", file=sys.stderr)
         rc = 1
     else:
-        rc = main(_sizing, _out)
+        rc = main(_sizing, _out, globals().get("cell") or None)
     if rc:
         sys.exit(rc)

@@ -1,7 +1,8 @@
-"""python -m boxbiq.layout.lp1m DESIGN.json OUT.gds [--engine laygo2|klayout] [--templates T.gds] [--ota O.gds]
+"""python -m boxbiq.layout.lp1m DESIGN.json OUT.gds [--engine laygo2|klayout] [--templates T.gds] [--otas FOLDER]
 
-Places and routes lp1m from the templates that boxbiq/layout/lp1m_templates.py drew and the ota_fd cell,
-and writes its GDS. The templates' JSON must come from the same block section; nothing is written on an error.
+Places and routes lp1m from the templates that boxbiq/layout/lp1m_templates.py drew and its two OTA cells,
+each read from CELL.gds in FOLDER (OUT's folder by default), and writes its GDS. The templates' JSON must come
+from the same block section; nothing is written on an error.
 """
 
 from __future__ import annotations
@@ -20,7 +21,7 @@ from boxbiq.netlist import SizingError
 
 KLAYOUT_STEP = ("KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r boxbiq/layout/lp1m_templates.py "
                 "-rd sizing={sizing} -rd out={templates}")
-OTA_STEP = "make build/gds/ota_fd.gds"
+OTA_STEP = "make build/gds/{cell}.gds"
 
 
 def load_templates(gds: Path, design: dict) -> dict:
@@ -37,15 +38,15 @@ def load_templates(gds: Path, design: dict) -> dict:
     return meta
 
 
-def ota_template(gds: Path) -> tuple[kdb.Layout, dict]:
-    """The ota_fd cell and its ports: the labels on Metal3 (text 30/25 over pin 30/2)."""
+def ota_template(gds: Path, name: str) -> tuple[kdb.Layout, dict]:
+    """One OTA cell and its ports: the labels on Metal3 (text 30/25 over pin 30/2)."""
     if not gds.is_file():
-        raise SizingError(f"{gds} is missing; build the OTA first:\n  {OTA_STEP}")
+        raise SizingError(f"{gds} is missing; build the OTA first:\n  {OTA_STEP.format(cell=name)}")
     layout = kdb.Layout()
     layout.read(str(gds))
-    cell = layout.cell(lp1m_plan.OTA)
+    cell = layout.cell(name)
     if cell is None:
-        raise SizingError(f"{gds}: no cell {lp1m_plan.OTA}")
+        raise SizingError(f"{gds}: no cell {name}")
     text_li = layout.find_layer(*plan.PIN_TEXT["Metal3"])
     pin_li = layout.find_layer(*plan.PIN_SHAPE["Metal3"])
     pins = []
@@ -66,22 +67,25 @@ def ota_template(gds: Path) -> tuple[kdb.Layout, dict]:
     return layout, dict(type="ota", bbox=[box.left, box.bottom, box.right, box.top], pins=pins)
 
 
-def build(design_path: str, out: Path, engine: str, templates: Path | None = None, ota: Path | None = None) -> dict:
+def build(design_path: str, out: Path, engine: str, templates: Path | None = None, otas: Path | None = None) -> dict:
     design = lp1m_plan.load_design(design_path)
     tgds = templates or out.parent / "lp1m_templates.gds"
     meta = load_templates(tgds, design)
-    ota_layout, ota_info = ota_template(ota or out.parent / "ota_fd.gds")
-    tinfo = dict(meta["templates"], **{lp1m_plan.OTA: ota_info})
+    ota_paths = {cell: (otas or out.parent) / f"{cell}.gds" for cell in lp1m_plan.OTA_CELLS}
+    ota_layouts, tinfo = {}, dict(meta["templates"])
+    for cell, path in ota_paths.items():
+        ota_layouts[cell], tinfo[cell] = ota_template(path, cell)
     placement = lp1m_plan.place(design, tinfo)
 
     from boxbiq.layout import engines
     layout = kdb.Layout()
     layout.read(str(tgds))
-    if layout.dbu != 0.001 or ota_layout.dbu != 0.001:
-        raise plan.PlanError(f"{tgds} or the ota_fd GDS: database unit is not 0.001 um")
-    # copy_tree renames the OTA's subcells where they clash with the templates' (kit PCells, vias)
-    ota_cell = layout.create_cell(lp1m_plan.OTA)
-    ota_cell.copy_tree(ota_layout.cell(lp1m_plan.OTA))
+    for cell, ota_layout in ota_layouts.items():
+        if layout.dbu != 0.001 or ota_layout.dbu != 0.001:
+            raise plan.PlanError(f"{tgds} or {ota_paths[cell]}: database unit is not 0.001 um")
+    # copy_tree renames an OTA's subcells where they clash with cells already here (the kit's PCells)
+    for cell, ota_layout in ota_layouts.items():
+        layout.create_cell(cell).copy_tree(ota_layout.cell(cell))
     top = layout.create_cell(lp1m_plan.CELL)
     notes = []
     if engine == "laygo2":
@@ -108,7 +112,7 @@ def build(design_path: str, out: Path, engine: str, templates: Path | None = Non
     out.with_suffix(".placement.json").write_text(json.dumps(placement, indent=1))
     box = top.bbox()
     return dict(placement=placement, parts=parts, bbox=[box.left, box.bottom, box.right, box.top],
-                ota=ota or out.parent / "ota_fd.gds", engine=engine, notes=notes)
+                otas=ota_paths, engine=engine, notes=notes)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -117,10 +121,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("out", type=Path)
     ap.add_argument("--engine", choices=("laygo2", "klayout"), default="laygo2")
     ap.add_argument("--templates", type=Path, help="templates GDS from the KLayout step (default: beside OUT)")
-    ap.add_argument("--ota", type=Path, help="ota_fd GDS (default: beside OUT)")
+    ap.add_argument("--otas", type=Path, help="folder of the OTA cells' GDS (default: OUT's folder)")
     args = ap.parse_args(argv)
     try:
-        result = build(args.design, args.out, args.engine, args.templates, args.ota)
+        result = build(args.design, args.out, args.engine, args.templates, args.otas)
     except (SizingError, plan.PlanError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -130,8 +134,8 @@ def main(argv: list[str] | None = None) -> int:
     p = result["placement"]
     cell = p["cell"]
     for name in sorted({i["template"] for i in p["instances"]}):
-        if name == lp1m_plan.OTA:
-            print(f"{cell}/{name}: copied from {result['ota']} (drawn by its own step, python -m boxbiq.layout)")
+        if name in result["otas"]:
+            print(f"{cell}/{name}: copied from {result['otas'][name]} (drawn by its own step, python -m boxbiq.layout)")
         else:
             print(f"{cell}/{name}: template drawn by klayout (SG13_dev PCells and own shapes)")
     for part in result["parts"]:

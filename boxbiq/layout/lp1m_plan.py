@@ -16,12 +16,13 @@ from pathlib import Path
 
 from boxbiq.layout import plan
 from boxbiq.layout.plan import PlanError, TRACK_P, TRACK_W, nm
-from boxbiq.sizing import CMIM_MIN, L_MIN_HV, RPPD_W_MIN, W_FINGER_MIN, SizingError, checked_number, check_sizing
+from boxbiq.sizing import (BLOCK_CELL, CMIM_MIN, L_MIN_HV, POSITIONS, RPPD_W_MIN, W_FINGER_MIN, SizingError,
+                           checked_number, design_sizing, ota_cell)
 
 TEMPLATE_J2 = Path(__file__).resolve().parent.parent / "netlist" / "templates" / "lp1m.spice.j2"
-CELL = "lp1m"
-PREFIX = "lp1m_"
-OTA = "ota_fd"
+CELL = BLOCK_CELL
+PREFIX = f"{CELL}_"
+OTA_CELLS = tuple(ota_cell(position) for position in POSITIONS)     # XOTA1, XOTA2 in the template
 
 RING_W = 1000          # outer ptap ring band
 RING_GAP = 3000        # ring to the contents
@@ -41,7 +42,7 @@ PIN_OUT = 130
 _STRING = re.compile(r'string\("(\w+)",\s*"(\w+)",\s*"(\w+)",\s*(res\.(\w+)|vcm)\)')
 _BANK = re.compile(r'bank\("(\w+)",\s*"(\w+)",\s*"(\w+)",\s*cap\.(\w+)\.units\)')
 _MOS = re.compile(r'mos\("(\w+)",\s*"(\w+)",\s*"(\w+)",\s*"(\w+)",\s*"(\w+)",\s*bias\.(\w+)\)')
-_OTA = re.compile(r'^X(\w+)\s+(.+?)\s+' + OTA + r'\s*$', re.M)
+_OTA = re.compile(r'^X(\w+)\s+(.+?)\s+(' + "|".join(OTA_CELLS) + r')\s*$', re.M)
 _PORTS = re.compile(r'^\.subckt\s+\{\{\s*cell\s*\}\}\s+(.+)$', re.M)
 
 
@@ -63,7 +64,7 @@ def _table(where: str, data, keys) -> dict:
 
 
 def load_design(path) -> dict:
-    """The design JSON's OTA sizing and block section, checked; every error names the key."""
+    """The design JSON's OTA sizings and block section, checked; every error names the key."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -77,13 +78,10 @@ def load_design(path) -> dict:
         raise SizingError(f"{path}: not JSON: {error}") from None
     if not isinstance(design, dict):
         raise SizingError(f"{path}: not a design (a JSON object)")
-    ota = design.get("ota")
-    if not isinstance(ota, dict) or not isinstance(ota.get("sizing"), dict):
-        raise SizingError(f"{path}: no OTA sizing in this design (ota.sizing): run boxbiq ota on it first")
-    sizing = check_sizing(dict(ota["sizing"]), Path(f"{path}: ota.sizing"))
+    sizings = {cell: design_sizing(design, cell, path) for cell in OTA_CELLS}
     if "block" not in design:
         raise SizingError(f"{path}: no block section in this design (block): size the block first")
-    return dict(path=str(path), sizing=sizing, block=check_block(design["block"], f"{path}: block"))
+    return dict(path=str(path), sizings=sizings, block=check_block(design["block"], f"{path}: block"))
 
 
 def check_block(block, where: str) -> dict:
@@ -137,24 +135,25 @@ def circuit(template: Path = TEMPLATE_J2) -> dict:
     """Ports, OTAs, strings, banks and MOS of lp1m, read from its schematic's template."""
     text = template.read_text()
     ports = _PORTS.search(text)
-    otas = [dict(name=m[0], nets=m[1].split()) for m in _OTA.findall(text)]
+    otas = [dict(name=m[0], nets=m[1].split(), cell=m[2]) for m in _OTA.findall(text)]
     strings = [dict(name=m[0], start=m[1], end=m[2], key=m[4] or "vcm") for m in _STRING.findall(text)]
     banks = [dict(name=m[0], plus=m[1], minus=m[2], key=m[3]) for m in _BANK.findall(text)]
     mos = [dict(name=m[0], d=m[1], g=m[2], s=m[3], b=m[4], key=m[5]) for m in _MOS.findall(text)]
     if not ports or len(otas) != 2 or len(strings) != 10 or len(banks) != 4 or len(mos) != 5:
         raise PlanError(f"{template}: found {len(otas)} OTAs, {len(strings)} strings, {len(banks)} banks and "
                         f"{len(mos)} MOS, expected 2, 10, 4 and 5")
+    if tuple(ota["cell"] for ota in otas) != OTA_CELLS:
+        raise PlanError(f"{template}: the OTAs are {', '.join(ota['cell'] for ota in otas)}, "
+                        f"expected {', '.join(OTA_CELLS)} in that order")
     for ota in otas:
         if len(ota["nets"]) != len(plan.PORTS):
-            raise PlanError(f"{template}: X{ota['name']} has {len(ota['nets'])} nets, {OTA} has {len(plan.PORTS)} ports")
+            raise PlanError(f"{template}: X{ota['name']} has {len(ota['nets'])} nets, {ota['cell']} has "
+                            f"{len(plan.PORTS)} ports")
     return dict(ports=ports[1].split(), otas=otas, strings=strings, banks=banks, mos=mos)
 
 
 def bias_rows(design: dict, ckt: dict) -> list[dict]:
-    specs = plan.rows({"mos": design["block"]["bias"]}, {"mos": ckt["mos"]}, partner={})
-    for spec in specs:
-        spec["name"] = PREFIX + spec["name"]
-    return specs
+    return plan.rows({"mos": design["block"]["bias"]}, {"mos": ckt["mos"]}, partner={}, prefix=PREFIX)
 
 
 def templates(design: dict, ckt: dict | None = None) -> list[dict]:
@@ -386,13 +385,14 @@ def row_block(tinfo: dict, spec: dict) -> Block:
 
 
 def ota_block(tinfo: dict, ota: dict) -> Block:
-    """An ota_fd instance; its ports leave upwards from their labels on the Metal3 trunks."""
-    w, h = _size(tinfo, OTA)
-    origin = _origin(tinfo, OTA, 0, 0)
+    """An instance of the OTA's own cell; its ports leave upwards from their labels on the Metal3 trunks."""
+    cell = ota["cell"]
+    w, h = _size(tinfo, cell)
+    origin = _origin(tinfo, cell, 0, 0)
     block = Block(ota["name"], w + 10, h + 10)
     nets = dict(zip(plan.PORTS, ota["nets"]))
-    block.instances.append(_instance(tinfo, OTA, f"I_{ota['name']}", origin, nets=nets, device=ota["name"]))
-    for pin in tinfo[OTA]["pins"]:
+    block.instances.append(_instance(tinfo, cell, f"I_{ota['name']}", origin, nets=nets, device=ota["name"]))
+    for pin in tinfo[cell]["pins"]:
         bx0, by0, bx1, by1 = pin["box"]
         block.terminals.append(dict(net=nets[pin["net"]], x=origin[0] + (bx0 + bx1) // 2,
                                     y=origin[1] + by1 - plan.WIRE_EXT, layer="Metal3"))

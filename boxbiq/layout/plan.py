@@ -1,4 +1,4 @@
-"""ota_fd layout plan: templates from the sizing, and an engine-independent placement.
+"""OTA layout plan (the ota_fd template): templates from the sizing, and an engine-independent placement.
 
 Standard library only: the KLayout binary (its own Python, no laygo2, no Jinja2) imports this to know
 which templates to draw, and the project's Python imports it to place and route them.
@@ -100,8 +100,9 @@ def unit_pattern(counts: dict[str, int], flip: bool = False) -> list[str]:
     return left + centre + left[::-1]
 
 
-def rows(sizing: dict, ckt: dict, partner: dict[str, str] | None = None) -> list[dict]:
-    """Group the MOS into rows of equal kind, source net, finger width and length, then split long rows."""
+def rows(sizing: dict, ckt: dict, partner: dict[str, str] | None = None, prefix: str = "") -> list[dict]:
+    """Group the MOS into rows of equal kind, source net, finger width and length, then split long rows.
+    Each row's template name starts with prefix."""
     groups: dict[tuple, list[dict]] = {}
     for dev in ckt["mos"]:
         size = sizing["mos"][dev["key"]]
@@ -167,7 +168,7 @@ def rows(sizing: dict, ckt: dict, partner: dict[str, str] | None = None) -> list
             bottom = list(drain_nets) + ([] if source == RAIL[kind] else [source])
             if source != RAIL[kind]:
                 gate_nets.append(source)
-            name = f"row_{kind[0]}{len(out)}_" + "_".join(sorted({u.lower() for u in units}))
+            name = f"{prefix}row_{kind[0]}{len(out)}_" + "_".join(sorted({u.lower() for u in units}))
             out.append(dict(type="row", name=name, kind=kind, wf=wf, l=l, source=source, rail=RAIL[kind],
                             units=units, gate={u: byname[u]["g"] for u in units},
                             drain={u: byname[u]["d"] for u in units},
@@ -190,16 +191,23 @@ def _balance(tracks: list[str], partner: dict[str, str], balance: dict[str, int]
         balance[net] = balance.get(net, 0) + (weight if i < j else -weight)
 
 
+def prefix(sizing: dict) -> str:
+    """The start of every template name of a cell. Both OTA cells are placed in lp1m, where a template
+    name must stand for one drawing only."""
+    return f"{sizing['cell']}_"
+
+
 def templates(sizing: dict, ckt: dict | None = None) -> list[dict]:
     """Every template the KLayout step draws."""
     ckt = ckt or circuit()
-    out = rows(sizing, ckt)
+    start = prefix(sizing)
+    out = rows(sizing, ckt, prefix=start)
     for key, dev in sizing["res"].items():
-        out.append(dict(type="res", name=f"res_{key}", w=nm(dev["w"]), l=nm(dev["l"])))
+        out.append(dict(type="res", name=f"{start}res_{key}", w=nm(dev["w"]), l=nm(dev["l"])))
     for key, dev in sizing["cap"].items():
-        out.append(dict(type="cap", name=f"cap_{key}", w=nm(dev["w"]), l=nm(dev["l"])))
+        out.append(dict(type="cap", name=f"{start}cap_{key}", w=nm(dev["w"]), l=nm(dev["l"])))
     for lower, upper in ((1, 2), (2, 3), (3, 4)):
-        out.append(dict(type="via", name=f"via{lower}{upper}", lower=f"Metal{lower}", upper=f"Metal{upper}",
+        out.append(dict(type="via", name=f"{start}via{lower}{upper}", lower=f"Metal{lower}", upper=f"Metal{upper}",
                         cut=f"Via{lower}"))
     return out
 
@@ -258,7 +266,8 @@ def net_mirror(ckt: dict) -> dict[str, str]:
 def place(sizing: dict, tinfo: dict, ckt: dict | None = None) -> dict:
     """Engine-independent placement: instances, routing grids, routes (on grid points) and labels."""
     ckt = ckt or circuit()
-    row_specs = rows(sizing, ckt)
+    start = prefix(sizing)
+    row_specs = rows(sizing, ckt, prefix=start)
     T = tinfo
 
     def size(name):
@@ -269,15 +278,15 @@ def place(sizing: dict, tinfo: dict, ckt: dict | None = None) -> dict:
     pas = {p["name"]: p for p in ckt["passives"]}
     left = {"RS": "RS1", "CC": "CC1", "CS": "CS1", "RZ": "RZ1"}
     right = {"RS": "RS2", "CC": "CC2", "CS": "CS2", "RZ": "RZ2"}
-    w_rs, h_rs = size("res_rs")
-    column = ["cap_cc", "cap_cs", "res_rz"]
+    w_rs, h_rs = size(f"{start}res_rs")
+    column = [f"{start}cap_cc", f"{start}cap_cs", f"{start}res_rz"]
     keys = ["CC", "CS", "RZ"]
     w_col = max(size(t)[0] for t in column)
     h_col = sum(size(t)[1] for t in column) + PASSIVE_GAP * (len(column) - 1)
     beside = h_rs >= h_col + 2 * PASSIVE_GAP
     if not beside:
         # RS too short to stand beside the others (their wires would cross its heads): one column
-        column.append("res_rs")
+        column.append(f"{start}res_rs")
         keys.append("RS")
         w_col = max(w_col, w_rs)
         h_col += PASSIVE_GAP + h_rs
@@ -327,7 +336,7 @@ def place(sizing: dict, tinfo: dict, ckt: dict | None = None) -> dict:
         def at(x_left, w):  # x of a bbox of width w placed at x_left on the left side, mirrored on the right
             return x_left if not mirror else width - x_left - w
         if beside:
-            instances.append(dict(name=f"I_{names['RS']}", template="res_rs", x=at(0, w_rs), y=y_rs,
+            instances.append(dict(name=f"I_{names['RS']}", template=f"{start}res_rs", x=at(0, w_rs), y=y_rs,
                                   mirror=mirror, device=names["RS"],
                                   nets=dict(a=pas[names["RS"]]["a"], b=pas[names["RS"]]["b"])))
         yy = y_col + h_col
@@ -415,8 +424,8 @@ def place(sizing: dict, tinfo: dict, ckt: dict | None = None) -> dict:
         cell=sizing["cell"], width=width, height=height,
         instances=[{k: v for k, v in i.items() if k not in ("row",)} for i in instances],
         grids={
-            "m23": dict(vlayer="Metal3", hlayer="Metal2", via="via23", x=sorted(m23_x), y=sorted(m23_y)),
-            "m34": dict(vlayer="Metal3", hlayer="Metal4", via="via34", x=sorted(m34_x), y=sorted(m34_y)),
+            "m23": dict(vlayer="Metal3", hlayer="Metal2", via=f"{start}via23", x=sorted(m23_x), y=sorted(m23_y)),
+            "m34": dict(vlayer="Metal3", hlayer="Metal4", via=f"{start}via34", x=sorted(m34_x), y=sorted(m34_y)),
         },
         wire=dict(width=TRACK_W, ext=WIRE_EXT),
         routes=routes, labels=labels, trunks=trunk_x,

@@ -7,15 +7,17 @@ import os
 import sys
 import tempfile
 import tomllib
+from functools import partial
 from pathlib import Path
 
-from boxbiq.sizing import SizingError, check_sizing
+from boxbiq.sizing import POSITIONS, SizingError, check_sizing, design_sizing, ota_cell
 
 TEMPLATES = Path(__file__).parent / "templates"
 
 
-def load_sizing(path: str | os.PathLike) -> dict:
-    """Read and check a sizing file; every error names the key."""
+def load_sizing(path: str | os.PathLike, cell: str | None = None) -> dict:
+    """Read and check a sizing: one OTA's of a design JSON, named by its cell (lp1m_ota1) or position
+    (ota1), or a TOML sizing file; every error names the key."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -29,17 +31,19 @@ def load_sizing(path: str | os.PathLike) -> dict:
             design = json.loads(text)
         except json.JSONDecodeError as error:
             raise SizingError(f"{path}: not JSON: {error}") from None
-        ota = design.get("ota") if isinstance(design, dict) else None
-        if not isinstance(ota, dict) or not isinstance(ota.get("sizing"), dict):
-            raise SizingError(f"{path}: no OTA sizing in this design (ota.sizing): run boxbiq ota on it first")
-        data = dict(ota["sizing"])
-        path = Path(f"{path}: ota.sizing")
+        if cell is None:
+            cells = ", ".join(ota_cell(position) for position in POSITIONS)
+            raise SizingError(f"{path}: a design holds one OTA sizing a position; name the cell ({cells})")
+        sizing = design_sizing(design, cell, path)
     else:
         try:
             data = tomllib.loads(text)
         except tomllib.TOMLDecodeError as error:
             raise SizingError(f"{path}: not TOML: {error}") from None
-    return check_sizing(data, path)
+        sizing = check_sizing(data, path)
+        if cell is not None and sizing["cell"] != cell:
+            raise SizingError(f"{path}: cell {sizing['cell']!r}, not the {cell!r} asked for")
+    return sizing
 
 
 def read_block(path: str | os.PathLike) -> dict:
@@ -125,11 +129,14 @@ def render_bench_include(path: str | os.PathLike, cell: str = "lp1m") -> str:
 BENCH_INCLUDES = {"lp1m": render_bench_include}
 
 
-# each cell: how its netlist is made from a design JSON or sizing file
-CELLS = {
-    "ota_fd": lambda path: render("ota_fd.spice.j2", load_sizing(path), str(path)),
-    "lp1m": lambda path: render_block(load_block(path), str(path)),
-}
+def ota_netlist(path: str | os.PathLike, cell: str | None = None) -> str:
+    """The ota_fd template rendered as one OTA cell, from its sizing."""
+    return render("ota_fd.spice.j2", load_sizing(path, cell), str(path))
+
+
+# each cell: how its netlist is made from a design JSON
+CELLS = {ota_cell(position): partial(ota_netlist, cell=ota_cell(position)) for position in POSITIONS}
+CELLS["lp1m"] = lambda path: render_block(load_block(path), str(path))
 
 
 def netlist(cell: str, path: str | os.PathLike) -> str:
@@ -147,18 +154,21 @@ def write_atomic(path: Path, text: str) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """python -m boxbiq.netlist SIZING OUT.spice [--cell ota_fd|lp1m]"""
+    """python -m boxbiq.netlist SIZING OUT.spice [--cell CELL]"""
     argv = list(sys.argv[1:] if argv is None else argv)
-    cell = "ota_fd"
+    usage = f"usage: python -m boxbiq.netlist SIZING OUT.spice [--cell {'|'.join(CELLS)}]"
+    cell = None
     if "--cell" in argv:
         at = argv.index("--cell")
         cell = argv[at + 1] if at + 1 < len(argv) else ""
         del argv[at:at + 2]
     if len(argv) != 2:
-        print("usage: python -m boxbiq.netlist SIZING OUT.spice [--cell ota_fd|lp1m]", file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 1
+
+    # a TOML sizing names its own cell; a design JSON needs --cell
     try:
-        text = netlist(cell, argv[0])
+        text = ota_netlist(argv[0]) if cell is None else netlist(cell, argv[0])
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
