@@ -88,15 +88,16 @@ def test_device_totals_are_left_out(tmp_path):
     assert figures["share_ota2_pct"] == pytest.approx(10, abs=1e-6)
 
 
-def test_schematic_names(tmp_path):
-    """On the schematic, ngspice names OTA devices by their path through ota_fd."""
+def schematic(first="lp1m_ota1", second="lp1m_ota2"):
+    """A small lp1m schematic with its OTA cells at XOTA1 and XOTA2, and the noise of each by its path."""
     cell = "\n".join([
-        ".subckt ota_fd VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IBIAS",
-        "XM1 xp INP tail VDD sg13_hv_pmos w=8.184e-05 l=5e-07 ng=12",
-        ".ends ota_fd",
+        *(line for name in ("lp1m_ota1", "lp1m_ota2") for line in (
+            f".subckt {name} VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IBIAS",
+            "XM1 xp INP tail VDD sg13_hv_pmos w=8.184e-05 l=5e-07 ng=12",
+            f".ends {name}")),
         ".subckt lp1m VDD VSS INP INN OUTP OUTN IBIAS",
-        "XOTA1 VDD VSS a1p a1n o1p o1n o1p o1n vcm ib1 ota_fd",
-        "XOTA2 VDD VSS a2p a2n OUTP OUTN OUTP OUTN vcm ib2 ota_fd",
+        f"XOTA1 VDD VSS a1p a1n o1p o1n o1p o1n vcm ib1 {first}",
+        f"XOTA2 VDD VSS a2p a2n OUTP OUTN OUTP OUTN vcm ib2 {second}",
         "XRINP1 INP rinp_1 VSS rppd w=2e-06 l=1.367e-05 b=0",
         "XRINP2 rinp_1 a1n VSS rppd w=2e-06 l=1.367e-05 b=0",
         ".ends lp1m", ""])
@@ -107,10 +108,26 @@ def test_schematic_names(tmp_path):
         "onoise_total_n.xdut.xota2.xm1.nsg13_hv_pmos_idid = 3.000000000000e-09",
         "onoise_total_n.xdut.xrinp1.nr1_body thermal noise = 5.000000000000e-10",
         "onoise_total_n.xdut.xrinp2.nr1_body thermal noise = 5.000000000000e-10", ""])
+    return cell, parts
+
+
+def test_schematic_names(tmp_path):
+    """On the schematic, ngspice names OTA devices by their path through XOTA1 (lp1m_ota1) and XOTA2 (lp1m_ota2)."""
+    cell, parts = schematic()
     code, figures, out, err = run_post(case(tmp_path, parts=parts, cell=cell))
     assert code == 0, err
     shares = (figures["share_ota1_pct"], figures["share_ota2_pct"], figures["share_rin_pct"])
     assert shares == pytest.approx((60, 30, 10))
+
+
+@pytest.mark.parametrize("first, second", [("lp1m_ota2", "lp1m_ota1"), ("ota_fd", "lp1m_ota2"),
+                                           ("lp1m_ota1", "ota_fd")])
+def test_an_ota_cell_at_the_other_place_is_in_no_group(tmp_path, first, second):
+    """A cell that is not its instance's own OTA cell is placed in no group, and its noise fails the check."""
+    cell, parts = schematic(first, second)
+    code, figures, out, err = run_post(case(tmp_path, parts=parts, cell=cell))
+    assert code == 1 and out == ""
+    assert "in no group" in err and "xdut.xota" in err, err
 
 
 def test_signoff_dir(tmp_path):

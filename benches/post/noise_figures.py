@@ -46,6 +46,7 @@ STRING_ENDS = {
 }
 OTA_NET = re.compile(r"xota(\d+)_")
 OTA_INSTANCE = re.compile(r"xota(\d+)")
+OTA_MODEL = re.compile(CELL + r"_ota(\d+)")   # each OTA its own cell, lp1m_ota1 at XOTA1
 OTA_BIAS_INPUTS = {"ib1": "ota1", "ib2": "ota2"}
 BIAS_NETS = {"ibias", "pbias", "ib1", "ib2"}
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
@@ -225,9 +226,10 @@ def instance_group(name, elements, strings):
     if name not in elements:
         return None
     model, nets = elements[name]
-    if model == "ota_fd":
+    cell = OTA_MODEL.fullmatch(model)
+    if cell:
         match = OTA_INSTANCE.fullmatch(name)
-        return f"ota{match[1]}" if match else None
+        return f"ota{cell[1]}" if match and match[1] == cell[1] else None
     if is_resistor(model):
         return ota_of(nets[:2]) or strings.get(name)
     if model == "cap_cmim":
