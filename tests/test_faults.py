@@ -19,6 +19,8 @@ from boxbiq.theory import tow_thomas
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 DESIGN = ROOT / "designs" / "lp1m.json"
+BUILD_DESIGN = ROOT / "tests" / "cases" / "design" / "lp1m_two.json"   # one OTA sizing a position
+OTA_CELLS = ("lp1m_ota1", "lp1m_ota2")
 CONFIG = tomllib.loads((ROOT / "signoff" / "lp1m.toml").read_text())
 STRINGS = ("RINP", "RINN", "RQP", "RQN", "R12P", "R12N", "R21P", "R21N", "RVH", "RVL")
 
@@ -181,8 +183,8 @@ def test_gb_sign_flip_is_planted_in_the_design_step():
     ("rppd_drop_r12", "R12P", "r12", 8, "R12N"),
 ])
 def test_one_segment_dropped_on_one_half_after_compensation(tmp_path, fault, string, key, count, other):
-    clean = run_in(ROOT, BUILD, str(DESIGN), json.dumps(TINFO))
-    dropped = run_in(planted(tmp_path, fault), BUILD, str(DESIGN), json.dumps(TINFO))
+    clean = run_in(ROOT, BUILD, str(BUILD_DESIGN), json.dumps(TINFO))
+    dropped = run_in(planted(tmp_path, fault), BUILD, str(BUILD_DESIGN), json.dumps(TINFO))
 
     # the design and its block section are left as they were
     assert not any(DESIGN_STEP.fullmatch(path) for path in patched_files(fault))
@@ -223,38 +225,44 @@ def test_rppd_faults_rebuild_without_the_design_step(fault):
 
 # ---------------------------------------------------------------- miller_half
 
-# What build draws of ota_fd from the copy: its netlist, the layout templates' list, the sizing and the block.
+# What build draws of each OTA cell from the copy: its netlist, the layout templates' list, the sizing; and the
+# block, whose netlist places both cells.
 OTA_BUILD = r"""
 import json, sys
 import boxbiq
-from boxbiq import netlist
+from boxbiq import build, netlist
 from boxbiq.layout import plan
-design = sys.argv[1]
-sizing = netlist.load_sizing(design)
-print(json.dumps(dict(source=boxbiq.__file__, netlist=netlist.netlist("ota_fd", design),
+design, cell = sys.argv[1:3]
+sizing = netlist.load_sizing(design, cell)
+print(json.dumps(dict(source=boxbiq.__file__, cells=build.CELLS, netlist=netlist.netlist(cell, design),
                       templates=plan.templates(sizing), mos=sizing["mos"], res=sizing["res"], cap=sizing["cap"],
-                      block=netlist.load_block(design))))
+                      block=netlist.load_block(design), lp1m=netlist.netlist("lp1m", design))))
 """
 
 
-def test_miller_half_halves_cc_alone_after_sizing(tmp_path):
-    clean = run_in(ROOT, OTA_BUILD, str(DESIGN))
-    halved = run_in(planted(tmp_path, "miller_half"), OTA_BUILD, str(DESIGN))
-    design = json.loads(DESIGN.read_text())
+@pytest.mark.parametrize("cell", OTA_CELLS)
+def test_miller_half_halves_cc_alone_after_sizing(tmp_path, cell):
+    clean = run_in(ROOT, OTA_BUILD, str(BUILD_DESIGN), cell)
+    halved = run_in(planted(tmp_path, "miller_half"), OTA_BUILD, str(BUILD_DESIGN), cell)
+    sized = json.loads(BUILD_DESIGN.read_text())["ota"][cell[-4:]]["sizing"]
+
+    # every OTA cell that build draws is of this kind, and lp1m places it as it was
+    assert [c for c in clean["cells"] if c != "lp1m"] == list(OTA_CELLS) == [c for c in halved["cells"] if c != "lp1m"]
+    assert halved["lp1m"] == clean["lp1m"] and f" {cell}\n" in clean["lp1m"]
 
     # the design is not remade, and every size but Cc's reaches build as the design holds it
     assert not any(DESIGN_STEP.fullmatch(path) for path in patched_files("miller_half"))
-    assert halved["mos"] == clean["mos"] == design["ota"]["sizing"]["mos"]
-    assert halved["mos"]["m56"] == design["ota"]["sizing"]["mos"]["m56"]
-    assert halved["res"] == clean["res"] == design["ota"]["sizing"]["res"]
+    assert halved["mos"] == clean["mos"] == sized["mos"]
+    assert halved["mos"]["m56"] == sized["mos"]["m56"]
+    assert halved["res"] == clean["res"] == sized["res"]
     assert halved["block"] == clean["block"]
     assert halved["cap"]["cs"] == clean["cap"]["cs"]
 
     # Cc: its side over sqrt 2 on the 10 nm grid, so half its area
     side = clean["cap"]["cc"]["w"]
-    assert side == design["ota"]["sizing"]["cap"]["cc"]["w"] == clean["cap"]["cc"]["l"]
+    assert side == sized["cap"]["cc"]["w"] == clean["cap"]["cc"]["l"]
     new = halved["cap"]["cc"]["w"]
-    print(f"miller_half: Cc side {side * 1e6:.3f} um -> {new * 1e6:.3f} um, area x {(new / side) ** 2:.5f}")
+    print(f"miller_half: {cell} Cc side {side * 1e6:.3f} um -> {new * 1e6:.3f} um, area x {(new / side) ** 2:.5f}")
     assert halved["cap"]["cc"]["l"] == new
     assert abs(new - side / math.sqrt(2)) <= 5e-9
     assert abs((new / side) ** 2 - 0.5) < 1e-3
@@ -271,9 +279,9 @@ def test_miller_half_halves_cc_alone_after_sizing(tmp_path):
     by_name = lambda templates: {t["name"]: t for t in templates}
     before, after = by_name(clean["templates"]), by_name(halved["templates"])
     assert set(before) == set(after)
-    assert after["cap_cc"]["w"] == after["cap_cc"]["l"] == round(new * 1e9)
-    assert before["cap_cc"]["w"] == round(side * 1e9)
-    assert all(after[name] == before[name] for name in before if name != "cap_cc")
+    assert after[f"{cell}_cap_cc"]["w"] == after[f"{cell}_cap_cc"]["l"] == round(new * 1e9)
+    assert before[f"{cell}_cap_cc"]["w"] == round(side * 1e9)
+    assert all(after[name] == before[name] for name in before if name != f"{cell}_cap_cc")
 
 
 @pytest.mark.parametrize("fault,row", [("miller_half", "phase_margin_dm1"), ("miller_half_dm2", "phase_margin_dm2")])
