@@ -6,24 +6,25 @@ own gm/ID tables, Jinja2 netlists, layout, views and a datasheet. It is for RF b
 biquad that stays where it was put once a real op-amp is in it.
 
 The first release is **lp1m**, a fully differential Tow-Thomas lowpass (f0 1 MHz, Q 0.707) with two
-two-stage OTAs (cell `ota_fd`), held to its specification, `signoff/lp1m.limits.toml`, at five corners and
+two-stage OTAs (cells `lp1m_ota1` and `lp1m_ota2`, both of the template `ota_fd`), held to its specification, `signoff/lp1m.limits.toml`, at five corners and
 under mismatch.
 
 ## Status
 
 Built so far:
 
-- the cell `ota_fd`: its schematic (a Jinja2 template), sized by `boxbiq ota` from the project's own gm/ID
+- the OTA `ota_fd`: its schematic (a Jinja2 template), sized by `boxbiq ota` from the project's own gm/ID
   tables (`make gmid`, `doc/gmid.md`, `doc/ota_size.md`), its layout (KLayout PCell templates placed and
   routed with laygo2, written through klayout.db; `doc/ota_fd_layout.md`), which passes signoff's DRC, LVS
-  and extraction, and its characterisation bench (`benches/ota_char.sp`, `doc/ota_fd.md`);
+  and extraction, and its characterisation bench (`benches/ota_char.sp`, `doc/ota_fd.md`). lp1m draws it
+  as two cells, `lp1m_ota1` and `lp1m_ota2`, each from its own position's sizing;
 - `boxbiq synth` (below): the transfer functions of the three topologies with A(s) = GBn/s, derived in
   sympy and checked against lcapy, the GB compensation, the thesis's Design B table reproduced
   (`doc/theory.md`), and an ngspice confirmation of each compensated design with controlled-source
   op-amps and the pole-pair fit `benches/post/fit_pair.py`, which the ac bench of lp1m will use;
 - `boxbiq complement` and `boxbiq sens` (below, and `doc/complement-sens.md`);
 - the block lp1m (`doc/lp1m.md`): its schematic, rendered from the design's block section, and its layout
-  (two ota_fd, a common-centroid cap_cmim array with dummies, interdigitated rppd strings, the VCM divider,
+  (its two OTA cells, a common-centroid cap_cmim array with dummies, interdigitated rppd strings, the VCM divider,
   the bias mirror, an outer ptap ring), drawn by `boxbiq build` and passing signoff's DRC, LVS and
   extraction (0.136 mm2);
 - the op bench of lp1m (`benches/op.sp`, `doc/op.md`): supply current, output offset and common mode, with
@@ -107,13 +108,24 @@ models in ngspice and snapped to the 10 nm grid (`doc/lp1m.md`, section Elements
 
     .venv/bin/boxbiq build build/lp1m.json                     # --engine klayout for the klayout.db engine
 
-`build` writes `build/netlist/ota_fd.spice`, `lp1m.spice` and `lp1m_bench.spice` (the replica sizes and R0·C0
-of the block section as `.param` lines, which signoff includes in the ac bench), then draws
-`build/gds/ota_fd.gds` and `lp1m.gds`, each in two steps: the KLayout binary draws the templates, then the placement module places and
-routes them with the engine asked for (laygo2 by default). It prints which engine drew each cell.
-A design without an OTA sizing or a block section, a garbled design, or a layout step that is not in the
-tree is refused before anything is written. `--cell` and `--stage` (netlist, templates, layout) narrow
-the build; `make netlists` and `make gds` call it once per cell and stage.
+The design holds one OTA sizing for each position (`ota.ota1`, `ota.ota2`), and `build` draws each as its
+own cell from the template `ota_fd`: `lp1m_ota1` is the first integrator (XOTA1) and `lp1m_ota2` the second
+(XOTA2). The two cells can differ in every size, so they need not be of one width or height.
+
+| cell | sizing | netlist | layout |
+|---|---|---|---|
+| lp1m_ota1 | `ota.ota1` | `build/netlist/lp1m_ota1.spice` | `build/gds/lp1m_ota1.gds` |
+| lp1m_ota2 | `ota.ota2` | `build/netlist/lp1m_ota2.spice` | `build/gds/lp1m_ota2.gds` |
+| lp1m | `block` | `build/netlist/lp1m.spice`, `lp1m_bench.spice` | `build/gds/lp1m.gds` |
+
+`lp1m_bench.spice` holds the replica sizes and R0·C0 of the block section as `.param` lines, which signoff
+includes in the ac bench. Each layout is drawn in two steps: the KLayout binary draws the templates, then
+the placement module places and routes them with the engine asked for (laygo2 by default). Both OTA cells
+take the same two steps, each told its cell. lp1m places one instance of each OTA cell, so they are built
+first. `build` prints which engine drew each cell. A design without a sizing for both positions or a block
+section, a garbled design, or a layout step that is not in the tree is refused before anything is written.
+`--cell` and `--stage` (netlist, templates, layout) narrow the build; `make netlists` and `make gds` call it
+once per cell and stage.
 
 ## The two commands
 
@@ -126,7 +138,7 @@ the build; `make netlists` and `make gds` call it once per cell and stage.
 Other targets: `make netlists`, `make gds`, `make views` (the xschem symbol and the LEF abstract of lp1m,
 `doc/lp1m.md`, section Views; `make views/NAME` renews a committed copy), `make lef` (the LEF alone, written
 by Magic into build/lef), `make va` (the Verilog-A model into `build/views/lp1m.osdi`), `make va-params`
-(`views/lp1m.va` anew from the last `signoff run`), `make rules` (the project's own layout rules of doc/layout_rules.md on both
+(`views/lp1m.va` anew from the last `signoff run`), `make rules` (the project's own layout rules of doc/layout_rules.md on the three
 cells), `make lock` (refreshes the locked copy of the specification
 from the project's lock folder; CI never runs it), `make clean`.
 

@@ -3,15 +3,15 @@
 The project measures some layout rules with its own KLayout Python scripts under rules/, on every GDS that
 `make gds` builds. Each script takes GDS files, reads the top cell named after the file, resolves the kit's
 layer names from sg13g2.lyp and prints its figures. It exits 0 when every figure holds, 1 on a violation and
-2 with the reason when it can't read a GDS or resolve a layer. You run them all on lp1m and ota_fd with
-`make rules`, which `make test` also runs, within a budget of 2 minutes. These scripts add to the kit's DRC
-deck, which signoff applies, and never replace it.
+2 with the reason when it can't read a GDS or resolve a layer. You run them all on lp1m and its two OTA cells
+(lp1m_ota1, lp1m_ota2) with `make rules`, which `make test` also runs, within a budget of 2 minutes. These
+scripts add to the kit's DRC deck, which signoff applies, and never replace it.
 
 ## Guard rings
 
 Every MOS device must sit inside a closed guard ring of its own kind, drawn in the cell that holds the
 device's instance. An NMOS needs a ptap ring (Activ with pSD, outside NWell) on VSS, and a PMOS needs an
-ntap ring (Activ in NWell, without pSD) on VDD. In lp1m and ota_fd, that cell is the device row, so a ring
+ntap ring (Activ in NWell, without pSD) on VDD. In lp1m and its OTA cells, that cell is the device row, so a ring
 that a parent cell draws never counts. The block's outer ptap ring round lp1m does not stand in for the ring
 of a row.
 

@@ -122,8 +122,9 @@ edge. The run of 13:01 UTC reads the same figures to their printed digits, excep
 moved by 0.06 deg at most (pm_cm1 66.86 deg and pm_dm2 60.26 deg at sf_hot, pm_cm2 61.34 deg), and the
 area, 136018 um2. The pins add 6 fF to INP, 10 fF to INN and 3 to 4 fF to OUTP and OUTN.
 
-The lp1m netlist instantiates ota_fd and does not carry its subcircuit. signoff takes ota_fd from that
-cell's own schematic, `build/netlist/ota_fd.spice`. signoff does not run the density and antenna rules.
+The lp1m netlist instantiates its two OTA cells, lp1m_ota1 (XOTA1) and lp1m_ota2 (XOTA2), and does not
+carry their subcircuits. signoff takes each from that cell's own schematic, `build/netlist/lp1m_ota1.spice`
+and `build/netlist/lp1m_ota2.spice`. signoff does not run the density and antenna rules.
 The block has no metal fill, so the kit's density rules would fail on it.
 
 The extracted wiring on the filter's nets, in fF (summed over the capacitor lines of signoff's extracted
@@ -659,7 +660,8 @@ for each instance and never descends into it. An instance on nets named like its
 The subcircuit comes from the netlists that `boxbiq build` writes. You include both in your testbench,
 beside the kit's models of the hv MOSFETs, rppd and cap_cmim:
 
-    .include /path/to/boxbiq/build/netlist/ota_fd.spice
+    .include /path/to/boxbiq/build/netlist/lp1m_ota1.spice
+    .include /path/to/boxbiq/build/netlist/lp1m_ota2.spice
     .include /path/to/boxbiq/build/netlist/lp1m.spice
 
 To place the symbol, you add the folder `views` of the project to xschem's search path in your xschemrc,
@@ -726,7 +728,7 @@ technology LEF, so a router enters them against its preferred direction or throu
 | lef | lp1m/cover | 0 pieces of metal under no PIN or OBS |
 | rebuilt | views/lp1m.lef | equals build/lef/lp1m.lef |
 
-No LEF is named for ota_fd, which is placed only inside lp1m.
+No LEF is named for the OTA cells, which are placed only inside lp1m.
 
 ### Verilog-A model
 

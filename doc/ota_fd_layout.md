@@ -1,17 +1,22 @@
 # ota_fd layout
 
-The layout of ota_fd is generated from its sizing (the design JSON's ota.sizing, build/lp1m.json, or a
-sizing TOML) in two steps.
+The layout of ota_fd is generated from a sizing in two steps. lp1m has two OTAs, each with its own sizing in
+the design JSON (ota.ota1, ota.ota2), so each is drawn as its own cell, lp1m_ota1 or lp1m_ota2, named by
+`cell` (its position, ota1 or ota2, does as well). A sizing TOML names its own cell and needs no `cell`.
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r boxbiq/layout/klayout_templates.py \
-        -rd sizing=build/lp1m.json -rd out=build/gds/ota_fd_templates.gds
-    PYTHONPATH=. python -m boxbiq.layout build/lp1m.json build/gds/ota_fd.gds [--engine laygo2|klayout]
+        -rd sizing=build/lp1m.json -rd cell=lp1m_ota1 -rd out=build/gds/lp1m_ota1_templates.gds
+    PYTHONPATH=. python -m boxbiq.layout build/lp1m.json build/gds/lp1m_ota1.gds --cell lp1m_ota1 \
+        [--engine laygo2|klayout]
 
 The first runs inside the KLayout binary, where the kit's PCells load: it draws every template into
-ota_fd_templates.gds and writes their bounding boxes and pin shapes to ota_fd_templates.json, with a digest
-of the sizing. The second refuses templates drawn for another sizing, places and routes them, and writes
-ota_fd.gds (and ota_fd.placement.json, the engine-independent placement). Both refuse a missing or
-unreadable sizing, or one that names another kit, and then write nothing.
+lp1m_ota1_templates.gds and writes their bounding boxes and pin shapes to lp1m_ota1_templates.json, with a
+digest of the sizing. Every template's name starts with the cell's (lp1m_ota1_row_n0_..., lp1m_ota1_cap_cc),
+so that the two OTA cells placed in lp1m share no template. The second refuses templates drawn for another
+sizing, places and routes them, and writes lp1m_ota1.gds (and lp1m_ota1.placement.json, the
+engine-independent placement). Both refuse a missing or unreadable sizing, a design JSON without the cell
+or without a sizing for its position, or a sizing that names another kit, and then write nothing.
+`boxbiq build` takes both steps for each OTA cell.
 
 ## Templates (KLayout)
 
