@@ -21,7 +21,11 @@ SPLIT_CELL = "lp1m_loop"
 # plane. The DM loop was worked out this way; the CM loop reads -180 deg too at every corner on the extracted
 # block (-179.8 to -179.9 deg), which is taken from those runs.
 # OTA2's outputs see C2, R12 and the loads, a positive admittance, so its loops start at 0 deg.
-OTAS = (("1", "xota1_", ("o1p", "o1n"), -180.0), ("2", "xota2_", ("OUTP", "OUTN"), 0.0))
+# Each OTA's probes: the loop gains' start phase (deg), DM then CM. In DM, OTA2 and the crossed R12 invert
+# OTA1's output back onto its input, so the filter's side is a negative admittance at DC and OTA1's DM loop
+# starts at -180 deg. In CM nothing inverts (OTA2's output common mode is held by its own CMFB), so both CM
+# loops start at 0 deg, as OTA2's DM loop does.
+OTAS = (("1", "xota1_", ("o1p", "o1n"), (-180.0, 0.0)), ("2", "xota2_", ("OUTP", "OUTN"), (0.0, 0.0)))
 SENSE_NET = "cms"
 SUPPLIES = {"vdd", "vss", "0"}
 SWEEP = "dec 40 10 3g"
@@ -163,7 +167,7 @@ def probes():
 
 def start_phases():
     """The phase in deg at which each probe's loop gain must start, by probe name."""
-    return {f"{mode}{number}": phase for number, _, _, phase in OTAS for mode in ("dm", "cm")}
+    return {f"{mode}{number}": phase for number, _, _, phases in OTAS for mode, phase in zip(("dm", "cm"), phases)}
 
 
 def bench_lines(extra, drive):

@@ -110,7 +110,7 @@ def test_check_limits():
 
 
 # the start phases of lp1m's loops as the extracted block reads them at every corner
-LP1M_START_DEG = {"dm1": -180.0, "cm1": -180.0, "dm2": 0.0, "cm2": 0.0}
+LP1M_START_DEG = {"dm1": -180.0, "cm1": 0.0, "dm2": 0.0, "cm2": 0.0}
 
 
 def good_values():
@@ -137,7 +137,7 @@ def test_loop_judgement():
 
 
 @pytest.mark.parametrize("name, phases_in, phases_out", [
-    ("cm1", (-135.1, -224.9, 135.1, 179.9), (-134.9, -225.1, 134.9, 0.0, 45.1, -45.1)),
+    ("cm1", (44.9, -44.9, 359.0), (45.1, -45.1, -180.0, 180.0, -134.9)),
     ("dm1", (-179.0, 180.0), (0.0, -90.0)),
     ("dm2", (44.9, -44.9, 359.0), (45.1, -45.1, -180.0, 180.0, -134.9)),
     ("cm2", (0.0,), (-180.0, 90.0)),
@@ -208,7 +208,7 @@ def parallel(*impedances):
 
 
 def negative_load(f):
-    """OTA1's load in the stand-in: -500 ohm in parallel with 300 ohm and 100 nF in series."""
+    """OTA1's load in DM in the stand-in, each side's half: -500 ohm in parallel with 300 ohm and 100 nF in series."""
     return parallel(-500.0, 300.0 + 1 / (2j * math.pi * f * 100e-9))
 
 
@@ -220,7 +220,7 @@ def test_two_pole_through_command(tmp_path):
     cap = lambda f: 1 / (2j * math.pi * f * 1e-12)
     expected = {
         "dm1": hand_loop(1000, 1e3, 1e6, negative_load),
-        "cm1": hand_loop(200, 1e4, 5e6, negative_load),
+        "cm1": hand_loop(200, 1e4, 5e6, lambda f: 1e15),
         "dm2": hand_loop(1000, 1e3, 1e6, lambda f: parallel(3e3, 10e3, cap(f))),
         "cm2": hand_loop(200, 1e4, 5e6, lambda f: parallel(3e3, cap(f))),
     }
@@ -247,8 +247,7 @@ def test_two_pole_matches_probe_case(tmp_path):
     deck = deck.replace(".include benches/loop_probe.inc", f".include {ROOT / 'benches' / 'loop_probe.inc'}")
     load = "RLp bp 0 3k\nRLn bn 0 3k\n"
     assert load in deck
-    deck = deck.replace(load, "G1p bp 0 bp 0 -2m\nR1p bp x1p 300\nC1p x1p 0 100n\n"
-                              "G1n bn 0 bn 0 -2m\nR1n bn x1n 300\nC1n x1n 0 100n\n")
+    deck = deck.replace(load, "GLd bp bn bp bn -1m\nRLd bp xld 600\nCLd xld bn 50n\n")
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     alone = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, done.stdout.splitlines()) if m}

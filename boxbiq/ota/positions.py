@@ -121,15 +121,18 @@ class Filter:
         return dominant_pair(tow_thomas.coefficients("lp", values, gbn, diff=True)[1])
 
     def drift(self, gb_tt: dict, gb_corners: dict) -> dict:
-        """{corner: (f0 shift %, Q shift %)} after the compensation at tt, for each position's GB over the
-        corners (gb_corners: {position: {corner: GB}}; a position not given stays at its tt GB)."""
+        """{corner: (f0 shift %, Q shift %)} of the compensated pair from its place at tt, for each position's
+        GB over the corners (gb_corners: {position: {corner: GB}}; a position not given stays at its tt GB).
+        The shift is taken from the pair the compensated values give at tt, not from the request, so that it
+        measures the GB's drift alone; the compensation holds its own pair to the request."""
         result = self.compensated(gb_tt["ota1"] / self.f0_hz, gb_tt["ota2"] / self.f0_hz)
+        at_tt = self.pair(result.compensated, {OPAMP[p]: gb_tt[p] / self.f0_hz for p in POSITIONS})
         names = set().union(*(set(v) for v in gb_corners.values()))
         out = {}
         for corner in sorted(names):
             gbn = {OPAMP[p]: gb_corners.get(p, {}).get(corner, gb_tt[p]) / self.f0_hz for p in POSITIONS}
             pair = self.pair(result.compensated, gbn)
-            out[corner] = ((pair.w0 - 1) * 100, (pair.q / self.q - 1) * 100)
+            out[corner] = ((pair.w0 / at_tt.w0 - 1) * 100, (pair.q / at_tt.q - 1) * 100)
         return out
 
     def flip_shift(self, gb_tt: dict, gb_at: dict) -> tuple[float, float]:

@@ -29,15 +29,13 @@ R1op xota1_op1 o1p 1k
 R1on xota1_on1 o1n 1k
 R1s1 o1p xota1_cms 1g
 R1s2 o1n xota1_cms 1g
-* filter stand-in: on each output -500 ohm in parallel with 300 ohm and 100n in series, a negative admittance
-* below about 8 kHz as OTA2 and R12 give lp1m's first integrator, so both loops start at -180 deg with a pole
-* in the right half plane; the outputs fed back to OTA1's inputs
-G1lp o1p VSS o1p VSS -2m
-R1lp o1p x1lp 300
-C1lp x1lp VSS 100n
-G1ln o1n VSS o1n VSS -2m
-R1ln o1n x1ln 300
-C1ln x1ln VSS 100n
+* filter stand-in: between the outputs -1 kOhm in parallel with 600 ohm and 50n in series, each side's half of
+* it a negative admittance below about 8 kHz in DM as OTA2 and R12 give lp1m's first integrator, so the DM loop
+* starts at -180 deg with a pole in the right half plane; in CM it carries no current, so the CM loop starts at
+* 0 deg; the outputs fed back to OTA1's inputs
+G1ld o1p o1n o1p o1n -1m
+R1ld o1p x1ld 600
+C1ld x1ld o1n 50n
 E1fp a1p 0 o1p 0 1
 E1fn a1n 0 o1n 0 1
 * OTA2 stand-in: DM from a2p - a2n, CM from the sense midpoint xota2_cms
