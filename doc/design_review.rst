@@ -224,10 +224,12 @@ misstates an estimate.
        compensation, and ``tests/test_faults.py`` checks on the patched copy that Cc is half and
        every MOS size and the compensated resistors are unchanged. signoff catches it on
        phase_margin_dm2 (entry miller_half_dm2, 45.7 to 49.7°) but not on phase_margin_dm1, where
-       OTA1's DM loop keeps 57.6 to 62.6°. OTA1 is not given less margin to make dm1 catch it. The
-       per-position sizing (``boxbiq:ota:per_position``) will place OTA1 at 60 to 65° for its own loads,
-       and the dm1 entry is judged again then.
-     - partly: ``lp1m:faults:miller_half``
+       OTA1's DM loop keeps 57.6 to 62.6°. OTA1 is not given less margin to make dm1 catch it. On the
+       re-sized block (each position sized for its own loads, its second stage at the load's class-A
+       current, rz on the second pole) neither entry catches it: with Cc halved dm1 keeps 72.3 to 80.6°
+       and dm2 76.6 to 83.4° (``signoff run signoff/lp1m.toml``, 2026-12-25 19:32 to 19:37 UTC, commit
+       of this row), as the sizing predicted (72.5° and 75.0° at ss).
+     - open: ``lp1m:faults:miller_half``, ``lp1m:faults:miller_half_dm2``
    * - R16
      - The startup bench passes railed or ringing outputs. OUTP at VDD and OUTN at 0 V read
        VOCM = VDD/2 exactly, and a ±100 mV CM limit cycle sampled at one instant passes for about 6%
@@ -430,9 +432,12 @@ misstates an estimate.
        margins rise, by 2.0 to 13.2° (OTA2's DM loop 60.26° to 68.10° at sf_hot and 61.09° to 67.23° at
        ss_hot, where the draw compared two corners), and f0_error moves by 0.04 to 0.07 points. It shows
        that rz = 0.65/gm6 leaves margin unused, which the sizing could spend on second-stage current.
-       The finding goes to the per-position sizing.
-     - The rerun as in D1 (``--out build/draw/rz_double``, 2026-12-25 16:39 UTC)
-     - open: ``boxbiq:draw:rz_double``
+       The finding goes to the per-position sizing, which now places rz with its zero on the second pole
+       before the current is set (``doc/ota_size.md``, section 2a).
+     - The rerun as in D1 (``--out build/draw/rz_double``, 2026-12-25 16:39 UTC);
+       ``tests/test_size.py::test_rz_zero_sits_on_a_second_pole_and_in_the_left_half_plane``; the
+       re-sized block's margins in the run of 19:32 UTC (rz gm6 3.0 and 5.2, DM margins 90 to 106°)
+     - covered
    * - R17
      - Raising GB to meet the 0.5% drift aim hides gb_sign_flip. The residual at ss_hot is about
        −62/GBn %, so 0.5% needs GBn of 124 or more, and there a flipped sign gives −2.42% at tt, −2.92%
@@ -442,9 +447,12 @@ misstates an estimate.
        left to the tracking bias. Were GB raised for a binding row, gb_sign_flip would become a listed
        miss, never a reason for a lower GB. ``boxbiq ota`` prints the predicted flip shift at the worst
        corner.
-     - To build: the fault gb_sign_flip on every re-sized design, and the printed flip shift against the
-       fault's measured f0 at one corner.
-     - open: ``boxbiq:ota:gb_from_budget``
+     - ``boxbiq ota`` picks GB as the least current over its floors (``boxbiq/ota/choose.py``,
+       ``tests/test_choose.py``) and prints the flip shift: f0 −8.36% at tt for the re-sized design
+       (GBn 72.5 and 31.2), against −8.63% that the fault gb_sign_flip measured at tt on the re-drawn
+       block (``signoff run signoff/lp1m.toml``, 2026-12-25 19:32 to 19:37 UTC), within 0.3 points. The
+       fault fails f0_error at every corner (−7.75% to −10.08%).
+     - covered
    * - R18
      - The tracking bias's current spread breaks the supply budget. A beta multiplier's current goes as
        1/(µ·Rb²), 1.53 to 1.72 times its tt value at ss_hot, so 0.68 mA of OTA current at tt becomes
@@ -473,10 +481,12 @@ misstates an estimate.
      - high
      - The rule walks every MOS device of the flattened tree of the configuration's cells, prints the
        count and fails on zero. The bias cell is drawn with the ring composites.
-     - To build: rule tests with a renamed cell and with zero devices, and guard_ring_delete on the
-       re-drawn block. ``rules/guard_ring.py`` already fails on zero devices
-       (``tests/test_guard_ring.py``); the renamed cells are not drawn yet.
-     - open: ``boxbiq:build:design_names``
+     - ``rules/guard_ring.py`` walks every MOS device of each GDS's flattened tree, prints the count and
+       fails on zero; ``tests/test_guard_ring.py`` runs it on a layout with no device and on the built
+       lp1m with its OTA cell renamed. build draws lp1m_ota1 and lp1m_ota2, ``make rules`` checks all
+       three cells (22 MOS devices in lp1m), and guard_ring_delete is caught on the re-drawn block (run of
+       2026-12-25 19:32 UTC). Names from the design and the bias cell are still to come.
+     - partly: ``boxbiq:build:design_names``, ``boxbiq:bias:tracking``
    * - R21
      - "Least current" has no noise or linearity floor. With GBn equal at every corner the drift
        criterion holds at any GB. At GBn 10 with Cc kept, gm1 falls six times and the OTA noise grows to
@@ -484,9 +494,11 @@ misstates an estimate.
      - high
      - Floors from the binding rows: gm1 from the noise budget with the in-band gains 3.3 and 1.3, the
        loop gain at 100 kHz from the THD row.
-     - To build: sizing tests with a noise budget and a THD floor just past, and the noise row on the
-       re-sized block.
-     - open: ``boxbiq:ota:gb_from_budget``
+     - ``tests/test_choose.py``: a noise budget just past raises gm1, a THD floor just past raises GB, a
+       drift just past raises GB, a supply budget just short is refused. The re-sized block holds the noise
+       row at 115.9 µV (ss_hot) and the thd row at −66.5 dBc (ss_hot) (run of 2026-12-25 19:32 UTC). The
+       drift floor's one-pole model reads a quarter of the measured drift (``boxbiq:ota:drift_model``).
+     - partly: ``boxbiq:ota:drift_model``
    * - R22
      - section_q_swap can never fail shape. \|H_A·H_B\| does not depend on the order, so two sections
        whose Q's trade are still an exact Butterworth (shape 0.000 dB, f−3dB 1.000 MHz).
