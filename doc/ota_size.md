@@ -127,7 +127,7 @@ mu x 0.9 / 1.1), written by `python tests/synthetic_gmid.py` into tests/cases/si
 of the right size for 3.3 V devices but are not the kit's: these figures say that the method runs and keeps its
 rules, not what ota_fd will be.
 
-Run: `PYTHONPATH=. python scripts/size_synthetic.py`, 2026-12-25 11:59 UTC, commit d052cb3.
+Run: `PYTHONPATH=. python scripts/size_synthetic.py`, 2026-12-25 19:41 UTC, commit fb0dd43.
 
 | device | kind | w (um) | l (um) | ng | w/ng (um) | current tt (uA) | gm/ID tt (1/V) | role |
 |---|---|---|---|---|---|---|---|---|
@@ -137,13 +137,13 @@ Run: `PYTHONPATH=. python scripts/size_synthetic.py`, 2026-12-25 11:59 UTC, comm
 | mt | pmos | 50.46 | 1.00 | 6 | 8.41 | 41.9 | 9.8 | input tail |
 | m12 | pmos | 72.00 | 0.50 | 8 | 9.00 | 21.0 | 18.0 | input pair |
 | m34 | nmos | 9.88 | 2.00 | 4 | 2.47 | 21.0 | 8.0 | first-stage loads |
-| m56 | nmos | 12.16 | 0.50 | 4 | 3.04 | 83.3 | 9.6 | second stage |
-| m78 | pmos | 93.48 | 1.00 | 12 | 7.79 | 83.3 | 9.8 | second-stage sources |
+| m56 | nmos | 8.64 | 0.50 | 4 | 2.16 | 59.2 | 9.6 | second stage |
+| m78 | pmos | 66.40 | 1.00 | 8 | 8.30 | 59.2 | 9.8 | second-stage sources |
 | mct | pmos | 37.44 | 1.00 | 4 | 9.36 | 30.8 | 9.8 | CMFB tail |
 | m910 | pmos | 12.00 | 1.00 | 4 | 3.00 | 15.4 | 8.4 | CMFB error pair |
 | m1112 | nmos | 7.08 | 2.00 | 4 | 1.77 | 15.4 | 7.9 | CMFB diodes |
 
-- rz: w 2.00 um, l 6.45 um
+- rz: w 2.00 um, l 39.15 um
 - rs: w 1.00 um, l 120.00 um
 - cc: w 25.75 um, l 25.75 um
 - cs: w 6.30 um, l 6.30 um
@@ -151,45 +151,44 @@ Run: `PYTHONPATH=. python scripts/size_synthetic.py`, 2026-12-25 11:59 UTC, comm
 | figure | tt | ss | ff | worst |
 |---|---|---|---|---|
 | GB = gm1/(2 pi Cc) (MHz) | 60.03 | 49.58 | 71.15 | ss |
-| open-loop unity gain, output loads (MHz) | 46.47 | 36.39 | 57.43 | ss |
-| DM loop crossing, filter loading (MHz) | 43.08 | 33.17 | 53.88 | ss |
-| pm_dm (deg) | 64.50 | 62.50 | 69.38 | ss |
-| pm_dm, the note's closed form (deg) | 64.67 | 61.78 | 70.17 | - |
-| p2 closed form (MHz) | 122.1 | 96.9 | 152.1 | - |
-| rz zero, + = RHP (MHz) | 417 | 202 | 9619 | - |
-| CM loop crossing (MHz) | 12.24 | 9.83 | 14.78 | - |
-| pm_cm (deg) | 72.02 | 70.82 | 73.65 | ss |
-| idd per OTA, IBIAS included (mA) | 0.2599 | 0.2531 | 0.2669 | ff |
+| open-loop unity gain, output loads (MHz) | 67.93 | 35.80 | 176.69 | ss |
+| DM loop crossing, filter loading (MHz) | 57.52 | 31.53 | 155.31 | ss |
+| pm_dm (deg) | 104.89 | 89.78 | 94.32 | ss |
+| pm_dm, the note's closed form (deg) | 108.92 | 90.00 | 114.20 | - |
+| p2 closed form (MHz) | 94.1 | 75.9 | 115.8 | - |
+| rz zero, + = RHP (MHz) | -48 | -76 | -34 | - |
+| CM loop crossing (MHz) | 12.15 | 9.43 | 15.72 | - |
+| pm_cm (deg) | 85.59 | 78.88 | 94.62 | ss |
+| idd per OTA, IBIAS included (mA) | 0.2116 | 0.2061 | 0.2173 | ff |
 | vn_in at 10 kHz, differential (nV/rtHz) | 19.49 | 21.28 | 18.46 | ss |
 | vn_in white (nV/rtHz) | 9.21 | 12.33 | 7.09 | ss |
 | least Vds - Vdsat (V) | 0.336 | 0.117 | 0.543 | ss |
 | device with the least headroom | mct | mct | mct | |
 
-gm1 0.377 mS, I1 20.95 uA, I2 74.9 uA (gm6 at gm/ID 10: 0.749 mS), CMFB tail 30 uA, error pair at gm/ID 8.5; Cc 0.999 pF at tt; pm aimed at 62.5 deg; Cc halved: 49.31 deg at ss; block current 0.714 mA (2 OTAs at ff x 1.3 + IBIAS + divider).
+gm1 0.377 mS, I1 20.95 uA, I2 53.2 uA (gm6 at gm/ID 10: 0.532 mS), CMFB tail 30 uA, error pair at gm/ID 8.5; Cc 0.999 pF at tt; pm aimed at 62.5 deg; Cc halved: 70.38 deg at ss; block current 0.585 mA (2 OTAs at ff x 1.3 + IBIAS + divider).
 
 Other loads and budgets, same table:
 
-Run: `PYTHONPATH=. python scripts/size_synthetic.py --variants`, 2026-12-25 11:58 UTC, commit d052cb3. The two
-refusals by the CMFB rule are shortened here: the script prints every choice it tried.
+Run: `PYTHONPATH=. python scripts/size_synthetic.py --variants`, 2026-12-25 19:41 UTC, commit fb0dd43.
 
 | loads | pm_dm worst (deg) | pm_cm least (deg) | I2 (uA) | idd ff (mA) | pm_dm with Cc halved (deg) |
 |---|---|---|---|---|---|
-| lp1m OTA1 as in the bench (Rin 15 kOhm) | 62.50 ss | 70.82 | 74.9 | 0.2669 | 49.31 |
-| OTA1 in the closed filter (Rin and R21 in parallel, 7.5 kOhm) | refused: pm_cm_deg: no CMFB choice reaches 69 deg with 0.1 V of headroom (68.5 deg at 40 uA, gm/ID 8, the most with headroom) | | | | |
-| lossless integrator (C 11.25 pF, no Rq, R 15 kOhm) | 62.50 ss | 71.01 | 76.4 | 0.2702 | 49.39 |
-| bench loads + 0.3 pF on each output | 62.60 ss | 71.04 | 96.3 | 0.3159 | 48.28 |
-| GB 80 MHz | refused: pm_cm_deg: no CMFB choice reaches 69 deg with 0.1 V of headroom (65.6 deg at 40 uA, gm/ID 8, the most with headroom) | | | | |
-| block budget 0.5 mA | refused: idd_a: GB 60 MHz (gb_hz) with Cc 1.00 pF needs 0.267 mA per OTA at ff; 2 OTAs with 30 % margin, IBIAS and the VCM divider make 0.714 mA, more than the budget's 0.500 mA | | | | |
+| lp1m OTA1 as in the bench (Rin 15 kOhm) | 89.78 ss | 78.88 | 53.2 | 0.2173 | 70.38 |
+| OTA1 in the closed filter (Rin and R21 in parallel, 7.5 kOhm) | 93.34 ss | 79.14 | 58.0 | 0.2283 | 75.11 |
+| lossless integrator (C 11.25 pF, no Rq, R 15 kOhm) | 88.28 ff | 78.68 | 41.6 | 0.1907 | 78.85 |
+| bench loads + 0.3 pF on each output | 87.81 ff | 78.52 | 53.2 | 0.2173 | 77.87 |
+| GB 80 MHz | 79.59 ff | 71.76 | 53.2 | 0.2371 | 72.14 |
+| block budget 0.5 mA | refused: idd_a: GB 60 MHz (gb_hz) with Cc 1.00 pF needs 0.217 mA per OTA at ff; 2 OTAs with 30 % margin, IBIAS and the VCM divider make 0.585 mA, more than the budget's 0.500 mA | | | | |
 
-Before the CMFB rule asked for 69 deg (commit 0103053, 2026-12-25 05:48 UTC, rule 60 deg), the closed-filter
-loads and GB 80 MHz were sized, with pm_cm 64.29 and 60.95 deg. On these tables the CMFB has no choice left
-for them: the narrower pairs that would give the margin leave mct less than 0.1 V of headroom at ss. The
-rule's 9 deg come from one block on the kit's tables (lp1m), so a request far from lp1m can be refused where a
-smaller allowance would do.
+With rz on the second pole and the second stage held at its class-A floor, every margin lies well above the
+60 to 65 deg placement, and the closed-filter loads and GB 80 MHz now size. Before rz was placed (commit
+d052cb3, 2026-12-25 11:58 UTC) the CMFB rule refused both: the narrower error pairs that would give the CM
+margin left mct less than 0.1 V of headroom at ss. The rule's 9 deg come from one block on the kit's tables
+(lp1m), so a request far from lp1m can still be refused where a smaller allowance would do.
 
-Halving Rin halves I2: near the crossing C1 is a short, so 1/Rin loads the output (0.067 -> 0.133 mS per side),
-which lowers A2, so the Miller integrator's gain and the crossing, and raises p2. The JSON must carry the
-resistance the OTA really sees.
+Halving Rin raises the second stage's class-A floor (53.2 to 58.0 uA): the feedback network in series with
+the input's conductance draws more of the output's current at 100 kHz. The JSON must carry the resistance the
+OTA really sees, which `boxbiq ota` now writes for each position (section 2a).
 
 **The half circuit on the note's hand figures** (`test_half_circuit_on_the_notes_figures`, run with the tests below):
 with gm1 0.43 mS, gm6 1.17 mS, Cc 0.98 pF, rz 0.55 kOhm, Cx 0.1 pF, GL 0.15 mS, first-stage gain 117, it gives
