@@ -17,7 +17,42 @@ corner's models and changes only the temperature and, where named, the supply wi
 The issue asked for the first three. sf_cold and fs_hot_low turn the two mixed corners round in the same way.
 The loop bench was added to op and ac because its margins move most with temperature.
 
-## Results
+## Results of the re-sized block
+
+On the extracted lp1m of the per-position sizing (OTA1 at GB 72.5 MHz, OTA2 at 31.3 MHz, `build/lp1m.json`
+of 19:31 UTC, committed as `designs/lp1m.json` in a91db87), each crossing with `signoff sim
+signoff/lp1m.toml op ac loop --samples 0 -j 1 --out build/cross/NAME` and its own `--corner` and `--at`
+options of the table above, the five at once, 2026-12-25 19:38 UTC (output in `build/cross/NAME.txt`):
+
+| crossing | idd_ma | vocm − VDD/2 (mV) | f0_err_pct | f0 (kHz) | q | gain_db | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.4154 | +44.4 | −0.33 | 1237.7 | 0.7139 | −0.030 | 97.87 | 73.43 | 95.39 | 81.40 |
+| fast_hot_low | 0.4178 | +26.8 | −0.65 | 807.5 | 0.7149 | −0.044 | 98.91 | 75.85 | 98.04 | 83.97 |
+| fast_hot | 0.4338 | +27.2 | −0.50 | 808.7 | 0.7133 | −0.046 | 99.54 | 75.97 | 98.52 | 84.03 |
+| sf_cold | 0.4168 | +43.1 | +0.36 | 1023.8 | 0.7076 | −0.027 | 95.71 | 75.16 | 99.67 | 81.74 |
+| fs_hot_low | 0.4166 | +27.6 | −1.68 | 973.3 | 0.7248 | −0.048 | 94.18 | 75.12 | 94.90 | 83.70 |
+
+gain_db is |H| at 10 kHz here, as the ac post-script now prints it. Every row of the specification that
+these benches measure holds at every crossing: f0_error (±3%), q (0.67165 to 0.74235), supply_current
+(1.5 mA), the four phase margins (55 deg), and the project's rows passband_gain (±0.2 dB) and output_cm
+(50 mV). Two figures are worse than at any locked corner of the same sign-off run (`signoff run
+signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC), each with room in its row: pm_cm2 at slow_cold (81.40
+deg, against 81.63 deg at sf_hot) and gain_db at fs_hot_low (−0.048 dB, against −0.047 dB at ss_hot). The
+output common mode comes within 0.3 mV of the worst corner's at slow_cold (+44.4 mV, against +44.6 mV at
+fs_cold), 5.6 mV inside the output_cm row. The f0 aim of 0.5% is missed at fast_hot_low (−0.65%) and
+fs_hot_low (−1.68%), as at ss_hot, ff_cold and sf_hot. fast_hot meets it at −0.498%. The OTAs' GB, OTA2's
+at 31 MHz, falls with temperature while the passives move f0 the other way, and the two hot crossings at the
+low supply read the lowest f0 of the five.
+
+OTA1's CM loop starts at 0 deg at every crossing (ph_cm1_dc_deg −0.05 to −0.56 deg), with 59.2 to 85.6 dB at
+DC, 59.2 dB at fast_hot. The bench now expects 0 deg for that loop (lp1m: fully differential Tow-Thomas
+lowpass, section Loop gains), and the finding below, of the one-sizing block, does not appear.
+
+Compared with the one-sizing block below, the supply current fell by 40.5% to 40.6% at every crossing and
+all four margins rose, the DM margins to 94 deg and more (lp1m: fully differential Tow-Thomas lowpass,
+section Before and after the per-position sizing).
+
+## Results of the one-sizing block
 
 All runs on 2026-12-25 between 12:02 and 12:14 UTC, on the extracted lp1m of the sizing in `designs/lp1m.json`
 at that time (commit 8b7e905), each with `-j 2`:
@@ -42,21 +77,22 @@ common mode at fast_hot (+22.0 mV, against +21.8 mV at ss_hot). The f0 aim of 0.
 at fs_hot_low (−0.75%), as at ss_hot and ff_cold: the OTA's GB falls with temperature while the passives
 move f0 the other way.
 
-## A finding at fast_hot
+## A finding at fast_hot, on the one-sizing block
 
 At fast_hot the loop bench printed lg_cm1_dc_db 115.8 and ph_cm1_dc_deg −137.7, where every other run prints
 58 to 73 dB and −180 deg. The same loop deck, copied and run from 0.01 Hz (2026-12-25 12:10 UTC, not
 committed), shows why: OTA1's CM loop gain starts at −180 deg with 118 dB and has its right-half-plane pole
 at about 5 Hz, so at the bench's first point (10 Hz) the phase has already turned to −138 deg. Its shape
 above the pole is that of the other corners, with the crossing at 7.87 MHz and 69.86 deg of margin, and the
-Nyquist reading of `doc/lp1m.md` (section Loop gains) holds. The bench refuses a loop whose phase at its first
-point lies more than 45 deg from both 0 and −180 deg, and this run came within 2.3 deg of that limit. A
-refusal there would fail the row, not pass it. The start-up bench was run at this crossing to see the block
+Nyquist reading of `doc/lp1m.md` (section Loop gains) holds. The bench then refused a loop whose phase at its
+first point lay more than 45 deg from both 0 and −180 deg, and this run came within 2.3 deg of that limit.
+Each probe now has its own start phase, 0 deg for OTA1's CM loop, and a reading of −137.7 deg would now be
+refused. A refusal there would fail the row, not pass it. The start-up bench was run at this crossing to see the block
 settle (below).
 
-## Start-up, noise and distortion at the crossings
+## Start-up, noise and distortion at the crossings, on the one-sizing block
 
-After the runs above, the startup bench was run at both fast and hot crossings (`signoff sim
+After the one-sizing block's runs above, the startup bench was run at both fast and hot crossings (`signoff sim
 signoff/lp1m.toml startup --samples 0 --corner ff_cold --at temp=125`, and the same with `--at vdd=3.0`,
 2026-12-25 12:14 UTC), the noise bench at all five (`signoff sim signoff/lp1m.toml noise --samples 0` with
 each crossing's options, 12:14 to 12:16 UTC) and the thd bench at all five (`signoff sim signoff/lp1m.toml
@@ -75,10 +111,12 @@ crossings, where the loop bench saw OTA1's CM loop pole move to 5 Hz. The startu
 `doc/lp1m.md` (section Start-up). The noise row (150 uV) holds at every crossing, and none is worse than
 ss_hot (96.06 uV). The thd row (−60 dBc) holds at every crossing. fs_hot_low reads 0.75 dB more than
 ss_hot (−85.09 dBc), the worst locked corner. It also has the least DC loop gain of OTA2 of any run
-(lg_dm2_dc_db 48.86 dB, against 49.01 dB at ss_hot); the cause was not studied further.
+(lg_dm2_dc_db 48.86 dB, against 49.01 dB at ss_hot); the cause was not studied further. None of these
+benches was run at the crossings on the re-sized block, whose thd and noise at ss_hot (−66.51 dBc,
+115.94 uV) lie far closer to their rows.
 
 ## Not run
 
-Mismatch at any crossing, the other supply at slow_cold (3.6 V), and temperatures between the extremes. The
-crossings are not in CI and are not rows of `signoff/lp1m.toml`: no row missed, so
-none had to be kept as a project row.
+Mismatch at any crossing, the other supply at slow_cold (3.6 V), temperatures between the extremes, and on
+the re-sized block the startup, noise and thd benches at any crossing. The crossings are not in CI and are
+not rows of `signoff/lp1m.toml`. No row missed in either block, so none had to be kept as a project row.

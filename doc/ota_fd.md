@@ -331,93 +331,125 @@ filter. Its figures are in the lp1m document, section Planted faults.
 
 ## 7. Sized by boxbiq ota, from the gm/ID tables
 
-`make` runs `boxbiq synth` (with the loads `--load-c 1p --load-r 20k`), then
-`boxbiq ota build/lp1m.synth.json --corners tt,ss,ff --tables build/gmid -o build/lp1m.json`. The tables
-are swept by `make gmid` (`doc/gmid.md`), and the method is in `doc/ota_size.md`. The sizing follows the
-hand method of section 2, with device figures taken from the tables. It places GB at tt (gm1/(2 pi Cc),
-60 MHz with Cc = 1 pF) and the second-stage current for a phase margin of 62.5 deg at the worst corner.
-The CMFB is the first tail and error-pair choice whose predicted pm_cm reaches 69 deg, with headroom, at
-every corner. Its rules are checked at all five sign-off corners. The mixed corners take each device kind
-from its own table (sf: NMOS ss, PMOS ff; fs: the reverse). It sizes OTA1's place: C1, Rq and Rin of the
-design, and the design's loads. The GB at tt sets the GBn of the filter's compensation: 59.96, Rin/R12/R21
-x 0.9737 and Rq x 0.9416.
+`make` runs `boxbiq synth` (with the loads `--load-c 1p --load-r 20k`), then `boxbiq ota
+build/lp1m.synth.json --limits signoff/lp1m.limits.toml --corners tt,ss,ff,sf,fs --tables build/gmid -o
+build/lp1m.json`. The tables are swept by `make gmid` (`doc/gmid.md`), and the method is in
+`doc/ota_size.md` (sections 2 and 2a). The sizing follows the hand method of section 2, with device figures
+taken from the tables, and sizes each of lp1m's two places for its own loads (section 8). For each Cc of
+0.5, 0.75 and 1 pF it takes the least GB that holds the floors read from the specification's rows (drift,
+noise, thd and class A), and the Cc with the least current wins. rz puts its zero on the second pole. Where
+the second stage's class-A current already gives more than 62.5 deg, the stage stays at that current. The
+CMFB is the first tail and error-pair choice whose predicted pm_cm reaches 69 deg, with headroom, at every
+corner. Its rules are checked at all five sign-off corners, and the mixed corners take each device kind
+from its own table (sf: NMOS ss, PMOS ff; fs: the reverse). The filter is then compensated with each
+position's own GB (GBn 72.46 for OTA1, 31.23 for OTA2): Rin, R12 and R21 come to 0.9560 of their ideal
+value and Rq to 0.9255, with the banks' wiring.
 
-Three changes came from joining the sizing to the real tables, the layout and the block.
-- Checking the sizing rules at sf and fs (not only tt, ss, ff) raised the CMFB tail from 30 to 40 uA.
-  With 30 uA the extracted netlist's pm_cm at sf_hot was 54.6 deg. That is below the 55 deg of the
-  project's row ota_fd_pm_cm, and the row failed in `signoff run`, 2026-12-25, before this change.
-- Matched pairs now take a multiple of four fingers, so that each side has an even number of finger pairs
-  and the two share a centroid in their row. With ng = 10 on the input pair, the layout's centroid test
-  failed (0.1 unit apart).
-- In the closed lp1m, OTA2's CMFB loop read 54.58 deg at sf_hot with the error pair at gm/ID 8 (25.8 um),
-  6.8 to 6.9 deg below the prediction (`doc/lp1m.md`, section Loop gains). The predicted CM margin must
-  now reach 69 deg, and narrower pairs (gm/ID 7.5 down to 6) are tried after the wider ones. The pair
-  went to gm/ID 6 (13.36 um), the sense capacitor cs with it.
+The choice (`make build/lp1m.json`, 2026-12-25 19:31 UTC):
 
-Sizes (`make designs/lp1m.json`, 2026-12-25 11:38 UTC):
+| position | cell | Cc (pF) | GB (MHz) | set by | current at ff (mA) | rz·gm6 |
+|---|---|---|---|---|---|---|
+| OTA1, the lossy integrator | lp1m_ota1 | 0.5 | 72.47 | thd | 0.1836 | 3.015 |
+| OTA2, the lossless integrator | lp1m_ota2 | 0.5 | 31.26 | thd | 0.1985 | 5.186 |
 
-| device | w (um) | l (um) | ng |
-|---|---|---|---|
-| mb1, mb2 (nmos) | 8.3 | 2 | 2 |
-| mb3 (pmos) | 22.52 | 1 | 4 |
-| mt (pmos) | 106.8 | 1 | 12 |
-| m12 (pmos) | 81.84 | 0.5 | 12 |
-| m34 (nmos) | 20.84 | 2 | 4 |
-| m56 (nmos) | 23.4 | 0.5 | 4 |
-| m78 (pmos) | 223.2 | 1 | 24 |
-| mct (pmos) | 90.1 | 1 | 10 |
-| m910 (pmos) | 13.36 | 1 | 4 |
-| m1112 (nmos) | 16.6 | 2 | 4 |
-| rz (rppd) | 2 | 4.8 | - |
-| rs (rppd) | 1 | 120 | - |
-| cc (cap_cmim) | 25.75 | 25.75 | - |
-| cs (cap_cmim) | 6.7 | 6.7 | - |
+Sizes (same run), w x l in um:
 
-The input pair is 40.9 um2 each (R9: at least 36). Currents at tt: input pair 2 x 25.1 uA, second stage
-2 x 99.1 uA, CMFB tail 40 uA. The block would draw 0.88 mA (two OTAs at ff with 30% margin, IBIAS and a
-10 uA divider), against the 1.5 mA row. With Cc halved, the predicted margin is 48.6 deg at ss.
+| device | lp1m_ota1 | lp1m_ota2 |
+|---|---|---|
+| mb1, mb2 (nmos) | 8.3 x 2, ng 2 | 8.3 x 2, ng 2 |
+| mb3 (pmos) | 22.52 x 1, ng 4 | 22.52 x 1, ng 4 |
+| mt (pmos) | 55.14 x 1, ng 6 | 18.62 x 1, ng 2 |
+| m12 (pmos) | 72 x 0.5, ng 8 | 72 x 0.5, ng 8 |
+| m34 (nmos) | 10.76 x 2, ng 4 | 4 x 2, ng 4 |
+| m56 (nmos) | 11.24 x 0.5, ng 4 | 14.72 x 0.5, ng 4 |
+| m78 (pmos) | 107.16 x 1, ng 12 | 140.48 x 1, ng 16 |
+| mct (pmos) | 67.52 x 1, ng 8 | 67.52 x 1, ng 8 |
+| m910 (pmos) | 19.36 x 1, ng 4 | 19.36 x 1, ng 4 |
+| m1112 (nmos) | 12.44 x 2, ng 4 | 13.68 x 2, ng 4 |
+| rz (rppd) | 2 x 48.65 | 2 x 63.85 |
+| rs (rppd) | 1 x 120 | 1 x 120 |
+| cc (cap_cmim) | 18.2 x 18.2 | 18.2 x 18.2 |
+| cs (cap_cmim) | 7.9 x 7.9 | 7.9 x 7.9 |
 
-Predicted by `boxbiq ota` (the same run):
+The input pair is 36 um2 each in both cells (R9: at least 36). As designed, the input pairs run at
+2 x 12.96 uA (OTA1) and 2 x 4.38 uA (OTA2), both second stages are held at the least current that class A
+allows (the second stage's row below), and both CMFB tails run at 30 uA with the error pair at gm/ID 8
+(19.36 um). The block
+would draw 0.517 mA at ff (both OTAs with 30% margin, IBIAS and a 10 uA divider), against the 1.5 mA row.
+With Cc halved, the predicted DM margin is 72.5 deg for OTA1 and 75.0 deg for OTA2, both at ss.
 
-| figure | tt | ss | ff | worst |
-|---|---|---|---|---|
-| GB = gm1/(2 pi Cc) (MHz) | 59.96 | 53.62 | 64.41 | ss |
-| open-loop unity gain (MHz) | 48.10 | 41.20 | 53.22 | ss |
-| DM loop crossing (MHz) | 44.91 | 38.07 | 49.99 | ss |
-| pm_dm (deg) | 65.65 | 62.52 | 69.50 | ss |
-| CM loop crossing (MHz) | 10.53 | 9.33 | 11.29 | - |
-| pm_cm (deg) | 71.76 | 70.31 | 72.88 | ss |
-| idd, one OTA (mA) | 0.3250 | 0.3194 | 0.3319 | ff |
-| input noise at 10 kHz, differential (nV/rtHz) | 45.89 | 55.9 | 38.35 | ss |
-| input noise, white (nV/rtHz) | 10.5 | 13.63 | 8.423 | ss |
-| least headroom (V), mct | 0.282 | 0.123 | 0.447 | ss |
+Predicted by `boxbiq ota` (the same run), OTA1 / OTA2:
 
-Simulated: `signoff sim signoff/lp1m.toml ota_char --schematic` (2026-12-25 11:55 UTC) and the extracted
-netlist in `signoff run signoff/lp1m.toml` (2026-12-25 11:48 UTC). The lines with cwire are left out of
-this table.
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| GB = gm1/(2 pi Cc) (MHz) | 72.46 / 31.23 | 63.75 / 26.50 | 79.10 / 35.39 | 66.33 / 27.47 | 75.84 / 34.04 |
+| open-loop unity gain (MHz) | 72.84 / 24.24 | 47.78 / 17.61 | 140.90 / 34.69 | 55.69 / 19.02 | 87.03 / 28.71 |
+| DM loop crossing (MHz) | 52.93 / 21.88 | 36.28 / 15.84 | 93.05 / 30.67 | 40.54 / 16.99 | 63.03 / 26.05 |
+| pm_dm (deg) | 101.35 / 97.91 | 90.70 / 91.16 | 108.13 / 106.87 | 96.23 / 94.55 | 104.99 / 100.74 |
+| CM loop crossing (MHz) | 12.01 / 4.81 | 10.11 / 4.19 | 13.43 / 5.26 | 10.55 / 4.39 | 12.84 / 5.02 |
+| pm_cm (deg) | 79.17 / 85.97 | 75.33 / 83.37 | 83.13 / 88.42 | 76.13 / 83.96 | 81.29 / 87.29 |
+| idd, one OTA (mA) | 0.1800 / 0.1945 | 0.1770 / 0.1913 | 0.1836 / 0.1985 | 0.1778 / 0.1921 | 0.1827 / 0.1975 |
+| second stage (uA) | 50.92 / 66.75 | 50.03 / 65.58 | 52.04 / 68.22 | 50.24 / 65.87 | 51.76 / 67.86 |
+| input noise at 10 kHz, differential (nV/rtHz) | 49.77 / 56.55 | 61.15 / 71.68 | 41.18 / 45.32 | 57.71 / 68.34 | 43.80 / 47.82 |
+| input noise, white (nV/rtHz) | 13.04 / 18.91 | 17.10 / 25.39 | 10.36 / 14.69 | 16.52 / 24.60 | 10.74 / 15.18 |
+| least headroom (V), mct | 0.349 / 0.349 | 0.201 / 0.201 | 0.508 / 0.508 | 0.295 / 0.295 | 0.409 / 0.409 |
+
+The margins are far above the 60 to 65 deg placement, because the class-A current, not the margin, sets
+each second stage. The filter's predicted drift after the compensation at tt is −0.51% in f0 at ss and
++0.32% at ff, relative to tt. The block's ac bench reads −1.69 and +1.03 points at ss_hot and ff_cold, a
+listed miss (`signoff/pending`, boxbiq:ota:drift_model, and lp1m: fully differential Tow-Thomas lowpass,
+section Second method at one point).
+
+Simulated with ota_char1 and ota_char2 (section 8) on each cell's extracted netlist in `signoff run
+signoff/lp1m.toml` (2026-12-25 19:32 to 19:37 UTC), OTA1 / OTA2:
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| idd_ma, schematic | 0.3231 | 0.3182 | 0.3297 | 0.3191 | 0.3283 |
-| gbw_mhz, schematic / extracted | 48.63 / 47.70 | 41.93 / 41.00 | 53.45 / 52.65 | 43.35 / 42.37 | 51.66 / 50.82 |
-| pm_dm_deg, schematic / extracted | 66.15 / 65.68 | 63.21 / 62.73 | 69.68 / 69.27 | 63.97 / 63.48 | 67.87 / 67.45 |
-| pm_cm_deg, schematic / extracted | 70.73 / 68.09 | 69.10 / 66.37 | 71.90 / 69.35 | 68.48 / **65.53** | 72.37 / 70.00 |
-| dc_gain_db | 57.01 | 55.13 | 58.09 | 55.33 | 57.88 |
-| vocm_mv | 1667.2 | 1521.5 | 1813.9 | 1521.2 | 1814.4 |
+| idd_ma | 0.1791 / 0.1935 | 0.1764 / 0.1906 | 0.1826 / 0.1974 | 0.1769 / 0.1911 | 0.1818 / 0.1965 |
+| gbw_mhz | 75.95 / 23.42 | 46.72 / 16.76 | 162.91 / 34.53 | 55.02 / 18.05 | 98.85 / 28.29 |
+| pm_dm_deg | 101.96 / 98.07 | **91.10** / **91.56** | 104.02 / 106.67 | 96.73 / 95.07 | 106.17 / 100.69 |
+| pm_cm_deg | 79.57 / 86.76 | **75.81** / **84.65** | 83.90 / 89.11 | 76.77 / 85.33 | 81.79 / 87.73 |
+| dc_gain_db | 53.95 / 50.25 | 51.57 / 48.08 | 55.64 / 51.64 | 51.90 / 48.17 | 55.31 / 51.53 |
+| vocm_mv | 1663.7 / 1685.0 | 1516.1 / 1528.0 | 1812.0 / 1841.8 | 1515.8 / 1527.2 | 1812.4 / 1843.2 |
 
-**Second method** (the issue's 15%): the prediction against the schematic bench at tt, by `make
-check-ota` (`scripts/compare_ota.py`), 2026-12-25 11:56 UTC: open-loop unity gain 48.10 MHz predicted
-against 48.63 MHz simulated (−1.1%); pm_dm 65.65 deg against 66.15 deg (−0.8%). Current at tt: 0.3250
-against 0.3231 mA (+0.6%).
+The rows ota1_pm_dm, ota1_pm_cm, ota2_pm_dm and ota2_pm_cm hold at every corner, each at ss_hot the least
+(in bold). OTA2's output common mode sits 27 to 43 mV above VDD/2 with an ideal VCM, OTA1's 12 to 16 mV. The
+block's outputs follow OTA2 (lp1m: fully differential Tow-Thomas lowpass, section Operating point). The
+sizing does not predict this offset.
 
-The layout of this sizing (`make gds`, then `signoff run signoff/lp1m.toml`, 2026-12-25 11:48 UTC) passes
-DRC ("no violation"), LVS ("25 devices and 10 ports match") and extraction (574.9 fF of wiring). It is
-92.08 um x 141.08 um (12991 um2). The project's rows held on the extracted netlist: ota_fd_pm_cm was
-65.53 deg at sf_hot, the worst of five, ota_fd_pm_dm_wired was 59.64 deg at ss_hot with 0.3 pF and 57.52 deg
-with 0.53 pF, and ota_fd_pm_cm_wired was 63.26 deg at sf_hot.
+**Second method** (the issue's 15%): the prediction against each bench on the cell's schematic at tt, by
+`make check-ota` (`scripts/compare_ota.py`), 2026-12-25 19:41 UTC. The current is read from the same runs
+and is not part of the check.
 
-Not run on ota_fd alone: noise, THD, start-up and mismatch. lp1m's op and startup benches run the OTA in the
-block, with mismatch at tt (`doc/lp1m.md`).
+| figure | OTA1 predicted | ota_char1 | difference | OTA2 predicted | ota_char2 | difference |
+|---|---|---|---|---|---|---|
+| open-loop unity gain (MHz) | 72.84 | 77.07 | −5.49% | 24.24 | 24.22 | +0.08% |
+| pm_dm (deg) | 101.35 | 103.76 | −2.32% | 97.91 | 98.29 | −0.39% |
+| pm_cm (deg) | 79.17 | 80.54 | −1.71% | 85.97 | 85.99 | −0.02% |
+| idd, one OTA (mA) | 0.1800 | 0.1791 | +0.5% | 0.1945 | 0.1935 | +0.5% |
+
+The layout of each cell (`make gds`, then `signoff run signoff/lp1m.toml`, 2026-12-25 19:32 UTC) passes
+DRC ("no violation"), LVS ("25 devices and 10 ports match") and extraction. lp1m_ota1 is 76.26 um x
+129.96 um (9911 um2) with 506.9 fF of wiring, lp1m_ota2 83.62 um x 129.42 um (10822 um2) with 537.1 fF.
+
+Before the per-position sizing, one sizing served both places (`make designs/lp1m.json`, 2026-12-25 11:38
+UTC). It placed GB at tt (59.96 MHz with Cc = 1 pF) and the second-stage current for 62.5 deg at the
+worst corner, drew a predicted 0.325 mA an OTA at tt and had a 40 uA CMFB tail with the error pair at
+gm/ID 6 (13.36 um). Its layout was 92.08 um x 141.08 um (12991 um2). Three changes came from joining that
+sizing to the real tables, the layout and the block, and the last two still hold.
+- Checking the sizing rules at sf and fs (not only tt, ss, ff) raised that sizing's CMFB tail from 30 to
+  40 uA, because with 30 uA the extracted netlist's pm_cm at sf_hot was 54.6 deg. With each place's own
+  loads, 30 uA now gives 75 deg or more in the prediction.
+- Matched pairs take a multiple of four fingers, so that each side has an even number of finger pairs
+  and the two share a centroid in their row. With ng = 10 on the input pair, the layout's centroid test
+  failed (0.1 unit apart).
+- In the closed lp1m, OTA2's CMFB loop read 54.58 deg at sf_hot with the error pair at gm/ID 8 (25.8 um),
+  6.8 to 6.9 deg below the one prediction for both places (lp1m: fully differential Tow-Thomas lowpass,
+  section Loop gains). The predicted CM margin must reach 69 deg, and narrower pairs (gm/ID 7.5 down to 6)
+  are tried after the wider ones.
+
+Not run on the cells alone: noise, THD, start-up and mismatch. lp1m's op and startup benches run the OTAs in
+the block, with mismatch at tt (`doc/lp1m.md`).
 
 ## 8. Each OTA in its own place
 
