@@ -208,9 +208,19 @@ three refusals by the tables (a corner, one quantity of one device, one L), a bu
 unknown corner, a lossless integrator, corners asked in another order, the order of the CMFB choices and
 its 69 deg and headroom limits just past, and the least corner deciding in both orders.
 
-Run: `PYTHONPATH=. .venv/bin/python -m pytest tests/test_size.py -v`, 2026-12-25 11:40 UTC: 58 passed.
-The whole suite (`PYTHONPATH=. .venv/bin/python -m pytest -q`, 2026-12-25 05:51 UTC): 525 passed,
-2 xfailed (the listed misses of test_design_b).
+The floors and the pick (`tests/test_choose.py`): a drift just past the floor picks a larger GB, a noise
+budget just past raises gm1, a THD floor just past raises GB, a supply budget just short is refused in one
+line, the class-A floor holds at every corner, and the least current of two trials in both orders, with a
+trial that misses a floor or was refused never picked. The positions (`tests/test_positions.py`): each
+position's loads, the OTA noise gains at DC and far above f0, a flat gain's band power, garbled inputs, the
+rows from the limits file and five broken limits files, the drift of both OTAs against each alone, the
+flipped sign, and OTA1's loads equal to OTA2's giving OTA2's sizing while its own give it less current.
+
+Run: `PYTHONPATH=. .venv/bin/python -m pytest tests/test_size.py tests/test_choose.py tests/test_positions.py`,
+2026-12-25 19:18 to 19:47 UTC: 66, 12 and 15 passed, with one listed miss in test_size.py (the closed-form
+margin strays up to 5.2 deg from the solved half circuit once rz sits on the second pole). The whole suite in
+`.ci/run` on a clean clone of commit d95b5f3, 2026-12-25 19:48 to 19:56 UTC: 1595 passed, 4 xfailed (the
+listed misses).
 
 ## 5. Open points
 
