@@ -21,11 +21,14 @@ SPLIT_CELL = "lp1m_loop"
 # plane. The DM loop was worked out this way; the CM loop reads -180 deg too at every corner on the extracted
 # block (-179.8 to -179.9 deg), which is taken from those runs.
 # OTA2's outputs see C2, R12 and the loads, a positive admittance, so its loops start at 0 deg.
-# Each OTA's probes: the loop gains' start phase (deg), DM then CM. In DM, OTA2 and the crossed R12 invert
-# OTA1's output back onto its input, so the filter's side is a negative admittance at DC and OTA1's DM loop
-# starts at -180 deg. In CM nothing inverts (OTA2's output common mode is held by its own CMFB), so both CM
-# loops start at 0 deg, as OTA2's DM loop does.
-OTAS = (("1", "xota1_", ("o1p", "o1n"), (-180.0, 0.0)), ("2", "xota2_", ("OUTP", "OUTN"), (0.0, 0.0)))
+# Each OTA's probes: the start phases (deg) its loop gains may have, DM then CM. In DM, OTA2 and the crossed
+# R12 invert OTA1's output back onto its input, so the filter's side is a negative admittance at DC and OTA1's
+# DM loop starts at -180 deg. OTA1's CM loop has two DC paths of opposite sign, its CMFB and its input common
+# mode through Rq, C1 and OTA2's, and either may win: the re-sized block reads 0 deg at the five corners and
+# -180 deg (84 dB) at -40 C on the sf and ss models, the one-sizing block -180 deg everywhere. So it may start
+# at either, and a reversed one is refused by its margin alone: the phase runs on from the start without
+# wrapping, so a reversed loop crosses unity 180 deg away and reads a margin outside PM_RANGE_DEG.
+OTAS = (("1", "xota1_", ("o1p", "o1n"), ((-180.0,), (0.0, -180.0))), ("2", "xota2_", ("OUTP", "OUTN"), ((0.0,), (0.0,))))
 SENSE_NET = "cms"
 SUPPLIES = {"vdd", "vss", "0"}
 SWEEP = "dec 40 10 3g"
@@ -35,10 +38,10 @@ CHECK_SWEEP = "dec 100 10k 100meg"
 # difference and the largest difference of the differential response over its own largest value.
 CHECK_OP_MAX_V = 1e-6
 CHECK_AC_MAX = 1e-6
-# The loop gain must start within this angle of its OTA's start phase (OTAS). A loop that starts at -180 deg
-# rises from there as one with a pole in the right half plane does, and its margin is read at the unity
-# crossing as 180 deg plus the phase there, as for a loop that starts at 0 deg. A sign-reversed loop starts
-# 180 deg away from its own phase and is refused, and so is a margin outside PM_RANGE_DEG.
+# The loop gain must start within this angle of one of its probe's start phases (OTAS). A loop that starts at
+# -180 deg rises from there as one with a pole in the right half plane does, and its margin is read at the
+# unity crossing as 180 deg plus the phase there, as for a loop that starts at 0 deg. A sign-reversed loop
+# starts 180 deg away from its own phase and is refused, and so is a margin outside PM_RANGE_DEG.
 DC_PHASE_MAX_DEG = 45
 PM_RANGE_DEG = (0.0, 180.0)
 
@@ -166,7 +169,7 @@ def probes():
 
 
 def start_phases():
-    """The phase in deg at which each probe's loop gain must start, by probe name."""
+    """The phases in deg at one of which each probe's loop gain must start, by probe name."""
     return {f"{mode}{number}": phase for number, _, _, phases in OTAS for mode, phase in zip(("dm", "cm"), phases)}
 
 
@@ -260,10 +263,11 @@ def judge_loops(values):
 
     # start phase against the probe's own, modulo 360 deg
     astray = [name for name, phase in start.items()
-              if abs((phase - expected[name] + 180) % 360 - 180) > DC_PHASE_MAX_DEG]
+              if min(abs((phase - own + 180) % 360 - 180) for own in expected[name]) > DC_PHASE_MAX_DEG]
     if astray:
         raise LoopError("loop gain not at its own phase at the sweep's start (a reversed loop starts 180 deg "
-                        "away): " + ", ".join(f"{name} {start[name]:.1f} deg, expected {expected[name]:g} deg"
+                        "away): " + ", ".join(f"{name} {start[name]:.1f} deg, expected "
+                                                 f"{' or '.join(f'{own:g}' for own in expected[name])} deg"
                                                  for name in astray))
 
     # margins inside (0, 180) deg

@@ -152,3 +152,53 @@ def test_tow_thomas_gain_kept():
     num, den = tow_thomas.coefficients("lp", r.compensated, 60.0, diff=True)
     assert num[-1] / den[-1] == pytest.approx(2.0, rel=1e-12)
     assert r.compensated["R12"] / r.compensated["Rin"] == pytest.approx(2.0, rel=1e-12)
+
+
+# ---- each op-amp with its own GB ----
+
+def test_own_gbs_equal_give_the_one_gb_coefficients():
+    from boxbiq.theory import tow_thomas
+    values = tow_thomas.ideal("lp", 0.707, diff=True)
+    one = tow_thomas.coefficients("lp", values, 60.0, diff=True)
+    each = tow_thomas.coefficients("lp", values, {"E1": 60.0, "E2": 60.0}, diff=True)
+    for a, b in zip(one, each):
+        assert np.allclose(a, b, rtol=1e-12, atol=0)
+
+
+def test_an_ideal_op_amp_is_the_limit_of_a_fast_one():
+    from boxbiq.theory import tow_thomas
+    values = tow_thomas.ideal("lp", 0.707, diff=True)
+    ideal = dominant_pair(tow_thomas.coefficients("lp", values, {"E1": 40.0, "E2": None}, diff=True)[1])
+    fast = dominant_pair(tow_thomas.coefficients("lp", values, {"E1": 40.0, "E2": 1e7}, diff=True)[1])
+    slow = dominant_pair(tow_thomas.coefficients("lp", values, {"E1": 40.0, "E2": 40.0}, diff=True)[1])
+    assert ideal.w0 == pytest.approx(fast.w0, rel=1e-5) and ideal.q == pytest.approx(fast.q, rel=1e-5)
+    assert abs(slow.w0 - ideal.w0) > 1e-3
+
+
+@pytest.mark.parametrize("gbn", [{"E1": 60.0}, {"E1": 60.0, "E2": 60.0, "E3": 60.0}])
+def test_own_gbs_must_name_every_op_amp(gbn):
+    from boxbiq.theory import tow_thomas
+    with pytest.raises(KeyError, match="op-amps are E1, E2"):
+        tow_thomas.coefficients("lp", tow_thomas.ideal("lp", 0.707, diff=True), gbn, diff=True)
+
+
+def test_ratios_of_one_compensate_as_one_gb():
+    one = compensate("tow-thomas", "lp", 0.707, 60.0, diff=True)
+    each = compensate("tow-thomas", "lp", 0.707, 60.0, diff=True, ratios={"E1": 1.0, "E2": 1.0})
+    for name, value in one.compensated.items():
+        assert each.compensated[name] == pytest.approx(value, rel=1e-9)
+
+
+def test_unequal_gbs_place_the_pair_and_differ_from_one_gb():
+    from boxbiq.theory import tow_thomas
+    got = compensate("tow-thomas", "lp", 0.707, 40.0, diff=True, ratios={"E1": 1.0, "E2": 1.5})
+    pair = dominant_pair(tow_thomas.coefficients("lp", got.compensated, {"E1": 40.0, "E2": 60.0}, diff=True)[1])
+    assert pair.w0 == pytest.approx(1.0, abs=1e-9) and pair.q == pytest.approx(0.707, abs=1e-9)
+    one = compensate("tow-thomas", "lp", 0.707, 40.0, diff=True)
+    assert abs(got.compensated["R12"] / one.compensated["R12"] - 1) > 1e-3
+
+
+@pytest.mark.parametrize("ratios", [{"E1": 1.0, "E2": 0.0}, {"E1": 1.0, "E2": float("nan")}])
+def test_ratios_must_be_positive_and_finite(ratios):
+    with pytest.raises(ValueError, match="ratios"):
+        compensate("tow-thomas", "lp", 0.707, 40.0, diff=True, ratios=ratios)

@@ -286,7 +286,8 @@ def test_miller_half_halves_cc_alone_after_sizing(tmp_path, cell):
     assert all(after[name] == before[name] for name in before if name != f"{cell}_cap_cc")
 
 
-@pytest.mark.parametrize("fault,row", [("miller_half", "phase_margin_dm1"), ("miller_half_dm2", "phase_margin_dm2")])
+@pytest.mark.parametrize("fault,row", [("miller_half", "phase_margin_dm1"), ("miller_half_dm2", "phase_margin_dm2"),
+                                       ("miller_half_cm1", "phase_margin_cm1")])
 def test_miller_half_rebuilds_without_the_design_step(fault, row):
     entry = next(f for f in CONFIG["fault"] if f["name"] == fault)
     assert entry["patch"] == "tests/faults/miller_half.patch"

@@ -343,7 +343,7 @@ def test_lp1m_with_one_ota_ring_deleted_fails(built_gds, tmp_path):
     top = layout.top_cell()
     stripped = strip_ota_rings(layout)
     print(f"stripped {stripped} NMOS rows of lp1m_ota1")
-    assert stripped >= 3
+    assert stripped == 4     # the re-sized OTA1 (3 for the one ota_fd sizing)
 
     # the block's outer ptap ring still holds every device
     outer = [p for p in kdb.Region(top.shapes(layout.layer(*LAYER["Activ"]))).merged().each() if p.holes()]

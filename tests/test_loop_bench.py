@@ -109,8 +109,10 @@ def test_check_limits():
             loop.judge_check(op_v, ac)
 
 
-# the start phases of lp1m's loops as the extracted block reads them at every corner
+# the start phases of lp1m's loops as the extracted block reads them at every corner; OTA1's CM loop reads
+# -180 deg too at -40 C on the sf and ss models (the crossings of doc/crossings.md)
 LP1M_START_DEG = {"dm1": -180.0, "cm1": 0.0, "dm2": 0.0, "cm2": 0.0}
+ALSO_DEG = {"cm1": (-180.0,)}
 
 
 def good_values():
@@ -123,7 +125,7 @@ def good_values():
 
 def test_start_phases_are_lp1m_s():
     print(f"start phases {loop.start_phases()}")
-    assert loop.start_phases() == LP1M_START_DEG
+    assert loop.start_phases() == {name: (phase,) + ALSO_DEG.get(name, ()) for name, phase in LP1M_START_DEG.items()}
 
 
 def test_loop_judgement():
@@ -137,13 +139,14 @@ def test_loop_judgement():
 
 
 @pytest.mark.parametrize("name, phases_in, phases_out", [
-    ("cm1", (44.9, -44.9, 359.0), (45.1, -45.1, -180.0, 180.0, -134.9)),
+    ("cm1", (44.9, -44.9, 359.0, -179.0, 180.0, -135.1, -224.9), (45.1, -45.1, 134.9, -134.9, 90.0, -90.0)),
     ("dm1", (-179.0, 180.0), (0.0, -90.0)),
     ("dm2", (44.9, -44.9, 359.0), (45.1, -45.1, -180.0, 180.0, -134.9)),
     ("cm2", (0.0,), (-180.0, 90.0)),
 ])
 def test_start_phase_against_the_probe_s_own(name, phases_in, phases_out):
-    print(f"{name}: starts within 45 deg of {LP1M_START_DEG[name]:g} deg pass, others (a reversed loop) fail")
+    print(f"{name}: starts within 45 deg of {LP1M_START_DEG[name]:g} deg (or {ALSO_DEG.get(name, ())}) pass, "
+          "others (a reversed loop) fail")
     for phase in phases_in:
         values = good_values()
         values[f"ph_{name}_dc_deg"] = phase
@@ -155,7 +158,18 @@ def test_start_phase_against_the_probe_s_own(name, phases_in, phases_out):
             loop.judge_loops(values)
 
 
-@pytest.mark.parametrize("name", ["dm1", "cm2"])
+@pytest.mark.parametrize("start, margin", [(0.0, -105.0), (-180.0, 255.0)])
+def test_a_reversed_cm1_is_refused_by_its_margin_from_either_start(start, margin):
+    """OTA1's CM loop may start at 0 or -180 deg. Reversed, a loop that starts at 0 deg (-180 once turned
+    round) falls on to -285 deg at its crossing, and one that starts at -180 deg (0 once turned round) rises to
+    +75 deg: margins of -105 and 255 deg, both refused."""
+    values = good_values()
+    values["ph_cm1_dc_deg"], values["pm_cm1_deg"] = start, margin
+    with pytest.raises(loop.LoopError, match="outside 0 to 180 deg: cm1"):
+        loop.judge_loops(values)
+
+
+@pytest.mark.parametrize("name", ["dm1", "cm1", "cm2"])
 def test_margin_inside_0_to_180(name):
     print(f"{name}: margins just inside 0 and 180 deg pass, on and past them fail")
     for margin in (0.1, 179.9):
@@ -238,6 +252,25 @@ def test_two_pole_through_command(tmp_path):
     assert figures["check_op_err_uv"] <= 1 and figures["check_ac_err"] <= 1e-6
 
 
+def test_cm1_that_starts_at_minus_180_reads_its_hand_margin(tmp_path):
+    """The stand-in with the negative load on each output to VSS, so that OTA1's CM loop also starts at -180 deg
+    with a pole in the right half plane (as at slow_cold and sf_cold): judged by the margin, its figure equals
+    the hand loop's."""
+    differential = "G1ld o1p o1n o1p o1n -1m\nR1ld o1p x1ld 600\nC1ld x1ld o1n 50n\n"
+    text = CASE.read_text()
+    assert differential in text
+    netlist = tmp_path / "lp1m.spice"
+    netlist.write_text(text.replace(differential, "G1lp o1p VSS o1p VSS -2m\nR1lp o1p x1lp 300\nC1lp x1lp VSS 100n\n"
+                                                  "G1ln o1n VSS o1n VSS -2m\nR1ln o1n x1ln 300\nC1ln x1ln VSS 100n\n"))
+    code, figures, log = run_command(tmp_path, netlist)
+    assert code == 0, log
+    ugf_hz, pm_deg = hand_loop(200, 1e4, 5e6, negative_load)
+    print(f"cm1: starts at {figures['ph_cm1_dc_deg']:.2f} deg, pm {figures['pm_cm1_deg']:.3f} deg, hand {pm_deg:.3f}")
+    assert abs(figures["ph_cm1_dc_deg"] + 180) < 1
+    assert abs(figures["pm_cm1_deg"] - pm_deg) < 0.05
+    assert abs(figures["ugf_cm1_mhz"] * 1e6 / ugf_hz - 1) < 1e-3
+
+
 def test_two_pole_matches_probe_case(tmp_path):
     print("OTA1's loops through the command against tests/cases/loop_probe_two_pole.sp run alone, "
           "with the stand-in's negative load in place of RL")
@@ -282,7 +315,9 @@ def test_reversed_loop_fails(tmp_path, name, line):
     netlist.write_text(text.replace(line, line.replace(" -", " ")))
     code, figures, log = run_command(tmp_path, netlist)
     assert code != 0 and not figures
-    assert f"{name} " in log and "expected" in log
+    # OTA1's CM loop may start at either phase, so its reversal shows in its margin
+    says = f"outside 0 to 180 deg: {name}" if name == "cm1" else "expected"
+    assert f"{name} " in log and says in log, log
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -123,6 +123,7 @@ def test_closed_form_margin_near_the_solved_half_circuit(sized):
 
 
 def test_worst_corners(sized):
+    assert sized.worst["pm_deg"] == "ss"
     assert sized.worst["gb_hz"] == "ss"
     assert sized.worst["idd_a"] == "ff"
     for name, sense in sz.WORST_OF.items():
@@ -334,7 +335,7 @@ def test_corners_asked_only_are_reported(tables, sized):
     got = sz.size(tables, LP1M, corners=("ff", "tt"))
     assert list(got.corners) == ["ff", "tt"]
     assert got.mos == sized.mos
-    assert got.worst["pm_deg"] == min(("ff", "tt"), key=lambda c: got.corners[c].pm_deg)
+    assert got.worst["pm_deg"] == "ff"
 
 
 def test_mixed_corners_take_each_kind_from_its_table():
@@ -425,3 +426,25 @@ def test_hd3_in_closed_form(m, gm_id, gb, want):
 def test_hd3_in_refuses_a_garbled_input(args):
     with pytest.raises(sz.SizingError, match="thd"):
         sz.hd3_in(*args)
+
+
+PLACEMENT_MISS = ("miss: the second stage is held at its load's class-A current and rz sits on the second pole, "
+                  "so the least margin lies above the 60 to 65 deg placement (signoff/pending, "
+                  "boxbiq:ota:pm_placement)")
+
+
+@pytest.mark.xfail(strict=True, reason=PLACEMENT_MISS)
+def test_least_margin_in_the_placement(sized):
+    assert 60.0 <= min(f.pm_deg for f in sized.corners.values()) <= 65.0
+
+
+@pytest.mark.xfail(strict=True, reason=PLACEMENT_MISS)
+def test_light_load_sized_at_the_aim(tables):
+    got = sz.size(tables, dict(LP1M, c_load_f=0.2e-12, r_diff_ohm=1e6))
+    assert min(f.pm_deg for f in got.corners.values()) == pytest.approx(62.5, abs=0.3)
+
+
+@pytest.mark.xfail(strict=True, reason=PLACEMENT_MISS)
+def test_lossless_integrator_in_the_placement(tables):
+    got = sz.size(tables, dict(LP1M, c_fb_f=11.25e-12, r_fb_ohm=None))
+    assert 60.0 <= got.corners[got.worst["pm_deg"]].pm_deg <= 65.0

@@ -72,7 +72,8 @@ def least_current(trials: list) -> Trial | None:
 
 def choose(tables, loads, floors: Floors, f0_hz: float, corners=("tt", "ss", "ff", "sf", "fs"),
            budget: Budget | None = None, cc_candidates=CC_CANDIDATES_F, echo=lambda line: None) -> Choice:
-    """The least current that holds every floor at the 60-65 deg placement, over the Cc candidates."""
+    """The least current that holds every floor, over the Cc candidates; each sizing places its margin at 60 to
+    65 deg where the second stage's current is free, and above where a floor holds that current."""
     budget = budget or Budget()
     trials, kept = [], {}
 

@@ -22,6 +22,7 @@ OPAMP = {"ota1": "E1", "ota2": "E2"}
 DRIFT_SHARE = 0.5
 # the noise is aimed at this much of the row (rms)
 NOISE_AIM = 0.8
+# the thd row less this is aimed at by the two OTAs' output stages together, their harmonics adding in power
 THD_MARGIN_DB = 10.0
 # a unit rppd and cap_cmim, for the passives' spread over the corners
 UNIT_RPPD = (2e-6, 14e-6)
@@ -151,9 +152,9 @@ class Filter:
         roots = {p: math.sqrt(noise.ota_noise(values, p, 1.0, 0.0)) for p in POSITIONS}
         return {p: roots[p] / sum(roots.values()) for p in POSITIONS}
 
-    def floors(self, position: str, other_gb_tt: float | None = None) -> Floors:
-        """The floors of one position. The other position sits at its tt GB, or at this one's while it is not
-        sized yet."""
+    def floors(self, position: str) -> Floors:
+        """The floors of one position; for its drift the other position sits at this one's tt GB, since it is
+        not sized yet."""
         rows, shares = self.rows, self.noise_shares()
         allow = {}
         for corner, here in CORNERS.items():
@@ -166,8 +167,7 @@ class Filter:
             allow[corner] = room * shares[position]
 
         def drift(gb_corners):
-            gb_tt = {p: gb_corners["tt"] if other_gb_tt is None or p == position else other_gb_tt
-                     for p in POSITIONS}
+            gb_tt = {p: gb_corners["tt"] for p in POSITIONS}
             return self.drift(gb_tt, {position: gb_corners})
 
         def ota_noise(figures):
@@ -188,4 +188,4 @@ class Filter:
         q_room = min(self.q - rows.q_low, rows.q_high - self.q) / self.q * 100
         return Floors(drift=drift, f0_allow_pct=rows.f0_pct * DRIFT_SHARE / 2,
                       q_allow_pct=q_room * DRIFT_SHARE / 2, noise=ota_noise, noise_allow_v2=allow, thd=thd,
-                      thd_max_dbc=rows.thd_dbc - THD_MARGIN_DB)
+                      thd_max_dbc=rows.thd_dbc - THD_MARGIN_DB - 10 * math.log10(len(POSITIONS)))
