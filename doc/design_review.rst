@@ -226,10 +226,11 @@ misstates an estimate.
        phase_margin_dm2 (entry miller_half_dm2, 45.7 to 49.7°) but not on phase_margin_dm1, where
        OTA1's DM loop keeps 57.6 to 62.6°. OTA1 is not given less margin to make dm1 catch it. On the
        re-sized block (each position sized for its own loads, its second stage at the load's class-A
-       current, rz on the second pole) neither entry catches it: with Cc halved dm1 keeps 72.3 to 80.6°
-       and dm2 76.6 to 83.4° (``signoff run signoff/lp1m.toml``, 2026-12-25 19:32 to 19:37 UTC, commit
-       of this row), as the sizing predicted (72.5° and 75.0° at ss).
-     - open: ``lp1m:faults:miller_half``, ``lp1m:faults:miller_half_dm2``
+       current, rz on the second pole) neither entry catches it: with Cc halved dm1 keeps 65.6 to 73.8°
+       and dm2 70.9 to 76.7° (``signoff run signoff/lp1m.toml``, 2026-12-25 20:41 to 20:46 UTC), as the
+       sizing predicted at ss (66.8° and 69.2°). The same patch takes OTA1's CM loop to 44.9° at ss_hot,
+       and the entry miller_half_cm1 catches it on phase_margin_cm1.
+     - partly: ``lp1m:faults:miller_half``, ``lp1m:faults:miller_half_dm2``
    * - R16
      - The startup bench passes railed or ringing outputs. OUTP at VDD and OUTN at 0 V read
        VOCM = VDD/2 exactly, and a ±100 mV CM limit cycle sampled at one instant passes for about 6%
@@ -363,13 +364,17 @@ misstates an estimate.
      - high
      - Each probe has its own start phase in ``benches/loop.py``, worked out from the circuit for the DM
        loop of OTA1 (−180°: with OTA1's outputs held, OTA2 at its open-loop gain drives OTA1's inputs back
-       through the crossed R12, a negative admittance at the break) and taken from the runs for its CM loop
-       (−179.8 to −179.9° at every corner), 0° for OTA2's. A start more than 45° from it and a margin
-       outside 0 to 180° give no figure and a non-zero exit.
+       through the crossed R12, a negative admittance at the break), 0° for OTA2's. OTA1's CM loop was taken
+       from the runs (−179.8 to −179.9° at every corner); the re-sized block reads 0° at the corners and
+       −180° at slow_cold and sf_cold, since two DC paths of opposite sign compete, so it may start at
+       either, and its reversal shows in its margin alone (the phase runs on from the start). A start more
+       than 45° from its own and a margin outside 0 to 180° give no figure and a non-zero exit.
      - ``tests/test_loop_bench.py``: each of the four loops reversed in the stand-in lp1m fails, whose
-       OTA1 load is now a negative admittance so that its loops start at −180° (hand figures 67.34° and
-       80.57°); start phases just inside and past 45° of each probe's own; margins 0.1, 179.9 pass and
-       0, 180, 254° fail. The run in the header reads lp1m's loops with the new judgement at every corner.
+       OTA1 load is a negative admittance between the outputs, so that its DM loop starts at −180° (hand
+       figure 67.34°) and its CM loop at 0° (69.77°); a variant with that load on each output to VSS starts
+       OTA1's CM loop at −180° and reads its hand margin (80.57°); start phases just
+       inside and past 45° of each probe's own; margins 0.1, 179.9 pass and 0, 180, 254° fail; a reversed
+       OTA1 CM loop from either start fails on its margin.
      - covered
    * - M2
      - ``rules/latchup.py`` and ``rules/wide_space.py`` passed an empty layout. A GDS whose top cell holds
@@ -436,7 +441,7 @@ misstates an estimate.
        before the current is set (``doc/ota_size.md``, section 2a).
      - The rerun as in D1 (``--out build/draw/rz_double``, 2026-12-25 16:39 UTC);
        ``tests/test_size.py::test_rz_zero_sits_on_a_second_pole_and_in_the_left_half_plane``; the
-       re-sized block's margins in the run of 19:32 UTC (rz gm6 3.0 and 5.2, DM margins 90 to 106°)
+       re-sized block's margins in the run of 20:41 UTC (rz gm6 3.0 and 5.2, DM margins 77.8 to 100.6°)
      - covered
    * - R17
      - Raising GB to meet the 0.5% drift aim hides gb_sign_flip. The residual at ss_hot is about
@@ -448,10 +453,10 @@ misstates an estimate.
        miss, never a reason for a lower GB. ``boxbiq ota`` prints the predicted flip shift at the worst
        corner.
      - ``boxbiq ota`` picks GB as the least current over its floors (``boxbiq/ota/choose.py``,
-       ``tests/test_choose.py``) and prints the flip shift: f0 −8.36% at tt for the re-sized design
-       (GBn 72.5 and 31.2), against −8.63% that the fault gb_sign_flip measured at tt on the re-drawn
-       block (``signoff run signoff/lp1m.toml``, 2026-12-25 19:32 to 19:37 UTC), within 0.3 points. The
-       fault fails f0_error at every corner (−7.75% to −10.08%).
+       ``tests/test_choose.py``) and prints the flip shift: f0 −6.67% at tt for the re-sized design
+       (GBn 101.6 and 45.6), against −6.85% that the fault gb_sign_flip measured at tt on the re-drawn
+       block (``signoff run signoff/lp1m.toml``, 2026-12-25 20:41 to 20:46 UTC), within 0.2 points. The
+       fault fails f0_error at every corner (−6.23% to −7.82%).
      - covered
    * - R18
      - The tracking bias's current spread breaks the supply budget. A beta multiplier's current goes as
@@ -485,7 +490,7 @@ misstates an estimate.
        fails on zero; ``tests/test_guard_ring.py`` runs it on a layout with no device and on the built
        lp1m with its OTA cell renamed. build draws lp1m_ota1 and lp1m_ota2, ``make rules`` checks all
        three cells (22 MOS devices in lp1m), and guard_ring_delete is caught on the re-drawn block (run of
-       2026-12-25 19:32 UTC). Names from the design and the bias cell are still to come.
+       2026-12-25 20:41 UTC). Names from the design and the bias cell are still to come.
      - partly: ``boxbiq:build:design_names``, ``boxbiq:bias:tracking``
    * - R21
      - "Least current" has no noise or linearity floor. With GBn equal at every corner the drift
@@ -496,7 +501,9 @@ misstates an estimate.
        loop gain at 100 kHz from the THD row.
      - ``tests/test_choose.py``: a noise budget just past raises gm1, a THD floor just past raises GB, a
        drift just past raises GB, a supply budget just short is refused. The re-sized block holds the noise
-       row at 115.9 µV (ss_hot) and the thd row at −66.5 dBc (ss_hot) (run of 2026-12-25 19:32 UTC). The
+       row at 105.4 µV (ss_hot) and the thd row at −69.1 dBc (ss_hot) (run of 2026-12-25 20:41 UTC); a
+       first re-sizing gave each OTA the whole thd budget and read −66.5 dBc, and the floor now shares the
+       row's power between the two OTAs, whose predicted sum is within 2.1 dB of the thd bench. The
        drift floor's one-pole model reads a quarter of the measured drift (``boxbiq:ota:drift_model``).
      - partly: ``boxbiq:ota:drift_model``
    * - R22

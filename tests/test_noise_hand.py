@@ -105,8 +105,8 @@ def test_check_noise(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "within 1%" in done.stdout
     hand = float(re.search(r"^vn_hand_uvrms = (\S+)$", done.stdout, re.M)[1])
-    # the committed design's compensated values (each OTA sized in its own place, GBn 72.5 and 31.2)
-    assert hand == pytest.approx(53.83, abs=0.01)
+    # the committed design's compensated values (each OTA sized in its own place, GBn 101.6 and 45.6)
+    assert hand == pytest.approx(53.92, abs=0.01)
 
 
 def test_r21_doubled_on_one_half_fails(tmp_path):
