@@ -13,7 +13,7 @@ from boxbiq import noise
 from boxbiq.block import OTA_OUTPUT_WIRING_F
 from boxbiq.compensate import DESIGNS, _values, compensate, dominant_pair
 from boxbiq.ota.choose import Floors
-from boxbiq.ota.size import CORNERS, OUT_PEAK_V, THD_F_HZ, SizingError, cmim_f, rppd_ohm
+from boxbiq.ota.size import CORNERS, NOISE_F_HZ, OUT_PEAK_V, THD_F_HZ, SizingError, cmim_f, rppd_ohm
 from boxbiq.theory import tow_thomas
 
 POSITIONS = ("ota1", "ota2")
@@ -174,7 +174,7 @@ class Filter:
             out = {}
             for corner, f in figures.items():
                 white = f.vn_in_white_v_rthz ** 2
-                flicker = max(f.vn_in_10k_v_rthz ** 2 - white, 0.0) * noise.F_LOW_HZ
+                flicker = max(f.vn_in_10k_v_rthz ** 2 - white, 0.0) * NOISE_F_HZ
                 out[corner] = noise.ota_noise(at_corner(_si(self.values_si), corner), position, white, flicker)
             return out
 
