@@ -456,7 +456,7 @@ misstates an estimate.
        ``tests/test_choose.py``) and prints the flip shift: f0 −6.67% at tt for the re-sized design
        (GBn 101.6 and 45.6), against −6.85% that the fault gb_sign_flip measured at tt on the re-drawn
        block (``signoff run signoff/lp1m.toml``, 2026-12-25 20:41 to 20:46 UTC), within 0.2 points. The
-       fault fails f0_error at every corner (−6.23% to −7.82%).
+       fault fails f0_error at every corner (−6.22% to −7.82%).
      - covered
    * - R18
      - The tracking bias's current spread breaks the supply budget. A beta multiplier's current goes as

@@ -11,7 +11,7 @@ under mismatch.
 
 ## Status
 
-Built so far (lp1m's figures below from `signoff run signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC):
+Built so far (lp1m's figures below from `signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
 
 - the OTA `ota_fd`: its schematic (a Jinja2 template), sized by `boxbiq ota` from the project's own gm/ID
   tables (`make gmid`, `doc/gmid.md`, `doc/ota_size.md`), its layout (KLayout PCell templates placed and
@@ -27,13 +27,13 @@ Built so far (lp1m's figures below from `signoff run signoff/lp1m.toml`, 2026-12
 - the block lp1m (`doc/lp1m.md`): its schematic, rendered from the design's block section, and its layout
   (its two OTA cells, a common-centroid cap_cmim array with dummies, interdigitated rppd strings, the VCM divider,
   the bias mirror, an outer ptap ring), drawn by `boxbiq build` and passing signoff's DRC, LVS and
-  extraction (497.0 um x 260.9 um, 0.130 mm2);
+  extraction (497.7 um x 260.9 um, 0.130 mm2);
 - the op bench of lp1m (`benches/op.sp`, `doc/op.md`): supply current, output offset and common mode, with
   the supply current checked against the sum of the branch currents at VDD (`make check-op`). The
-  supply_current row holds at all five corners on the extracted lp1m (0.442 mA at ff_cold, the most);
+  supply_current row holds at all five corners on the extracted lp1m (0.465 mA at ff_cold, the most);
 - the loop bench of lp1m (`benches/loop.py`, `doc/lp1m.md`, section Loop gains): Tian probes in the closed
   filter on the extracted block, at each OTA's outputs (DM) and in its sense connections (CMFB). All four
-  loops hold their 55 deg at every corner (71.4 deg at worst, OTA1's CM loop at ss_hot, and 90.1 deg or
+  loops hold their 55 deg at every corner (64.6 deg at worst, OTA1's CM loop at ss_hot, and 77.8 deg or
   more in both DM loops);
 - the startup bench of lp1m (`benches/startup.sp`, `doc/lp1m.md`, section Start-up): lp1m from 0 V with a
   10 us supply ramp, its output common mode, difference and swing over 30 to 40 us and a differential
@@ -42,11 +42,11 @@ Built so far (lp1m's figures below from `signoff run signoff/lp1m.toml`, 2026-12
 - the noise bench of lp1m (`benches/noise.sp`, `doc/lp1m.md`, section Noise): the differential output
   noise over 10 kHz to 2 MHz and the shares of OTA1, OTA2 and the resistors, with the filter's resistors
   checked against a hand figure on a controlled-source build (`make check-noise`). The noise row holds at
-  all five corners on the extracted lp1m (115.9 uV at ss_hot, the worst);
+  all five corners on the extracted lp1m (105.4 uV at ss_hot, the worst);
 - the thd bench of lp1m (`benches/thd.sp`, `doc/lp1m.md`, section Distortion): a 1 Vppd differential sine
   at 100 kHz, with harmonics 2 to 9 of the differential output from a DFT over two whole periods, checked
   against a behavioural cubic of known HD3 (`tests/test_thd_deck.py`). The thd row holds at all five
-  corners on the extracted lp1m (−66.5 dBc at ss_hot, the worst);
+  corners on the extracted lp1m (−69.1 dBc at ss_hot, the worst);
 - the crossings study (`doc/crossings.md`): op, ac and loop of the extracted lp1m, run once outside CI at
   the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, the passives
   against the transistors), with start-up, noise and THD beside them;

@@ -19,38 +19,44 @@ The loop bench was added to op and ac because its margins move most with tempera
 
 ## Results of the re-sized block
 
-On the extracted lp1m of the per-position sizing (OTA1 at GB 72.5 MHz, OTA2 at 31.3 MHz, `build/lp1m.json`
-of 19:31 UTC, committed as `designs/lp1m.json` in a91db87), each crossing with `signoff sim
+On the extracted lp1m of the per-position sizing (OTA1 at GB 101.7 MHz, OTA2 at 45.5 MHz, `build/lp1m.json`
+of 20:18 to 20:19 UTC, committed as `designs/lp1m.json` in 2eb6766), each crossing with `signoff sim
 signoff/lp1m.toml op ac loop --samples 0 -j 1 --out build/cross/NAME` and its own `--corner` and `--at`
-options of the table above, the five at once, 2026-12-25 19:38 UTC (output in `build/cross/NAME.txt`):
+options of the table above, the five at once, 2026-12-25 20:36 UTC (output in `build/cross/NAME.txt`):
 
 | crossing | idd_ma | vocm − VDD/2 (mV) | f0_err_pct | f0 (kHz) | q | gain_db | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 0.4154 | +44.4 | −0.33 | 1237.7 | 0.7139 | −0.030 | 97.87 | 73.43 | 95.39 | 81.40 |
-| fast_hot_low | 0.4178 | +26.8 | −0.65 | 807.5 | 0.7149 | −0.044 | 98.91 | 75.85 | 98.04 | 83.97 |
-| fast_hot | 0.4338 | +27.2 | −0.50 | 808.7 | 0.7133 | −0.046 | 99.54 | 75.97 | 98.52 | 84.03 |
-| sf_cold | 0.4168 | +43.1 | +0.36 | 1023.8 | 0.7076 | −0.027 | 95.71 | 75.16 | 99.67 | 81.74 |
-| fs_hot_low | 0.4166 | +27.6 | −1.68 | 973.3 | 0.7248 | −0.048 | 94.18 | 75.12 | 94.90 | 83.70 |
+| slow_cold | 0.4371 | +24.1 | −0.32 | 1237.8 | 0.7119 | −0.028 | 92.19 | 67.77 | 93.69 | 78.31 |
+| fast_hot_low | 0.4398 | +17.1 | −0.38 | 809.6 | 0.7112 | −0.043 | 96.82 | 70.71 | 98.30 | 81.47 |
+| fast_hot | 0.4567 | +17.4 | −0.30 | 810.3 | 0.7101 | −0.044 | 96.92 | 70.94 | 98.80 | 81.52 |
+| sf_cold | 0.4388 | +23.2 | +0.15 | 1021.7 | 0.7075 | −0.026 | 79.78 | 70.13 | 94.19 | 79.14 |
+| fs_hot_low | 0.4385 | +17.8 | −1.05 | 979.6 | 0.7177 | −0.046 | 92.90 | 69.55 | 94.03 | 81.30 |
 
 gain_db is |H| at 10 kHz here, as the ac post-script now prints it. Every row of the specification that
 these benches measure holds at every crossing: f0_error (±3%), q (0.67165 to 0.74235), supply_current
 (1.5 mA), the four phase margins (55 deg), and the project's rows passband_gain (±0.2 dB) and output_cm
-(50 mV). Two figures are worse than at any locked corner of the same sign-off run (`signoff run
-signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC), each with room in its row: pm_cm2 at slow_cold (81.40
-deg, against 81.63 deg at sf_hot) and gain_db at fs_hot_low (−0.048 dB, against −0.047 dB at ss_hot). The
-output common mode comes within 0.3 mV of the worst corner's at slow_cold (+44.4 mV, against +44.6 mV at
-fs_cold), 5.6 mV inside the output_cm row. The f0 aim of 0.5% is missed at fast_hot_low (−0.65%) and
-fs_hot_low (−1.68%), as at ss_hot, ff_cold and sf_hot. fast_hot meets it at −0.498%. The OTAs' GB, OTA2's
-at 31 MHz, falls with temperature while the passives move f0 the other way, and the two hot crossings at the
-low supply read the lowest f0 of the five.
+(50 mV). Two figures are worse than at any locked corner of the sign-off run that followed (`signoff run
+signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC, on the same build), each with room in its row: the
+output common mode at slow_cold (+24.09 mV, against +24.07 mV at fs_cold), 25.9 mV inside the output_cm
+row, and gain_db at fs_hot_low (−0.046 dB, against −0.045 dB at ss_hot). The f0 aim of 0.5% is missed at
+fs_hot_low (−1.05%), as at ss_hot and sf_hot, and met at the other four crossings. The OTAs' GB falls with
+temperature while the passives move f0 the other way, and the two hot crossings at the low supply read the
+lowest f0_err_pct of the five. OTA1's DM loop reads 79.78 deg at sf_cold, with its crossing at 162 MHz,
+close to its least corner, ff_cold (77.77 deg).
 
-OTA1's CM loop starts at 0 deg at every crossing (ph_cm1_dc_deg −0.05 to −0.56 deg), with 59.2 to 85.6 dB at
-DC, 59.2 dB at fast_hot. The bench now expects 0 deg for that loop (lp1m: fully differential Tow-Thomas
-lowpass, section Loop gains), and the finding below, of the one-sizing block, does not appear.
+OTA1's CM loop starts at −180 deg at slow_cold and sf_cold, the two crossings at −40 C on the ss and sf
+models (ph_cm1_dc_deg −179.27 and −179.64 deg, with 90.3 and 84.7 dB at DC), and at 0 deg at the other
+three (−0.03 to −0.05 deg, 59.4 to 61.8 dB). The loop has two DC paths of opposite sign, its own CMFB and
+its input common mode through Rq, C1 and OTA2's output common mode, and either can win. Its crossing
+(19.8 and 21.2 MHz) and margin (67.77 and 70.13 deg) at the two cold crossings lie in line with the
+locked corners. The loop bench therefore allows that loop either start and refuses a reversed one by its
+margin, which then falls outside 0 to 180 deg (lp1m: fully differential Tow-Thomas lowpass, section Loop
+gains).
 
-Compared with the one-sizing block below, the supply current fell by 40.5% to 40.6% at every crossing and
-all four margins rose, the DM margins to 94 deg and more (lp1m: fully differential Tow-Thomas lowpass,
-section Before and after the per-position sizing).
+Compared with the one-sizing block below, the supply current fell by 37.4% to 37.5% at every crossing and
+the DM margins and OTA2's CM margin rose, the DM margins to 79.8 deg and more. OTA1's CM margin rose at four
+crossings and fell by 1.6 deg at fs_hot_low (lp1m: fully differential Tow-Thomas lowpass, section Before
+and after the per-position sizing).
 
 ## Results of the one-sizing block
 
@@ -85,10 +91,11 @@ committed), shows why: OTA1's CM loop gain starts at −180 deg with 118 dB and 
 at about 5 Hz, so at the bench's first point (10 Hz) the phase has already turned to −138 deg. Its shape
 above the pole is that of the other corners, with the crossing at 7.87 MHz and 69.86 deg of margin, and the
 Nyquist reading of `doc/lp1m.md` (section Loop gains) holds. The bench then refused a loop whose phase at its
-first point lay more than 45 deg from both 0 and −180 deg, and this run came within 2.3 deg of that limit.
-Each probe now has its own start phase, 0 deg for OTA1's CM loop, and a reading of −137.7 deg would now be
-refused. A refusal there would fail the row, not pass it. The start-up bench was run at this crossing to see the block
-settle (below).
+first point lay more than 45 deg from both 0 and −180 deg, and this run came within 2.7 deg of that limit.
+Each probe now has its own start phases, and OTA1's CM loop may start at 0 or −180 deg (lp1m: fully
+differential Tow-Thomas lowpass, section Loop gains), so a reading of −137.7 deg would again lie inside the
+limit, while a reversed loop is refused by its margin. The start-up bench was run at this crossing to see the
+block settle (below).
 
 ## Start-up, noise and distortion at the crossings, on the one-sizing block
 
@@ -112,8 +119,8 @@ crossings, where the loop bench saw OTA1's CM loop pole move to 5 Hz. The startu
 ss_hot (96.06 uV). The thd row (−60 dBc) holds at every crossing. fs_hot_low reads 0.75 dB more than
 ss_hot (−85.09 dBc), the worst locked corner. It also has the least DC loop gain of OTA2 of any run
 (lg_dm2_dc_db 48.86 dB, against 49.01 dB at ss_hot); the cause was not studied further. None of these
-benches was run at the crossings on the re-sized block, whose thd and noise at ss_hot (−66.51 dBc,
-115.94 uV) lie far closer to their rows.
+benches was run at the crossings on the re-sized block, whose thd and noise at ss_hot (−69.08 dBc,
+105.43 uV) lie far closer to their rows.
 
 ## Not run
 

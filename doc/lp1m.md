@@ -11,7 +11,7 @@ because R12 feeds each output back to the opposite side's input of OTA1. With id
 Every resistor is a series string of equal rppd segments (w 2 um) and every capacitor a bank of equal square
 cap_cmim units, so that the ratios that set f0, Q and the gain hold across process and temperature.
 `boxbiq ota` moves the lengths of the segments so that the dominant pole pair sits at f0 and Q with each
-OTA's own GB at tt (72.46 MHz for OTA1, 31.23 MHz for OTA2), and with the wiring of the cap array that lies
+OTA's own GB at tt (101.65 MHz for OTA1, 45.55 MHz for OTA2), and with the wiring of the cap array that lies
 in parallel with each bank. Rin moves with R12, so the gain stays at 0 dB. A divider of rppd segments sets VCM at VDD/2
 for both CMFB loops, and a mirror turns the 10 uA into IBIAS into one copy for each OTA.
 
@@ -36,26 +36,27 @@ next section's input).
 ## Elements
 
 `boxbiq ota` sizes the passives after the compensation from the kit's models in ngspice at tt and 27 C
-(`boxbiq/passives.py`, `make build/lp1m.json`, 2026-12-25 19:31 UTC). Each segment is the compensated value
-over its count. The replica is one segment at the ideal unit value, for the f0 prediction of the ac bench.
+(`boxbiq/passives.py`, `make build/lp1m.json`, 2026-12-25 20:18 to 20:19 UTC). Each segment is the
+compensated value over its count. The replica is one segment at the ideal unit value, for the f0 prediction
+of the ac bench.
 
 | element | device | count a half | w (um) | l (um) | each | wanted |
 |---|---|---|---|---|---|---|
-| Rin, R12, R21 | rppd | 8 | 2 | 13.60 | 1792.46 ohm | 1793.06 ohm |
-| Rq | rppd | 6 | 2 | 13.16 | 1735.60 ohm | 1735.84 ohm |
+| Rin, R12, R21 | rppd | 8 | 2 | 13.74 | 1810.55 ohm | 1810.68 ohm |
+| Rq | rppd | 6 | 2 | 13.42 | 1769.19 ohm | 1769.04 ohm |
 | replica | rppd | - | 2 | 14.24 | 1875.16 ohm | 1875.66 ohm |
 | VCM divider (RVH, RVL) | rppd | 6 each | 1 | 106.77 | 27.501 kOhm | 27.5 kOhm |
 | C1, C2 | cap_cmim | 8, 9 | 28.81 | 28.81 | 1.24963 pF | 1.25 pF |
 | MBN1, MBN2 | sg13_hv_nmos | ng 2 | 8 | 2 | - | - |
 | MBP0, MBP1, MBP2 | sg13_hv_pmos | ng 4 | 16 | 2 | - | - |
 
-The 10 nm grid leaves every string within 0.04% of its wanted value and the cap unit within 0.03%.
-Compensated for both OTAs' GB and the banks' wiring, Rin, R12 and R21 are 0.9560 of their ideal value and
-Rq 0.9255. The one-sizing block, with one GB of 59.96 MHz, had segments of 2 x 13.67 um (1801.50 ohm) and,
-in Rq, 2 x 13.20 um. R0·C0, the replica times the cap unit, is 2.34326 ns. A fit of the rppd and cap_cmim
-models gives 258.45 ohm/sq and 35 ohm of heads at w = 2 um, and 1.5 fF/um2 plus 0.04 fF/um for cap_cmim.
-`tests/test_passives.py` compares the simulated values with the kit's sheet and head values, within 1%
-(1826.05 ohm against 1831.41 ohm for a 2 x 13.86 um segment).
+The 10 nm grid leaves every string within 0.01% of its wanted value, and the replica and the cap unit within
+0.03%. Compensated for both OTAs' GB and the banks' wiring, Rin, R12 and R21 are 0.9654 of their ideal
+value and Rq 0.9432. The one-sizing block, with one GB of 59.96 MHz, had segments of 2 x 13.67 um
+(1801.50 ohm) and, in Rq, 2 x 13.20 um. R0·C0, the replica times the cap unit, is 2.34326 ns. A fit of the
+rppd and cap_cmim models gives 258.45 ohm/sq and 35 ohm of heads at w = 2 um, and 1.5 fF/um2 plus
+0.04 fF/um for cap_cmim. `tests/test_passives.py` compares the simulated values with the kit's sheet and
+head values, within 1% (1826.05 ohm against 1831.41 ohm for a 2 x 13.86 um segment).
 
 The plates of every cap_cmim are placed alike: the top plate (PLUS) on the OTA's virtual ground, the bottom
 plate on its output.
@@ -65,27 +66,28 @@ plate on its output.
 ![lp1m layout](lp1m_layout.png)
 
 The picture is generated from `build/gds/lp1m.gds` by `scripts/render_layout.py` (`make
-doc/lp1m_layout.png`, 2026-12-25 19:47 UTC, from the GDS of the sign-off run below).
+doc/lp1m_layout.png`, 2026-12-25 20:59 UTC, from the layout of the sign-off run below).
 
-The block is 496.98 um x 260.94 um, 0.130 mm2, within the 0.15 mm2 of the area row. The one-sizing block
+The block is 497.70 um x 260.94 um, 0.130 mm2, within the 0.15 mm2 of the area row. The one-sizing block
 was 521.26 um wide (0.136 mm2). The cap array sets the height. Positions are the boxes of the placed cells
-in `build/gds/lp1m.gds` and the trunks and pins of `build/gds/lp1m.placement.json`, both from `make gds` in
-the sign-off run (2026-12-25 19:32 UTC), in um from the lower left corner.
+in `build/gds/lp1m.gds` and the trunks and pins of `build/gds/lp1m.placement.json`, both from `make gds`
+after the sizing (2026-12-25 20:19 UTC), which the sign-off run below checked, in um from the lower left
+corner.
 
 | part | x | y | notes |
 |---|---|---|---|
-| outer ptap ring on VSS | 0 to 496.8 | 0 to 260.7 | 1 um band round the whole block |
+| outer ptap ring on VSS | 0 to 497.5 | 0 to 260.7 | 1 um band round the whole block |
 | cap array | 4.0 to 276.7 | 4.0 to 256.7 | 8 x 8 units, a ring of dummies round a 6 x 6 core |
 | trunks | 279.7 to 288.4 | full height | one vertical Metal3 trunk a net, P nets mirrored by N nets about VSS |
 | port pins | 280.9 to 287.2 | −0.13 to 0.52, 260.16 to 260.81 | on the port's trunk at the bottom edge (VSS, INP, INN, IBIAS) or the top edge (VDD, OUTP, OUTN) |
-| OTA1 (lp1m_ota1), OTA2 (lp1m_ota2) | 291.7 to 367.9, 371.0 to 454.6 | 58.8 to 188.8, 59.4 to 188.8 | one instance of each OTA cell, Metal4 channel above them |
-| VCM divider | 457.6 to 492.8 | 80.8 to 188.8 | RVH and RVL interdigitated, a dummy at each end |
-| Rin, R12 | 291.7 to 355.3, 358.3 to 421.9 | 38.6 to 53.4 | P and N halves interdigitated, a dummy at each end |
-| bias rows | 424.9 to 442.4 (NMOS), 445.4 to 482.5 (PMOS) | 38.6 to 47.2 (NMOS), 38.6 to 48.4 (PMOS) | each row in its own cell inside its own guard ring |
-| R21, Rq | 291.7 to 355.3, 358.3 to 407.5 | 10.6 to 25.4 (R21), 10.6 to 25.0 (Rq) | as Rin |
+| OTA1 (lp1m_ota1), OTA2 (lp1m_ota2) | 291.7 to 368.7, 371.7 to 455.3 | 59.1 to 189.2, 61.5 to 189.2 | one instance of each OTA cell, Metal4 channel above them |
+| VCM divider | 458.3 to 493.5 | 81.2 to 189.2 | RVH and RVL interdigitated, a dummy at each end |
+| Rin, R12 | 291.7 to 355.3, 358.3 to 421.9 | 38.8 to 53.7 | P and N halves interdigitated, a dummy at each end |
+| bias rows | 424.9 to 442.4 (NMOS), 445.4 to 482.5 (PMOS) | 38.8 to 47.4 (NMOS), 38.8 to 48.6 (PMOS) | each row in its own cell inside its own guard ring |
+| R21, Rq | 291.7 to 355.3, 358.3 to 407.5 | 10.6 to 25.6 (R21), 10.6 to 25.2 (Rq) | as Rin |
 
-The two OTA cells differ in size (lp1m_ota1 76.26 um x 129.96 um, lp1m_ota2 83.62 um x 129.42 um), so
-their bottom edges are 0.54 um apart.
+The two OTA cells differ in size (lp1m_ota1 76.98 um x 130.04 um, lp1m_ota2 83.62 um x 127.69 um), so
+their bottom edges are 2.35 um apart.
 
 The cap array holds C1 and C2 of both halves (34 units) and 30 dummies, whose plates are both on VSS. The
 core, top row first (D is a dummy):
@@ -115,19 +117,20 @@ a run beside another net's trunk counts twice, and sends INP and INN, and OUTP a
 ### Sign-off of the layout
 
 `make build/lp1m.json`, then `signoff run signoff/lp1m.toml` (`make signoff`, which builds the netlists,
-the GDS and the LEF first), 2026-12-25 19:32 to 19:37 UTC:
+the GDS and the LEF first), 2026-12-25 20:41 to 20:46 UTC:
 
 | check | lp1m | lp1m_ota1 | lp1m_ota2 |
 |---|---|---|---|
 | drc, the kit's KLayout deck | no violation | no violation | no violation |
 | lvs | 161 devices and 7 ports match | 25 devices and 10 ports match | 25 devices and 10 ports match |
-| pex ("c") | 4309.5 fF of wiring | 506.9 fF of wiring | 537.1 fF of wiring |
-| size of the GDS (um) | 496.98 x 260.94 | 76.26 x 129.96 | 83.62 x 129.42 |
-| lef, rebuilt | 497.04 by 260.94 um, 7 pins, no metal outside a PIN or OBS; views/lp1m.lef equals the built one | - | - |
+| pex ("c") | 4313.7 fF of wiring | 499.8 fF of wiring | 537.9 fF of wiring |
+| size of the GDS (um) | 497.70 x 260.94 | 76.98 x 130.04 | 83.62 x 127.69 |
+| lef, rebuilt | 497.76 by 260.94 um, 7 pins, no metal outside a PIN or OBS; views/lp1m.lef equals the built one | - | - |
 
 The tables of the following sections come from this run unless they name another. Every row of the
 specification holds at every corner, and of the stretch rows only output_offset is missed (section
-Operating point). The run ended SIGNOFF FAIL on its faults check alone (section Planted faults).
+Operating point). The run ends SIGNOFF OPEN, because its faults check is open on the two entries that
+`signoff/pending` lists and on nothing else (section Planted faults).
 
 The lp1m netlist instantiates its two OTA cells, lp1m_ota1 (XOTA1) and lp1m_ota2 (XOTA2), and does not
 carry their subcircuits. signoff takes each from that cell's own schematic, `build/netlist/lp1m_ota1.spice`
@@ -139,69 +142,71 @@ lp1m netlist of the same run, with `scripts/compare_wiring.py`'s reader):
 
 | net | total | to VSS |
 |---|---|---|
-| INP, INN | 10.9, 15.8 | 1.8, 0.9 |
-| a1n, a1p (OTA1 inputs) | 404.8, 427.3 | 140.0, 139.4 |
-| o1p, o1n (OTA1 outputs) | 410.4, 434.5 | 173.6, 168.8 |
-| a2n, a2p (OTA2 inputs) | 401.6, 409.7 | 197.6, 196.5 |
-| OUTP, OUTN | 509.7, 515.3 | 221.4, 218.3 |
+| INP, INN | 10.9, 15.9 | 1.8, 0.9 |
+| a1n, a1p (OTA1 inputs) | 406.9, 430.5 | 140.0, 139.4 |
+| o1p, o1n (OTA1 outputs) | 409.9, 434.1 | 173.6, 168.7 |
+| a2n, a2p (OTA2 inputs) | 401.8, 409.9 | 197.7, 196.7 |
+| OUTP, OUTN | 509.9, 515.5 | 221.2, 218.1 |
 
 About 145 fF of each virtual ground's wiring is to its own bank's bottom plate, in parallel with C1 or C2
-(142.8 and 145.3 fF for C1's halves, 142.9 and 143.8 fF for C2's). On the first layout it raised both by
+(142.8 and 145.4 fF for C1's halves, 143.0 and 143.9 fF for C2's). On the first layout it raised both by
 about 1.4% and pulled f0 down by 1.24% at tt. `boxbiq ota` therefore compensates C1 and C2 as drawn, whole
 units plus 145.5 and 146.7 fF (`boxbiq/block.py`), and `make check-wiring` (`scripts/compare_wiring.py`)
-fails when signoff's extraction moves more than 10% from those figures. On 2026-12-25 19:41 UTC (after the
-run above) it read −1.9%, −0.1%, −2.6% and −2.0%.
+fails when signoff's extraction moves more than 10% from those figures. On the extraction of the run above
+it reads −1.8%, −0.1%, −2.5% and −1.9% (`.venv/bin/python scripts/compare_wiring.py
+build/signoff/lp1m/netlists/lp1m.spice`, 2026-12-25 21:01 UTC), as `make check-wiring` read at 20:26 UTC on
+an earlier sign-off run of the same build.
 
-Each OTA output carries 410 to 515 fF. The sizing and the benches ota_char1 and ota_char2 put each
+Each OTA output carries 410 to 516 fF. The sizing and the benches ota_char1 and ota_char2 put each
 position's own wiring allowance on its outputs, 453.3 fF for OTA1 and 528.8 fF for OTA2, the larger side of
 each in the extraction of the one-sizing block (`doc/ota_fd.md`, section 8). This extraction stays below
-both (434.5 and 515.3 fF). The one-sizing block held ota_fd alone with 0.53 pF on each output in the rows
+both (434.1 and 515.5 fF). The one-sizing block held ota_fd alone with 0.53 pF on each output in the rows
 ota_fd_pm_dm_wired and ota_fd_pm_cm_wired, which the rows ota1_pm_dm to ota2_pm_cm have replaced.
 
 ## Operating point
 
 The op bench (`benches/op.sp`, `doc/op.md`) holds both inputs at VDD/2 from one source and feeds IBIAS from
 the VDD source, so that idd_ma is all the current drawn from VDD. On the extracted lp1m (`signoff run
-signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC):
+signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
 
 | corner | VDD (V) | idd_ma | vos_mv | vocm_mv | vocm − VDD/2 (mV) |
 |---|---|---|---|---|---|
-| tt | 3.3 | 0.4254 | 0 | 1685.7 | +35.7 |
-| ss_hot | 3.0 | 0.4128 | 0 | 1528.3 | +28.3 |
-| ff_cold | 3.6 | 0.4420 | 0 | 1843.3 | +43.3 |
-| sf_hot | 3.0 | 0.4137 | 0 | 1527.6 | +27.6 |
-| fs_cold | 3.6 | 0.4401 | 0 | 1844.6 | +44.6 |
+| tt | 3.3 | 0.4478 | 0 | 1670.6 | +20.6 |
+| ss_hot | 3.0 | 0.4344 | 0 | 1518.4 | +18.4 |
+| ff_cold | 3.6 | 0.4654 | 0 | 1823.1 | +23.1 |
+| sf_hot | 3.0 | 0.4355 | 0 | 1517.7 | +17.7 |
+| fs_cold | 3.6 | 0.4631 | 0 | 1824.1 | +24.1 |
 
 The supply_current row (1.5 mA) holds at every corner with more than two thirds to spare. The one-sizing
 block drew 0.7154 mA at tt. The extraction is "c", so the DC solution equals the schematic's, and vos_mv is
-zero without mismatch (2e-7 mV at ff_cold). Over 40 fixed-seed mismatch samples at tt the output offset is
-5.0 mV rms and at most 12.1 mV, and 12 samples miss the 5 mV of the output_offset stretch row (16 samples,
-at most 14.9 mV, on the one-sizing block). The output common mode stays within 47.8 mV of VDD/2 in every
-sample, 2.2 mV inside the project row output_cm_mismatch (50 mV).
+zero without mismatch (3e-7 mV at ff_cold). Over 40 fixed-seed mismatch samples at tt the output offset is
+6.5 mV rms and at most 14.96 mV, and 21 samples miss the 5 mV of the output_offset stretch row (16 samples,
+at most 14.9 mV, on the one-sizing block). The output common mode stays within 29.8 mV of VDD/2 in every
+sample, 20.2 mV inside the project row output_cm_mismatch (50 mV).
 
-`make check-op` splits the current at tt by branch on the schematic (2026-12-25 19:41 UTC):
+`make check-op` splits the current at tt by branch on the schematic (2026-12-25 20:26 UTC, on the same
+build):
 
 | branch | mA |
 |---|---|
-| OTA1 (lp1m_ota1) | 0.1792 |
-| OTA2 (lp1m_ota2) | 0.1944 |
+| OTA1 (lp1m_ota1) | 0.1960 |
+| OTA2 (lp1m_ota2) | 0.2000 |
 | bias mirror | 0.0318 |
 | IBIAS | 0.0100 |
 | VCM divider | 0.0100 |
-| all, from the supply source | 0.4254 |
+| all, from the supply source | 0.4478 |
 
-Each OTA draws within 0.6% of its own bench with exactly 10 uA (ota_char1 0.1791 mA, ota_char2 0.1935 mA
-at tt, same sign-off run).
+Each OTA draws within 0.7% of its own bench with exactly 10 uA (ota_char1 0.1949 mA, ota_char2 0.1987 mA
+at tt, in the sign-off run).
 
-The outputs sit 28 to 45 mV above VDD/2, against 14 to 22 mV in the one-sizing block. The sizing does not
-predict this systematic offset. The VCM divider gives VDD/2 to within 5 uV (1649.996 mV at tt, same check).
-OTA2 sets the outputs' common mode, and the error is its own: with an ideal VCM, ota_char2 reads 1685.0 mV
-at tt and 1843.2 mV at fs_cold, within 1.4 mV of the block. OTA1 reads 1663.7 mV at tt in ota_char1. In
-both cells the first-stage loads copy the CMFB diodes at about 1.06 times the ratio of the input tail to
-the CMFB tail (m34 over m1112 against mt over mct: 0.865 against 0.817 in OTA1, 0.292 against 0.276 in
-OTA2). The branch currents of the re-sized cells were not measured, and why the error is twice that of
-the one-sizing block was not studied. The output_cm and startup rows (50 mV) hold with 5.4 mV to spare at
-fs_cold.
+The outputs sit 17.7 to 24.1 mV above VDD/2, against 14 to 22 mV in the one-sizing block. The sizing does
+not predict this systematic offset. The VCM divider gives VDD/2 to within 5 uV (1649.996 mV at tt, same
+check). OTA2 sets the outputs' common mode, and the error is its own: with an ideal VCM, ota_char2 reads
+1670.2 mV at tt and 1823.3 mV at fs_cold, within 0.8 mV of the block at every corner. OTA1 reads
+1663.8 mV at tt in ota_char1. In both cells the first-stage loads copy the CMFB diodes at about 1.06 times
+the ratio of the input tail to the CMFB tail (m34 over m1112 against mt over mct: 1.396 against 1.320 in
+OTA1, 0.466 against 0.441 in OTA2). The branch currents of the re-sized cells were not measured. The
+output_cm and startup rows (50 mV) hold with 25.9 mV to spare at fs_cold.
 
 ## Frequency response
 
@@ -214,7 +219,7 @@ f0_pred = 1 MHz × R0·C0/(R·C). R and C are a replica rppd segment at the idea
 unit, simulated in the same run at the corner's models and temperature. R0·C0 is their product at tt and
 27 C from the design JSON. `boxbiq build` passes the replica sizes to the bench in
 `build/netlist/lp1m_bench.spice`. The picture is drawn by `scripts/plot_ac.py` (`make doc/lp1m_ac.png`
-after `signoff run signoff/lp1m.toml`, 2026-12-25 19:47 UTC, from the run below).
+after `signoff run signoff/lp1m.toml`, 2026-12-25 20:59 UTC, from the run below).
 
 gain_db is |H| at the sweep's lowest point, 10 kHz. A pole pair gives |H(0)/H(ju)|² = 1 + u²(1/Q² − 2) + u⁴
 at u = f/f0, so at u = 0.01 and any Q of the q row the two differ by less than 0.0001 dB. The post-script
@@ -222,29 +227,30 @@ refuses a sweep that starts above 0.02 f0_pred, where the difference could reach
 printed beside it as gain_fit_db. K is extrapolated to DC from the window, so it is not used for the
 passband_gain row.
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC):
+On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
 
 | corner | f0_err_pct | q | gain_db | gain_fit_db | f0 (kHz) | f0_pred (kHz) | fit_rms |
 |---|---|---|---|---|---|---|---|
-| tt | −0.29 | 0.7128 | −0.035 | −0.015 | 997.1 | 1000.0 | 0.0022 |
-| ss_hot | −1.98 | 0.7273 | −0.047 | −0.001 | 1185.2 | 1209.1 | 0.0049 |
-| ff_cold | +0.75 | 0.7049 | −0.029 | −0.019 | 841.5 | 835.3 | 0.0010 |
-| sf_hot | −0.95 | 0.7172 | −0.043 | −0.016 | 983.1 | 992.6 | 0.0029 |
-| fs_cold | +0.08 | 0.7108 | −0.031 | −0.016 | 1017.6 | 1016.8 | 0.0017 |
+| tt | −0.22 | 0.7105 | −0.034 | −0.019 | 997.8 | 1000.0 | 0.0016 |
+| ss_hot | −1.30 | 0.7197 | −0.045 | −0.012 | 1193.3 | 1209.1 | 0.0036 |
+| ff_cold | +0.48 | 0.7054 | −0.028 | −0.021 | 839.3 | 835.3 | 0.0008 |
+| sf_hot | −0.66 | 0.7130 | −0.042 | −0.022 | 986.1 | 992.6 | 0.0021 |
+| fs_cold | +0.02 | 0.7094 | −0.030 | −0.019 | 1017.0 | 1016.8 | 0.0012 |
 
 f0_error (±3%), q (0.67165 to 0.74235) and the stretch row passband_gain (±0.2 dB, on gain_db) hold at
-every corner. The worst f0 is −1.98% at ss_hot, against −1.03% in the one-sizing block.
-Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −0.88% and +0.45% (standard deviation
-0.31%, over n − 1) and Q between 0.7107 and 0.7145, so f0_error_mismatch and q_mismatch hold. Most of that
-f0 spread is the bench's own single replica segment, whose mismatch moves f0_pred (0.33% alone), while the
-filter's f0 itself spreads by 0.12%.
+every corner. The worst f0 is −1.30% at ss_hot, against −1.03% in the one-sizing block.
+Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −1.12% and +0.17% (standard deviation
+0.35%, over n − 1) and Q between 0.7092 and 0.7116, so f0_error_mismatch and q_mismatch hold. Most of that
+f0 spread is the bench's own single replica segment, whose mismatch moves f0_pred (0.37% alone), while the
+filter's f0 itself spreads by 0.07%.
 
-The project aims at 0.5% in f0 at every corner. tt (−0.29%) and fs_cold (+0.08%) meet it, ss_hot, ff_cold
-and sf_hot do not. The compensation places the pair at tt with each OTA's GB alone (A = GB/s), and the GB
-does not follow 1/RC over the corners: at ss_hot f0 rises to 1.2 MHz while GB falls, and at ff_cold the
-reverse. OTA2's GB is 31 MHz, the least its rows ask, so f0 spreads over 2.73 points from ss_hot to
-ff_cold, against 1.82 points in the one-sizing block, whose OTAs had 60 MHz (section Before and after the
-per-position sizing). A bias whose gm tracks the rppd would close it (`signoff/pending`,
+The project aims at 0.5% in f0 at every corner. tt (−0.22%), ff_cold (+0.48%) and fs_cold (+0.02%) meet
+it, ss_hot (−1.30%) and sf_hot (−0.66%) do not. The compensation places the pair at tt with each OTA's GB
+alone (A = GB/s), and the GB does not follow 1/RC over the corners: at ss_hot f0 rises to 1.2 MHz while GB
+falls, and at ff_cold the reverse. Both OTAs sit at the least GB that their rows ask (101.7 and 45.5 MHz),
+and f0 spreads over 1.79 points from ss_hot to ff_cold, against 1.82 points in the one-sizing block, whose
+OTAs had 60 MHz. The re-sized block's spread sits about 0.3 points lower, with −0.22% at tt against +0.07%
+before (section Before and after the per-position sizing). A bias whose gm tracks the rppd would close it (`signoff/pending`,
 boxbiq:bias:tracking). GB is not raised for the aim.
 
 ## Loop gains
@@ -275,54 +281,64 @@ wiring, so those capacitances could not be added without counting the OTA's wiri
 Each run first simulates the split block with every probe at zero beside lp1m itself, both driven and loaded
 as in the ac bench. The run fails unless every node voltage agrees within 1 uV and the differential response
 within 1e-6 of its largest value. In the run below the largest differences over the five corners were
-0.34 nV and 3.1e-11. On the one-sizing block at sf_hot the check run's response also matched the ac bench's
+0.26 nV and 2.6e-11. On the one-sizing block at sf_hot the check run's response also matched the ac bench's
 own output file within 1.4e-11 (`signoff sim signoff/lp1m.toml ac --corner sf_hot`, then the loop bench at
 sf_hot, 2026-12-25 10:00 UTC).
 
-Results on the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC):
+Results on the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
 
 | corner | pm_dm1 (deg) | ugf_dm1 (MHz) | pm_cm1 (deg) | ugf_cm1 (MHz) | pm_dm2 (deg) | ugf_dm2 (MHz) | pm_cm2 (deg) | ugf_cm2 (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 99.62 | 55.08 | 75.25 | 11.82 | 97.88 | 21.94 | 83.10 | 5.10 |
-| ss_hot | 90.12 | 34.07 | 71.37 | 9.77 | 91.83 | 14.96 | 81.69 | 4.05 |
-| ff_cold | 97.27 | 117.97 | 79.90 | 13.55 | 106.38 | 33.90 | 84.87 | 6.08 |
-| sf_hot | 93.61 | 41.19 | 71.85 | 10.40 | 94.23 | 16.77 | 81.63 | 4.34 |
-| fs_cold | 104.52 | 69.44 | 77.79 | 12.81 | 101.06 | 26.71 | 84.21 | 5.75 |
+| tt | 94.69 | 89.69 | 70.12 | 16.25 | 97.21 | 35.08 | 80.36 | 7.62 |
+| ss_hot | 87.44 | 49.17 | 64.59 | 13.39 | 89.55 | 22.49 | 78.26 | 6.24 |
+| ff_cold | 77.77 | 185.22 | 76.47 | 18.76 | 98.31 | 64.79 | 83.31 | 8.80 |
+| sf_hot | 90.39 | 62.72 | 65.46 | 14.29 | 92.82 | 26.05 | 78.06 | 6.65 |
+| fs_cold | 96.38 | 120.46 | 73.57 | 17.53 | 100.56 | 43.94 | 82.14 | 8.34 |
 
-The four phase-margin rows hold at every corner, each by 16 deg or more, OTA1's CM loop at ss_hot being
+The four phase-margin rows hold at every corner, each by 9.6 deg or more, OTA1's CM loop at ss_hot being
 the least. Each OTA's second stage sits at the class-A current of its own load, with rz placing its zero
-on the second pole, so both DM loops read 90 deg or more, far above the 60 to 65 deg that the sizing
-places a margin at when the current is free (ota_fd sized from gm/ID tables, section 2a). The one-sizing
+on the second pole, so both DM loops read 87.4 to 100.6 deg at every corner but one, far above the 60 to
+65 deg that the sizing places a margin at when the current is free (ota_fd sized from gm/ID tables,
+section 2a). The exception is OTA1's DM loop at ff_cold, which crosses unity at 185 MHz and reads 77.77 deg,
+12.7 deg below the sizing's 90.49 deg at ff. ota_char1 on the extracted cell reads 81.30 deg there, so most
+of the difference lies in the cell itself. It is a listed miss of the sizing's margin model
+(`signoff/pending`, boxbiq:ota:margin_model_ff, and section Second method at one point). The one-sizing
 block read 60.29 to 75.75 deg in its four loops, with OTA2's DM loop at sf_hot the least.
 
-The CMFB loops keep a 30 uA tail and the error pair at gm/ID 8 (19.36 um) in both cells. The sizing now
-predicts each CM loop with its own position's loads and wiring, and the loop bench reads 3.96 deg below the
-prediction for OTA1 and 1.68 deg for OTA2 at ss_hot (75.33 and 83.37 deg predicted at ss). On the one-sizing
-block, with one prediction for both places, OTA2's CM loop read 6.8 to 9.0 deg below it, which is why the
-sizing still asks the prediction for 69 deg (`signoff/pending`, boxbiq:ota:cmfb_margin_rule).
+The CMFB loops keep a 30 uA tail in both cells, with the error pair at gm/ID 7 (14.2 um) in OTA1 and at
+gm/ID 8 (19.36 um) in OTA2. The sizing predicts each CM loop with its own position's loads and wiring, and
+the loop bench reads 4.41 deg below the prediction for OTA1 and 2.09 deg for OTA2 at ss_hot (69.00 and
+80.35 deg predicted at ss). On the one-sizing block, with one prediction for both places, OTA2's CM loop
+read 6.8 to 9.0 deg below it, which is why the sizing still asks the prediction for 69 deg
+(`signoff/pending`, boxbiq:ota:cmfb_margin_rule).
 
-OTA1's DM loop gain is negative at DC (ph_dm1_dc_deg −180.0 deg at every corner, lg_dm1_dc_db 52.8 to
-58.4 dB). With OTA1's outputs held by the probe, OTA2 and the crossed R12 invert OTA1's output back
+OTA1's DM loop gain is negative at DC (ph_dm1_dc_deg −180.0 deg at every corner, lg_dm1_dc_db 52.6 to
+58.2 dB). With OTA1's outputs held by the probe, OTA2 and the crossed R12 invert OTA1's output back
 onto its input, so the filter's side presents a negative DC admittance to the break. The phase rises from
-−180 deg, as that of a loop gain with one pole in the right half plane does, and crosses unity at −75.5 to
-−89.9 deg over the corners. On the one-sizing block, read point by point at tt and fs_cold, it rose to
+−180 deg, as that of a loop gain with one pole in the right half plane does, and crosses unity at −83.6 to
+−102.2 deg over the corners. On the one-sizing block, read point by point at tt and fs_cold, it rose to
 about −72 deg near 2.5 MHz and fell back through the crossing at −105 to −107 deg, and a one-off run of the
 loop deck at tt with the voltage run's ratio printed gave 111 dB for the voltage-injection loop gain alone
 and 61.8 dB for Tian's combined one. The Nyquist curve of such a loop gain circles −1 once
 counterclockwise, which is the stable case for one such pole, and the margin is 180 deg plus the phase at
 the crossing as for a loop that starts at 0 deg. The bench reads it that way.
 
-The other three loops start at 0 deg. In common mode nothing inverts, because OTA2's output common mode is
-held by its own CMFB, so OTA1's CM loop starts at 0 deg as OTA2's loops do (ph_cm1_dc_deg −0.06 to −0.09 deg
-over the corners, 59 to 86 dB at DC in the corners and crossings). The one-sizing block read −180 deg for
-cm1 at every corner, and the bench then expected −180 deg for it. Why that block's CM loop started there was
-not studied.
+OTA2's two loops start at 0 deg. OTA1's CM loop has two DC paths of opposite sign, its own CMFB and its
+input common mode through Rq, C1 and OTA2's output common mode, and either can win. At the five corners it
+starts at 0 deg (ph_cm1_dc_deg −0.05 to −0.07 deg, lg_cm1_dc_db 63.5 to 69.1 dB). At the crossings
+slow_cold and sf_cold, on the ss and sf models at −40 C, it starts at −180 deg with 90.3 and 84.7 dB, and
+its crossing and margin lie in line with the other runs (lp1m at the crossings of the specification's
+ranges, section Results of the re-sized block). The one-sizing block read −180 deg for cm1 at every
+corner. Which path wins where was not studied further.
 
-Each probe has its own start phase in `benches/loop.py`: −180 deg for OTA1's DM loop and 0 deg for the
-other three. The bench gives no figure, and exits non-zero, when a loop's phase at 10 Hz lies more than
-45 deg from its own start phase, when a margin lies outside 0 to 180 deg, or when a loop never crosses
-unity. A loop whose sign is reversed starts 180 deg away from its own phase, so it fails the row. Before
-this check a reversed OTA1 loop that starts at 0 deg would have read about 254 deg and passed.
+Each probe has its own start phases in `benches/loop.py`: −180 deg for OTA1's DM loop, 0 or −180 deg for
+OTA1's CM loop, and 0 deg for OTA2's two loops. The bench gives no figure, and exits non-zero, when a
+loop's phase at 10 Hz lies more than 45 deg from every start phase of its probe, when a margin lies
+outside 0 to 180 deg, or when a loop never crosses unity. A loop whose sign is reversed starts 180 deg away
+from its own phase, so the probes with one start phase refuse it there. OTA1's CM loop may start at either
+phase, so its margin refuses a reversal instead. The phase runs on from the start without wrapping, so a
+reversed loop crosses unity 180 deg away from the true one and reads a margin outside 0 to 180 deg (−105
+or 255 deg in the tests below, from a start at 0 or −180 deg).
 
 The script is checked against known loops (`tests/test_loop_bench.py`). A stand-in lp1m, named as signoff's
 extraction names lp1m, puts the two-pole amplifier of the probe's own check in each OTA's place. OTA2 carries
@@ -339,9 +355,13 @@ starts at 0 deg. The command reads, against the closed form:
 | cm2 | −0.06 | 73.919 | 73.929 | 1.44223 | 1.44125 |
 
 The dm1 and cm1 figures equal those of `tests/cases/loop_probe_two_pole.sp` run alone with the same load,
-within 0.01 deg (modulo 360 deg). A missing netlist, an ngspice error, a loop that never crosses unity and
-each of the four loops with its gain turned round give no figure and a non-zero exit.
-Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v -s`, 2026-12-25 19:46 UTC, 28 passed.
+within 0.01 deg (modulo 360 deg). With the negative load put from each of OTA1's outputs to VSS instead
+(−2 mS in parallel with 300 ohm and 100 nF in series), the stand-in's CM loop of OTA1 also starts at
+−180 deg, with a pole in the right half plane, as lp1m's does at slow_cold and sf_cold. It starts at −179.70 deg and reads 80.570 deg against
+the closed form's 80.571 deg. A missing netlist, an ngspice error, a loop that never crosses unity and
+each of the four loops with its gain turned round give no figure and a non-zero exit, and a cm1 margin
+outside 0 to 180 deg from either start is refused.
+Run: `.venv/bin/python -m pytest tests/test_loop_bench.py -v -s`, 2026-12-25 20:58 UTC, 32 passed.
 
 ## Start-up
 
@@ -352,7 +372,7 @@ The startup bench (`benches/startup.sp`, post-script `benches/post/startup_figur
 holds both inputs at half the ramped supply. The outputs carry the loads of the op bench. Every source is
 at zero at t = 0, so the operating point that ngspice solves before the transient is the all-zero state,
 and `uic` is not used. The deck prints that state, every node and branch current of the extracted netlist
-(2481 vectors), and the post-script fails the run when one of them is more than 1 uV or 1 nA off zero. The
+(2523 vectors), and the post-script fails the run when one of them is more than 1 uV or 1 nA off zero. The
 transient runs to 50 us with at most 10 ns between time points and is linearized onto a 10 ns grid, which
 the post-script reads. Missing, garbled, short or NaN data fail the run and print no figure.
 
@@ -375,45 +395,45 @@ difference and the swing of each output over the same window, and the step must 
 R12/Rin is the ratio of the drawn strings, which `boxbiq build` writes as `dc_gain` into
 `build/netlist/lp1m_bench.spice` (1 for lp1m).
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC):
+On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
 
 | corner | VDD (V) | vocm_err_mv | vod_err_mv | outp_pp_mv | outn_pp_mv | settle_err_pct | step gain |
 |---|---|---|---|---|---|---|---|
-| tt | 3.3 | 35.717 | 9.2e-7 | 2.1e-8 | 4.9e-8 | 0.403 | 0.99597 |
-| ss_hot | 3.0 | 28.283 | 7.5e-7 | 1.6e-7 | 2.0e-7 | 0.539 | 0.99461 |
-| ff_cold | 3.6 | 43.275 | 1.0e-6 | 8.1e-8 | 9.5e-8 | 0.330 | 0.99670 |
-| sf_hot | 3.0 | 27.586 | 9.0e-7 | 9.3e-8 | 3.9e-8 | 0.498 | 0.99502 |
-| fs_cold | 3.6 | 44.647 | 8.7e-7 | 7.7e-8 | 7.2e-8 | 0.358 | 0.99642 |
+| tt | 3.3 | 20.624 | 4.6e-7 | 1.5e-8 | 3.0e-8 | 0.389 | 0.99611 |
+| ss_hot | 3.0 | 18.401 | 3.9e-7 | 1.0e-7 | 1.2e-7 | 0.518 | 0.99482 |
+| ff_cold | 3.6 | 23.065 | 5.5e-7 | 1.0e-7 | 1.2e-7 | 0.319 | 0.99681 |
+| sf_hot | 3.0 | 17.747 | 4.9e-7 | 2.6e-8 | 6.4e-8 | 0.480 | 0.99520 |
+| fs_cold | 3.6 | 24.066 | 4.6e-7 | 1.1e-7 | 1.3e-7 | 0.345 | 0.99655 |
 
 Every row holds at every corner. vocm_err_mv is the operating point's offset (section Operating point) and
-leaves 5.4 mV of the startup row at fs_cold, against 28.2 mV in the one-sizing block. Under mismatch at tt
-(same run) vocm_err_mv lies between 22.66 and 39.90 mV and vod_err_mv between 0.21 and 8.20 mV. Each sample
-equals the op bench's vocm_err_mv and vos_abs_mv of the same seed to within 2.1e-6 mV (spec/values.csv and
-the run folders of the same run), so the block starts into its DC state with its own offsets. The block
-comes up in one pass. While the bias and the CMFB loops come up, the output common mode leaves VDD/2 by up
-to +247 mV (tt, at VDD 0.87 V) and −206 mV (ss_hot, at VDD 1.06 V), and at every corner it is within 5.5 mV
-of its final value when the ramp ends at 10 us (read from each corner's `startup_tran.txt` of the same run).
-The one-sizing block was within 3.5 mV by then. Without mismatch the two halves stay equal, so the
-difference and the swing over the window are at the solver's resolution.
+leaves 25.9 mV of the startup row at fs_cold, against 28.2 mV in the one-sizing block. Under mismatch at tt
+(same run) vocm_err_mv lies between 14.46 and 29.84 mV and vod_err_mv between 1.36 and 12.17 mV. Each
+sample equals the op bench's vocm_err_mv and vos_abs_mv of the same seed to within 1.8e-6 mV
+(spec/values.csv and the run folders of the same run), so the block starts into its DC state with its own
+offsets. The block comes up in one pass. While the bias and the CMFB loops come up, the output common mode
+leaves VDD/2 by up to +248 mV (tt, at VDD 0.87 V) and −222 mV (ss_hot, at VDD 1.02 V), and at every corner
+it is within 4.0 mV of its final value when the ramp ends at 10 us (read from each corner's
+`startup_tran.txt` of the same run). The one-sizing block was within 3.5 mV by then. Without mismatch the
+two halves stay equal, so the difference and the swing over the window are at the solver's resolution.
 
 The common mode at the end of the run is the DC state of the op bench. `make check-startup`
 (`scripts/compare_startup.py`) runs both benches at the five corners and fails when the startup bench's
 vocm_err_mv, or its common mode at 40 us, differs by more than 1 mV from the op bench's figure at the same
-corner. On 2026-12-25 19:41 UTC it found no difference at any corner, to the 0.001 mV of vocm_err_mv and
-the 0.1 mV of the common mode as signoff prints them. The step gain is below 1 by the OTAs' finite gain,
-not by the bench: at tt the ac bench's |H| at 10 kHz is 0.99597 (gain_db −0.0351 dB, same run), against a
-step gain of 0.99597. The settling error grew with it (0.539% at ss_hot, against 0.353% in the one-sizing
-block), within the startup_settle row's 1%.
+corner. On 2026-12-25 20:26 UTC (same build) it found no difference at any corner, to the 0.001 mV of
+vocm_err_mv and the 0.1 mV of the common mode as signoff prints them. The step gain is below 1 by the OTAs'
+finite gain, not by the bench: at tt the ac bench's |H| at 10 kHz is 0.99611 (gain_db −0.0338 dB, same
+run), against a step gain of 0.99611. The settling error is largest at ss_hot (0.518%, against 0.353% in
+the one-sizing block), within the startup_settle row's 1%.
 
 The slow-and-cold crossing was run on the one-sizing block only, outside CI, with `signoff sim
 signoff/lp1m.toml startup --corner ss_hot --at temp=-40`, which keeps ss_hot's ss models, 3.0 V and bcs
 passives and sets −40 C (the run's deck reads `.temp -40.0`). On 2026-12-25 12:01 UTC it gave vocm_err_mv
 14.396, vod_err_mv 5.2e-7, outp_pp_mv 5.7e-8, outn_pp_mv 4.8e-8 and settle_err_pct 0.238, all within the
-rows. It was not run on the re-sized block, whose op bench reads 44.4 mV there (lp1m at the crossings of the
+rows. It was not run on the re-sized block, whose op bench reads 24.1 mV there (lp1m at the crossings of the
 specification's ranges, section Results of the re-sized block).
 
 The picture is drawn by `scripts/plot_startup.py` from the tt run folder (`make doc/lp1m_startup.png` after
-`signoff run signoff/lp1m.toml`, 2026-12-25 19:47 UTC). `tests/test_startup.py` runs the post-script on
+`signoff run signoff/lp1m.toml`, 2026-12-25 20:59 UTC). `tests/test_startup.py` runs the post-script on
 written data (each row just inside and just past its limit, the worst of unequal values in both orders, the
 window's edges, bad files) and the deck itself in ngspice with controlled-source stand-ins for lp1m: a
 Tow-Thomas with one-pole OTAs, which passes, a railed pair, which fails startup_vod while the startup row
@@ -446,47 +466,47 @@ when a file is missing or garbled or when
 A negative source is how a fully-on MOS switch shows in some kits, whose thermal noise then reads
 negative and pulls the total down. lp1m has no switch, and no source is negative at any corner.
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC):
+On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
 
 | corner | VDD (V) | temp (C) | vn_uvrms | 10 kHz (nV/rtHz) | 1 MHz (nV/rtHz) | OTA1 (uVrms) | OTA2 (uVrms) | filter resistors (uVrms) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 27 | 88.59 | 178.9 | 60.79 | 54.46 | 44.13 | 54.14 |
-| ss_hot | 3.0 | 125 | **115.94** | 219.1 | 84.08 | 74.96 | 60.13 | 64.78 |
-| ff_cold | 3.6 | −40 | 70.27 | 148.7 | 44.17 | 41.13 | 33.63 | 45.97 |
-| sf_hot | 3.0 | 125 | 110.46 | 211.9 | 76.27 | 67.86 | 57.16 | 65.74 |
-| fs_cold | 3.6 | −40 | 73.43 | 153.8 | 50.32 | 45.42 | 35.50 | 45.45 |
+| tt | 3.3 | 27 | 81.97 | 171.4 | 55.76 | 48.90 | 37.34 | 54.13 |
+| ss_hot | 3.0 | 125 | **105.43** | 208.1 | 75.76 | 66.30 | 50.31 | 64.66 |
+| ff_cold | 3.6 | −40 | 65.91 | 143.7 | 40.96 | 37.43 | 28.73 | 45.99 |
+| sf_hot | 3.0 | 125 | 101.14 | 201.0 | 69.22 | 60.12 | 47.86 | 65.71 |
+| fs_cold | 3.6 | −40 | 68.49 | 148.8 | 46.54 | 41.26 | 30.34 | 45.45 |
 
-The noise row holds at every corner, with 34 uV to spare at ss_hot (54 uV in the one-sizing block, 96.06 uV
-there). The figures of the parts are taken over the main sweep (10 kHz to 1.995 MHz), which holds 99.94% of
-the noise power at tt. At the hot corners kT is a third higher, and at ss_hot the bcs passives also move f0
-up to 1.2 MHz, so that more of the band lies in the passband. On the schematic of the one-sizing block at tt
-the bench read 75.97 uVrms (`signoff sim signoff/lp1m.toml noise --corner tt --schematic`, 2026-12-25). The
-re-sized block was not run on the schematic.
+The noise row holds at every corner, with 44.6 uV to spare at ss_hot (54 uV in the one-sizing block,
+96.06 uV there). The figures of the parts are taken over the main sweep (10 kHz to 1.995 MHz), which holds
+99.94% of the noise power at tt. At the hot corners kT is a third higher, and at ss_hot the bcs passives
+also move f0 up to 1.2 MHz, so that more of the band lies in the passband. On the schematic of the
+one-sizing block at tt the bench read 75.97 uVrms (`signoff sim signoff/lp1m.toml noise --corner tt
+--schematic`, 2026-12-25). The re-sized block was not run on the schematic.
 
 The shares at tt, of the noise power over the main sweep (same run):
 
 | part | uVrms | share (%) |
 |---|---|---|
-| OTA1, with its own Rz, RS, Cc and CS | 54.46 | 37.80 |
-| OTA2, likewise | 44.13 | 24.83 |
-| Rin | 22.46 | 6.43 |
-| Rq | 26.43 | 8.91 |
-| R12 | 22.35 | 6.37 |
-| R21 | 35.04 | 15.66 |
-| the four filter strings together | 54.14 | 37.36 |
-| VCM divider | 0.029 | 1.1e-5 |
-| bias mirror (MBN1, MBN2, MBP0 to MBP2) | 0.021 | 5.8e-6 |
-| the bench's 20 kOhm load | 0.257 | 8.4e-4 |
-| other: dummies, filter capacitors, signoff's ties | 0.023 | 6.8e-6 |
+| OTA1, with its own Rz, RS, Cc and CS | 48.90 | 35.61 |
+| OTA2, likewise | 37.34 | 20.76 |
+| Rin | 22.53 | 7.56 |
+| Rq | 26.41 | 10.39 |
+| R12 | 22.47 | 7.52 |
+| R21 | 34.92 | 18.17 |
+| the four filter strings together | 54.13 | 43.63 |
+| VCM divider | 0.039 | 2.2e-5 |
+| bias mirror (MBN1, MBN2, MBP0 to MBP2) | 0.019 | 5.6e-6 |
+| the bench's 20 kOhm load | 0.181 | 4.9e-4 |
+| other: dummies, filter capacitors, signoff's ties | 0.023 | 8.0e-6 |
 
-The OTAs now give 63% of the power, against 48% in the one-sizing block, because each has the least GB and
-current that its floors allow (the thd floor set both). OTA1 gives 1.5 times the power of OTA2 (3.1 times
-before). In OTA1 the input pair carries 23.1% of the block's power and the first-stage NMOS loads (M3, M4)
-14.7%, in OTA2 15.9% and 8.9%. The flicker noise of the OTAs (11.1% of the block's power from OTA1, 3.5% from
-OTA2) sets the rise of the density below 100 kHz (179 nV/rtHz at 10 kHz against 86 at 100 kHz). The divider
-and the bias mirror reach the outputs only in common mode, which the differential output rejects except for
-the small asymmetry of the extracted wiring. The shares inside each OTA were summed from the run's
-`noise_parts.txt` with the post-script's own grouping, by the gate and drain nets of each device.
+The OTAs give 56% of the power, against 48% in the one-sizing block, because each has the least GB and
+current that its floors allow (the thd floor set both). OTA1 gives 1.7 times the power of OTA2 (3.1 times
+before). In OTA1 the input pair carries 21.6% of the block's power and the first-stage NMOS loads (M3, M4)
+14.0%, in OTA2 13.4% and 7.4%. The flicker noise of the OTAs (12.0% of the block's power from OTA1, 3.3%
+from OTA2) sets the rise of the density below 100 kHz (171 nV/rtHz at 10 kHz against 81 at 100 kHz). The
+divider and the bias mirror reach the outputs only in common mode, which the differential output rejects
+except for the small asymmetry of the extracted wiring. The shares inside each OTA were summed from the
+run's `noise_parts.txt` with the post-script's own grouping, by the gate and drain nets of each device.
 
 ### How the sources are grouped
 
@@ -508,7 +528,7 @@ afresh, so the post-script places each device by its nets in the lp1m of the run
 | load | the bench's own elements |
 | other | MOSFETs with every terminal on one net or on the supplies, strings with fewer than two named ends, filter capacitors and signoff's ties |
 
-On the extracted lp1m these rules place 106 devices in OTA1 and 110 in OTA2, 16 in Rin, R12 and R21 each,
+On the extracted lp1m these rules place 110 devices in OTA1 and 112 in OTA2, 16 in Rin, R12 and R21 each,
 12 in Rq, 12 in the divider and 16 in the bias mirror, which are the fingers and segments of the schematic,
 plus the dummies inside each OTA's rows (same run).
 
@@ -529,13 +549,13 @@ integration against kT/C for one resistor into a capacitor.
 
 | values of the design JSON | Rin | Rq | R12 | R21 | total (uVrms) |
 |---|---|---|---|---|---|
-| compensated (`.venv/bin/python scripts/noise_hand.py build/lp1m.json`, 2026-12-25 19:48 UTC) | 22.40 | 26.29 | 22.40 | 34.67 | 53.83 |
+| compensated (`.venv/bin/python scripts/noise_hand.py build/lp1m.json`, 2026-12-25 20:51 UTC) | 22.52 | 26.31 | 22.52 | 34.65 | 53.92 |
 | ideal (`.venv/bin/python scripts/noise_hand.py designs/lp1m.json --values ideal`, same time) | 22.96 | 26.52 | 22.96 | 34.79 | 54.48 |
 
 The issue's 54.5 uVrms at 27 C is the second line, all four resistors of both halves at the values before
 the GB compensation. Neither figure counts the VCM divider, the OTAs' own Rz and RS, or the load. On the
-extracted lp1m at tt the four strings give 54.14 uVrms, 0.6% above the compensated hand figure (1.0% on
-the one-sizing block). Rin and Rq lie 0.3% and 0.5% above their own figures, R12 0.2% below and R21 1.1%
+extracted lp1m at tt the four strings give 54.13 uVrms, 0.4% above the compensated hand figure (1.0% on
+the one-sizing block). Rin and Rq lie 0.1% and 0.4% above their own figures, R12 0.2% below and R21 0.8%
 above.
 
 `make check-noise` runs the noise bench's deck and post-script in ngspice on `benches/lp1m_vcvs.spice`, a
@@ -543,22 +563,22 @@ bench-only lp1m with the same nets. Each OTA there is a pair of controlled sourc
 and the resistors and capacitors are ideal at the compensated values of `build/lp1m.json`. The check
 fails when the total or the figure of any resistor differs from the hand figure by more than 1%. A factor
 of 2 in power moves the rms by 29% or 41%, so the check fails a resistor counted on one half only.
-On 2026-12-25 19:41 UTC:
+On 2026-12-25 20:26 UTC:
 
 | figure | closed form | controlled-source build | difference |
 |---|---|---|---|
-| vn_rin_uvrms | 22.4027 | 22.3964 | −0.028% |
-| vn_rq_uvrms | 26.2913 | 26.2839 | −0.028% |
-| vn_r12_uvrms | 22.4027 | 22.3964 | −0.028% |
-| vn_r21_uvrms | 34.6728 | 34.6583 | −0.042% |
-| vn_uvrms | 53.8256 | 53.8190 | −0.012% |
+| vn_rin_uvrms | 22.5203 | 22.5141 | −0.028% |
+| vn_rq_uvrms | 26.3085 | 26.3012 | −0.028% |
+| vn_r12_uvrms | 22.5203 | 22.5141 | −0.028% |
+| vn_r21_uvrms | 34.6465 | 34.6320 | −0.042% |
+| vn_uvrms | 53.9152 | 53.9085 | −0.012% |
 
 The figures of each resistor end at 1.995 MHz on the build and at 2 MHz in the closed form, which accounts for
 most of their −0.03%. The hand figure covers the resistors only. The OTAs' noise rests on the kit's PSP
 models, and no second method checks it.
 
 The picture is drawn by `scripts/plot_noise.py` from the run folders of tt and ss_hot (`make
-doc/lp1m_noise.png` after `signoff run signoff/lp1m.toml`, 2026-12-25 19:47 UTC). The dashed line is the
+doc/lp1m_noise.png` after `signoff run signoff/lp1m.toml`, 2026-12-25 20:59 UTC). The dashed line is the
 hand density of the four strings at the compensated values.
 
 ## Distortion
@@ -591,29 +611,31 @@ settled from passing, and 10 ppm keeps the leakage of a slow drift below −100 
 The filter's poles settle within the first period, and the CMFB and bias start from their operating point,
 so two periods of settling are enough. The plan's bench settles for ten periods and measures four; the bench
 takes two of each, because the settling check above holds the run to the same result at a third of the
-time. repeat_ppm is 0.43 to 0.65 ppm at every corner, which comes from the interpolation onto the grid (0.03
+time. repeat_ppm is 0.44 to 0.66 ppm at every corner, which comes from the interpolation onto the grid (0.03
 ppm with a 2 ns step on the one-sizing block). A one-off run of the same deck lengthened to 200 us at every
 corner (2026-12-25, one-sizing block) read the same THD to 0.001 dB in every period from the second to the
 twentieth.
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC):
+On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
 
 | corner | VDD (V) | thd_dbc | hd2_dbc | hd3_dbc | hd5_dbc | fund_vpk (V) | gain_db |
 |---|---|---|---|---|---|---|---|
-| tt | 3.3 | −72.56 | −126.2 | −72.66 | −89.05 | 0.49792 | −0.036 |
-| ss_hot | 3.0 | −66.51 | −121.8 | −66.68 | −80.85 | 0.49727 | −0.048 |
-| ff_cold | 3.6 | −77.53 | −129.5 | −77.59 | −96.39 | 0.49818 | −0.032 |
-| sf_hot | 3.0 | −70.52 | −123.4 | −70.61 | −87.59 | 0.49750 | −0.043 |
-| fs_cold | 3.6 | −73.57 | −128.4 | −73.69 | −89.56 | 0.49811 | −0.033 |
+| tt | 3.3 | −74.79 | −129.3 | −74.87 | −92.31 | 0.49796 | −0.036 |
+| ss_hot | 3.0 | −69.08 | −125.5 | −69.21 | −84.42 | 0.49729 | −0.047 |
+| ff_cold | 3.6 | −79.40 | −132.1 | −79.44 | −99.29 | 0.49825 | −0.030 |
+| sf_hot | 3.0 | −72.84 | −126.7 | −72.92 | −90.84 | 0.49752 | −0.043 |
+| fs_cold | 3.6 | −75.73 | −131.2 | −75.82 | −92.88 | 0.49816 | −0.032 |
 
-The thd row holds at every corner, by 6.5 dB at ss_hot, the worst (by 25 dB in the one-sizing block, −85.09
-dBc there). HD3 makes up most of the THD, and HD5 is next. Each OTA's predicted distortion was held to the row
-less 10 dB (−70 dBc), and that floor decided GB and current in both (ota_fd sized from gm/ID tables, section
-2a). The block, with both OTAs, reads 3.5 dB above that figure at ss_hot and below it at the other four
-corners. The two halves are identical without mismatch, so HD2 cancels to the solver's resolution. The row has
-no mismatch samples. A one-off run of the one-sizing block with four fixed-seed samples at tt (2026-12-25, a
-scratch configuration that adds a thd row with `samples = 4`) gave thd_dbc −88.13 to −90.50 and hd2_dbc −114.4
-to −130.6. The re-sized block was not run under mismatch.
+The thd row holds at every corner, by 9.1 dB at ss_hot, the worst (by 25 dB in the one-sizing block, −85.09
+dBc there). HD3 makes up most of the THD, and HD5 is next. The sizing holds each OTA's predicted distortion
+to half the power of the row less 10 dB (−73 dBc), so that the two OTAs together are held to −70 dBc, and
+that floor decided GB and current in both (ota_fd sized from gm/ID tables, section 2a). The block reads
+0.9 dB above −70 dBc at ss_hot and below it at the other four corners. The two OTAs' predictions added in
+power lie within 2.1 dB of the bench at every corner (section Second method at one point). The two halves
+are identical without mismatch, so HD2 cancels to the solver's resolution. The row has no mismatch
+samples. A one-off run of the one-sizing block with four fixed-seed samples at tt (2026-12-25, a scratch
+configuration that adds a thd row with `samples = 4`) gave thd_dbc −88.13 to −90.50 and hd2_dbc −114.4 to
+−130.6. The re-sized block was not run under mismatch.
 
 ### Floor of the measurement
 
@@ -627,7 +649,7 @@ On the block, the time step and the Newton tolerance set the floor. On the one-s
 settings gave −89.5487 dBc at tt. With a 5 times smaller step the figure moved by 0.0006 dB (`signoff sim
 signoff/lp1m.toml thd --corner tt --at tran_tmax=2e-9`, −89.5493 dBc), and with reltol at 1e-5 in place of
 1e-3 by 0.0008 dB (`--at tran_reltol=1e-5`, −89.5495 dBc, both 2026-12-25). These runs were not repeated on
-the re-sized block, whose THD lies 17 dB higher. Note that the time points fall off the 10 ns grid, so
+the re-sized block, whose THD lies 15 dB higher at tt. Note that the time points fall off the 10 ns grid, so
 `linearize` interpolates. It lowers the sine by 4 ppm at 10 ns (in_vpk 0.499998 V), which moves no
 harmonic ratio by more than 0.001 dB.
 
@@ -658,107 +680,144 @@ runs a first-order stage of 5 us, which has not settled by 10 us and gives no fi
 ## Before and after the per-position sizing
 
 The one-sizing block drew both OTAs from one sizing of ota_fd (GB 59.96 MHz with Cc 1 pF, 0.325 mA each at
-tt). The re-sized block has OTA1 at GB 72.5 MHz and OTA2 at 31.3 MHz, both with Cc 0.5 pF, each at the
+tt). The re-sized block has OTA1 at GB 101.7 MHz and OTA2 at 45.5 MHz, both with Cc 0.5 pF, each at the
 least GB and current that holds the sizing's floors (drift, noise, thd, class A), with rz placed on the
-second pole (`make build/lp1m.json`, 2026-12-25 19:31 UTC). Each cell gives the one-sizing block before
-the slash and the re-sized block after it. The one-sizing figures are those this document gave, the
-corners from `signoff run signoff/lp1m.toml` of 2026-12-25 11:48 UTC (f0 from that of 17:14 UTC) and the
-crossings from lp1m at the crossings of the specification's ranges (12:02 to 12:14 UTC). The re-sized
-figures are the corners from `signoff run signoff/lp1m.toml` of 2026-12-25 19:32 to 19:37 UTC and the
-crossings from `signoff sim signoff/lp1m.toml op ac loop --samples 0 -j 1 --out build/cross/NAME` with each
-crossing's options (19:38 UTC).
+second pole (`make build/lp1m.json`, 2026-12-25 20:18 to 20:19 UTC). The thd floor decided both. It gives
+each OTA half the power of the thd row less 10 dB, and both second stages sit at the class-A floor. Each
+cell gives the one-sizing block before the slash and the re-sized block after it. The one-sizing figures
+are those this document gave, the corners from `signoff run signoff/lp1m.toml` of 2026-12-25 11:48 UTC (f0
+from that of 17:14 UTC) and the crossings from lp1m at the crossings of the specification's ranges (12:02 to
+12:14 UTC). The re-sized figures are the corners from `signoff run signoff/lp1m.toml` of 2026-12-25 20:41
+to 20:46 UTC and the crossings from `signoff sim signoff/lp1m.toml op ac loop --samples 0 -j 1 --out
+build/cross/NAME` with each crossing's options (20:36 UTC).
 
 | corner or crossing | f0_err_pct | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) | idd_ma |
 |---|---|---|---|---|---|---|
-| tt | +0.07 / −0.29 | 73.08 / 99.62 | 68.81 / 75.25 | 62.53 / 97.88 | 63.87 / 83.10 | 0.7154 / 0.4254 |
-| ss_hot | −1.03 / −1.98 | 71.81 / 90.12 | 68.34 / 71.37 | 61.12 / 91.83 | 63.16 / 81.69 | 0.6935 / 0.4128 |
-| ff_cold | +0.79 / +0.75 | 75.75 / 97.27 | 69.32 / 79.90 | 65.32 / 106.38 | 64.70 / 84.87 | 0.7444 / 0.4420 |
-| sf_hot | −0.29 / −0.95 | 70.77 / 93.61 | 66.92 / 71.85 | 60.29 / 94.23 | 61.36 / 81.63 | 0.6964 / 0.4137 |
-| fs_cold | +0.24 / +0.08 | 74.90 / 104.52 | 70.29 / 77.79 | 64.56 / 101.06 | 65.87 / 84.21 | 0.7394 / 0.4401 |
-| slow_cold | −0.12 / −0.33 | 71.93 / 97.87 | 67.17 / 73.43 | 60.51 / 95.39 | 61.74 / 81.40 | 0.6977 / 0.4154 |
-| fast_hot_low | −0.01 / −0.65 | 73.42 / 98.91 | 69.89 / 75.85 | 63.97 / 98.04 | 65.32 / 83.97 | 0.7035 / 0.4178 |
-| fast_hot | +0.08 / −0.50 | 73.31 / 99.54 | 69.86 / 75.97 | 63.74 / 98.52 | 65.28 / 84.03 | 0.7304 / 0.4338 |
-| sf_cold | +0.44 / +0.36 | 72.23 / 95.71 | 66.08 / 75.16 | 60.77 / 99.67 | 60.45 / 81.74 | 0.7016 / 0.4168 |
-| fs_hot_low | −0.75 / −1.68 | 74.11 / 94.18 | 71.16 / 75.12 | 64.49 / 94.90 | 67.02 / 83.70 | 0.7002 / 0.4166 |
+| tt | +0.07 / −0.22 | 73.08 / 94.69 | 68.81 / 70.12 | 62.53 / 97.21 | 63.87 / 80.36 | 0.7154 / 0.4478 |
+| ss_hot | −1.03 / −1.30 | 71.81 / 87.44 | 68.34 / 64.59 | 61.12 / 89.55 | 63.16 / 78.26 | 0.6935 / 0.4344 |
+| ff_cold | +0.79 / +0.48 | 75.75 / 77.77 | 69.32 / 76.47 | 65.32 / 98.31 | 64.70 / 83.31 | 0.7444 / 0.4654 |
+| sf_hot | −0.29 / −0.66 | 70.77 / 90.39 | 66.92 / 65.46 | 60.29 / 92.82 | 61.36 / 78.06 | 0.6964 / 0.4355 |
+| fs_cold | +0.24 / +0.02 | 74.90 / 96.38 | 70.29 / 73.57 | 64.56 / 100.56 | 65.87 / 82.14 | 0.7394 / 0.4631 |
+| slow_cold | −0.12 / −0.32 | 71.93 / 92.19 | 67.17 / 67.77 | 60.51 / 93.69 | 61.74 / 78.31 | 0.6977 / 0.4371 |
+| fast_hot_low | −0.01 / −0.38 | 73.42 / 96.82 | 69.89 / 70.71 | 63.97 / 98.30 | 65.32 / 81.47 | 0.7035 / 0.4398 |
+| fast_hot | +0.08 / −0.30 | 73.31 / 96.92 | 69.86 / 70.94 | 63.74 / 98.80 | 65.28 / 81.52 | 0.7304 / 0.4567 |
+| sf_cold | +0.44 / +0.15 | 72.23 / 79.78 | 66.08 / 70.13 | 60.77 / 94.19 | 60.45 / 79.14 | 0.7016 / 0.4388 |
+| fs_hot_low | −0.75 / −1.05 | 74.11 / 92.90 | 71.16 / 69.55 | 64.49 / 94.03 | 67.02 / 81.30 | 0.7002 / 0.4385 |
 
-The supply current fell by about 40% (40.5% to 40.6% in every row). Both DM margins rose to 90 deg and more,
-because both second stages sit at their load's class-A current with rz on the second pole, and the CM
-margins rose by 3 to 21 deg. Every row that these benches measure holds in every line of the table.
+The supply current fell by 37.4% to 37.5% in every row, to 0.434 to 0.465 mA at the corners (0.69 to
+0.74 mA before). Both DM margins rose, to between 77.8 deg (OTA1 at ff_cold) and 100.6 deg, because both
+second stages sit at their load's class-A current with rz on the second pole. OTA2's CM margin rose by 14
+to 19 deg, while OTA1's moved by −3.8 to +7.2 deg, so the CM margins lie between 64.6 deg (OTA1 at
+ss_hot) and 83.3 deg. Every row that these benches measure holds in every line of the table.
 
-The spread of f0 grew, because OTA2's GB fell to 31 MHz. ss_hot reads −1.98%, against −1.03% before, and
-fs_hot_low −1.68%. The one-pole model of the sizing (A = GB/s) underrates what the lower GB does to f0 over
-the corners. The sizing predicted a drift relative to tt of −0.51% at ss and +0.32% at ff, within half of
-the f0 row, while the block moves by −1.69 points at ss_hot and +1.03 points at ff_cold. The worst figure
-stays inside the f0 row's 3% but not within half of it.
+f0 reads −1.30% at ss_hot, against −1.03% before, and −1.05% at fs_hot_low. The one-pole model of the
+sizing (A = GB/s) underrates how far the OTAs move f0 over the corners. The sizing predicted a drift
+relative to tt of −0.31% at ss and +0.19% at ff, while the block moves by −1.08 points at ss_hot and +0.70
+points at ff_cold. The worst figure stays within half of the f0 row's 3%.
 
-The output common mode rose to 44.6 mV above VDD/2 at fs_cold and 44.4 mV at slow_cold (output_cm row,
-50 mV), and to 47.8 mV in one mismatch sample at tt (output_cm_mismatch, 50 mV). The sizing does not predict
-this systematic offset (section Operating point). THD reads −66.5 dBc at ss_hot (row −60 dBc, −85.1 dBc
-before) and the noise 115.9 uV at ss_hot (row 150 uV, 96.1 uV before).
+The output common mode stays within 24.1 mV of VDD/2 at every corner (fs_cold) and crossing (slow_cold),
+and within 29.8 mV in every mismatch sample at tt, against the 50 mV of the rows output_cm and
+output_cm_mismatch. The sizing does not predict this systematic offset (section Operating point). THD reads
+−69.1 dBc at ss_hot (row −60 dBc, −85.1 dBc before) and the noise 105.4 uV at ss_hot (row 150 uV, 96.1 uV
+before). The output offset misses the 5 mV of the stretch row output_offset in 21 of 40 samples, at most
+14.96 mV (16 samples, at most 14.9 mV, before).
 
 ### Second method at one point
 
-The sizing's own predictions (`make build/lp1m.json`, 2026-12-25 19:31 UTC, the design JSON and its printed
-tables) against the benches:
+The sizing's own predictions (`make build/lp1m.json`, 2026-12-25 20:18 to 20:19 UTC, the design JSON and
+its printed tables) against the benches of the sign-off run:
 
 | figure | predicted by boxbiq ota | measured | difference | bar | result |
 |---|---|---|---|---|---|
-| OTA1 DM margin, ss against the loop bench at ss_hot | 90.70 deg | 90.12 deg (pm_dm1) | +0.59 deg | 3 deg | within |
-| OTA2 DM margin, likewise | 91.16 deg | 91.83 deg (pm_dm2) | −0.67 deg | 3 deg | within |
-| OTA1 DM margin with Cc halved, ss against the fault miller_half at ss_hot | 72.47 deg | 72.33 deg | +0.13 deg | 3 deg | within |
-| OTA2 DM margin with Cc halved, likewise | 75.05 deg | 76.61 deg | −1.56 deg | 3 deg | within |
-| f0 shift with the compensation's sign flipped, tt against the fault gb_sign_flip at tt | −8.36% | −8.63% | +0.27 points | 1 point | within |
-| f0 drift relative to tt, ss against the ac bench at ss_hot | −0.51% | −1.69 points | +1.19 points | 0.3 points | miss |
-| f0 drift relative to tt, ff against the ac bench at ff_cold | +0.32% | +1.03 points | −0.71 points | 0.3 points | miss |
+| OTA1 DM margin, ss against the loop bench at ss_hot | 88.42 deg | 87.44 deg (pm_dm1) | +0.98 deg | 3 deg | within |
+| OTA1 DM margin, ff against the loop bench at ff_cold | 90.49 deg | 77.77 deg (pm_dm1) | +12.72 deg | 3 deg | miss |
+| OTA2 DM margin, ss against the loop bench at ss_hot | 88.88 deg | 89.55 deg (pm_dm2) | −0.67 deg | 3 deg | within |
+| OTA2 DM margin, ff against the loop bench at ff_cold | 103.98 deg | 98.31 deg (pm_dm2) | +5.67 deg | 3 deg | miss |
+| OTA1 CM margin, ss against the loop bench at ss_hot | 69.00 deg | 64.59 deg (pm_cm1) | +4.41 deg | 3 deg | miss |
+| OTA2 CM margin, likewise | 80.35 deg | 78.26 deg (pm_cm2) | +2.09 deg | 3 deg | within |
+| OTA1 DM margin with Cc halved, ss against the fault miller_half at ss_hot | 66.82 deg | 66.75 deg | +0.08 deg | 3 deg | within |
+| OTA2 DM margin with Cc halved, likewise | 69.20 deg | 70.89 deg | −1.69 deg | 3 deg | within |
+| f0 shift with the compensation's sign flipped, tt against the fault gb_sign_flip at tt | −6.67% | −6.85% | +0.18 points | 1 point | within |
+| f0 drift relative to tt, ss against the ac bench at ss_hot | −0.31% | −1.08 points | +0.78 points | 0.3 points | miss |
+| f0 drift relative to tt, ff against the ac bench at ff_cold | +0.19% | +0.70 points | −0.52 points | 0.3 points | miss |
 
 The fault runs are those of the sign-off run (`build/signoff/lp1m/faults/miller_half/run/spec/loop` and
-`build/signoff/lp1m/faults/gb_sign_flip`). The measured drift is each corner's f0_err_pct less that of tt
-(−0.29%). The drift misses by more than twice its bar at both corners and is a listed miss
-(`signoff/pending`, boxbiq:ota:drift_model). The one-pole model leaves out each OTA's finite DC gain and
+`build/signoff/lp1m/faults/gb_sign_flip`). At ss the margin model holds within 1 deg in both DM loops, and
+within 1.7 deg with Cc halved. At ff it misses OTA1's DM margin by 12.7 deg and OTA2's by 5.7 deg. ff_cold
+is OTA1's least corner on the block, where the sizing put its least margin at ss. ota_char1 on the
+extracted cell reads 81.30 deg at ff_cold, so most of the difference lies in the cell at its 185 MHz
+crossing, which the model does not follow (`signoff/pending`, boxbiq:ota:margin_model_ff). The CM model
+reads OTA1's loop 4.4 deg high, more than the bar of this table but within the 9 deg that the sizing keeps
+in hand by asking 69 deg for a block that must keep 60 deg (`signoff/pending`,
+boxbiq:ota:cmfb_margin_rule). The measured drift is each corner's f0_err_pct less that of tt (−0.22%). It
+misses by more than its bar at both corners and is a listed miss (`signoff/pending`,
+boxbiq:ota:drift_model). The one-pole model leaves out each OTA's finite DC gain and
 second pole, whose spread over the corners moves f0 too.
 
+The distortion and noise that the sizing predicts for each OTA, from the per-corner figures of the same
+design JSON through the floors' own noise and thd functions (`boxbiq.ota.positions`, `Filter.floors`),
+against the thd bench and the noise bench's shares of the same sign-off run:
+
+| corner | THD predicted (dBc) | thd_dbc | OTA1 noise predicted (uVrms) | vn_ota1_uvrms | OTA2 noise predicted (uVrms) | vn_ota2_uvrms |
+|---|---|---|---|---|---|---|
+| tt | −74.2 | −74.8 | 52.5 | 48.9 | 37.9 | 37.3 |
+| ss, ss_hot | −70.2 | −69.1 | 70.2 | 66.3 | 50.6 | 50.3 |
+| ff, ff_cold | −77.3 | −79.4 | 40.7 | 37.4 | 29.4 | 28.7 |
+| sf, sf_hot | −71.6 | −72.8 | 63.3 | 60.1 | 47.9 | 47.9 |
+| fs, fs_cold | −75.9 | −75.7 | 45.3 | 41.3 | 31.2 | 30.3 |
+
+The predicted THD is the two OTAs' HD3 added in power (−77.0 and −77.4 dBc at tt). It lies within 2.1 dB
+of the bench at every corner and is 1.1 dB optimistic at ss, the corner that sets the floor. The predicted
+noise lies above the bench's share at every corner, by 5% to 10% for OTA1 and by 0.1% to 3% for OTA2. No
+bar is set for these two figures.
+
 The sizing's predictions at tt against ota_char1 and ota_char2 on each cell's schematic at tt (`make
-check-ota`, `scripts/compare_ota.py`, 2026-12-25 19:41 UTC, limit 15%):
+check-ota`, `scripts/compare_ota.py`, 2026-12-25 20:26 UTC, limit 15%):
 
 | figure | OTA1 predicted | ota_char1 | difference | OTA2 predicted | ota_char2 | difference |
 |---|---|---|---|---|---|---|
-| open-loop unity gain (MHz) | 72.84 | 77.07 | −5.49% | 24.24 | 24.22 | +0.08% |
-| DM margin in its place (deg) | 101.35 | 103.76 | −2.32% | 97.91 | 98.29 | −0.39% |
-| CMFB margin (deg) | 79.17 | 80.54 | −1.71% | 85.97 | 85.99 | −0.02% |
-| current, one OTA (mA) | 0.1800 | 0.1791 | +0.5% | 0.1945 | 0.1935 | +0.5% |
+| open-loop unity gain (MHz) | 119.12 | 136.50 | −12.73% | 38.08 | 38.69 | −1.58% |
+| DM margin in its place (deg) | 98.82 | 102.59 | −3.67% | 97.59 | 98.81 | −1.23% |
+| CMFB margin (deg) | 73.86 | 75.88 | −2.66% | 83.98 | 84.75 | −0.90% |
+| current, one OTA (mA) | 0.1959 | 0.1949 | +0.5% | 0.1997 | 0.1987 | +0.5% |
 
-The current is not part of the check and is read from the same runs.
+The current is not part of the check and is read from the same runs. OTA1's open-loop unity gain comes
+closest to the limit, 2.3 points inside it.
 
 ## Planted faults
 
-`signoff run` plants six faults in copies of the project and checks that a row catches each
-(`signoff run signoff/lp1m.toml`, 2026-12-25 19:32 to 19:37 UTC):
+`signoff run` plants seven faults in copies of the project and checks that a row catches each
+(`signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
 
 | fault | what the patch does | caught by | figure |
 |---|---|---|---|
-| gb_sign_flip | the compensation's scale factors applied with their sign flipped | f0_error | −7.75% to −10.08% (tt −8.63%), all five corners outside |
-| rppd_drop | one Rq segment left out on one half, in the netlist and the layout | q | 0.642 to 0.658, all five corners outside |
-| rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +1.22% to +4.14%, three corners outside |
+| gb_sign_flip | the compensation's scale factors applied with their sign flipped | f0_error | −6.22% to −7.82% (tt −6.85%), all five corners outside |
+| rppd_drop | one Rq segment left out on one half, in the netlist and the layout | q | 0.643 to 0.653, all five corners outside |
+| rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +1.98% to +3.89%, three corners outside |
 | guard_ring_delete | the ptap rings of lp1m_ota1's NMOS rows deleted, OTA2, the bias rows and the outer ring kept | `make rules` | "guard ring", four rows of lp1m_ota1 |
-| miller_half | Cc of both OTA cells at half its area in the netlists and the layouts, after sizing and compensation | not caught by phase_margin_dm1 | 72.3 to 80.6 deg |
-| miller_half_dm2 | the same patch | not caught by phase_margin_dm2 | 76.6 to 83.4 deg |
+| miller_half | Cc of both OTA cells at half its area in the netlists and the layouts, after sizing and compensation | not caught by phase_margin_dm1 | 65.6 to 73.8 deg |
+| miller_half_dm2 | the same patch | not caught by phase_margin_dm2 | 70.9 to 76.7 deg |
+| miller_half_cm1 | the same patch | phase_margin_cm1 | 44.94 to 57.30 deg, three corners below 55 deg |
 
-Neither miller_half entry is caught, and both are rows of `signoff/pending`. The run ended SIGNOFF FAIL,
-because miller_half_dm2 was not on the list at the time. It had caught the fault on the one-sizing block
-at 45.7 to 49.8 deg. With Cc halved the loop bench reads, on the faulty block's extraction (same run):
+The same patch is judged on three rows. miller_half_cm1 catches it on OTA1's CM loop, which runs round
+the same second stage as the DM loop and falls to 44.94 deg at ss_hot and sf_hot and to 50.66 deg at tt.
+Neither DM entry catches it, and both are rows of `signoff/pending`, so the faults check ends open and the
+run SIGNOFF OPEN.
+The one-sizing block caught the fault in dm2 at 45.7 to 49.8 deg. With Cc halved the loop bench reads, on
+the faulty block's extraction (same run):
 
 | corner | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) | ugf_dm1 (MHz) | ugf_dm2 (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 76.69 | 60.89 | 79.34 | 73.06 | 84.7 | 36.7 |
-| ss_hot | 72.33 | 56.61 | 76.61 | 72.88 | 56.5 | 25.5 |
-| ff_cold | 76.69 | 66.05 | 83.42 | 74.35 | 136.0 | 52.5 |
-| sf_hot | 72.45 | 56.63 | 77.15 | 71.46 | 65.0 | 28.1 |
-| fs_cold | 80.63 | 64.19 | 81.58 | 74.32 | 104.2 | 44.5 |
+| tt | 70.74 | 50.66 | 74.31 | 66.73 | 117.5 | 52.6 |
+| ss_hot | 66.75 | 44.94 | 70.89 | 65.18 | 76.4 | 36.2 |
+| ff_cold | 65.57 | 57.30 | 75.72 | 69.87 | 189.7 | 78.2 |
+| sf_hot | 66.83 | 44.94 | 71.71 | 63.84 | 88.7 | 40.2 |
+| fs_cold | 73.82 | 55.17 | 76.72 | 69.07 | 147.0 | 64.1 |
 
-Both DM loops stay 17 deg or more above 55 deg with Cc halved, because the clean block's margins are 90 to
-106 deg. OTA1's CM loop comes closest to a row, 56.61 deg at ss_hot, 1.6 deg above phase_margin_cm1. The
-one-sizing block read 57.6 to 62.6 deg in dm1 and 45.7 to 49.8 deg in dm2 with the same fault. Catching it
-would take OTAs with less margin than the floors give them, and the design is not made weaker for that.
+Both DM loops stay 10 deg or more above 55 deg with Cc halved, because the clean block's DM margins are
+78 to 101 deg. The one-sizing block read 57.6 to 62.6 deg in dm1 and 45.7 to 49.8 deg in dm2 with the same
+fault. Catching it on a DM row would take OTAs with less margin than the floors give them, and the design
+is not made weaker for that.
 
 ## Views
 
@@ -808,8 +867,8 @@ writes it from `build/gds/lp1m.gds` with the kit's technology file. `make lef` r
 The committed copy is generated and is not edited, and signoff's rebuilt check fails when it differs from the
 one just built.
 
-The macro is CLASS BLOCK, 497.04 um x 260.94 um with ORIGIN 0.13 0.13. Its outline is the p-well that Magic
-derives 0.13 um round the diffusion of the outer ptap ring. The GDS (496.98 um x 260.94 um) ends 0.03 um
+The macro is CLASS BLOCK, 497.76 um x 260.94 um with ORIGIN 0.13 0.13. Its outline is the p-well that Magic
+derives 0.13 um round the diffusion of the outer ptap ring. The GDS (497.70 um x 260.94 um) ends 0.03 um
 inside it on the left and right, at the ring's pSD edge, and reaches it at the top and bottom, where the pins
 go 0.13 um past the ring. The pins are in the order of the .subckt line:
 
@@ -838,12 +897,12 @@ and the edge, and the Metal3 obstruction keeps 0.21 um free on its other sides. 
 the trunks' 0.6 um pitch, with 0.3 um between neighbours, and that Metal3 runs horizontally in the kit's
 technology LEF, so a router enters them against its preferred direction or through a via.
 
-`signoff run signoff/lp1m.toml` (`make signoff`, which writes `build/lef/lp1m.lef` first), 2026-12-25 19:32
+`signoff run signoff/lp1m.toml` (`make signoff`, which writes `build/lef/lp1m.lef` first), 2026-12-25 20:41
 UTC, with `views/lp1m.lef` renewed for the re-drawn block:
 
 | check | item | result |
 |---|---|---|
-| lef | lp1m/size | 497.04 by 260.94 um |
+| lef | lp1m/size | 497.76 by 260.94 um |
 | lef | lp1m/pins | 7 pins |
 | lef | lp1m/cover | 0 pieces of metal under no PIN or OBS |
 | rebuilt | views/lp1m.lef | equals build/lef/lp1m.lef |
@@ -861,34 +920,34 @@ do not move measurably. VDD draws idd_a into VSS, and IBIAS is 82 kOhm to VSS, w
 10 uA at the 0.82 V of the block's bias diode. IBIAS must sink the current, because an ideal current source
 into an open pin leaves ngspice without a DC solution. idd_a is the supply_current row less these 10 uA,
 so a bench that feeds IBIAS from VDD, as the op bench does, reads the block's figure. The inputs draw no
-current, while the block's inputs each see Rin (14.4 kOhm) into OTA1's virtual ground.
+current, while the block's inputs each see Rin (14.5 kOhm) into OTA1's virtual ground.
 
 The noise is a flat input-referred density, noise_in_v_rthz, ahead of the filter. It is chosen so that the
 output noise integrated over 10 kHz to 2 MHz equals the noise row at tt. The block's flicker noise is not
-modelled. At 10 kHz the model gives 85.8 nV/rtHz at the output where the block gives 178.9 nV/rtHz, and at
-1 MHz 61.0 nV/rtHz where the block gives 60.8 (the check-va run and the sign-off run below).
+modelled. At 10 kHz the model gives 79.5 nV/rtHz at the output where the block gives 171.4 nV/rtHz, and at
+1 MHz 56.3 nV/rtHz where the block gives 55.8 (the check-va run below and the sign-off run).
 
 `scripts/va_params.py` writes the model from the figures of the extracted lp1m at tt that `signoff run
 signoff/lp1m.toml` leaves in `build/signoff/lp1m/spec/values.csv`. The output_cm row holds only the size
 of the offset, so the sign is taken from the op bench's outputs in the same run
 (`build/signoff/lp1m/spec/op/tt/op_raw.txt`). The script fails when a row or its tt entry is missing, when
 a value is not a number or has another unit, or when the two files disagree. `make va-params` runs it, and
-the model's first lines name the run. The present model was written by `make va-params` at 2026-12-25
-19:40 UTC from the run of 19:32 to 19:37 UTC (its values.csv of 19:35 UTC):
+the model's first lines name the run. The present model was written by `make va-params` from the run of
+2026-12-25 20:41 to 20:46 UTC (its values.csv of 20:43 UTC):
 
 | parameter | value | from |
 |---|---|---|
-| f0_hz | 997131.456 | 1 MHz × (1 + f0_error/100), f0_error −0.2869% |
-| q | 0.712830821 | q |
-| gain_db | −0.03509 | passband_gain (\|H\| at 10 kHz) |
-| vocm_offset_v | +0.03572 | output_cm (35.72 mV), outputs above VDD/2 |
-| idd_a | 415.40e-6 | supply_current (0.4254 mA) less 10 uA |
-| noise_in_v_rthz | 86.15e-9 | noise (88.59 uVrms) |
+| f0_hz | 997791.005 | 1 MHz × (1 + f0_error/100), f0_error −0.2209% |
+| q | 0.710519265 | q |
+| gain_db | −0.03382 | passband_gain (\|H\| at 10 kHz) |
+| vocm_offset_v | +0.02062 | output_cm (20.62 mV), outputs above VDD/2 |
+| idd_a | 437.77e-6 | supply_current (0.4478 mA) less 10 uA |
+| noise_in_v_rthz | 79.80e-9 | noise (81.97 uVrms) |
 | rout_ohm | 1 | fixed |
 | rbias_ohm | 82e3 | fixed |
 
 f0_hz is not exactly the block's fitted f0. At tt the ac bench predicts 999994.87 Hz rather than 1 MHz,
-because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 997126.34
+because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 997785.88
 Hz.
 
 You compile the model with `make va`, which writes `build/views/lp1m.osdi` with openvaf. ngspice must load
@@ -909,16 +968,18 @@ Other values go on the wrapper's `.model lp1m_va lp1m` line (for example `f0_hz=
 with the model in lp1m's place (`scripts/compare_va.py`) and compares the figures with those of the same
 run. f0, Q, |H(0)| and the supply current must agree within 0.5%, the noise within 1%, and the output
 common mode within 5 mV (`make va-params`, then `make check-design check-ota check-op check-noise
-check-startup check-wiring check-va`, after that run, 2026-12-25 19:41 UTC):
+check-startup check-wiring check-va`, 2026-12-25 20:25 to 20:26 UTC). That run compared the model with an earlier
+sign-off run of the same build, whose values.csv (20:22 UTC) is the same file byte for byte as that of the
+run above (sha256 90cb05cdd274b411, as the model's first lines give it):
 
 | figure | model | extracted lp1m | difference |
 |---|---|---|---|
-| f0 (Hz) | 997131.46 | 997126.34 | +0.0005% |
-| Q | 0.712831 | 0.712831 | 0.0000% |
-| gain (dB) | −0.03594 | −0.03509 | −0.0098% in \|H(0)\| |
-| output common mode − VDD/2 (mV) | +35.717 | +35.717 | 0.000 mV |
-| supply current (mA) | 0.42540 | 0.42540 | 0.0000% |
-| noise, 10 kHz to 2 MHz (uVrms) | 88.573 | 88.594 | −0.024% |
+| f0 (Hz) | 997791.01 | 997785.88 | +0.0005% |
+| Q | 0.710519 | 0.710519 | 0.0000% |
+| gain (dB) | −0.03468 | −0.03382 | −0.0099% in \|H(0)\| |
+| output common mode − VDD/2 (mV) | +20.624 | +20.624 | 0.000 mV |
+| supply current (mA) | 0.44777 | 0.44777 | 0.0000% |
+| noise, 10 kHz to 2 MHz (uVrms) | 81.946 | 81.966 | −0.024% |
 
 Both gains of this table are |H| at 10 kHz. The gain and the noise differ by the 1 ohm into 20 kOhm.
 `tests/test_va.py` builds the model from the same template with f0 off by 2%, by 0.6% either way and by 0.4%,
@@ -932,6 +993,7 @@ OTA1's DM loop gain negative at DC rests on the Nyquist reading in the section L
 bench's transients settle at every corner, which agrees with it, but they were not run to test stability
 and use a single 20 mV step. The start-up is run under mismatch only at tt and with 10 samples, and not with
 another ramp time or with a bias reference or an input stage that comes up apart from the supply. On the
-re-sized block, the startup, noise and thd benches were not run at the crossings, the cause of the larger
-output common-mode offset was not studied, and the sizing's drift model misses the measured f0 drift
+re-sized block, the startup, noise and thd benches were not run at the crossings, and neither the cause of
+the output common-mode offset nor the start of OTA1's CM loop at −180 deg at the cold crossings was
+studied. The sizing's drift model misses the measured f0 drift, and its margin model the DM margins at ff
 (section Second method at one point).

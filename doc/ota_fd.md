@@ -337,100 +337,103 @@ build/lp1m.json`. The tables are swept by `make gmid` (`doc/gmid.md`), and the m
 `doc/ota_size.md` (sections 2 and 2a). The sizing follows the hand method of section 2, with device figures
 taken from the tables, and sizes each of lp1m's two places for its own loads (section 8). For each Cc of
 0.5, 0.75 and 1 pF it takes the least GB that holds the floors read from the specification's rows (drift,
-noise, thd and class A), and the Cc with the least current wins. rz puts its zero on the second pole. Where
-the second stage's class-A current already gives more than 62.5 deg, the stage stays at that current. The
-CMFB is the first tail and error-pair choice whose predicted pm_cm reaches 69 deg, with headroom, at every
-corner. Its rules are checked at all five sign-off corners, and the mixed corners take each device kind
-from its own table (sf: NMOS ss, PMOS ff; fs: the reverse). The filter is then compensated with each
-position's own GB (GBn 72.46 for OTA1, 31.23 for OTA2): Rin, R12 and R21 come to 0.9560 of their ideal
-value and Rq to 0.9255, with the banks' wiring.
+noise, thd and class A), and the Cc with the least current wins. The thd floor gives each OTA half the
+power of the thd row less 10 dB, so that the two together are held to the row less 10 dB. rz puts its zero
+on the second pole. Where the second stage's class-A current already gives more than 62.5 deg, the stage
+stays at that current. The CMFB is the first tail and error-pair choice whose predicted pm_cm reaches
+69 deg, with headroom, at every corner. Its rules are checked at all five sign-off corners, and the mixed
+corners take each device kind from its own table (sf: NMOS ss, PMOS ff; fs: the reverse). The filter is
+then compensated with each position's own GB (GBn 101.65 for OTA1, 45.55 for OTA2): Rin, R12 and R21 come
+to 0.9654 of their ideal value and Rq to 0.9432, with the banks' wiring.
 
-The choice (`make build/lp1m.json`, 2026-12-25 19:31 UTC):
+The choice (`make build/lp1m.json`, 2026-12-25 20:18 to 20:19 UTC):
 
 | position | cell | Cc (pF) | GB (MHz) | set by | current at ff (mA) | rz·gm6 |
 |---|---|---|---|---|---|---|
-| OTA1, the lossy integrator | lp1m_ota1 | 0.5 | 72.47 | thd | 0.1836 | 3.015 |
-| OTA2, the lossless integrator | lp1m_ota2 | 0.5 | 31.26 | thd | 0.1985 | 5.186 |
+| OTA1, the lossy integrator | lp1m_ota1 | 0.5 | 101.66 | thd | 0.1999 | 3.001 |
+| OTA2, the lossless integrator | lp1m_ota2 | 0.5 | 45.54 | thd | 0.2038 | 5.189 |
 
-Sizes (same run), w x l in um:
+For OTA1, Cc = 1 pF was refused at 102.8 MHz, because no CMFB tail up to 40 uA and no error pair reached
+69 deg with 0.1 V of headroom at every corner. Sizes (same run), w x l in um:
 
 | device | lp1m_ota1 | lp1m_ota2 |
 |---|---|---|
 | mb1, mb2 (nmos) | 8.3 x 2, ng 2 | 8.3 x 2, ng 2 |
 | mb3 (pmos) | 22.52 x 1, ng 4 | 22.52 x 1, ng 4 |
-| mt (pmos) | 55.14 x 1, ng 6 | 18.62 x 1, ng 2 |
+| mt (pmos) | 89.1 x 1, ng 10 | 29.76 x 1, ng 4 |
 | m12 (pmos) | 72 x 0.5, ng 8 | 72 x 0.5, ng 8 |
-| m34 (nmos) | 10.76 x 2, ng 4 | 4 x 2, ng 4 |
+| m34 (nmos) | 17.36 x 2, ng 4 | 5.8 x 2, ng 4 |
 | m56 (nmos) | 11.24 x 0.5, ng 4 | 14.72 x 0.5, ng 4 |
 | m78 (pmos) | 107.16 x 1, ng 12 | 140.48 x 1, ng 16 |
 | mct (pmos) | 67.52 x 1, ng 8 | 67.52 x 1, ng 8 |
-| m910 (pmos) | 19.36 x 1, ng 4 | 19.36 x 1, ng 4 |
-| m1112 (nmos) | 12.44 x 2, ng 4 | 13.68 x 2, ng 4 |
-| rz (rppd) | 2 x 48.65 | 2 x 63.85 |
+| m910 (pmos) | 14.2 x 1, ng 4 | 19.36 x 1, ng 4 |
+| m1112 (nmos) | 12.44 x 2, ng 4 | 12.44 x 2, ng 4 |
+| rz (rppd) | 2 x 48.4 | 2 x 63.9 |
 | rs (rppd) | 1 x 120 | 1 x 120 |
 | cc (cap_cmim) | 18.2 x 18.2 | 18.2 x 18.2 |
-| cs (cap_cmim) | 7.9 x 7.9 | 7.9 x 7.9 |
+| cs (cap_cmim) | 6.85 x 6.85 | 7.9 x 7.9 |
 
 The input pair is 36 um2 each in both cells (R9: at least 36). As designed, the input pairs run at
-2 x 12.96 uA (OTA1) and 2 x 4.38 uA (OTA2), both second stages are held at the least current that class A
-allows (the second stage's row below), and both CMFB tails run at 30 uA with the error pair at gm/ID 8
-(19.36 um). The block
-would draw 0.517 mA at ff (both OTAs with 30% margin, IBIAS and a 10 uA divider), against the 1.5 mA row.
-With Cc halved, the predicted DM margin is 72.5 deg for OTA1 and 75.0 deg for OTA2, both at ss.
+2 x 20.93 uA (OTA1) and 2 x 6.99 uA (OTA2), both second stages are held at the least current that class A
+allows (the second stage's row below), and both CMFB tails run at 30 uA, with the error pair at gm/ID 7
+(14.2 um) in OTA1 and gm/ID 8 (19.36 um) in OTA2. The block would draw 0.545 mA at ff (both OTAs with 30%
+margin, IBIAS and a 10 uA divider), against the 1.5 mA row. With Cc halved, the predicted DM margin is
+66.8 deg for OTA1 and 69.2 deg for OTA2, both at ss.
 
 Predicted by `boxbiq ota` (the same run), OTA1 / OTA2:
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| GB = gm1/(2 pi Cc) (MHz) | 72.46 / 31.23 | 63.75 / 26.50 | 79.10 / 35.39 | 66.33 / 27.47 | 75.84 / 34.04 |
-| open-loop unity gain (MHz) | 72.84 / 24.24 | 47.78 / 17.61 | 140.90 / 34.69 | 55.69 / 19.02 | 87.03 / 28.71 |
-| DM loop crossing (MHz) | 52.93 / 21.88 | 36.28 / 15.84 | 93.05 / 30.67 | 40.54 / 16.99 | 63.03 / 26.05 |
-| pm_dm (deg) | 101.35 / 97.91 | 90.70 / 91.16 | 108.13 / 106.87 | 96.23 / 94.55 | 104.99 / 100.74 |
-| CM loop crossing (MHz) | 12.01 / 4.81 | 10.11 / 4.19 | 13.43 / 5.26 | 10.55 / 4.39 | 12.84 / 5.02 |
-| pm_cm (deg) | 79.17 / 85.97 | 75.33 / 83.37 | 83.13 / 88.42 | 76.13 / 83.96 | 81.29 / 87.29 |
-| idd, one OTA (mA) | 0.1800 / 0.1945 | 0.1770 / 0.1913 | 0.1836 / 0.1985 | 0.1778 / 0.1921 | 0.1827 / 0.1975 |
+| GB = gm1/(2 pi Cc) (MHz) | 101.65 / 45.55 | 90.76 / 39.24 | 109.40 / 50.72 | 94.62 / 40.76 | 104.71 / 48.77 |
+| open-loop unity gain (MHz) | 119.12 / 38.08 | 68.33 / 26.03 | 211.81 / 63.78 | 85.38 / 29.06 | 147.61 / 46.07 |
+| DM loop crossing (MHz) | 84.63 / 34.05 | 51.97 / 23.48 | 162.98 / 55.21 | 61.31 / 25.92 | 104.98 / 41.19 |
+| pm_dm (deg) | 98.82 / 97.59 | 88.42 / 88.88 | 90.49 / 103.98 | 94.37 / 93.28 | 101.28 / 100.90 |
+| CM loop crossing (MHz) | 16.52 / 7.64 | 13.79 / 6.60 | 18.66 / 8.39 | 14.43 / 6.92 | 17.69 / 7.98 |
+| pm_cm (deg) | 73.86 / 83.98 | 69.00 / 80.35 | 78.97 / 87.59 | 70.14 / 81.19 | 76.49 / 85.90 |
+| idd, one OTA (mA) | 0.1959 / 0.1997 | 0.1927 / 0.1964 | 0.1999 / 0.2038 | 0.1936 / 0.1973 | 0.1988 / 0.2028 |
 | second stage (uA) | 50.92 / 66.75 | 50.03 / 65.58 | 52.04 / 68.22 | 50.24 / 65.87 | 51.76 / 67.86 |
-| input noise at 10 kHz, differential (nV/rtHz) | 49.77 / 56.55 | 61.15 / 71.68 | 41.18 / 45.32 | 57.71 / 68.34 | 43.80 / 47.82 |
-| input noise, white (nV/rtHz) | 13.04 / 18.91 | 17.10 / 25.39 | 10.36 / 14.69 | 16.52 / 24.60 | 10.74 / 15.18 |
-| least headroom (V), mct | 0.349 / 0.349 | 0.201 / 0.201 | 0.508 / 0.508 | 0.295 / 0.295 | 0.409 / 0.409 |
+| input noise at 10 kHz, differential (nV/rtHz) | 48.96 / 52.75 | 59.67 / 65.87 | 40.86 / 42.94 | 56.12 / 62.50 | 43.56 / 45.47 |
+| input noise, white (nV/rtHz) | 11.36 / 15.91 | 14.76 / 21.14 | 9.10 / 12.49 | 14.24 / 20.45 | 9.44 / 12.91 |
+| least headroom (V), mct | 0.320 / 0.349 | 0.167 / 0.201 | 0.482 / 0.508 | 0.261 / 0.295 | 0.383 / 0.409 |
 
 The margins are far above the 60 to 65 deg placement, because the class-A current, not the margin, sets
-each second stage. The filter's predicted drift after the compensation at tt is −0.51% in f0 at ss and
-+0.32% at ff, relative to tt. The block's ac bench reads −1.69 and +1.03 points at ss_hot and ff_cold, a
+each second stage. The filter's predicted drift after the compensation at tt is −0.31% in f0 at ss and
++0.19% at ff, relative to tt. The block's ac bench reads −1.08 and +0.70 points at ss_hot and ff_cold, a
 listed miss (`signoff/pending`, boxbiq:ota:drift_model, and lp1m: fully differential Tow-Thomas lowpass,
-section Second method at one point).
+section Second method at one point). In the block the loop bench reads OTA1's DM margin 12.7 deg below the
+prediction at ff_cold, another listed miss (boxbiq:ota:margin_model_ff).
 
 Simulated with ota_char1 and ota_char2 (section 8) on each cell's extracted netlist in `signoff run
-signoff/lp1m.toml` (2026-12-25 19:32 to 19:37 UTC), OTA1 / OTA2:
+signoff/lp1m.toml` (2026-12-25 20:41 to 20:46 UTC), OTA1 / OTA2:
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| idd_ma | 0.1791 / 0.1935 | 0.1764 / 0.1906 | 0.1826 / 0.1974 | 0.1769 / 0.1911 | 0.1818 / 0.1965 |
-| gbw_mhz | 75.95 / 23.42 | 46.72 / 16.76 | 162.91 / 34.53 | 55.02 / 18.05 | 98.85 / 28.29 |
-| pm_dm_deg | 101.96 / 98.07 | **91.10** / **91.56** | 104.02 / 106.67 | 96.73 / 95.07 | 106.17 / 100.69 |
-| pm_cm_deg | 79.57 / 86.76 | **75.81** / **84.65** | 83.90 / 89.11 | 76.77 / 85.33 | 81.79 / 87.73 |
-| dc_gain_db | 53.95 / 50.25 | 51.57 / 48.08 | 55.64 / 51.64 | 51.90 / 48.17 | 55.31 / 51.53 |
-| vocm_mv | 1663.7 / 1685.0 | 1516.1 / 1528.0 | 1812.0 / 1841.8 | 1515.8 / 1527.2 | 1812.4 / 1843.2 |
+| idd_ma | 0.1949 / 0.1987 | 0.1920 / 0.1957 | 0.1988 / 0.2028 | 0.1926 / 0.1963 | 0.1979 / 0.2018 |
+| gbw_mhz | 129.92 / 37.76 | 68.31 / 25.11 | 238.59 / 66.70 | 87.39 / 28.13 | 174.63 / 46.99 |
+| pm_dm_deg | 98.33 / 97.67 | 89.00 / **89.37** | **81.30** / 101.52 | 94.92 / 93.88 | 98.61 / 100.51 |
+| pm_cm_deg | 74.18 / 84.92 | **69.26** / **81.73** | 79.85 / 88.48 | 70.64 / 82.79 | 77.03 / 86.47 |
+| dc_gain_db | 53.75 / 50.53 | 51.39 / 48.34 | 55.42 / 51.93 | 51.73 / 48.43 | 55.08 / 51.83 |
+| vocm_mv | 1663.8 / 1670.2 | 1518.6 / 1518.2 | 1810.2 / 1822.3 | 1518.2 / 1517.5 | 1810.6 / 1823.3 |
 
-The rows ota1_pm_dm, ota1_pm_cm, ota2_pm_dm and ota2_pm_cm hold at every corner, each at ss_hot the least
-(in bold). OTA2's output common mode sits 27 to 43 mV above VDD/2 with an ideal VCM, OTA1's 12 to 16 mV. The
-block's outputs follow OTA2 (lp1m: fully differential Tow-Thomas lowpass, section Operating point). The
-sizing does not predict this offset.
+The rows ota1_pm_dm, ota1_pm_cm, ota2_pm_dm and ota2_pm_cm hold at every corner. Each loop is least at
+ss_hot except OTA1's DM loop, which is least at ff_cold (in bold). OTA2's output common mode sits 17.5 to
+23.3 mV above VDD/2 with an ideal VCM, OTA1's 10.2 to 18.6 mV. The block's outputs follow OTA2 (lp1m: fully
+differential Tow-Thomas lowpass, section Operating point). The sizing does not predict this offset.
 
 **Second method** (the issue's 15%): the prediction against each bench on the cell's schematic at tt, by
-`make check-ota` (`scripts/compare_ota.py`), 2026-12-25 19:41 UTC. The current is read from the same runs
+`make check-ota` (`scripts/compare_ota.py`), 2026-12-25 20:26 UTC. The current is read from the same runs
 and is not part of the check.
 
 | figure | OTA1 predicted | ota_char1 | difference | OTA2 predicted | ota_char2 | difference |
 |---|---|---|---|---|---|---|
-| open-loop unity gain (MHz) | 72.84 | 77.07 | −5.49% | 24.24 | 24.22 | +0.08% |
-| pm_dm (deg) | 101.35 | 103.76 | −2.32% | 97.91 | 98.29 | −0.39% |
-| pm_cm (deg) | 79.17 | 80.54 | −1.71% | 85.97 | 85.99 | −0.02% |
-| idd, one OTA (mA) | 0.1800 | 0.1791 | +0.5% | 0.1945 | 0.1935 | +0.5% |
+| open-loop unity gain (MHz) | 119.12 | 136.50 | −12.73% | 38.08 | 38.69 | −1.58% |
+| pm_dm (deg) | 98.82 | 102.59 | −3.67% | 97.59 | 98.81 | −1.23% |
+| pm_cm (deg) | 73.86 | 75.88 | −2.66% | 83.98 | 84.75 | −0.90% |
+| idd, one OTA (mA) | 0.1959 | 0.1949 | +0.5% | 0.1997 | 0.1987 | +0.5% |
 
-The layout of each cell (`make gds`, then `signoff run signoff/lp1m.toml`, 2026-12-25 19:32 UTC) passes
-DRC ("no violation"), LVS ("25 devices and 10 ports match") and extraction. lp1m_ota1 is 76.26 um x
-129.96 um (9911 um2) with 506.9 fF of wiring, lp1m_ota2 83.62 um x 129.42 um (10822 um2) with 537.1 fF.
+The layout of each cell (`make gds`, then `signoff run signoff/lp1m.toml`, 2026-12-25 20:41 UTC) passes
+DRC ("no violation"), LVS ("25 devices and 10 ports match") and extraction. lp1m_ota1 is 76.98 um x
+130.04 um (10010 um2) with 499.8 fF of wiring, lp1m_ota2 83.62 um x 127.69 um (10677 um2) with 537.9 fF.
 
 Before the per-position sizing, one sizing served both places (`make designs/lp1m.json`, 2026-12-25 11:38
 UTC). It placed GB at tt (59.96 MHz with Cc = 1 pF) and the second-stage current for 62.5 deg at the
@@ -439,7 +442,8 @@ gm/ID 6 (13.36 um). Its layout was 92.08 um x 141.08 um (12991 um2). Three chang
 sizing to the real tables, the layout and the block, and the last two still hold.
 - Checking the sizing rules at sf and fs (not only tt, ss, ff) raised that sizing's CMFB tail from 30 to
   40 uA, because with 30 uA the extracted netlist's pm_cm at sf_hot was 54.6 deg. With each place's own
-  loads, 30 uA now gives 75 deg or more in the prediction.
+  loads, 30 uA now reaches the 69 deg of the prediction in both cells, in OTA1 with its error pair narrowed
+  to gm/ID 7.
 - Matched pairs take a multiple of four fingers, so that each side has an even number of finger pairs
   and the two share a centroid in their row. With ng = 10 on the input pair, the layout's centroid test
   failed (0.1 unit apart).

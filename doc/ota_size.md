@@ -105,7 +105,7 @@ The floors are read from the specification's rows, never typed in:
 |---|---|---|
 | drift | f0 and Q of the filter's dominant pair at each corner, the compensation made at tt with both OTAs' tt GB, this position's GB moved to the corner's | a quarter of the f0 row (0.75%) and of the Q row's room (1.25%): half of each row for the OTAs, split between the two |
 | noise | this OTA's output noise over the noise row's band, from its input density (white and 1/f at each corner) through its own noise gain (`boxbiq.noise.ota_gains`) | its share of (0.8 of the noise row)² less the filter resistors' noise at the corner; the shares go as the square roots of the two noise gains' band integrals, which gives the least sum of gm1 |
-| thd | the output stage's third harmonic referred to the input (m³/12 over gm/ID of m56, m the load current's swing over I2 at 100 kHz, divided by the first stage's GB/3f) through the same noise gain at 300 kHz | the thd row less 10 dB |
+| thd | the output stage's third harmonic referred to the input (m³/12 over gm/ID of m56, m the load current's swing over I2 at 100 kHz, divided by the first stage's GB/3f) through the same noise gain at 300 kHz | half the power of the thd row less 10 dB (the row less 13 dB), so that the two OTAs' harmonics, added in power, are held to the row less 10 dB |
 | class_a | m at every corner | 0.8 |
 
 A floor that asks for more raises GB by its factor (class_a raises the least I2 instead); once every floor holds,
@@ -216,11 +216,16 @@ position's loads, the OTA noise gains at DC and far above f0, a flat gain's band
 rows from the limits file and five broken limits files, the drift of both OTAs against each alone, the
 flipped sign, and OTA1's loads equal to OTA2's giving OTA2's sizing while its own give it less current.
 
-Run: `PYTHONPATH=. .venv/bin/python -m pytest tests/test_size.py tests/test_choose.py tests/test_positions.py`,
-2026-12-25 19:18 to 19:47 UTC: 66, 12 and 15 passed, with one listed miss in test_size.py (the closed-form
-margin strays up to 5.2 deg from the solved half circuit once rz sits on the second pole). The whole suite in
-`.ci/run` on a clean clone of commit d95b5f3, 2026-12-25 19:48 to 19:56 UTC: 1595 passed, 4 xfailed (the
-listed misses).
+Each op-amp's own GB (`tests/test_compensate.py`): equal GBs give the one-GB coefficients, an ideal op-amp
+is the limit of a fast one, every op-amp must be named, ratios of one compensate as one GB, unequal GBs place
+the pair, and a ratio of zero or nan is refused.
+
+Run: `PYTHONPATH=. .venv/bin/python -m pytest tests/test_size.py tests/test_choose.py tests/test_positions.py
+tests/test_compensate.py`, 2026-12-25 21:04 to 21:07 UTC: 66, 12, 15 and 46 passed, with four listed misses
+in test_size.py: the closed-form margin strays up to 5.2 deg from the solved half circuit once rz sits on the
+second pole, and three cases that assert the 60 to 65 deg placement, which a second stage held at its
+class-A current lies above (`signoff/pending`, boxbiq:ota:pm_placement). The whole suite
+(`.venv/bin/python -m pytest -q`), 2026-12-25 20:50 to 20:56 UTC: 1609 passed, 7 xfailed (the listed misses).
 
 ## 5. Open points
 
