@@ -19,6 +19,7 @@ import numpy as np
 import pytest
 
 import hand_poles
+import rational_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "fit_pair.py"
@@ -129,7 +130,8 @@ def test_signoff_dir(tmp_path):
 
 
 def test_against_scipy():
-    """Second method: scipy's least_squares on the same model and window finds the same minimum."""
+    """Second method: scipy's least_squares on the same model and window, with the numerator among its
+    unknowns, finds the same minimum."""
     from scipy.optimize import least_squares
 
     fit_pair = load_module()
@@ -138,19 +140,22 @@ def test_against_scipy():
     inside = (freq >= 0.2e6) & (freq <= 2e6)
     f, hw = freq[inside], h[inside]
 
-    # in MHz and us: in Hz and s the finite-difference Jacobian stops short of the minimum
-    def residual(p):
-        k, f0_mhz, q, tau_us = p
+    # in MHz: in Hz the finite-difference Jacobian stops short of the minimum
+    def residual(x):
+        f0_mhz, q, *numerator = x
         s = 2j * math.pi * f / 1e6
         w0 = 2 * math.pi * f0_mhz
-        r = (k * np.exp(-s * tau_us) / (s ** 2 / w0 ** 2 + s / (w0 * q) + 1) - hw) / np.abs(hw)
+        n = sum(c * (s / (2 * math.pi)) ** k for k, c in enumerate(numerator))
+        r = (n / (s ** 2 / w0 ** 2 + s / (w0 * q) + 1) - hw) / np.abs(hw)
         return np.concatenate([r.real, r.imag])
 
-    ref = least_squares(residual, [1.0, 1.0, 0.7, 0.0], xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    ref = least_squares(residual, [1.0, 0.7, 1.0, 0.0, 0.0, 0.0], xtol=1e-15, ftol=1e-15, gtol=1e-15)
     assert ref.success
-    assert got["f0_hz"] == pytest.approx(ref.x[1] * 1e6, rel=1e-7)
-    assert got["q"] == pytest.approx(ref.x[2], rel=1e-7)
-    assert got["tau_s"] == pytest.approx(ref.x[3] * 1e-6, rel=1e-5)
+    print(f"fit_pair f0 {got['f0_hz']:.9g} Hz q {got['q']:.9g}; scipy f0 {ref.x[0] * 1e6:.9g} Hz q {ref.x[1]:.9g}")
+    assert got["f0_hz"] == pytest.approx(ref.x[0] * 1e6, rel=1e-7)
+    assert got["q"] == pytest.approx(ref.x[1], rel=1e-7)
+    assert got["gain_fit_db"] == pytest.approx(20 * math.log10(abs(ref.x[2])), abs=1e-6)
+    assert got["tau_s"] == pytest.approx(-ref.x[3] / ref.x[2] / (2 * math.pi * 1e6), rel=1e-5)
     assert got["fit_rms"] == pytest.approx(math.sqrt(np.sum(ref.fun ** 2) / inside.sum()), rel=1e-6)
 
 
@@ -166,3 +171,23 @@ def test_phase_90_against_hand():
     code, figures, out, err = run_fit(CASES / case["file"], "--f0-pred", "1e6")
     assert code == 0, err
     assert figures["f0_90_hz"] == pytest.approx(w90 * 1e6, rel=2e-4)
+
+
+BLOCK_RESPONSES = [("lp1m_tt_h.txt", 1e6), ("lp1m_ss_hot_h.txt", 1209098.64)]
+
+
+@pytest.mark.parametrize("name, f0_pred", BLOCK_RESPONSES, ids=[name for name, _ in BLOCK_RESPONSES])
+def test_block_against_vector_fitting(name, f0_pred):
+    """Second method on the extracted block's own response: the pair of a vector fit with 8 poles over
+    10 kHz .. 30 MHz, where that fit follows the response within 1e-6."""
+    fit_pair = load_module()
+    freq, h = fit_pair.read_wrdata(ROOT / "tests" / "cases" / "ac" / name)
+    got = fit_pair.fit(freq, h, f0_pred)
+    band = freq <= 30e6
+    poles, rms = rational_fit.vector_fit(freq[band], h[band], 8)
+    f0, q = rational_fit.dominant_pair(poles)
+    print(f"{name}: fit_pair f0 {got['f0_hz']:.8g} Hz q {got['q']:.6f}; vector fit f0 {f0:.8g} Hz q {q:.6f} "
+          f"(rms {rms:.1e})")
+    assert rms < 1e-6
+    assert got["f0_hz"] == pytest.approx(f0, rel=1e-4)
+    assert got["q"] == pytest.approx(q, rel=1e-4)

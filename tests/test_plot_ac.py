@@ -13,10 +13,16 @@ CASES = ROOT / "tests" / "cases" / "ac"
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold")
 
 
-def runs(tmp_path, corners=CORNERS):
-    """Run folders as the ac bench leaves them, each with the tt case's response and figures."""
+def post_figures():
+    """The ac post-script's printed lines on the tt case, and its figures by name."""
     post = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "ac_figures.py"), str(CASES / "lp1m_tt_h.txt"),
                            str(CASES / "lp1m_tt_raw.txt")], capture_output=True, text=True, check=True).stdout
+    return post, {name: float(value) for name, value in (line.split(" = ") for line in post.splitlines())}
+
+
+def runs(tmp_path, corners=CORNERS):
+    """Run folders as the ac bench leaves them, each with the tt case's response and figures."""
+    post, _ = post_figures()
     for corner in corners:
         folder = tmp_path / "ac" / corner
         folder.mkdir(parents=True)
@@ -31,7 +37,10 @@ def test_plot(tmp_path):
                           capture_output=True, text=True, timeout=120, cwd=ROOT)
     print(done.stdout + done.stderr)
     assert done.returncode == 0
-    assert "| tt | -1.24008 | 0.71111 |" in done.stdout
+    _, figures = post_figures()
+    row = f"| tt | {figures['f0_err_pct']:.6g} | {figures['q']:.6g} |"
+    print(f"expected row from the post-script's own figures: {row}")
+    assert row in done.stdout
     assert "made by: " in Image.open(output).info["Description"]
 
 

@@ -15,20 +15,25 @@ Anything else is refused: two or more vectors (six or more columns), `set wr_sin
 
 The fit is least squares on the complex response, each point weighted by 1/|h| (relative residual), of
 
-    H(s) = K exp(-s tau) / (s^2/w0^2 + s/(w0 Q) + 1)
+    H(s) = (n0 + n1 s + n2 s^2 + n3 s^3) / (s^2/w0^2 + s/(w0 Q) + 1)
 
-over 0.2 .. 2 x f0_pred; tau takes up the phase of the fast poles (the op-amps' second poles, the GB
-poles of the integrators). Without --f0-pred the window is centred on the -90 degree point first, then
-on the fitted f0 until the window no longer changes. The solver is Levenberg-Marquardt on numpy alone,
-so that the system python3 (no scipy) can run it as signoff's post-script.
+over 0.2 .. 2 x f0_pred. The cubic numerator stands for all that lies far above the pair: the op-amps'
+second poles, the GB poles of the integrators and zeros such as the pair that the extracted lp1m has at
+12 to 19 MHz, one in each half-plane. A delay in its place would follow only their phase, and their lift
+of |h| near f0 would be read as a higher f0 and a lower Q (about +1 % at lp1m's ss_hot). For a given pair
+the numerator is linear least squares, so the solver (Levenberg-Marquardt on numpy alone, so that the
+system python3 without scipy can run it as signoff's post-script) moves only w0 and Q. Without --f0-pred
+the window is centred on the -90 degree point first, then on the fitted f0 until the window no longer
+changes. A zero of the fitted numerator inside the window is refused, because there the numerator and
+the pair can trade a pole for a zero.
 
 Printed, one "name = number" line each, SI:
     f0_hz          the fitted pair's f0
     q              the fitted pair's Q
-    gain_fit_db    20 log10 |K|: |H(0)| of the fitted model, extrapolated from the window, so it is not
+    gain_fit_db    20 log10 |n0|: |H(0)| of the fitted model, extrapolated from the window, so it is not
                    the response's own gain at a low frequency (ac_figures.py prints that as gain_db)
     fit_rms        relative rms residual over the window, a fraction (0.01 is 1 %)
-    tau_s          the fitted delay
+    tau_s          the numerator's delay at low frequency, -n1/n0
     window_points  points in the fit's window
     f0_90_hz       for comparison only: where the phase (against 0 or 180 deg at the lowest point)
                    crosses -90 deg, interpolated in log f
@@ -37,8 +42,8 @@ Printed, one "name = number" line each, SI:
 
 Exit 0 with the figures; otherwise no figure at all, a message on stderr, and exit 2 for a file that
 is missing, empty or garbled, or exit 1 for a response that can't be fitted: fewer than MIN_POINTS
-points in the window, fit_rms above FIT_RMS_MAX, no convergence, a fitted f0 outside the window, or a
-value that is not finite.
+points in the window, fit_rms above FIT_RMS_MAX, no convergence, a fitted f0 outside the window, a zero of
+the numerator inside the window, or a value that is not finite.
 """
 
 from __future__ import annotations
@@ -52,7 +57,10 @@ from pathlib import Path
 import numpy as np
 
 FIT_RMS_MAX = 0.01
-MIN_POINTS = 10          # 20 real equations for 4 unknowns
+MIN_POINTS = 10          # 20 real equations for 6 unknowns
+NUMERATOR_ORDER = 3
+ITERATIONS = 200
+STEP_LOG = 1e-7         # finite-difference step of log w0 and log Q
 WINDOW = (0.2, 2.0)      # x f0_pred
 COLUMNS = 3
 
@@ -123,31 +131,21 @@ def phase_90(freq: np.ndarray, h: np.ndarray) -> tuple[float, float]:
     return f90, mag90 / abs(h[0])
 
 
-def _model(x: np.ndarray, u: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    k, a, b, theta = x
-    d = 1 - (u * math.exp(-a)) ** 2 + 1j * u * math.exp(-a - b)
-    e = np.exp(-1j * u * theta)
-    return k * e / d, d, e
-
-
-def _residual(x, u, h, weight):
-    m, d, e = _model(x, u)
-    r = (m - h) * weight
-    return np.concatenate([r.real, r.imag])
-
-
-def _jacobian(x, u, weight):
-    k, a, b, theta = x
-    m, d, e = _model(x, u)
-    dd_a = 2 * (u * math.exp(-a)) ** 2 - 1j * u * math.exp(-a - b)
-    dd_b = -1j * u * math.exp(-a - b)
-    cols = [e / d, -m / d * dd_a, -m / d * dd_b, -1j * u * m]
-    jc = np.stack(cols, axis=1) * weight[:, None]
-    return np.concatenate([jc.real, jc.imag])
+def _project(p: np.ndarray, u: np.ndarray, h: np.ndarray, weight: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """(weighted residual, numerator n0..n3) of the best numerator for the pair p = (log w0, log Q)."""
+    a, b = p
+    s = 1j * u
+    d = 1 + s ** 2 * math.exp(-2 * a) + s * math.exp(-a - b)
+    basis = np.stack([s ** n / d for n in range(NUMERATOR_ORDER + 1)], axis=1) * weight[:, None]
+    target = h * weight
+    matrix = np.concatenate([basis.real, basis.imag])
+    rhs = np.concatenate([target.real, target.imag])
+    numerator, *_ = np.linalg.lstsq(matrix, rhs, rcond=None)
+    return matrix @ numerator - rhs, numerator
 
 
 def _start(u: np.ndarray, h: np.ndarray, weight: np.ndarray) -> np.ndarray:
-    """A first guess from the linear fit h (1 + c1 s + c2 s^2 + c3 s^3) = K (the delay as a pole)."""
+    """A first pair from the linear fit h (1 + d1 s + d2 s^2 + d3 s^3) = K, else w0 at the window's centre."""
     s = 1j * u
     for order in (3, 2):
         cols = [np.ones_like(h)] + [-h * s ** n for n in range(1, order + 1)]
@@ -155,47 +153,48 @@ def _start(u: np.ndarray, h: np.ndarray, weight: np.ndarray) -> np.ndarray:
         rhs = h * weight
         sol, *_ = np.linalg.lstsq(np.concatenate([a.real, a.imag]), np.concatenate([rhs.real, rhs.imag]),
                                   rcond=None)
-        k, c = sol[0], sol[1:]
-        roots = np.roots(np.concatenate([c[::-1], [1.0]]))
+        roots = np.roots(np.concatenate([sol[1:][::-1], [1.0]]))
         pair = [r for r in roots if r.imag > 0 and r.real < 0]
-        if not pair or not math.isfinite(k):
-            continue
-        r = min(pair, key=abs)
-        reals = [q for q in roots if abs(q.imag) < 1e-9 * abs(q) and q.real < 0]
-        theta = 1 / abs(reals[0].real) if reals and order == 3 else 0.0
-        return np.array([k, math.log(abs(r)), math.log(abs(r) / (-2 * r.real)), theta])
-    return np.array([abs(h[0]) * np.sign(h[0].real or 1.0), 0.0, math.log(0.7), 0.0])
+        if pair:
+            r = min(pair, key=abs)
+            return np.array([math.log(abs(r)), math.log(abs(r) / (-2 * r.real))])
+    return np.array([0.0, math.log(1 / math.sqrt(2))])
 
 
-def _levenberg_marquardt(x, u, h, weight, iterations=300):
-    r = _residual(x, u, h, weight)
+def _levenberg_marquardt(p, u, h, weight):
+    """(pair, numerator, cost, converged) over the two log parameters, the numerator projected out."""
+    r, numerator = _project(p, u, h, weight)
     cost = r @ r
     lam = 1e-3
-    for _ in range(iterations):
-        j = _jacobian(x, u, weight)
-        jtj = j.T @ j
-        g = j.T @ r
+    for _ in range(ITERATIONS):
+        jacobian = np.empty((r.size, p.size))
+        for i in range(p.size):
+            shifted = p.copy()
+            shifted[i] += STEP_LOG
+            jacobian[:, i] = (_project(shifted, u, h, weight)[0] - r) / STEP_LOG
+        jtj = jacobian.T @ jacobian
+        g = jacobian.T @ r
         while True:
             step = np.linalg.solve(jtj + lam * np.diag(np.diag(jtj) + 1e-300), -g)
-            trial = x + step
-            if abs(trial[1]) > 50 or abs(trial[2]) > 50:
+            trial = p + step
+            if np.any(np.abs(trial) > 50):
                 lam *= 10
                 if lam > 1e12:
-                    return x, cost, False
+                    return p, numerator, cost, False
                 continue
-            r_trial = _residual(trial, u, h, weight)
+            r_trial, n_trial = _project(trial, u, h, weight)
             cost_trial = r_trial @ r_trial
             if cost_trial <= cost:
                 break
             lam *= 10
             if lam > 1e12:
-                return x, cost, True   # no step lowers the cost: a minimum
+                return p, numerator, cost, True   # no step lowers the cost: a minimum
         drop = cost - cost_trial
-        x, r, cost = trial, r_trial, cost_trial
+        p, r, numerator, cost = trial, r_trial, n_trial, cost_trial
         lam = max(lam / 10, 1e-12)
-        if np.all(np.abs(step) <= 1e-12 * (1 + np.abs(x))) or drop <= 1e-16 * cost:
-            return x, cost, True
-    return x, cost, False
+        if np.all(np.abs(step) <= 1e-12 * (1 + np.abs(p))) or drop <= 1e-16 * cost:
+            return p, numerator, cost, True
+    return p, numerator, cost, False
 
 
 def fit(freq: np.ndarray, h: np.ndarray, f0_pred: float | None = None) -> dict[str, float]:
@@ -222,22 +221,22 @@ def fit(freq: np.ndarray, h: np.ndarray, f0_pred: float | None = None) -> dict[s
         u = freq[inside] / ref
         hw = h[inside]
         weight = 1 / np.abs(hw)
-        x, cost, converged = _levenberg_marquardt(_start(u, hw, weight), u, hw, weight)
+        p, numerator, cost, converged = _levenberg_marquardt(_start(u, hw, weight), u, hw, weight)
         if not converged:
             raise FitError("the least-squares fit did not converge")
         fit_ref, fit_count = ref, count
         if f0_pred is not None:
             break
-        ref = math.exp(x[1]) * ref
-    k, a, b, theta = x
+        ref = math.exp(p[0]) * ref
+    a, b = p
     ref, count = fit_ref, fit_count
     f0 = math.exp(a) * ref
     figures = {name: float(value) for name, value in {
         "f0_hz": f0,
         "q": math.exp(b),
-        "gain_fit_db": 20 * math.log10(abs(k)) if k != 0 else -math.inf,
+        "gain_fit_db": 20 * math.log10(abs(numerator[0])) if numerator[0] != 0 else -math.inf,
         "fit_rms": math.sqrt(cost / count),
-        "tau_s": theta / (2 * math.pi * ref),
+        "tau_s": -numerator[1] / numerator[0] / (2 * math.pi * ref) if numerator[0] != 0 else math.nan,
         "window_points": float(count),
         "f0_90_hz": f90,
         "q_peak": q_peak,
@@ -252,7 +251,12 @@ def fit(freq: np.ndarray, h: np.ndarray, f0_pred: float | None = None) -> dict[s
                        f"{WINDOW[1] * ref:.6g} Hz")
     if figures["fit_rms"] > FIT_RMS_MAX:
         raise FitError(f"fit rms residual {100 * figures['fit_rms']:.3f} % over the window, above "
-                       f"{100 * FIT_RMS_MAX:g} %: the response is not one pole pair with a delay")
+                       f"{100 * FIT_RMS_MAX:g} %: the response is not one pole pair with far poles and zeros")
+    zeros = np.roots(np.trim_zeros(numerator[::-1], "f")) if np.any(numerator[1:]) else np.array([])
+    near = min(zeros, key=abs) if zeros.size else None
+    if near is not None and abs(near) <= WINDOW[1]:
+        raise FitError(f"a zero of the fitted numerator at {abs(near) * ref:.6g} Hz, inside the window "
+                       f"{WINDOW[0] * ref:.6g} .. {WINDOW[1] * ref:.6g} Hz: the numerator takes part of the pair")
     return figures
 
 

@@ -162,8 +162,8 @@ def main() -> None:
             case(name, what, rows(freq, h), 1, message="zero of the fitted numerator")
         else:
             case(name, what, rows(freq, h), 0, f0_true_hz=F0_HZ, q_true=Q_LP1M, tol_pct=TOL_PCT[60])
-    case("one_pole.txt", "a one-pole lowpass at 1 MHz: no pair to give", rows(freq, 1 / (1 + s / (2 * math.pi * F0_HZ))),
-         1, message="zero of the fitted numerator")
+    case("one_pole.txt", "a one-pole lowpass at 1 MHz: no pair to give, and no -90 degree point",
+         rows(freq, 1 / (1 + s / (2 * math.pi * F0_HZ))), 1, message="not finite: f0_90_hz")
 
     h, f0, q = tow_thomas(60, freq)
     good = rows(freq, h)
