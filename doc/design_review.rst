@@ -4,7 +4,7 @@ Design review
 Every finding of the design reviews of lp1m and its tool stands here, one row each: the first round
 (R1 to R12), the second round (the two cases on the phase-margin benches), the third round (R13 to R16),
 the fourth round on the per-position OTAs, the GB choice, the tracking bias and verify (R17 to R21), the
-fifth round on chan4 (R22 to R26) and the sixth on gmc1m (R27 to R31). The rows B1 to B11 are findings
+fifth round on chan4 (R22 to R26) and the sixth on gmc1m (R27 to R31). The rows B1 to B12 are findings
 made while the block and its checks were built or at the review of a landing, M1 to M4 come from a read of
 the measurement code at commit 61d25b1, and D1 to D3 are the survivors of a random fault draw. A row is covered only when the test or run that it names exists in the
 project and passes. A part that is not built yet is named with its row in ``signoff/pending``, which CI
@@ -34,18 +34,18 @@ misstates an estimate.
      - high
      - f0_pred = 1 MHz × R0·C0/(R·C), from unit replicas at the corner and R0·C0 at tt, 27 °C,
        kept in the design JSON.
-     - The ac bench on the extracted lp1m: f0_err_pct +0.07% at tt, −1.03% to +0.79% over the
-       corners, and the fault gb_sign_flip, which signoff catches on f0_error at every corner, −6.88%
-       to −8.47% (ss_hot the farthest).
+     - The ac bench on the extracted lp1m: f0_err_pct −0.68% at tt, −2.24% to +0.25% over the
+       corners, and the fault gb_sign_flip, which signoff catches on f0_error at every corner, −6.41%
+       to −8.59% (ss_hot the farthest; ``signoff run signoff/lp1m.toml``, 2026-12-26 02:26 UTC).
      - covered
    * - R2
      - The compensation places the pole pair, while the bench read the −90° point, which lies 2.2%
        below the pair at GBn 60 (ss_hot reads −3.9% to −4.5%, Q 0.736 to 0.741).
      - high
-     - The bench fits K·e^(−sτ)/(s²/ω0² + s/(ω0·Q) + 1) over 0.2 to 2·f0 and prints the pair. The
-       −90° point is printed for comparison only.
-     - ``tests/test_fit_pair.py`` (a known fourth-order response and garbled, empty, missing and NaN
-       responses) and ``tests/test_ac_figures.py`` (the fit through the ac bench's post-script on a
+     - The bench fits a cubic numerator over the pair, (n0 + n1·s + n2·s² + n3·s³)/(s²/ω0² + s/(ω0·Q) + 1),
+       over 0.2 to 2·f0 and prints the pair. The −90° point is printed for comparison only.
+     - ``tests/test_fit_pair.py`` (a known fourth-order response, lp1m's poles and zeros at ss_hot, the
+       block's own responses against a vector fit, and garbled, empty, missing and NaN responses) and ``tests/test_ac_figures.py`` (the fit through the ac bench's post-script on a
        controlled-source lp1m with known poles, −0.035% in f0, and fit_rms just past 1%, which fails).
        The ac bench prints the fitted pair, and f0_90_hz for comparison only.
      - covered
@@ -194,12 +194,11 @@ misstates an estimate.
      - The fault rppd_drop drops one segment of Rq on one half (Q about 0.645 at tt). The R12 reading
        stays as a second fault, rppd_drop_r12, which must fail f0_error. This table will give its
        measured Q.
-     - The faults rppd_drop (spec:q, caught at every corner) and rppd_drop_r12 (spec:f0_error, +2.26% to
-       +4.19%, outside at four corners, ss_hot the one inside). The
-       R12 reading's Q on the extracted block is 0.7371 tt, 0.7499 ss_hot, 0.7296 ff_cold, 0.7402 sf_hot
-       and 0.7359 fs_cold (``signoff sim signoff/lp1m.toml ac`` on the patched copy, 2026-12-25), so it
-       leaves the q row at ss_hot only. Before the compensation counted the cap array's wiring, the
-       clean block read −1.24% at tt and rppd_drop_r12 passed f0_error at every corner.
+     - The faults rppd_drop (spec:q, caught at every corner) and rppd_drop_r12 (spec:f0_error, +1.03% to
+       +3.66%, outside at ff_cold and fs_cold, ``signoff run signoff/lp1m.toml``, 2026-12-26 02:26 to
+       02:32 UTC). The R12 reading's Q in the same run is 0.7391 tt, 0.7525 ss_hot, 0.7319 ff_cold,
+       0.7428 sf_hot and 0.7372 fs_cold, so it leaves the q row at ss_hot and sf_hot. Before the
+       compensation counted the cap array's wiring, rppd_drop_r12 passed f0_error at every corner.
      - covered
    * - R14
      - A replica "of the drawn size" carries the compensation. Taken from a drawn R12 segment
@@ -248,15 +247,15 @@ misstates an estimate.
      - covered
    * - B1
      - Found while building lp1m: the cap array's wiring lies in parallel with each bank (144 to 147 fF
-       between each virtual ground and its bank's bottom plates). It raised C1 and C2 by about 1.4% and
-       put f0 at −1.24% at tt and −2.30% at ss_hot, which also hid the fault rppd_drop_r12 inside
-       f0_error at every corner.
+       between each virtual ground and its bank's bottom plates). It raised C1 and C2 by about 1.4%,
+       which lowers f0 by about as much, and hid the fault rppd_drop_r12 inside f0_error at every
+       corner.
      - high
      - The compensation counts C1 and C2 as drawn, whole units plus 145.5 and 146.7 fF
        (``boxbiq/block.py``). ``make check-wiring`` fails when the extraction moves more than 10% from
        those figures.
      - ``scripts/compare_wiring.py`` with ``tests/test_compare_wiring.py``, ``make check-wiring`` in
-       ``make test``, and the ac bench on the extracted lp1m (+0.07% at tt, 2026-12-25).
+       ``make test``, and the ac bench on the extracted lp1m (−0.68% at tt, 2026-12-26 02:26 UTC).
      - covered
    * - B2
      - Found while building lp1m: each OTA output carries 433 to 527 fF of extracted wiring, more than
@@ -301,8 +300,11 @@ misstates an estimate.
      - The stretch row output_offset in ``signoff run``.
      - not met: ``boxbiq:stretch:output_offset``
    * - B7
-     - Found by the ac bench: the project's aim of 0.5% in f0 is missed at ss_hot (−1.03%) and ff_cold
-       (+0.79%), because the OTA's GB does not follow 1/RC over the corners.
+     - Found by the ac bench: the project's aim of 0.5% in f0 is missed at ss_hot (−1.65%), sf_hot
+       (−0.70%) and ff_cold (+0.59%) on the one-sizing block, and at tt (−0.68%), sf_hot (−1.27%) and
+       ss_hot (−2.24%) on the re-sized block (2026-12-26 02:26 to 02:31 UTC, the runs named in lp1m:
+       fully differential Tow-Thomas lowpass, section Before and after the per-position sizing). Over the
+       corners the OTA's GB does not follow 1/RC.
      - low
      - None yet. The constant-gm bias of R18 (``boxbiq:bias:tracking``) is to close it. GB is not raised
        for the aim (R17).
@@ -356,6 +358,12 @@ misstates an estimate.
        /tmp/lp1m_check.json``, then ``cmp``, 2026-12-25 16:31 UTC).
      - ``tests/test_size.py::test_margin_with_cc_halved_is_measured_not_a_refusal`` (a light load on the
        synthetic tables: sized at 62.5°, 51.6° with Cc halved, where the old rule sized it at 60°)
+     - covered
+   * - B12
+     - The ac fit, a pair with a delay, read the block's zero pair as f0 a point high at ss_hot.
+     - high
+     - The fit takes a cubic numerator and refuses one with a zero in its window.
+     - ``tests/test_fit_pair.py``
      - covered
    * - M1
      - The loop bench passed a sign-reversed OTA1 loop. Every probe could start at 0 or −180°, and the
@@ -454,9 +462,9 @@ misstates an estimate.
        corner.
      - ``boxbiq ota`` picks GB as the least current over its floors (``boxbiq/ota/choose.py``,
        ``tests/test_choose.py``) and prints the flip shift: f0 −6.67% at tt for the re-sized design
-       (GBn 101.6 and 45.6), against −6.85% that the fault gb_sign_flip measured at tt on the re-drawn
-       block (``signoff run signoff/lp1m.toml``, 2026-12-25 20:41 to 20:46 UTC), within 0.2 points. The
-       fault fails f0_error at every corner (−6.22% to −7.82%).
+       (GBn 101.6 and 45.6), against −7.22% that the fault gb_sign_flip measured at tt on the re-drawn
+       block (``signoff run signoff/lp1m.toml``, 2026-12-26 02:26 to 02:32 UTC), within 0.6 points. The
+       fault fails f0_error at every corner (−6.41% to −8.59%).
      - covered
    * - R18
      - The tracking bias's current spread breaks the supply budget. A beta multiplier's current goes as

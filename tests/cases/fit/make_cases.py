@@ -87,8 +87,8 @@ def main() -> None:
     case("tt_gbn60_no_pred.txt", "the GBn 60 Tow-Thomas again, fitted without --f0-pred", rows(freq, h), 0,
          f0_pred=None, f0_true_hz=f0, q_true=q, tol_pct=TOL_PCT[60])
 
-    # A pair with a delay is in the model's class: the fit's residual is the ripple's rms alone, since an
-    # alternating ripple has next to no projection on the smooth model.
+    # The cubic numerator follows a 5 ns delay over the window to about 1e-8, so the fit's residual is the
+    # ripple's rms alone, since an alternating ripple has next to no projection on the smooth model.
     base = biquad(freq, F0_HZ, Q_LP1M, tau=5e-9)
     flip = (-1.0) ** np.arange(freq.size)
     for name, ripple in (("ripple_inside.txt", 0.0098), ("ripple_past.txt", 0.0102)):

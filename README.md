@@ -22,7 +22,7 @@ Built so far (lp1m's figures below from `signoff run signoff/lp1m.toml`, 2026-12
 - `boxbiq synth` (below): the transfer functions of the three topologies with A(s) = GBn/s, derived in
   sympy and checked against lcapy, the GB compensation, the thesis's Design B table reproduced
   (`doc/theory.md`), and an ngspice confirmation of each compensated design with controlled-source
-  op-amps and the pole-pair fit `benches/post/fit_pair.py`, which the ac bench of lp1m will use;
+  op-amps and the pole-pair fit `benches/post/fit_pair.py`, which the ac bench of lp1m also uses;
 - `boxbiq complement` and `boxbiq sens` (below, and `doc/complement-sens.md`);
 - the block lp1m (`doc/lp1m.md`): its schematic, rendered from the design's block section, and its layout
   (its two OTA cells, a common-centroid cap_cmim array with dummies, interdigitated rppd strings, the VCM divider,

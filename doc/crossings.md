@@ -19,29 +19,29 @@ The loop bench was added to op and ac because its margins move most with tempera
 
 ## Results of the re-sized block
 
-On the extracted lp1m of the per-position sizing (OTA1 at GB 101.7 MHz, OTA2 at 45.5 MHz, `build/lp1m.json`
-of 20:18 to 20:19 UTC, committed as `designs/lp1m.json` in 2eb6766), each crossing with `signoff sim
+On the extracted lp1m of the per-position sizing (OTA1 at GB 101.7 MHz, OTA2 at 45.5 MHz, `designs/lp1m.json`
+as committed in 2eb6766, built by `make` on 2026-12-26), each crossing with `signoff sim
 signoff/lp1m.toml op ac loop --samples 0 -j 1 --out build/cross/NAME` and its own `--corner` and `--at`
-options of the table above, the five at once, 2026-12-25 20:36 UTC (output in `build/cross/NAME.txt`):
+options of the table above, the five at once, 2026-12-26 02:32 to 02:33 UTC (output in `build/cross/NAME.txt`):
 
 | crossing | idd_ma | vocm − VDD/2 (mV) | f0_err_pct | f0 (kHz) | q | gain_db | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 0.4371 | +24.1 | −0.32 | 1237.8 | 0.7119 | −0.028 | 92.19 | 67.77 | 93.69 | 78.31 |
-| fast_hot_low | 0.4398 | +17.1 | −0.38 | 809.6 | 0.7112 | −0.043 | 96.82 | 70.71 | 98.30 | 81.47 |
-| fast_hot | 0.4567 | +17.4 | −0.30 | 810.3 | 0.7101 | −0.044 | 96.92 | 70.94 | 98.80 | 81.52 |
-| sf_cold | 0.4388 | +23.2 | +0.15 | 1021.7 | 0.7075 | −0.026 | 79.78 | 70.13 | 94.19 | 79.14 |
-| fs_hot_low | 0.4385 | +17.8 | −1.05 | 979.6 | 0.7177 | −0.046 | 92.90 | 69.55 | 94.03 | 81.30 |
+| slow_cold | 0.4371 | +24.1 | −0.78 | 1232.2 | 0.7140 | −0.028 | 92.19 | 67.77 | 93.69 | 78.31 |
+| fast_hot_low | 0.4398 | +17.1 | −0.93 | 805.2 | 0.7139 | −0.043 | 96.82 | 70.71 | 98.30 | 81.47 |
+| fast_hot | 0.4567 | +17.4 | −0.82 | 806.1 | 0.7126 | −0.044 | 96.92 | 70.94 | 98.80 | 81.52 |
+| sf_cold | 0.4388 | +23.2 | −0.13 | 1018.8 | 0.7087 | −0.026 | 79.78 | 70.13 | 94.19 | 79.14 |
+| fs_hot_low | 0.4385 | +17.8 | −1.88 | 971.4 | 0.7218 | −0.046 | 92.90 | 69.55 | 94.03 | 81.30 |
 
 gain_db is |H| at 10 kHz here, as the ac post-script now prints it. Every row of the specification that
 these benches measure holds at every crossing: f0_error (±3%), q (0.67165 to 0.74235), supply_current
 (1.5 mA), the four phase margins (55 deg), and the project's rows passband_gain (±0.2 dB) and output_cm
-(50 mV). Two figures are worse than at any locked corner of the sign-off run that followed (`signoff run
-signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC, on the same build), each with room in its row: the
+(50 mV). Two figures are worse than at any locked corner of the sign-off run just before (`signoff run
+signoff/lp1m.toml`, 2026-12-26 02:26 to 02:32 UTC, on the same build), each with room in its row: the
 output common mode at slow_cold (+24.09 mV, against +24.07 mV at fs_cold), 25.9 mV inside the output_cm
-row, and gain_db at fs_hot_low (−0.046 dB, against −0.045 dB at ss_hot). The f0 aim of 0.5% is missed at
-fs_hot_low (−1.05%), as at ss_hot and sf_hot, and met at the other four crossings. The OTAs' GB falls with
-temperature while the passives move f0 the other way, and the two hot crossings at the low supply read the
-lowest f0_err_pct of the five. OTA1's DM loop reads 79.78 deg at sf_cold, with its crossing at 162 MHz,
+row, and gain_db at fs_hot_low (−0.046 dB, against −0.045 dB at ss_hot). The f0 aim of 0.5% is met at
+sf_cold (−0.13%) only, and missed at the other four crossings, most at fs_hot_low (−1.88%), as it is at tt,
+ss_hot and sf_hot. The OTAs' GB falls with temperature while the passives move f0 the other way, and the
+two hot crossings at the low supply read the lowest f0_err_pct of the five. OTA1's DM loop reads 79.78 deg at sf_cold, with its crossing at 162 MHz,
 close to its least corner, ff_cold (77.77 deg).
 
 OTA1's CM loop starts at −180 deg at slow_cold and sf_cold, the two crossings at −40 C on the ss and sf
@@ -61,27 +61,26 @@ and after the per-position sizing).
 ## Results of the one-sizing block
 
 All runs on 2026-12-25 between 12:02 and 12:14 UTC, on the extracted lp1m of the sizing in `designs/lp1m.json`
-at that time (commit 8b7e905), each with `-j 2`:
+at that time (commit 8b7e905), each with `-j 2`, except the columns f0_err_pct, f0, q and gain_db. Those come
+from the ac bench on the same sizing built at commit f06fd6a, whose port trunks run on to the block's edges,
+with the present `benches/post/fit_pair.py` (`signoff sim signoff/lp1m.toml ac --samples 0 -j 1` with each
+crossing's options, 2026-12-26 02:31 UTC):
 
 | crossing | idd_ma | vocm − VDD/2 (mV) | f0_err_pct | f0 (kHz) | q | gain_db | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 0.6977 | +14.4 | −0.12 | 1240.4 | 0.7121 | −0.009 | 71.93 | 67.17 | 60.51 | 61.74 |
-| fast_hot_low | 0.7035 | +21.2 | −0.01 | 812.7 | 0.7118 | −0.017 | 73.42 | 69.89 | 63.97 | 65.32 |
-| fast_hot | 0.7304 | +22.0 | +0.08 | 813.4 | 0.7107 | −0.018 | 73.31 | 69.86 | 63.74 | 65.28 |
-| sf_cold | 0.7016 | +14.2 | +0.44 | 1024.7 | 0.7061 | −0.012 | 72.23 | 66.08 | 60.77 | 60.45 |
-| fs_hot_low | 0.7002 | +21.5 | −0.75 | 982.5 | 0.7202 | −0.012 | 74.11 | 71.16 | 64.49 | 67.02 |
-
-The gain_db column is the fit's K, which the ac post-script printed under that name at the time. It now
-prints |H| at the sweep's lowest point, 10 kHz, as gain_db and K as gain_fit_db (lp1m: fully differential
-Tow-Thomas lowpass, section Frequency response).
+| slow_cold | 0.6977 | +14.4 | −0.47 | 1236.0 | 0.7138 | −0.021 | 71.93 | 67.17 | 60.51 | 61.74 |
+| fast_hot_low | 0.7035 | +21.2 | −0.39 | 809.6 | 0.7137 | −0.029 | 73.42 | 69.89 | 63.97 | 65.32 |
+| fast_hot | 0.7304 | +22.0 | −0.28 | 810.4 | 0.7124 | −0.030 | 73.31 | 69.86 | 63.74 | 65.28 |
+| sf_cold | 0.7016 | +14.2 | +0.21 | 1022.3 | 0.7071 | −0.019 | 72.23 | 66.08 | 60.77 | 60.45 |
+| fs_hot_low | 0.7002 | +21.5 | −1.32 | 977.0 | 0.7230 | −0.031 | 74.11 | 71.16 | 64.49 | 67.02 |
 
 Every row of the specification that these benches measure holds at every crossing: f0_error (±3%), q (0.67165 to
 0.74235), supply_current (1.5 mA), the four phase margins (55 deg), and the project's rows passband_gain
 (±0.2 dB) and output_cm (50 mV). Three figures are worse than at any locked corner, each with room in its
 row: pm_cm2 and pm_cm1 at sf_cold (60.45 and 66.08 deg, against 61.36 and 66.92 deg at sf_hot), and the output
 common mode at fast_hot (+22.0 mV, against +21.8 mV at ss_hot). The f0 aim of 0.5% is missed
-at fs_hot_low (−0.75%), as at ss_hot and ff_cold: the OTA's GB falls with temperature while the passives
-move f0 the other way.
+at fs_hot_low (−1.32%), as at ss_hot, sf_hot and ff_cold, and met at the other four crossings. The OTA's GB
+falls with temperature while the passives move f0 the other way.
 
 ## A finding at fast_hot, on the one-sizing block
 

@@ -150,7 +150,7 @@ lp1m netlist of the same run, with `scripts/compare_wiring.py`'s reader):
 
 About 145 fF of each virtual ground's wiring is to its own bank's bottom plate, in parallel with C1 or C2
 (142.8 and 145.4 fF for C1's halves, 143.0 and 143.9 fF for C2's). On the first layout it raised both by
-about 1.4% and pulled f0 down by 1.24% at tt. `boxbiq ota` therefore compensates C1 and C2 as drawn, whole
+about 1.4%, which lowers f0 by about as much. `boxbiq ota` therefore compensates C1 and C2 as drawn, whole
 units plus 145.5 and 146.7 fF (`boxbiq/block.py`), and `make check-wiring` (`scripts/compare_wiring.py`)
 fails when signoff's extraction moves more than 10% from those figures. On the extraction of the run above
 it reads −1.8%, −0.1%, −2.5% and −1.9% (`.venv/bin/python scripts/compare_wiring.py
@@ -213,44 +213,55 @@ output_cm and startup rows (50 mV) hold with 25.9 mV to spare at fs_cold.
 ![lp1m frequency response](lp1m_ac.png)
 
 The ac bench (`benches/ac.sp`, post-script `benches/post/ac_figures.py`) drives INP and INN differentially
-around VDD/2 with the same loads and fits the dominant pole pair, K·exp(−sτ)/(s²/ω0² + s/(ω0·Q) + 1), over
-0.2 to 2 times the predicted f0 (`benches/post/fit_pair.py`). The prediction is
+around VDD/2 with the same loads and fits the dominant pole pair over 0.2 to 2 times the predicted f0
+(`benches/post/fit_pair.py`). The model is a cubic numerator over the pair,
+(n0 + n1·s + n2·s² + n3·s³)/(s²/ω0² + s/(ω0·Q) + 1). Besides the pair, the extracted block has a real zero in
+each half-plane and further poles, all well above f0, and the numerator takes up their lift of |H| and
+their phase in the window. A fit whose numerator has a zero inside the window is refused. The prediction is
 f0_pred = 1 MHz × R0·C0/(R·C). R and C are a replica rppd segment at the ideal unit size and a cap_cmim
 unit, simulated in the same run at the corner's models and temperature. R0·C0 is their product at tt and
 27 C from the design JSON. `boxbiq build` passes the replica sizes to the bench in
 `build/netlist/lp1m_bench.spice`. The picture is drawn by `scripts/plot_ac.py` (`make doc/lp1m_ac.png`
-after `signoff run signoff/lp1m.toml`, 2026-12-25 20:59 UTC, from the run below).
+after `signoff run signoff/lp1m.toml`, 2026-12-26 02:36 UTC, from the run below).
 
 gain_db is |H| at the sweep's lowest point, 10 kHz. A pole pair gives |H(0)/H(ju)|² = 1 + u²(1/Q² − 2) + u⁴
 at u = f/f0, so at u = 0.01 and any Q of the q row the two differ by less than 0.0001 dB. The post-script
 refuses a sweep that starts above 0.02 f0_pred, where the difference could reach 0.0004 dB. The fit's K is
-printed beside it as gain_fit_db. K is extrapolated to DC from the window, so it is not used for the
+printed beside it as gain_fit_db. n0 is extrapolated to DC from the window, so it is not used for the
 passband_gain row.
 
-On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
+On the extracted lp1m (`signoff run signoff/lp1m.toml`, 2026-12-26 02:26 to 02:32 UTC):
 
 | corner | f0_err_pct | q | gain_db | gain_fit_db | f0 (kHz) | f0_pred (kHz) | fit_rms |
 |---|---|---|---|---|---|---|---|
-| tt | −0.22 | 0.7105 | −0.034 | −0.019 | 997.8 | 1000.0 | 0.0016 |
-| ss_hot | −1.30 | 0.7197 | −0.045 | −0.012 | 1193.3 | 1209.1 | 0.0036 |
-| ff_cold | +0.48 | 0.7054 | −0.028 | −0.021 | 839.3 | 835.3 | 0.0008 |
-| sf_hot | −0.66 | 0.7130 | −0.042 | −0.022 | 986.1 | 992.6 | 0.0021 |
-| fs_cold | +0.02 | 0.7094 | −0.030 | −0.019 | 1017.0 | 1016.8 | 0.0012 |
+| tt | −0.68 | 0.7127 | −0.034 | −0.034 | 993.2 | 1000.0 | 2.7e−6 |
+| ss_hot | −2.24 | 0.7244 | −0.045 | −0.045 | 1182.0 | 1209.1 | 1.0e−5 |
+| ff_cold | +0.25 | 0.7064 | −0.028 | −0.028 | 837.4 | 835.3 | 8.3e−7 |
+| sf_hot | −1.27 | 0.7159 | −0.042 | −0.042 | 980.0 | 992.6 | 4.3e−6 |
+| fs_cold | −0.35 | 0.7111 | −0.030 | −0.030 | 1013.2 | 1016.8 | 1.8e−6 |
 
 f0_error (±3%), q (0.67165 to 0.74235) and the stretch row passband_gain (±0.2 dB, on gain_db) hold at
-every corner. The worst f0 is −1.30% at ss_hot, against −1.03% in the one-sizing block.
-Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −1.12% and +0.17% (standard deviation
-0.35%, over n − 1) and Q between 0.7092 and 0.7116, so f0_error_mismatch and q_mismatch hold. Most of that
-f0 spread is the bench's own single replica segment, whose mismatch moves f0_pred (0.37% alone), while the
-filter's f0 itself spreads by 0.07%.
+every corner. The worst f0 is −2.24% at ss_hot, 0.76 points inside the row, against −1.65% in the
+one-sizing block (the same bench on that block, section Before and after the per-position sizing).
 
-The project aims at 0.5% in f0 at every corner. tt (−0.22%), ff_cold (+0.48%) and fs_cold (+0.02%) meet
-it, ss_hot (−1.30%) and sf_hot (−0.66%) do not. The compensation places the pair at tt with each OTA's GB
-alone (A = GB/s), and the GB does not follow 1/RC over the corners: at ss_hot f0 rises to 1.2 MHz while GB
-falls, and at ff_cold the reverse. Both OTAs sit at the least GB that their rows ask (101.7 and 45.5 MHz),
-and f0 spreads over 1.79 points from ss_hot to ff_cold, against 1.82 points in the one-sizing block, whose
-OTAs had 60 MHz. The re-sized block's spread sits about 0.3 points lower, with −0.22% at tt against +0.07%
-before (section Before and after the per-position sizing). A bias whose gm tracks the rppd would close it (`signoff/pending`,
+Over 20 fixed-seed mismatch samples at tt, f0_err_pct lies between −1.55% and −0.28% (standard deviation
+0.35%, over n − 1) and Q between 0.7112 and 0.7139, so f0_error_mismatch and q_mismatch hold. Most of that f0 spread is the bench's own single replica segment, whose mismatch moves
+f0_pred (0.37% alone), while the filter's f0 itself spreads by 0.08%. The mismatch rows are run at tt only,
+so the samples say nothing of the margin at ss_hot.
+
+The fit and a vector fit of the same response (8 poles over 10 kHz to 30 MHz, `tests/rational_fit.py`)
+give the same pair within 0.01% at tt and ss_hot (`.venv/bin/python -m pytest -s tests/test_fit_pair.py -k
+vector`, on `tests/cases/ac/lp1m_ss_hot_h.txt` from the run above and on a tt response of an earlier
+build).
+
+The project aims at 0.5% in f0 at every corner. ff_cold (+0.25%) and fs_cold (−0.35%) meet it, tt
+(−0.68%), sf_hot (−1.27%) and ss_hot (−2.24%) do not. The compensation places the pair at f0_pred at tt
+with each OTA's GB alone (A = GB/s), and the pair lies 0.68% below it there. Over the corners the GB does
+not follow 1/RC: at ss_hot f0 rises to 1.2 MHz while GB falls, and at ff_cold the reverse. Both OTAs sit at
+the least GB that their rows ask (101.7 and 45.5 MHz), and f0 spreads over 2.50 points from ss_hot to
+ff_cold, against 2.24 points in the one-sizing block, whose OTAs had 60 MHz. Every corner sits 0.29 to
+0.60 points lower than in the one-sizing block, −0.68% at tt against −0.27% (section Before and after the
+per-position sizing). A bias whose gm tracks the rppd would close it (`signoff/pending`,
 boxbiq:bias:tracking). GB is not raised for the aim.
 
 ## Loop gains
@@ -685,24 +696,28 @@ least GB and current that holds the sizing's floors (drift, noise, thd, class A)
 second pole (`make build/lp1m.json`, 2026-12-25 20:18 to 20:19 UTC). The thd floor decided both. It gives
 each OTA half the power of the thd row less 10 dB, and both second stages sit at the class-A floor. Each
 cell gives the one-sizing block before the slash and the re-sized block after it. The one-sizing figures
-are those this document gave, the corners from `signoff run signoff/lp1m.toml` of 2026-12-25 11:48 UTC (f0
-from that of 17:14 UTC) and the crossings from lp1m at the crossings of the specification's ranges (12:02 to
-12:14 UTC). The re-sized figures are the corners from `signoff run signoff/lp1m.toml` of 2026-12-25 20:41
-to 20:46 UTC and the crossings from `signoff sim signoff/lp1m.toml op ac loop --samples 0 -j 1 --out
-build/cross/NAME` with each crossing's options (20:36 UTC).
+are those this document gave, the corners from `signoff run signoff/lp1m.toml` of 2026-12-25 11:48 UTC and
+the crossings from lp1m at the crossings of the specification's ranges (12:02 to 12:14 UTC), except
+f0_err_pct. That column is the ac bench on the one-sizing block built at commit f06fd6a (`signoff sim
+signoff/lp1m.toml ac --samples 0 -j 1` with each corner's or crossing's options, 2026-12-26 02:30 to 02:31
+UTC, with the present `benches/post/fit_pair.py`). The re-sized figures are the corners from `signoff run
+signoff/lp1m.toml` of 2026-12-25 20:41 to 20:46 UTC and the crossings from `signoff sim signoff/lp1m.toml op
+ac loop --samples 0 -j 1 --out build/cross/NAME` with each crossing's options (20:36 UTC), except
+f0_err_pct, which comes from the sign-off run of 2026-12-26 02:26 to 02:32 UTC and the same crossings run
+again at 02:32 to 02:33 UTC, on a build of the same design (`make check-design` equal).
 
 | corner or crossing | f0_err_pct | pm_dm1 (deg) | pm_cm1 (deg) | pm_dm2 (deg) | pm_cm2 (deg) | idd_ma |
 |---|---|---|---|---|---|---|
-| tt | +0.07 / −0.22 | 73.08 / 94.69 | 68.81 / 70.12 | 62.53 / 97.21 | 63.87 / 80.36 | 0.7154 / 0.4478 |
-| ss_hot | −1.03 / −1.30 | 71.81 / 87.44 | 68.34 / 64.59 | 61.12 / 89.55 | 63.16 / 78.26 | 0.6935 / 0.4344 |
-| ff_cold | +0.79 / +0.48 | 75.75 / 77.77 | 69.32 / 76.47 | 65.32 / 98.31 | 64.70 / 83.31 | 0.7444 / 0.4654 |
-| sf_hot | −0.29 / −0.66 | 70.77 / 90.39 | 66.92 / 65.46 | 60.29 / 92.82 | 61.36 / 78.06 | 0.6964 / 0.4355 |
-| fs_cold | +0.24 / +0.02 | 74.90 / 96.38 | 70.29 / 73.57 | 64.56 / 100.56 | 65.87 / 82.14 | 0.7394 / 0.4631 |
-| slow_cold | −0.12 / −0.32 | 71.93 / 92.19 | 67.17 / 67.77 | 60.51 / 93.69 | 61.74 / 78.31 | 0.6977 / 0.4371 |
-| fast_hot_low | −0.01 / −0.38 | 73.42 / 96.82 | 69.89 / 70.71 | 63.97 / 98.30 | 65.32 / 81.47 | 0.7035 / 0.4398 |
-| fast_hot | +0.08 / −0.30 | 73.31 / 96.92 | 69.86 / 70.94 | 63.74 / 98.80 | 65.28 / 81.52 | 0.7304 / 0.4567 |
-| sf_cold | +0.44 / +0.15 | 72.23 / 79.78 | 66.08 / 70.13 | 60.77 / 94.19 | 60.45 / 79.14 | 0.7016 / 0.4388 |
-| fs_hot_low | −0.75 / −1.05 | 74.11 / 92.90 | 71.16 / 69.55 | 64.49 / 94.03 | 67.02 / 81.30 | 0.7002 / 0.4385 |
+| tt | −0.27 / −0.68 | 73.08 / 94.69 | 68.81 / 70.12 | 62.53 / 97.21 | 63.87 / 80.36 | 0.7154 / 0.4478 |
+| ss_hot | −1.65 / −2.24 | 71.81 / 87.44 | 68.34 / 64.59 | 61.12 / 89.55 | 63.16 / 78.26 | 0.6935 / 0.4344 |
+| ff_cold | +0.59 / +0.25 | 75.75 / 77.77 | 69.32 / 76.47 | 65.32 / 98.31 | 64.70 / 83.31 | 0.7444 / 0.4654 |
+| sf_hot | −0.70 / −1.27 | 70.77 / 90.39 | 66.92 / 65.46 | 60.29 / 92.82 | 61.36 / 78.06 | 0.6964 / 0.4355 |
+| fs_cold | −0.06 / −0.35 | 74.90 / 96.38 | 70.29 / 73.57 | 64.56 / 100.56 | 65.87 / 82.14 | 0.7394 / 0.4631 |
+| slow_cold | −0.47 / −0.78 | 71.93 / 92.19 | 67.17 / 67.77 | 60.51 / 93.69 | 61.74 / 78.31 | 0.6977 / 0.4371 |
+| fast_hot_low | −0.39 / −0.93 | 73.42 / 96.82 | 69.89 / 70.71 | 63.97 / 98.30 | 65.32 / 81.47 | 0.7035 / 0.4398 |
+| fast_hot | −0.28 / −0.82 | 73.31 / 96.92 | 69.86 / 70.94 | 63.74 / 98.80 | 65.28 / 81.52 | 0.7304 / 0.4567 |
+| sf_cold | +0.21 / −0.13 | 72.23 / 79.78 | 66.08 / 70.13 | 60.77 / 94.19 | 60.45 / 79.14 | 0.7016 / 0.4388 |
+| fs_hot_low | −1.32 / −1.88 | 74.11 / 92.90 | 71.16 / 69.55 | 64.49 / 94.03 | 67.02 / 81.30 | 0.7002 / 0.4385 |
 
 The supply current fell by 37.4% to 37.5% in every row, to 0.434 to 0.465 mA at the corners (0.69 to
 0.74 mA before). Both DM margins rose, to between 77.8 deg (OTA1 at ff_cold) and 100.6 deg, because both
@@ -710,10 +725,10 @@ second stages sit at their load's class-A current with rz on the second pole. OT
 to 19 deg, while OTA1's moved by −3.8 to +7.2 deg, so the CM margins lie between 64.6 deg (OTA1 at
 ss_hot) and 83.3 deg. Every row that these benches measure holds in every line of the table.
 
-f0 reads −1.30% at ss_hot, against −1.03% before, and −1.05% at fs_hot_low. The one-pole model of the
+f0 reads −2.24% at ss_hot, against −1.65% before, and −1.88% at fs_hot_low. The one-pole model of the
 sizing (A = GB/s) underrates how far the OTAs move f0 over the corners. The sizing predicted a drift
-relative to tt of −0.31% at ss and +0.19% at ff, while the block moves by −1.08 points at ss_hot and +0.70
-points at ff_cold. The worst figure stays within half of the f0 row's 3%.
+relative to tt of −0.31% at ss and +0.19% at ff, while the block moves by −1.57 points at ss_hot and +0.93
+points at ff_cold. The worst figure leaves 0.76 points of the f0 row's 3%.
 
 The output common mode stays within 24.1 mV of VDD/2 at every corner (fs_cold) and crossing (slow_cold),
 and within 29.8 mV in every mismatch sample at tt, against the 50 mV of the rows output_cm and
@@ -725,7 +740,8 @@ before). The output offset misses the 5 mV of the stretch row output_offset in 2
 ### Second method at one point
 
 The sizing's own predictions (`make build/lp1m.json`, 2026-12-25 20:18 to 20:19 UTC, the design JSON and
-its printed tables) against the benches of the sign-off run:
+its printed tables) against the benches of the sign-off run, the margins from that of 2026-12-25 20:41 to
+20:46 UTC and the f0 figures from that of 2026-12-26 02:26 to 02:32 UTC, of the same design:
 
 | figure | predicted by boxbiq ota | measured | difference | bar | result |
 |---|---|---|---|---|---|
@@ -737,9 +753,9 @@ its printed tables) against the benches of the sign-off run:
 | OTA2 CM margin, likewise | 80.35 deg | 78.26 deg (pm_cm2) | +2.09 deg | 3 deg | within |
 | OTA1 DM margin with Cc halved, ss against the fault miller_half at ss_hot | 66.82 deg | 66.75 deg | +0.08 deg | 3 deg | within |
 | OTA2 DM margin with Cc halved, likewise | 69.20 deg | 70.89 deg | −1.69 deg | 3 deg | within |
-| f0 shift with the compensation's sign flipped, tt against the fault gb_sign_flip at tt | −6.67% | −6.85% | +0.18 points | 1 point | within |
-| f0 drift relative to tt, ss against the ac bench at ss_hot | −0.31% | −1.08 points | +0.78 points | 0.3 points | miss |
-| f0 drift relative to tt, ff against the ac bench at ff_cold | +0.19% | +0.70 points | −0.52 points | 0.3 points | miss |
+| f0 shift with the compensation's sign flipped, tt against the fault gb_sign_flip at tt | −6.67% | −7.22% | +0.55 points | 1 point | within |
+| f0 drift relative to tt, ss against the ac bench at ss_hot | −0.31% | −1.57 points | +1.26 points | 0.3 points | miss |
+| f0 drift relative to tt, ff against the ac bench at ff_cold | +0.19% | +0.93 points | −0.74 points | 0.3 points | miss |
 
 The fault runs are those of the sign-off run (`build/signoff/lp1m/faults/miller_half/run/spec/loop` and
 `build/signoff/lp1m/faults/gb_sign_flip`). At ss the margin model holds within 1 deg in both DM loops, and
@@ -749,7 +765,7 @@ extracted cell reads 81.30 deg at ff_cold, so most of the difference lies in the
 crossing, which the model does not follow (`signoff/pending`, boxbiq:ota:margin_model_ff). The CM model
 reads OTA1's loop 4.4 deg high, more than the bar of this table but within the 9 deg that the sizing keeps
 in hand by asking 69 deg for a block that must keep 60 deg (`signoff/pending`,
-boxbiq:ota:cmfb_margin_rule). The measured drift is each corner's f0_err_pct less that of tt (−0.22%). It
+boxbiq:ota:cmfb_margin_rule). The measured drift is each corner's f0_err_pct less that of tt (−0.68%). It
 misses by more than its bar at both corners and is a listed miss (`signoff/pending`,
 boxbiq:ota:drift_model). The one-pole model leaves out each OTA's finite DC gain and
 second pole, whose spread over the corners moves f0 too.
@@ -787,13 +803,13 @@ closest to the limit, 2.3 points inside it.
 ## Planted faults
 
 `signoff run` plants seven faults in copies of the project and checks that a row catches each
-(`signoff run signoff/lp1m.toml`, 2026-12-25 20:41 to 20:46 UTC):
+(`signoff run signoff/lp1m.toml`, 2026-12-26 02:26 to 02:32 UTC):
 
 | fault | what the patch does | caught by | figure |
 |---|---|---|---|
-| gb_sign_flip | the compensation's scale factors applied with their sign flipped | f0_error | −6.22% to −7.82% (tt −6.85%), all five corners outside |
-| rppd_drop | one Rq segment left out on one half, in the netlist and the layout | q | 0.643 to 0.653, all five corners outside |
-| rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +1.98% to +3.89%, three corners outside |
+| gb_sign_flip | the compensation's scale factors applied with their sign flipped | f0_error | −6.41% to −8.59% (tt −7.22%), all five corners outside |
+| rppd_drop | one Rq segment left out on one half, in the netlist and the layout | q | 0.644 to 0.658, all five corners outside |
+| rppd_drop_r12 | one R12 segment left out on one half, likewise | f0_error | +1.03% to +3.66%, two corners outside |
 | guard_ring_delete | the ptap rings of lp1m_ota1's NMOS rows deleted, OTA2, the bias rows and the outer ring kept | `make rules` | "guard ring", four rows of lp1m_ota1 |
 | miller_half | Cc of both OTA cells at half its area in the netlists and the layouts, after sizing and compensation | not caught by phase_margin_dm1 | 65.6 to 73.8 deg |
 | miller_half_dm2 | the same patch | not caught by phase_margin_dm2 | 70.9 to 76.7 deg |
@@ -933,21 +949,21 @@ of the offset, so the sign is taken from the op bench's outputs in the same run
 (`build/signoff/lp1m/spec/op/tt/op_raw.txt`). The script fails when a row or its tt entry is missing, when
 a value is not a number or has another unit, or when the two files disagree. `make va-params` runs it, and
 the model's first lines name the run. The present model was written by `make va-params` from the run of
-2026-12-25 20:41 to 20:46 UTC (its values.csv of 20:43 UTC):
+2026-12-26 02:26 to 02:32 UTC (its values.csv of 02:29 UTC):
 
 | parameter | value | from |
 |---|---|---|
-| f0_hz | 997791.005 | 1 MHz × (1 + f0_error/100), f0_error −0.2209% |
-| q | 0.710519265 | q |
+| f0_hz | 993229.467 | 1 MHz × (1 + f0_error/100), f0_error −0.6771% |
+| q | 0.712710524 | q |
 | gain_db | −0.03382 | passband_gain (\|H\| at 10 kHz) |
 | vocm_offset_v | +0.02062 | output_cm (20.62 mV), outputs above VDD/2 |
 | idd_a | 437.77e-6 | supply_current (0.4478 mA) less 10 uA |
-| noise_in_v_rthz | 79.80e-9 | noise (81.97 uVrms) |
+| noise_in_v_rthz | 79.84e-9 | noise (81.97 uVrms) |
 | rout_ohm | 1 | fixed |
 | rbias_ohm | 82e3 | fixed |
 
 f0_hz is not exactly the block's fitted f0. At tt the ac bench predicts 999994.87 Hz rather than 1 MHz,
-because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 997785.88
+because the replica's R·C differs from R0·C0 by 5 ppm, so f0_hz lies 5.1 Hz above the block's 993224.37
 Hz.
 
 You compile the model with `make va`, which writes `build/views/lp1m.osdi` with openvaf. ngspice must load
@@ -968,14 +984,12 @@ Other values go on the wrapper's `.model lp1m_va lp1m` line (for example `f0_hz=
 with the model in lp1m's place (`scripts/compare_va.py`) and compares the figures with those of the same
 run. f0, Q, |H(0)| and the supply current must agree within 0.5%, the noise within 1%, and the output
 common mode within 5 mV (`make va-params`, then `make check-design check-ota check-op check-noise
-check-startup check-wiring check-va`, 2026-12-25 20:25 to 20:26 UTC). That run compared the model with an earlier
-sign-off run of the same build, whose values.csv (20:22 UTC) is the same file byte for byte as that of the
-run above (sha256 90cb05cdd274b411, as the model's first lines give it):
+check-startup check-wiring check-va`, 2026-12-26 02:34 to 02:35 UTC, on the run above):
 
 | figure | model | extracted lp1m | difference |
 |---|---|---|---|
-| f0 (Hz) | 997791.01 | 997785.88 | +0.0005% |
-| Q | 0.710519 | 0.710519 | 0.0000% |
+| f0 (Hz) | 993229.47 | 993224.37 | +0.0005% |
+| Q | 0.712711 | 0.712711 | 0.0000% |
 | gain (dB) | −0.03468 | −0.03382 | −0.0099% in \|H(0)\| |
 | output common mode − VDD/2 (mV) | +20.624 | +20.624 | 0.000 mV |
 | supply current (mA) | 0.44777 | 0.44777 | 0.0000% |

@@ -398,8 +398,8 @@ Predicted by `boxbiq ota` (the same run), OTA1 / OTA2:
 
 The margins are far above the 60 to 65 deg placement, because the class-A current, not the margin, sets
 each second stage. The filter's predicted drift after the compensation at tt is −0.31% in f0 at ss and
-+0.19% at ff, relative to tt. The block's ac bench reads −1.08 and +0.70 points at ss_hot and ff_cold, a
-listed miss (`signoff/pending`, boxbiq:ota:drift_model, and lp1m: fully differential Tow-Thomas lowpass,
++0.19% at ff, relative to tt. The block's ac bench reads −1.57 and +0.93 points at ss_hot and ff_cold
+(`signoff run signoff/lp1m.toml`, 2026-12-26 02:26 to 02:32 UTC), a listed miss (`signoff/pending`, boxbiq:ota:drift_model, and lp1m: fully differential Tow-Thomas lowpass,
 section Second method at one point). In the block the loop bench reads OTA1's DM margin 12.7 deg below the
 prediction at ff_cold, another listed miss (boxbiq:ota:margin_model_ff).
 
