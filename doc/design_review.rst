@@ -4,7 +4,7 @@ Design review
 Every finding of the design reviews of lp1m and its tool stands here, one row each: the first round
 (R1 to R12), the second round (the two cases on the phase-margin benches), the third round (R13 to R16),
 the fourth round on the per-position OTAs, the GB choice, the tracking bias and verify (R17 to R21), the
-fifth round on chan4 (R22 to R26) and the sixth on gmc1m (R27 to R31). The rows B1 to B12 are findings
+fifth round on chan4 (R22 to R26) and the sixth on gmc1m (R27 to R31). The rows B1 to B13 are findings
 made while the block and its checks were built or at the review of a landing, M1 to M4 come from a read of
 the measurement code at commit 61d25b1, and D1 to D3 are the survivors of a random fault draw. A row is covered only when the test or run that it names exists in the
 project and passes. A part that is not built yet is named with its row in ``signoff/pending``, which CI
@@ -364,6 +364,12 @@ misstates an estimate.
      - high
      - The fit takes a cubic numerator and refuses one with a zero in its window.
      - ``tests/test_fit_pair.py``
+     - covered
+   * - B13
+     - IBIAS was given without a tolerance, while 10% less fails f0 under mismatch at ss_hot.
+     - medium
+     - The Ports table says the figures hold for exactly 10 uA and less lowers f0.
+     - lp1m: fully differential Tow-Thomas lowpass, section Ports.
      - covered
    * - M1
      - The loop bench passed a sign-reversed OTA1 loop. Every probe could start at 0 or −180°, and the

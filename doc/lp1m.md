@@ -28,10 +28,15 @@ and `boxbiq/layout/lp1m.py` (the laygo2 engine, with klayout.db as the fallback)
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | INP, INN | input | differential input, common mode at VDD/2 from the driving stage |
 | OUTP, OUTN | output | differential output, OUTP follows INP at DC; common mode near VDD/2 |
-| IBIAS | input | 10 uA flowing into the block from VDD |
+| IBIAS | input | exactly 10 uA flowing into the block from VDD. Every figure of this document holds for 10 uA, and a lower current lowers f0. |
 
 The outputs are characterised with 1 pF from each output to VSS and 20 kOhm between OUTP and OUTN (the
 next section's input).
+
+IBIAS sets the current of both OTAs, so f0 follows it through their GB. The compensation places the pole
+pair for the GB at 10 uA, and a smaller current leaves the pair below f0_pred. With a current 10% low, f0
+fails its ±3% row at ss_hot under the fixed mismatch seeds of the f0_error_mismatch row, so IBIAS must come
+from a reference that holds 10 uA closely at that corner.
 
 ## Elements
 
