@@ -191,3 +191,12 @@ def test_block_against_vector_fitting(name, f0_pred):
     assert rms < 1e-6
     assert got["f0_hz"] == pytest.approx(f0, rel=1e-4)
     assert got["q"] == pytest.approx(q, rel=1e-4)
+
+
+def test_no_convergence_is_refused():
+    """A fit that runs out of iterations gives no figure."""
+    fit_pair = load_module()
+    fit_pair.ITERATIONS = 1
+    freq, h = fit_pair.read_wrdata(CASES / "zero_pair_ss_hot.txt")
+    with pytest.raises(fit_pair.FitError, match="did not converge"):
+        fit_pair.fit(freq, h, by_file("zero_pair_ss_hot.txt")["f0_pred_hz"])
