@@ -45,9 +45,11 @@ misstates an estimate.
      - The bench fits a cubic numerator over the pair, (n0 + n1·s + n2·s² + n3·s³)/(s²/ω0² + s/(ω0·Q) + 1),
        over 0.2 to 2·f0 and prints the pair. The −90° point is printed for comparison only.
      - ``tests/test_fit_pair.py`` (a known fourth-order response, lp1m's poles and zeros at ss_hot, the
-       block's own responses against a vector fit, and garbled, empty, missing and NaN responses) and ``tests/test_ac_figures.py`` (the fit through the ac bench's post-script on a
-       controlled-source lp1m with known poles, −0.035% in f0, and fit_rms just past 1%, which fails).
-       The ac bench prints the fitted pair, and f0_90_hz for comparison only.
+       block's own responses against a vector fit, and garbled, empty, missing and NaN responses) and
+       ``tests/test_ac_figures.py`` (the fit through the ac bench's post-script on a controlled-source
+       lp1m with known poles, −0.0001% in f0 with ``pytest -s tests/test_ac_figures.py`` on 2026-12-26,
+       and fit_rms just past 1%, which fails). The ac bench prints the fitted pair, and f0_90_hz for
+       comparison only.
      - covered
    * - R3
      - "The complex pair of the cubic" is wrong for two OTAs. The Tow-Thomas with two one-pole OTAs

@@ -308,7 +308,7 @@ def test_fit_against_the_exact_pair_through_the_deck(tmp_path):
     dc_db = 20 * math.log10(abs(num(0) / den(0)))
     print(f"gain_db {figures['gain_db']:.5f} dB, gain_fit_db {figures['gain_fit_db']:.5f} dB, |H(0)| {dc_db:.5f} dB")
     assert figures["gain_db"] == pytest.approx(dc_db, abs=1e-3)
-    # the fitted K is the model's, over 0.2 to 2 f0: 0.0012 dB from |H(0)| here
+    # the fitted n0 is the model's, extrapolated from 0.2 to 2 f0, so it is held to a looser bar than gain_db
     assert figures["gain_fit_db"] == pytest.approx(dc_db, abs=5e-3)
     assert figures["f0_err_pct"] == pytest.approx(100 * (figures["f0_hz"] / figures["f0_pred_hz"] - 1), abs=1e-6)
 

@@ -173,15 +173,21 @@ def test_phase_90_against_hand():
     assert figures["f0_90_hz"] == pytest.approx(w90 * 1e6, rel=2e-4)
 
 
-BLOCK_RESPONSES = [("lp1m_tt_h.txt", 1e6), ("lp1m_ss_hot_h.txt", 1209098.64)]
+BLOCK_RESPONSES = ["lp1m_tt", "lp1m_ss_hot"]
 
 
-@pytest.mark.parametrize("name, f0_pred", BLOCK_RESPONSES, ids=[name for name, _ in BLOCK_RESPONSES])
-def test_block_against_vector_fitting(name, f0_pred):
+@pytest.mark.parametrize("name", BLOCK_RESPONSES)
+def test_block_against_vector_fitting(name):
     """Second method on the extracted block's own response: the pair of a vector fit with 8 poles over
-    10 kHz .. 30 MHz, where that fit follows the response within 1e-6."""
+    10 kHz .. 30 MHz, where that fit follows the response within 1e-6. f0_pred is the bench's own, from
+    the replica file of the same run."""
     fit_pair = load_module()
-    freq, h = fit_pair.read_wrdata(ROOT / "tests" / "cases" / "ac" / name)
+    sys.path.insert(0, str(SCRIPT.parent))
+    import ac_figures
+
+    folder = ROOT / "tests" / "cases" / "ac"
+    freq, h = fit_pair.read_wrdata(folder / f"{name}_h.txt")
+    f0_pred = ac_figures.f0_pred(ac_figures.read_raw(folder / f"{name}_raw.txt"))
     got = fit_pair.fit(freq, h, f0_pred)
     band = freq <= 30e6
     poles, rms = rational_fit.vector_fit(freq[band], h[band], 8)
@@ -200,3 +206,12 @@ def test_no_convergence_is_refused():
     freq, h = fit_pair.read_wrdata(CASES / "zero_pair_ss_hot.txt")
     with pytest.raises(fit_pair.FitError, match="did not converge"):
         fit_pair.fit(freq, h, by_file("zero_pair_ss_hot.txt")["f0_pred_hz"])
+
+
+def test_tau_against_hand():
+    """tau_s is -n1/n0: for a pair times (1 + s/z1)(1 - s/z2) exactly -(1/z1 - 1/z2)."""
+    code, figures, out, err = run_fit(CASES / "zeros_2200khz_10mhz.txt", "--f0-pred", "1e6")
+    assert code == 0, err
+    hand = -(1 / (2 * math.pi * 2.2e6) - 1 / (2 * math.pi * 10e6))
+    print(f"tau_s {figures['tau_s']:.6e} s, hand {hand:.6e} s")
+    assert figures["tau_s"] == pytest.approx(hand, rel=1e-6)

@@ -162,6 +162,17 @@ def main() -> None:
             case(name, what, rows(freq, h), 1, message="zero of the fitted numerator")
         else:
             case(name, what, rows(freq, h), 0, f0_true_hz=F0_HZ, q_true=Q_LP1M, tol_pct=TOL_PCT[60])
+    # two zeros: the nearest one decides, whichever way round the other lies
+    for name, near_hz, far_hz, code in (("zeros_1800khz_10mhz.txt", 1.8e6, 10e6, 1),
+                                        ("zeros_2200khz_10mhz.txt", 2.2e6, 10e6, 0),
+                                        ("zeros_1800khz_2200khz.txt", 1.8e6, 2.2e6, 1)):
+        h = biquad(freq, F0_HZ, Q_LP1M) * (1 + s / (2 * math.pi * near_hz)) * (1 - s / (2 * math.pi * far_hz))
+        what = (f"pair f0 1 MHz Q 0.7071 with real zeros at -{near_hz / 1e3:g} kHz and +{far_hz / 1e3:g} kHz: "
+                f"the nearer {'inside' if code else 'outside'} the window")
+        if code:
+            case(name, what, rows(freq, h), 1, message="zero of the fitted numerator")
+        else:
+            case(name, what, rows(freq, h), 0, f0_true_hz=F0_HZ, q_true=Q_LP1M, tol_pct=TOL_PCT[60])
     case("one_pole.txt", "a one-pole lowpass at 1 MHz: no pair to give, and no -90 degree point",
          rows(freq, 1 / (1 + s / (2 * math.pi * F0_HZ))), 1, message="not finite: f0_90_hz")
 

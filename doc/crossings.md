@@ -41,8 +41,8 @@ output common mode at slow_cold (+24.09 mV, against +24.07 mV at fs_cold), 25.9 
 row, and gain_db at fs_hot_low (−0.046 dB, against −0.045 dB at ss_hot). The f0 aim of 0.5% is met at
 sf_cold (−0.13%) only, and missed at the other four crossings, most at fs_hot_low (−1.88%), as it is at tt,
 ss_hot and sf_hot. The OTAs' GB falls with temperature while the passives move f0 the other way, and the
-two hot crossings at the low supply read the lowest f0_err_pct of the five. OTA1's DM loop reads 79.78 deg at sf_cold, with its crossing at 162 MHz,
-close to its least corner, ff_cold (77.77 deg).
+two hot crossings at the low supply read the lowest f0_err_pct of the five. OTA1's DM loop reads 79.78 deg
+at sf_cold, with its crossing at 162 MHz, close to its least corner, ff_cold (77.77 deg).
 
 OTA1's CM loop starts at −180 deg at slow_cold and sf_cold, the two crossings at −40 C on the ss and sf
 models (ph_cm1_dc_deg −179.27 and −179.64 deg, with 90.3 and 84.7 dB at DC), and at 0 deg at the other
